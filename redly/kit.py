@@ -1,0 +1,93 @@
+"""Where the kit and the tools are, and how we call them: the one place for
+$PDK_ROOT paths and tool command lines."""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = os.environ.get("PDK", "sky130A")
+if PDK != "sky130A":
+    raise SystemExit(f"redly draws for sky130A only (PDK={PDK})")
+TECH = PDK_ROOT / PDK / "libs.tech"
+REF = PDK_ROOT / PDK / "libs.ref"
+MAGICRC = TECH / "magic" / "sky130A.magicrc"
+KLAYOUT_DRC = TECH / "klayout" / "drc" / "sky130A_mr.drc"
+NETGEN_SETUP = TECH / "netgen" / "sky130A_setup.tcl"
+SPICE_LIB = TECH / "combined" / "sky130.lib.spice"
+SPINIT = TECH / "ngspice" / "spinit"
+HD = REF / "sky130_fd_sc_hd"
+HD_GDS = HD / "gds" / "sky130_fd_sc_hd.gds"
+HD_LEF = HD / "lef" / "sky130_fd_sc_hd.lef"
+HD_CDL = HD / "cdl" / "sky130_fd_sc_hd.cdl"
+
+
+class ToolError(RuntimeError):
+    pass
+
+
+def need(tool: str) -> str:
+    path = shutil.which(tool)
+    if path is None:
+        raise ToolError(f"{tool} is not on PATH; redly needs it for this step")
+    return path
+
+
+def need_kit():
+    for p in (MAGICRC, KLAYOUT_DRC, NETGEN_SETUP, SPICE_LIB):
+        if not p.exists():
+            raise ToolError(f"kit file {p} is missing (is PDK_ROOT={PDK_ROOT} right?)")
+
+
+def run(cmd: list, cwd: Path, stdin: str | None = None, timeout: int = 3600,
+        log: Path | None = None) -> str:
+    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK=PDK)
+    p = subprocess.run(cmd, cwd=cwd, input=stdin, text=True, capture_output=True,
+                       timeout=timeout, env=env)
+    out = p.stdout + p.stderr
+    if log is not None:
+        Path(log).write_text(out)
+    if p.returncode != 0:
+        raise ToolError(f"{cmd[0]} failed ({p.returncode}) in {cwd}:\n{out[-3000:]}")
+    return out
+
+
+def magic(script: str, cwd: Path, log: Path | None = None, timeout: int = 3600) -> str:
+    """Run a Magic Tcl script in batch with the kit's rc file."""
+    need("magic")
+    need_kit()
+    return run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC)], cwd,
+               stdin=script + "\nquit -noprompt\n", log=log, timeout=timeout)
+
+
+def klayout_drc(gds: Path, top: str, report: Path, threads: int = 1) -> int:
+    """The kit's KLayout deck with front and back end rules on; returns the
+    number of violations in the report."""
+    need("klayout")
+    need_kit()
+    run(["klayout", "-b", "-r", str(KLAYOUT_DRC), "-rd", f"input={gds}",
+         "-rd", f"top_cell={top}", "-rd", f"report={report}", "-rd", "feol=true",
+         "-rd", "beol=true", "-rd", "offgrid=true", "-rd", f"thr={threads}"],
+        Path(report).parent, log=Path(report).with_suffix(".log"))
+    return Path(report).read_text().count("<item>")
+
+
+def netgen_lvs(layout_spice: Path, layout_cell: str, ref_spice: Path, ref_cell: str,
+               out: Path) -> str:
+    need("netgen")
+    need_kit()
+    return run(["netgen", "-batch", "lvs", f"{layout_spice} {layout_cell}",
+                f"{ref_spice} {ref_cell}", str(NETGEN_SETUP), str(out)],
+               Path(out).parent, log=Path(out).with_suffix(".log"))
+
+
+def ngspice(deck: Path, timeout: int = 3600) -> str:
+    need("ngspice")
+    need_kit()
+    d = Path(deck).parent
+    rc = d / ".spiceinit"
+    if not rc.exists():
+        shutil.copy(SPINIT, rc)
+    return run(["ngspice", "-b", str(deck)], d, timeout=timeout)

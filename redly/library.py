@@ -1,0 +1,51 @@
+"""The library: every family, every drive it offers, looked up by name."""
+from __future__ import annotations
+
+from functools import lru_cache
+
+from . import template as T
+from .cell import CellSpec
+from .draw import DesignError, finish
+from .families import inv, buf, tie, physical
+
+
+def _all_specs():
+    yield from inv.specs()
+    yield from buf.specs()
+    yield from tie.specs()
+    yield from physical.specs()
+    yield from physical.decap_specs()
+
+
+SPECS: dict[str, CellSpec] = {s.name: s for s in _all_specs()}
+
+
+class UnknownCell(DesignError):
+    pass
+
+
+def lookup(name: str) -> CellSpec:
+    """A cell by full name (redly_sc7__inv_2) or short name (inv_2)."""
+    full = name if name.startswith(T.LIB + "__") else f"{T.LIB}__{name}"
+    if full in SPECS:
+        return SPECS[full]
+    short = full[len(T.LIB) + 2:]
+    fam, _, drive = short.rpartition("_")
+    drives = sorted(s.drive for s in SPECS.values() if s.family == fam)
+    if drives:
+        raise UnknownCell(f"{fam} has no drive {drive!r}; the family offers drives {drives}")
+    fams = sorted({s.family for s in SPECS.values()})
+    raise UnknownCell(f"no cell {name!r}; families: {', '.join(fams)}")
+
+
+@lru_cache(maxsize=None)
+def build(name: str):
+    """Draw one cell; returns its finished Canvas."""
+    spec = lookup(name)
+    cv = spec.draw(spec)
+    cv.spec = spec
+    return finish(cv)
+
+
+def names() -> list[str]:
+    return list(SPECS)
