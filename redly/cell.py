@@ -18,7 +18,8 @@ class CellSpec:
     kind: str = "logic"         # logic | tie | tap | fill | decap
     description: str = ""
     params: dict = field(default_factory=dict)
+    alias: str = ""             # a damaged copy's own name (checks only)
 
     @property
     def name(self) -> str:
-        return f"{T.LIB}__{self.family}_{self.drive}"
+        return self.alias or f"{T.LIB}__{self.family}_{self.drive}"

@@ -117,12 +117,17 @@ class Pin:
 class Canvas:
     """One cell being drawn: circuit, layout shapes, pins."""
 
+    @classmethod
+    def of_width(cls, name: str, width: float) -> "Canvas":
+        return cls(name, T.sites(width))
+
     def __init__(self, name: str, sites: int):
         if sites < 1:
             raise DesignError(f"{name}: a cell is at least one site wide")
         self.name = name
         self.sites = sites
         self.width = s(sites * T.SITE_W)
+        self.height = T.HEIGHT
         self.pdkcell = new_pdk_cell(name)
         self.ckt = self.pdkcell.new_circuit()
         self.layout = self.pdkcell.new_layout(
@@ -134,6 +139,8 @@ class Canvas:
         self.devices: list = []         # (name, kind, d, g, s, b, w, l)
         self.no_lvtn: list = []
         self.lvtn_band = False
+        self.diff_area: dict = {}       # net -> source/drain diffusion area (um^2), for antenna data
+        self.gate_area: dict = {}       # net -> gate area (um^2)
         self._ndev = 0
 
     # --- nets and devices ---------------------------------------------------
@@ -193,7 +200,8 @@ class Canvas:
         self.net(name, external=True)
 
     # --- template furniture -----------------------------------------------------
-    def furniture(self, *, logic: bool = True, implants: bool = True, lvtn: bool = True):
+    def furniture(self, *, logic: bool = True, implants: bool = True, lvtn: bool = True,
+                  well_pins: bool = True):
         """Rails, well, implants and markers every cell draws the same way."""
         W, H = self.width, T.HEIGHT
         for net, y in (("VGND", 0.0), ("VPWR", H)):
@@ -204,10 +212,12 @@ class Canvas:
                 self.rect("mcon", x - T.CT / 2, y - T.CT / 2, x + T.CT / 2, y + T.CT / 2, net)
             use = "GROUND" if net == "VGND" else "POWER"
             self.pin(net, "INOUT", r, layer="m1", use=use, grid=False)
-        nw = self.rect("nwm", -T.NWELL_EXT, T.NWELL_Y, W + T.NWELL_EXT, H, "VPB")
-        self.pin("VPB", "INOUT", nw, layer="nwell", use="POWER", grid=False)
-        pw = Rect.make(0, 0, W, T.NWELL_Y)
-        self.pin("VNB", "INOUT", pw, layer="pwell", use="GROUND", grid=False)
+        nw = self.rect("nwm", -T.NWELL_EXT, T.NWELL_Y, W + T.NWELL_EXT, H, "VPB" if well_pins else "VPWR")
+        if well_pins:
+            # wells are pins of their own; only the tap cell ties them to the rails
+            self.pin("VPB", "INOUT", nw, layer="nwell", use="POWER", grid=False)
+            pw = Rect.make(0, 0, W, T.NWELL_Y)
+            self.pin("VNB", "INOUT", pw, layer="pwell", use="GROUND", grid=False)
         if implants:
             self.rect("nsdm", 0, 0, W, T.IMPLANT_Y)
             self.rect("psdm", 0, T.IMPLANT_Y, W, H)
@@ -287,6 +297,14 @@ class Canvas:
                         raise DesignError(f"{self.name}: {kind} device in the {rowname} row")
                     left, right = st[k - 1], st[k + 1]
                     self.device(kind, right.net, it.net, left.net, it.w, it.l)
+                    self.gate_area[it.net] = self.gate_area.get(it.net, 0.0) + it.w * it.l
+                    for nb, side in ((left, -1), (right, 1)):
+                        # diffusion between the neighbour's contact half and the gate edge
+                        run = abs(it.x - nb.x) - it.l / 2 - _end_ext(nb)
+                        if isinstance(nb, J):
+                            run = abs(it.x - nb.x) - it.l / 2
+                        if run > 0:
+                            self.diff_area[nb.net] = self.diff_area.get(nb.net, 0.0) + run * it.w
                     y0, y1 = _diff_y(rowname, it.w)
                     self.rect("difftap", left.x, y0, right.x, y1)
                     if kind == "nsc":
@@ -298,6 +316,7 @@ class Canvas:
                     wl = st[k - 1].w if k > 0 else st[k + 1].w
                     wr = st[k + 1].w if k + 1 < len(st) else wl
                     ext = _end_ext(it)
+                    self.diff_area[it.net] = self.diff_area.get(it.net, 0.0) + ext * (wl + wr)
                     for x0, x1, w in ((it.x - ext, it.x, wl), (it.x, it.x + ext, wr)):
                         self.rect("difftap", x0, *_diff_y(rowname, w)[:1], x1, _diff_y(rowname, w)[1])
                     y0, y1 = _diff_y(rowname, min(wl, wr))
@@ -394,7 +413,7 @@ def _half(it, other) -> float:
             return T.CT / 2 + T.LICON_DIFF_ENC + T.DIFF_S / 2
         return T.CT / 2 + T.LICON_GATE_S if isinstance(other, G) else T.CT / 2
     if isinstance(it, J):
-        return 0.0 if isinstance(other, G) else 0.0
+        return 0.0
     if isinstance(it, G):
         if isinstance(other, J):
             return it.l / 2 + T.POLY_S / 2

@@ -49,7 +49,7 @@ MIN_L = 0.15
 SITE_W = 0.46           # placement site width and li1/met1 pin pitch in x
 TRACK = 0.34            # pin pitch in y
 N_TRACKS = 7
-HEIGHT = N_TRACKS * TRACK       # 2.38
+HEIGHT = round(N_TRACKS * TRACK, 3)   # 2.38
 SITE_NAME = "redly_sc7_site"
 LIB = "redly_sc7"
 RAIL_W = 0.48           # met1 VGND at y=0 and VPWR at y=HEIGHT, centred on the edge
@@ -112,7 +112,8 @@ def snap(v: float) -> float:
 def sites(width: float) -> int:
     n = width / SITE_W
     if abs(n - round(n)) > 1e-6:
-        raise ValueError(f"width {width:.3f} um is not a whole number of {SITE_W} um sites")
+        from .draw import DesignError
+        raise DesignError(f"width {width:.3f} um is not a whole number of {SITE_W} um sites")
     return int(round(n))
 
 

@@ -47,6 +47,6 @@ def draw(spec: CellSpec) -> Canvas:
 
 def specs():
     for d, (nf, wn, wp) in SIZES.items():
-        yield CellSpec("inv", d, draw, function={"Y": "!A"}, inputs=("A",), outputs=("Y",),
+        yield CellSpec("inv", d, draw, function={"Y": "~A"}, inputs=("A",), outputs=("Y",),
                        description=f"Inverter, drive {d}",
                        params=dict(fingers=nf, wn=wn, wp=wp))

@@ -14,7 +14,7 @@ NTAP_Y = (NSDM_BOT + T.IMPLANT_DIFF_ENC, T.HEIGHT - T.NWELL_NTAP_ENC)  # 1.73 ..
 
 def draw_tap(spec: CellSpec) -> Canvas:
     cv = Canvas(spec.name, 1)
-    cv.furniture(logic=False, implants=False, lvtn=False)
+    cv.furniture(logic=False, implants=False, lvtn=False, well_pins=False)
     W, H = cv.width, T.HEIGHT
     x = T.pin_x(0)
     cv.rect("psdm", 0, 0, W, PSDM_TOP)

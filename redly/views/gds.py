@@ -13,6 +13,7 @@ from ..pdk import gds_layers
 KIT = {
     "npc": (95, 20),
     "tap": (65, 44),
+    "boundary": (235, 4),   # prBoundary: the cell outline placers and checks use
 }
 PIN = {   # layer -> (pin shape, label text)
     "li": ((67, 16), (67, 5)),
@@ -32,6 +33,8 @@ def to_db(cv, ly: kdb.Layout | None = None) -> kdb.Layout:
 
     for layer, r in cv.extra:
         cell.shapes(ly.layer(*KIT[layer])).insert(box(r))
+    cell.shapes(ly.layer(*KIT["boundary"])).insert(
+        kdb.Box(0, 0, round(cv.width / dbu), round(cv.height / dbu)))
     for p in cv.pins.values():
         for i, (layer, r) in enumerate(p.rects):
             shp, txt = PIN[layer]

@@ -1,0 +1,41 @@
+# redly_sc7: `make` builds the library, `make test` runs every check.
+PYTHON ?= python3
+VENV   := .venv
+PY     := $(VENV)/bin/python
+REDLY  := $(VENV)/bin/redly
+OUT    ?= build
+
+.PHONY: all lib test drc lvs unit area update clean
+
+all: lib
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	$(VENV)/bin/pip install -q --disable-pip-version-check --no-build-isolation --no-deps -e .
+	touch $@
+
+# every view of every cell into $(OUT)/ (GDS, .mag, LEF, Verilog, CDL, datasheets)
+lib: $(VENV)/.installed
+	$(REDLY) build --out $(OUT)
+
+drc: lib
+	$(REDLY) check drc --out $(OUT) --report reports/drc.txt
+
+lvs: lib
+	$(REDLY) check lvs --out $(OUT) --report reports/lvs.txt
+
+unit: $(VENV)/.installed
+	$(PY) -m pytest -q tests
+
+area: $(VENV)/.installed
+	$(REDLY) report area --out reports/area.md > /dev/null
+
+test: drc lvs unit
+
+# copy the small views that are committed (the library LEF) from a fresh build
+update: lib
+	cp $(OUT)/lib/redly_sc7.lef lib/redly_sc7.lef
+
+clean:
+	rm -rf $(OUT)

@@ -1,0 +1,98 @@
+"""Placements that the DRC decks check: each cell between two tap cells, and
+the abutment array -- every ordered pair of cells side by side in a row, in
+four rows that together take every orientation a placer uses (R0, flipped in
+y, mirrored in x, both), rows sharing their rails, taps at the row ends and
+often enough for the latch-up rules (LU.2/LU.3: 15 um to a tap)."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .. import template as T
+
+TAP = f"{T.LIB}__tap_1"
+MAX_RUN = 20.0          # um of cells between taps
+SPACING = 10.0          # um between separate arrangements in the check layout
+
+
+def euler_pairs(names: list[str]) -> list[str]:
+    """A sequence holding every ordered pair (a, b), a == b included, as
+    neighbours: an Euler circuit of the complete directed graph with loops."""
+    out_edges = {a: list(reversed(names)) for a in names}
+    stack, circuit = [names[0]], []
+    while stack:
+        v = stack[-1]
+        if out_edges[v]:
+            stack.append(out_edges[v].pop())
+        else:
+            circuit.append(stack.pop())
+    return circuit[::-1]
+
+
+def with_taps(seq: list[str], width: dict) -> list[str]:
+    """Put taps at the ends and wherever a run grows past MAX_RUN; the cell
+    before an inserted tap is repeated after it, so no pair is lost."""
+    row, run = [TAP], 0.0
+    for i, name in enumerate(seq):
+        if run + width[name] > MAX_RUN and i > 0:
+            row += [TAP, seq[i - 1]]
+            run = width[seq[i - 1]]
+        row.append(name)
+        run += width[name]
+    return row + [TAP]
+
+
+def build(lib_gds: Path, names: list[str], out: Path, array: bool = True):
+    """Write the check layout; returns (gds, {arrangement: bbox in um})."""
+    ly = kdb.Layout()
+    ly.read(str(lib_gds))
+    dbu = ly.dbu
+    width = {n: ly.cell(n).bbox_per_layer(ly.layer(235, 4)).width() * dbu for n in names + [TAP]}
+    top = ly.create_cell("drc_all")
+    boxes, y = {}, 0.0
+    H = T.HEIGHT
+
+    def place(parent, name, x, yy, trans):
+        c = ly.cell(name)
+        w = round(width[name] / dbu)
+        if trans == "R0":
+            t = kdb.Trans(kdb.Trans.R0, round(x / dbu), round(yy / dbu))
+        elif trans == "MX":      # flipped in y: VPWR at the bottom
+            t = kdb.Trans(kdb.Trans.M0, round(x / dbu), round((yy + H) / dbu))
+        elif trans == "MY":      # mirrored in x
+            t = kdb.Trans(kdb.Trans.M90, round(x / dbu) + w, round(yy / dbu))
+        else:                    # R180
+            t = kdb.Trans(kdb.Trans.R180, round(x / dbu) + w, round((yy + H) / dbu))
+        parent.insert(kdb.CellInstArray(c.cell_index(), t))
+
+    for name in names:
+        sub = ly.create_cell(f"drc_{name.split('__', 1)[1]}")
+        x = 0.0
+        for n in (TAP, name, TAP):
+            place(sub, n, x, 0.0, "R0")
+            x += width[n]
+        top.insert(kdb.CellInstArray(sub.cell_index(), kdb.Trans(0, round(y / dbu))))
+        boxes[name] = (0.0, y, x, y + H)
+        y += H + SPACING
+    if not array:
+        return _write(ly, out), boxes, 0
+    row = with_taps(euler_pairs(names), width)
+    arr = ly.create_cell("drc_array")
+    for r, trans in enumerate(("R0", "MX", "MY", "R180")):
+        x = 0.0
+        for n in row:
+            place(arr, n, x, r * H, trans)
+            x += width[n]
+    top.insert(kdb.CellInstArray(arr.cell_index(), kdb.Trans(0, round(y / dbu))))
+    boxes["array"] = (0.0, y, x, y + 4 * H)
+    return _write(ly, out), boxes, len(row)
+
+
+def _write(ly, out: Path) -> Path:
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    opt = kdb.SaveLayoutOptions()
+    opt.gds2_write_timestamps = False
+    ly.write(str(out), opt)
+    return out

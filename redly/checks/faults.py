@@ -1,0 +1,49 @@
+"""Damaged copies of real cells, each planted to show that a check catches
+what it exists for.  The copies are drawn by the real family function and
+then broken, so they differ from the library cell by the planted fault only."""
+from __future__ import annotations
+
+import dataclasses
+from pathlib import Path
+
+from .. import template as T
+from .. import library as L
+from ..draw import Rect, finish
+
+
+def copy(name: str, tag: str):
+    """A fresh, unfinished canvas of cell `name`, renamed '<name>__<tag>'."""
+    spec = L.lookup(name)
+    spec = dataclasses.replace(spec, alias=f"{spec.name}__{tag}")
+    cv = spec.draw(spec)
+    cv.spec = spec
+    return cv
+
+
+def li_spacing(name: str = "inv_2", space: float = 0.10):
+    """Widen the input pad's li1 towards the output column until the space
+    between them is `space` (below li.3's 0.17 um)."""
+    cv = copy(name, "li_space")
+    pad = next(r for layer, r in cv.pins["A"].rects)
+    k, (layer, net, r) = next((i, s) for i, s in enumerate(cv.shapes) if s[0] == "li" and s[2] == pad)
+    right = min(o.l for ly, n, o in cv.shapes if ly == "li" and n not in ("A",) and o.l > r.r
+                and o.b < r.t and o.t > r.b)
+    cv.shapes[k] = (layer, net, Rect.make(r.l, r.b, right - space, r.t))
+    return finish(cv)
+
+
+def no_contact(name: str = "inv_2", net: str = "A"):
+    """Remove the only poly contact of the input: the gate floats."""
+    cv = copy(name, "no_contact")
+    ct = [i for i, (ly, n, r) in enumerate(cv.shapes) if ly == "licon" and n == net]
+    assert len(ct) == 1, f"{name}: {net} has {len(ct)} contacts, want the only one"
+    del cv.shapes[ct[0]]
+    return finish(cv)
+
+
+def write(cvs, path: Path, with_lib: bool = True) -> Path:
+    """GDS of the damaged copies, with the library cells the checks place beside them."""
+    from ..views import gds
+    lib = [L.build(n) for n in L.names()] if with_lib else []
+    gds.write(lib + list(cvs), path)
+    return Path(path)

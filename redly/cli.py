@@ -1,0 +1,63 @@
+"""redly: the command line."""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="redly", description="redly_sc7 standard-cell library generator for SKY130")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    sub.add_parser("list", help="list the cells the library offers")
+    b = sub.add_parser("build", help="write every view of the cells (all if none named)")
+    b.add_argument("cells", nargs="*")
+    b.add_argument("--out", default="build", type=Path)
+    b.add_argument("--no-pictures", action="store_true")
+    d = sub.add_parser("datasheet", help="print a cell's datasheet (Markdown)")
+    d.add_argument("cell")
+    c = sub.add_parser("check", help="run a check: drc, lvs")
+    c.add_argument("what", choices=["drc", "lvs"])
+    c.add_argument("cells", nargs="*")
+    c.add_argument("--out", default="build", type=Path)
+    c.add_argument("--report", type=Path)
+    r = sub.add_parser("report", help="write a short report: area")
+    r.add_argument("what", choices=["area"])
+    r.add_argument("--out", type=Path)
+    args = ap.parse_args(argv)
+
+    from .draw import DesignError
+    from .kit import ToolError
+    try:
+        if args.cmd == "list":
+            from . import library as L
+            for n in L.names():
+                s = L.SPECS[n]
+                print(f"{n:28s} {s.kind:6s} {s.description}")
+        elif args.cmd == "build":
+            from .build import build
+            build(args.cells, args.out, pictures=not args.no_pictures)
+        elif args.cmd == "datasheet":
+            from . import library as L
+            from .views import datasheet
+            print(datasheet.text(L.build(L.lookup(args.cell).name)))
+        elif args.cmd == "report":
+            from . import reports
+            text = reports.area()
+            if args.out:
+                from .build import write_text
+                write_text(args.out, text)
+            print(text)
+        elif args.cmd == "check":
+            from .build import resolve
+            names = resolve(args.cells)
+            if args.what == "drc":
+                from .checks import drc
+                ok = drc.run(names, args.out, args.report)
+            else:
+                from .checks import lvs
+                ok = lvs.run(names, args.out, args.report)
+            sys.exit(0 if ok else 1)
+    except (DesignError, ToolError) as e:
+        print(f"redly: error: {e}", file=sys.stderr)
+        sys.exit(2)

@@ -1,0 +1,46 @@
+"""Short reports committed with the library."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from . import kit, template as T
+from . import library as L
+
+# our cell -> the kit cell a user would compare it with
+HD_PEER = {
+    "inv_1": "inv_1", "inv_2": "inv_2", "inv_4": "inv_4", "inv_8": "inv_8",
+    "buf_2": "buf_2", "buf_4": "buf_4", "tiehi_1": "conb_1", "tielo_1": "conb_1",
+    "tap_1": "tapvpwrvgnd_1", "fill_1": "fill_1", "fill_2": "fill_2", "fill_4": "fill_4",
+    "decap_4": "decap_4", "decap_8": "decap_8",
+}
+
+
+def hd_sizes() -> dict[str, tuple[float, float]]:
+    text = Path(kit.HD_LEF).read_text()
+    sizes = {}
+    for m in re.finditer(r"^MACRO (\S+)\s.*?^\s+SIZE ([\d.]+) BY ([\d.]+) ;", text, re.M | re.S):
+        sizes[m.group(1).split("__")[1]] = (float(m.group(2)), float(m.group(3)))
+    return sizes
+
+
+def area() -> str:
+    hd = hd_sizes()
+    lines = ["# Cell areas beside sky130_fd_sc_hd", "",
+             f"From the generator and the kit's LEF ({kit.HD_LEF.name}); "
+             f"redly_sc7 rows are {T.HEIGHT} um high, sky130_fd_sc_hd rows 2.72 um.", "",
+             "| redly_sc7 | W x H (um) | area (um^2) | sky130_fd_sc_hd | W x H (um) | area (um^2) | ratio |",
+             "|---|---|---|---|---|---|---|"]
+    for name in L.names():
+        short = name.split("__")[1]
+        cv = L.build(name)
+        a = cv.width * T.HEIGHT
+        peer = HD_PEER.get(short)
+        if peer and peer in hd:
+            w, h = hd[peer]
+            lines.append(f"| {short} | {cv.width:.2f} x {T.HEIGHT:.2f} | {a:.3f} | {peer} | "
+                         f"{w:.2f} x {h:.2f} | {w * h:.3f} | {a / (w * h):.2f} |")
+        else:
+            lines.append(f"| {short} | {cv.width:.2f} x {T.HEIGHT:.2f} | {a:.3f} | - | - | - | - |")
+    lines += ["", "tiehi_1 and tielo_1 each stand for one half of conb_1, which gives both constants."]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,54 @@
+"""A one-page datasheet per cell: Markdown with a KLayout picture."""
+from __future__ import annotations
+
+from pathlib import Path
+
+from .. import template as T
+from ..draw import DEVICES
+from . import netlist
+
+DEVICE_RULE = (
+    "Devices: pull-ups are sky130_fd_pr__pfet_01v8 and pull-downs "
+    "sky130_fd_pr__nfet_01v8_lvt, both drawn at W >= 0.42 um, the smallest "
+    "width their models bin.  areaid.standardc (81/4) covers every cell, so a "
+    "standard-Vt nfet may go down to W 0.36 um; it extracts as "
+    "sky130_fd_pr__special_nfet_01v8 (L 0.15-0.18 um, W 0.36-0.42 um) and is "
+    "used only where a weak device serves (keepers, feedback).")
+
+
+def text(cv, extra: str = "") -> str:
+    spec = cv.spec
+    area = cv.width * T.HEIGHT
+    lines = [f"# {cv.name}", "", spec.description + ".", ""]
+    if spec.function:
+        lines += ["Function: " + ", ".join(f"`{o} = {e}`" for o, e in spec.function.items()), ""]
+    lines += [f"![layout]({cv.name}.png)", "",
+              "| size | |", "|---|---|",
+              f"| width | {cv.width:.2f} um ({cv.sites} sites of {T.SITE_W} um) |",
+              f"| height | {T.HEIGHT:.2f} um |",
+              f"| area | {area:.3f} um^2 |",
+              f"| transistors | {len(cv.devices)} |", "",
+              "| pin | direction | use | layer |", "|---|---|---|---|"]
+    for name in netlist.ports(cv):
+        p = cv.pins[name]
+        layers = ", ".join(sorted({l for l, _ in p.rects}))
+        lines.append(f"| {name} | {p.direction.lower()} | {p.use.lower()} | {layers} |")
+    if cv.devices:
+        lines += ["", "| device | model | D G S B | W (um) | L (um) |", "|---|---|---|---|---|"]
+        for name, kind, d, g, s, b, w, l in cv.devices:
+            lines.append(f"| {name} | {DEVICES[kind][1]} | {d} {g} {s} {b} | {w:.2f} | {l:.2f} |")
+    if getattr(cv, "decap_area", None):
+        lines += ["", f"Gate area {cv.decap_area:.3f} um^2; capacitance: see the characterisation report."]
+    lines += ["", DEVICE_RULE, ""]
+    if extra:
+        lines += [extra, ""]
+    return "\n".join(lines)
+
+
+def write(cv, d: Path, picture: bool = True, extra: str = ""):
+    from ..build import write_text
+    d = Path(d)
+    write_text(d / f"{cv.name}.md", text(cv, extra))
+    if picture:
+        from . import picture as pic
+        pic.render(d / f"{cv.name}.gds", cv.name, d / f"{cv.name}.png")

@@ -1,0 +1,79 @@
+"""CDL and Verilog views, written from the cell's PDKMaster circuit."""
+from __future__ import annotations
+
+from ..draw import DEVICES
+
+POWER = ("VGND", "VNB", "VPB", "VPWR")
+
+
+def ports(cv) -> list[str]:
+    spec = cv.spec
+    return list(spec.inputs) + list(spec.outputs) + [p for p in POWER if p in cv.pins]
+
+
+def _devices(cv):
+    """(name, model, d, g, s, b, w, l) from the PDKMaster circuit."""
+    for inst in cv.ckt.instances:
+        conn = {}
+        for net in cv.ckt.nets:
+            for port in net.childports:
+                if port.inst is inst:
+                    conn[port.name] = net.name
+        model = next(m for k, (p, m) in DEVICES.items() if p == inst.prim.name)
+        yield (inst.name, model, conn["sourcedrain2"], conn["gate"], conn["sourcedrain1"],
+               conn["bulk"], float(inst.params["w"]), float(inst.params["l"]))
+
+
+def cdl(cv) -> str:
+    """The cell as a SPICE subcircuit with the kit's device subcircuits (X
+    calls, as the kit's own sky130_fd_sc_hd netlists and Magic write them)."""
+    out = [f".SUBCKT {cv.name} {' '.join(ports(cv))}"]
+    for name, model, d, g, s, b, w, l in _devices(cv):
+        out.append(f"X{name} {d} {g} {s} {b} {model} w={w:.3f} l={l:.3f}")
+    out.append(f".ENDS {cv.name}")
+    return "\n".join(out) + "\n"
+
+
+def cdl_library(cvs) -> str:
+    return "* redly_sc7 netlists (CDL)\n\n" + "\n".join(cdl(cv) for cv in cvs)
+
+
+def verilog(cv, delays: dict | None = None) -> str:
+    """Behavioural model with a specify block.  `delays` maps (in, out) to
+    (rise, fall) in ns from the Liberty; without it the paths carry 0."""
+    spec = cv.spec
+    sig = list(spec.inputs) + list(spec.outputs)
+    power = [p for p in POWER if p in cv.pins]
+    allp = sig + power
+    out = ["`celldefine", f"module {cv.name} ("]
+    out.append("`ifdef USE_POWER_PINS")
+    out.append("    " + ", ".join(allp))
+    out.append("`else")
+    out.append("    " + ", ".join(sig))
+    out.append("`endif")
+    out.append(");")
+    for p in spec.inputs:
+        out.append(f"    input  {p};")
+    for p in spec.outputs:
+        out.append(f"    output {p};")
+    out.append("`ifdef USE_POWER_PINS")
+    for p in power:
+        out.append(f"    inout  {p};")
+    out.append("`endif")
+    for o, expr in spec.function.items():
+        out.append(f"    assign {o} = {expr};")
+    paths = [(i, o) for o in spec.outputs for i in spec.inputs]
+    if paths:
+        out.append("    specify")
+        for i, o in paths:
+            r, f = (delays or {}).get((i, o), (0.0, 0.0))
+            out.append(f"        ({i} => {o}) = ({r:.4f}, {f:.4f});")
+        out.append("    endspecify")
+    out.append("endmodule")
+    out.append("`endcelldefine")
+    return "\n".join(out) + "\n"
+
+
+def verilog_library(cvs, delays: dict | None = None) -> str:
+    head = "// redly_sc7 behavioural models; times in ns\n`timescale 1ns/1ps\n\n"
+    return head + "\n".join(verilog(cv, (delays or {}).get(cv.name)) for cv in cvs)

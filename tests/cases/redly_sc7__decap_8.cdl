@@ -1,0 +1,5 @@
+* decap_8, written by hand: nfet gate on VPWR, pfet gate on VGND, L 2.67 um
+.SUBCKT redly_sc7__decap_8 VGND VNB VPB VPWR
+XMN VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=2.67
+XMP VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=0.79 l=2.67
+.ENDS

@@ -1,0 +1,125 @@
+# redly — a trimmable standard-cell library for SKY130
+
+```sh
+make          # builds the whole library (creates .venv with the pinned packages if needed)
+make test     # runs every check: DRC (Magic + KLayout), LVS (netgen), unit and planted-fault tests
+```
+
+redly is a Python generator for `redly_sc7`, a dense standard-cell library for
+SkyWater's sky130A: 2.38 um rows (7 tracks of 0.34 um), a 0.46 um site,
+met1 rails, li1 pins on the 0.46 x 0.34 um grid, taps in their own cell.
+Every cell is drawn by the generator, checked in both kit DRC decks and in
+LVS against a hand-written netlist, and written in every view.
+
+## Using it
+
+| command | what it does |
+|---|---|
+| `make` | every view of every cell into `build/` |
+| `make test` | `drc`, `lvs` and `unit` below |
+| `make drc` | Magic `drc(full)` and KLayout `sky130A_mr.drc` on every cell between two taps and on the abutment array; writes `reports/drc.txt` |
+| `make lvs` | Magic extraction + netgen against `tests/cases/*.cdl`; writes `reports/lvs.txt` |
+| `make unit` | pytest: refusal of bad requests, byte stability, committed LEF, pin grid, planted faults |
+| `make area` | `reports/area.md`: cell areas beside sky130_fd_sc_hd |
+| `make update` | copy the committed view (`lib/redly_sc7.lef`) from a fresh build |
+
+The `redly` command (`.venv/bin/python -m redly`, or `redly` once the package
+is installed) does the same steps one at a time:
+
+```sh
+redly list                          # the cells
+redly build inv_2 buf_4 --out DIR   # views of some cells (all without names)
+redly datasheet inv_4               # one cell's datasheet on stdout
+redly check drc|lvs [CELL ...]      # a check on a built library
+```
+
+A request the library cannot serve (an unknown cell, a drive the family does
+not offer, a width off the site grid, a device size without a model bin) is
+refused with a message before anything is written.
+
+## What is built
+
+Per cell, in `build/cells/<cell>/`: GDS, Magic `.mag`, LEF, Verilog model
+with a `specify` block, CDL, and a one-page datasheet (`<cell>.md` with a
+KLayout picture).  For the library, in `build/lib/`: `redly_sc7.gds`,
+`redly_sc7.lef` (with the `redly_sc7_site` SITE), `redly_sc7.v`,
+`redly_sc7.cdl`.  Committed: the sources, `lib/redly_sc7.lef`, the reports
+in `reports/` and the hand-written reference netlists in `tests/cases/`;
+GDS, `.mag`, pictures and check outputs stay in `build/`.
+
+| cell | function | drives |
+|---|---|---|
+| `redly_sc7__inv_N` | Y = !A | 1, 2, 4, 8 |
+| `redly_sc7__buf_N` | X = A | 2, 4 |
+| `redly_sc7__tiehi_1`, `__tielo_1` | constant 1 / 0 | 1 |
+| `redly_sc7__tap_1` | nwell to VPWR, substrate to VGND | 1 |
+| `redly_sc7__fill_N` | filler | 1, 2, 4 |
+| `redly_sc7__decap_N` | decoupling capacitor | 4, 8 |
+
+## The template
+
+All numbers live in `redly/template.py`, derived from the kit's rules:
+
+- height 2.38 um, site `redly_sc7_site` 0.46 x 2.38 um, cell widths whole sites;
+- met1 rails 0.48 um, VGND at y = 0 and VPWR at y = 2.38, centred on the edge;
+  under each an li1 strip and mcons at every site centre, identical in every
+  cell, so neighbours beside or flipped above coincide;
+- nfet diffusion 0.235..0.755 um, pfet diffusion 1.35..2.145 um: poly endcaps
+  stay 0.105 um (half poly.2) off the edges; the 0.595 um gap between the rows
+  holds one row of poly contacts (licon.14 to ndiff, licon.9 to psdm);
+- fixed edges: nwell from y = 1.13 (and 0.19 um past the left and right
+  edges, so a tie at a row end is enclosed), nsdm below / psdm above
+  y = 1.225, lvtn from 0 to 0.94, npc 0.845..1.215;
+- signal pins on li1, each holding a via landing centred on a grid point
+  (x = 0.23 + 0.46 i, y = 0.17 + 0.34 j); inputs on the y = 1.19 track.
+
+### Device rule
+
+Pull-ups are `sky130_fd_pr__pfet_01v8`, pull-downs `sky130_fd_pr__nfet_01v8_lvt`,
+and every cell carries `areaid.standardc` (81/4).  The lvt nfet has no model
+bin below W 0.42 um and Magic rejects it there, so lvt pull-downs are drawn at
+W >= 0.42 um.  The W 0.36 um allowance of areaid.standardc holds only for the
+standard-Vt nfet, which extracts as `sky130_fd_pr__special_nfet_01v8`
+(L 0.15–0.18 um, W 0.36–0.42 um); it is used only where a weak device serves
+(keepers, feedback).  The generator refuses a device size with no model bin.
+
+## What each package does for us
+
+- **PDKMaster 0.12.1**: the circuit of every cell (its transistors and nets,
+  from which the CDL and Verilog views are written), the layout container
+  (shapes on the technology's primitives, with nets) and the GDS export
+  (`pdkmaster.io.klayout.export2db`).
+- **c4m-pdk-sky130 0.2.7**: the sky130 technology PDKMaster draws on: the
+  primitives (difftap, poly, li, m1, nsdm, lvtn, areaid_sc, the MOSFETs ...)
+  and their GDS layer numbers.  Its technology lacks npc, the tap purpose
+  65/44, well pins and text labels; `redly/views/gds.py` adds those.
+- **c4m-flexcell 0.4.7**: pinned because c4m-pdk-sky130 imports it; its
+  canvas cannot reach this template (it draws a tap row in every cell, li
+  rails inside the cell, sizes transistors itself and stops at 2.38 um), so
+  cells are drawn directly with PDKMaster's layout API.
+- **klayout 0.30.12** (Python module): GDS writing, the check placements and
+  the datasheet pictures.
+
+All three PDKMaster packages are served by PyPI at the pinned versions.
+
+## Tools (as used here)
+
+Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8, ngspice 45, Python 3.11;
+the sky130A kit in `$PDK_ROOT` (Magic tech version 1.0.493).  Kit files
+are used where they lie: `libs.tech/magic/sky130A.magicrc`,
+`libs.tech/klayout/drc/sky130A_mr.drc` (with feol, beol and offgrid on),
+`libs.tech/netgen/sky130A_setup.tcl`.  All kit paths and tool command lines
+are in `redly/kit.py`.
+
+## Layout of the code
+
+```
+redly/template.py     the template's numbers and the rules they come from
+redly/draw.py         Canvas: PDKMaster circuit + layout, columns of contacts and gates
+redly/families/       one module per family (inv, buf, tie, physical: tap fill decap)
+redly/library.py      the cells offered, lookup with clear refusals
+redly/views/          one writer per view: gds, lef, netlist (cdl, verilog), datasheet, picture
+redly/checks/         drc, lvs, the check placements, planted faults
+redly/kit.py          kit paths and tool invocations
+tests/cases/          hand-written reference netlists for LVS
+```
