@@ -12,7 +12,11 @@ all: lib
 $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
-	$(VENV)/bin/pip install -q --disable-pip-version-check --no-build-isolation --no-deps -e .
+	@# the `redly` entry point of pyproject.toml, without a wheel build: the
+	@# checkout goes on the venv's path and a launcher into its bin/
+	echo "$(CURDIR)" > "$$($(PY) -c 'import sysconfig; print(sysconfig.get_paths()["purelib"])')/redly.pth"
+	printf '#!%s\nfrom redly.cli import main\nmain()\n' "$(abspath $(PY))" > $(VENV)/bin/redly
+	chmod +x $(VENV)/bin/redly
 	touch $@
 
 # every view of every cell into $(OUT)/ (GDS, .mag, LEF, Verilog, CDL, datasheets)
