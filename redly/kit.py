@@ -58,6 +58,7 @@ def magic(script: str, cwd: Path, log: Path | None = None, timeout: int = 3600) 
     """Run a Magic Tcl script in batch with the kit's rc file."""
     need("magic")
     need_kit()
+    cwd = Path(cwd).resolve()
     return run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC)], cwd,
                stdin=script + "\nquit -noprompt\n", log=log, timeout=timeout)
 
@@ -67,6 +68,7 @@ def klayout_drc(gds: Path, top: str, report: Path, threads: int = 1) -> int:
     number of violations in the report."""
     need("klayout")
     need_kit()
+    gds, report = Path(gds).resolve(), Path(report).resolve()
     run(["klayout", "-b", "-r", str(KLAYOUT_DRC), "-rd", f"input={gds}",
          "-rd", f"top_cell={top}", "-rd", f"report={report}", "-rd", "feol=true",
          "-rd", "beol=true", "-rd", "offgrid=true", "-rd", f"thr={threads}"],
@@ -78,6 +80,7 @@ def netgen_lvs(layout_spice: Path, layout_cell: str, ref_spice: Path, ref_cell: 
                out: Path) -> str:
     need("netgen")
     need_kit()
+    layout_spice, ref_spice, out = (Path(p).resolve() for p in (layout_spice, ref_spice, out))
     return run(["netgen", "-batch", "lvs", f"{layout_spice} {layout_cell}",
                 f"{ref_spice} {ref_cell}", str(NETGEN_SETUP), str(out)],
                Path(out).parent, log=Path(out).with_suffix(".log"))
