@@ -23,6 +23,14 @@ def write_text(path: Path, text: str):
     tmp.replace(path)
 
 
+def publish(lines: list[str], report: Path | None = None):
+    """Print a check's report and, if asked, keep it as a file."""
+    text = "\n".join(lines) + "\n"
+    print(text)
+    if report:
+        write_text(report, text)
+
+
 def progress(i: int, n: int, what: str):
     print(f"[{i:>3}/{n}] {what}", file=sys.stderr, flush=True)
 

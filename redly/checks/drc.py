@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import kit, template as T
+from ..build import publish
 from . import arrays
 
 MAGIC_COUNT = r"""
@@ -96,9 +97,5 @@ def run(names: list[str], out: Path, report: Path | None = None, threads: int = 
         lines += [f"  magic   {t}: {c} x {w}" for t, c, w in whys]
         lines += [f"  klayout {w}: {c}" for w, c in kwhy]
     lines += ["", "result: " + ("clean" if ok else "VIOLATIONS")]
-    text = "\n".join(lines) + "\n"
-    print(text)
-    if report:
-        Path(report).parent.mkdir(parents=True, exist_ok=True)
-        Path(report).write_text(text)
+    publish(lines, report)
     return ok

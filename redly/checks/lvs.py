@@ -6,6 +6,7 @@ import re
 from pathlib import Path
 
 from .. import kit, template as T
+from ..build import publish
 
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 
@@ -102,9 +103,5 @@ def run(names: list[str], out: Path, report: Path | None = None, gds: Path | Non
         ok &= res
         lines.append(f"{n:28s} {'match' if res else 'FAIL'}  ({why})")
     lines += ["", "result: " + ("all match" if ok else "MISMATCH")]
-    text = "\n".join(lines) + "\n"
-    print(text)
-    if report:
-        Path(report).parent.mkdir(parents=True, exist_ok=True)
-        Path(report).write_text(text)
+    publish(lines, report)
     return ok
