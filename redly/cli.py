@@ -21,6 +21,10 @@ def main(argv=None):
     c.add_argument("cells", nargs="*")
     c.add_argument("--out", default="build", type=Path)
     c.add_argument("--report", type=Path)
+    ch = sub.add_parser("char", help="characterise: extraction, ngspice at each corner, Liberty")
+    ch.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    ch.add_argument("--out", default="build", type=Path)
+    ch.add_argument("--jobs", type=int, default=2)
     r = sub.add_parser("report", help="write a short report: area")
     r.add_argument("what", choices=["area"])
     r.add_argument("--out", type=Path)
@@ -41,6 +45,12 @@ def main(argv=None):
             from . import library as L
             from .views import datasheet
             print(datasheet.text(L.build(L.lookup(args.cell).name)))
+        elif args.cmd == "char":
+            from .char import run as char_run
+            for c in args.corners:
+                from .char.corners import get
+                get(c)
+            char_run.run(args.out, args.corners, jobs=args.jobs)
         elif args.cmd == "report":
             from . import reports
             text = reports.area()

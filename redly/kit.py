@@ -89,7 +89,8 @@ def netgen_lvs(layout_spice: Path, layout_cell: str, ref_spice: Path, ref_cell: 
 def ngspice(deck: Path, timeout: int = 3600) -> str:
     need("ngspice")
     need_kit()
-    d = Path(deck).parent
+    deck = Path(deck).resolve()
+    d = deck.parent
     rc = d / ".spiceinit"
     if not rc.exists():
         shutil.copy(SPINIT, rc)

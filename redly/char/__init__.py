@@ -1,0 +1,1 @@
+"""Characterisation from our own ngspice runs on Magic-extracted netlists."""

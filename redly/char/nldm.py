@@ -1,0 +1,161 @@
+"""NLDM tables, pin capacitance, internal energy and leakage per state, from
+one ngspice session per corner on the extracted netlists.
+
+Each table point is its own test circuit: the cell, an ideal ramp on the
+switching input (20-80 % slew as the table index), side inputs tied, an
+ideal load capacitor, its own supply source for the energy.  The input rises
+at T1 and falls at T2, so one circuit gives both output edges.
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import logic
+from .bench import LoopDeck
+from .corners import Corner
+
+SLEWS = (0.01, 0.04, 0.15, 0.4, 0.8, 1.5)                 # ns, 20-80 %
+LOADS_X1 = (0.0005, 0.003, 0.012, 0.04, 0.1, 0.2)         # pF for drive 1, scaled with drive
+T1 = 0.5                                                  # ns
+
+
+def loads_for(spec) -> tuple[float, ...]:
+    scale = max(1, spec.drive) if spec.kind == "logic" else 1
+    return tuple(round(c * scale, 6) for c in LOADS_X1)
+
+
+def settle_ns(slew: float, load_pf: float, drive: int, vdd: float) -> float:
+    """Time after an input edge by which the output has surely settled."""
+    return 1.5 + slew / 0.6 + 120.0 * load_pf / max(1, drive) * (1.8 / vdd) ** 2
+
+
+def test_circuit(deck: LoopDeck, cell: str, spec) -> None:
+    """The cell on its own supply with a ramp source on every input and a
+    load capacitor on every output, all set per step by parameters."""
+    conns = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0"}
+    for p in spec.inputs:
+        conns[p] = f"i_{p}"
+        deck.params[f"{p}_a"] = 0.0
+        deck.params[f"{p}_b"] = 0.0
+        deck.line(f"V{p} i_{p} 0 PWL(0 {{{p}_a}} {{t1-slew/1.2}} {{{p}_a}} {{t1+slew/1.2}} {{{p}_b}} "
+                  f"{{t2-slew/1.2}} {{{p}_b}} {{t2+slew/1.2}} {{{p}_a}})")
+    for o in spec.outputs:
+        conns[o] = f"o_{o}"
+        deck.params[f"cl_{o}"] = 1e-15
+        deck.line(f"C{o} o_{o} 0 {{cl_{o}}}")
+    for p in deck.ports(cell):
+        conns.setdefault(p, f"nc_{p}")
+    deck.dut(cell, conns)
+    deck.line(f"Vvp vp 0 {deck.vdd}")
+    deck.params.update(slew=1e-11, t1=T1 * 1e-9, t2=10e-9)
+
+
+def edge_step(deck: LoopDeck, spec, pin, out, sense, side, slew, load, w) -> list[str]:
+    """One step: `pin` rises at T1 and falls at T1 + w; both output edges
+    measured.  Returns the keys."""
+    vdd = deck.vdd
+    params = {"slew": slew * 1e-9, "t2": (T1 + w) * 1e-9}
+    for p in spec.inputs:
+        lvl = vdd * side.get(p, 0)
+        params[f"{p}_a"], params[f"{p}_b"] = (0.0, vdd) if p == pin else (lvl, lvl)
+    for o in spec.outputs:
+        params[f"cl_{o}"] = load * 1e-12 if o == out else 1e-15
+    h, lo, hi = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+    first = "fall" if sense == "negative_unate" else "rise"
+    second = "rise" if first == "fall" else "fall"
+    ms = []
+    t2 = T1 + w
+    for k, (edge, tin, a, b) in enumerate(((first, "RISE", T1, t2), (second, "FALL", t2, t2 + w)), 1):
+        d = "RISE" if edge == "rise" else "FALL"
+        x, y = (lo, hi) if edge == "rise" else (hi, lo)
+        win = f"FROM={a - slew:.4g}n TO={b - slew:.4g}n"
+        ms += [f"meas tran d{k} TRIG v(i_{pin}) VAL={h} {tin}=1 TARG v(o_{out}) VAL={h} {d}=1",
+               f"meas tran s{k} TRIG v(o_{out}) VAL={x} {d}=1 TARG v(o_{out}) VAL={y} {d}=1",
+               f"meas tran e{k} INTEG i(vvp) {win}",
+               f"meas tran q{k} INTEG i(V{pin}) {win}"]
+    keys = [f"{m}{k}" for k in (1, 2) for m in "dseq"]
+    deck.step(params, f"tran {T1 + 2 * w}", ms, keys)
+    return keys
+
+
+def leak_step(deck: LoopDeck, spec, state: dict):
+    params = {}
+    for p in spec.inputs:
+        params[f"{p}_a"] = params[f"{p}_b"] = deck.vdd * state[p]
+    deck.step(params, "op", ["let lk = i(vvp)"], ["lk"])
+
+
+def characterize(specs, netlists: dict, corner: Corner, work: Path, jobs: int = 2) -> dict:
+    """Characterise the cells at one corner, one ngspice session per cell,
+    `jobs` at a time; return their data (JSON-able)."""
+    from concurrent.futures import ThreadPoolExecutor
+    specs = list(specs)
+    with ThreadPoolExecutor(jobs) as ex:
+        parts = list(ex.map(lambda s: _cell(s, netlists[s.name], corner, Path(work)), specs))
+    return {k: v for part in parts for k, v in part.items()}
+
+
+def _cell(spec, netlist, corner: Corner, work: Path) -> dict:
+    deck = LoopDeck(corner, f"redly NLDM characterisation of {spec.name}")
+    deck.netlist(spec.name, netlist)
+    test_circuit(deck, spec.name, spec)
+    loads = loads_for(spec)
+    plan = []
+    for ai, (pin, out, sense, side) in enumerate(logic.arcs(spec)):
+        for si, slew in enumerate(SLEWS):
+            for li, load in enumerate(loads):
+                edge_step(deck, spec, pin, out, sense, side, slew, load,
+                          settle_ns(slew, load, spec.drive, corner.vdd))
+                plan.append(("edge", ai, si, li))
+    for st in logic.states(spec.inputs):
+        leak_step(deck, spec, st)
+        plan.append(("leak", st))
+    res = deck.run(work / corner.name / f"{spec.name}.sp")
+    return {spec.name: collect(spec, plan, res, corner)}
+
+
+def collect(spec, plan, res, corner) -> dict:
+    vdd = corner.vdd
+    arcs = list(logic.arcs(spec))
+    loads = loads_for(spec)
+    n, m = len(SLEWS), len(loads)
+    cd = {"arcs": [], "leakage": [], "slews": list(SLEWS), "loads": list(loads), "pin_cap": {}}
+    for ai, (pin, out, sense, side) in enumerate(arcs):
+        t = {k: [[0.0] * m for _ in range(n)] for k in
+             ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+        caps = {"rise": [], "fall": []}
+        first = "fall" if sense == "negative_unate" else "rise"
+        for (kind, *key), r in zip(plan, res):
+            if kind != "edge" or key[0] != ai:
+                continue
+            _, si, li = key
+            for k, edge in ((1, first), (2, "rise" if first == "fall" else "fall")):
+                e = -r[f"e{k}"] * vdd
+                if edge == "rise":
+                    e -= loads[li] * 1e-12 * vdd * vdd
+                t[f"cell_{edge}"][si][li] = r[f"d{k}"] * 1e9
+                t[f"{edge}_transition"][si][li] = r[f"s{k}"] * 1e9
+                t[f"{edge}_power"][si][li] = e * 1e12          # pJ
+                if li == 0 and 1 <= si <= 3:
+                    # input charge over its own edge, smallest load, middle slews
+                    caps["rise" if k == 1 else "fall"].append(abs(r[f"q{k}"]) / vdd * 1e12)
+        w, sdf = logic.when(side)
+        cd["arcs"].append({"pin": pin, "out": out, "sense": sense, "when": w, "sdf_cond": sdf, **t})
+        pc = cd["pin_cap"].setdefault(pin, {"rise": [], "fall": []})
+        pc["rise"] += caps["rise"]
+        pc["fall"] += caps["fall"]
+    for p in cd["pin_cap"].values():
+        p["rise"] = sum(p["rise"]) / len(p["rise"])
+        p["fall"] = sum(p["fall"]) / len(p["fall"])
+    for (kind, *key), r in zip(plan, res):
+        if kind == "leak":
+            w, _ = logic.when(key[0])
+            cd["leakage"].append({"when": w, "value": -r["lk"] * vdd * 1e9})   # nW
+    return cd
+
+
+def save(data: dict, path: Path):
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(data, indent=1, sort_keys=True))

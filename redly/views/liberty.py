@@ -1,0 +1,154 @@
+"""Liberty, written from characterisation data with liberty-parser's groups.
+
+Tables are NLDM (input transition x output load); arcs that depend on the
+state of other inputs carry `when` with the matching `sdf_cond`.
+"""
+from __future__ import annotations
+
+from liberty.types import Attribute, EscapedString, Group
+
+from .. import logic, template as T
+from ..char.corners import Corner
+
+KIND_ATTRS = {"tap": {"dont_touch": "true", "dont_use": "true"},
+              "fill": {"dont_touch": "true", "dont_use": "true"},
+              "decap": {"dont_touch": "true", "dont_use": "true"}}
+
+
+def num(v: float) -> str:
+    return f"{v:.6g}"
+
+
+def _row(vals) -> EscapedString:
+    return EscapedString(", ".join(num(v) for v in vals))
+
+
+def table(name: str, template: str, slews, loads, values) -> Group:
+    g = Group(name, [template])
+    g.attributes += [Attribute("index_1", [_row(slews)]), Attribute("index_2", [_row(loads)]),
+                     Attribute("values", [_row(r) for r in values])]
+    return g
+
+
+def _q(s: str) -> EscapedString:
+    return EscapedString(s)
+
+
+def library(corner: Corner, cells: list, data: dict) -> Group:
+    """`cells`: finished canvases (with .spec), `data`: characterisation per cell."""
+    from ..char.nldm import SLEWS, LOADS_X1
+    lib = Group("library", [f"{T.LIB}__{corner.name}"])
+    a = lib.attributes
+    a += [Attribute("delay_model", "table_lookup"),
+          Attribute("technology", "cmos"),
+          Attribute("time_unit", _q("1ns")),
+          Attribute("voltage_unit", _q("1V")),
+          Attribute("current_unit", _q("1mA")),
+          Attribute("leakage_power_unit", _q("1nW")),
+          Attribute("pulling_resistance_unit", _q("1kohm")),
+          Attribute("capacitive_load_unit", [1, "pf"]),
+          Attribute("revision", _q("redly")),
+          Attribute("nom_process", 1),
+          Attribute("nom_temperature", corner.temp),
+          Attribute("nom_voltage", corner.vdd),
+          Attribute("default_operating_conditions", corner.name),
+          Attribute("input_threshold_pct_rise", 50), Attribute("input_threshold_pct_fall", 50),
+          Attribute("output_threshold_pct_rise", 50), Attribute("output_threshold_pct_fall", 50),
+          Attribute("slew_lower_threshold_pct_rise", 20), Attribute("slew_lower_threshold_pct_fall", 20),
+          Attribute("slew_upper_threshold_pct_rise", 80), Attribute("slew_upper_threshold_pct_fall", 80),
+          Attribute("slew_derate_from_library", 1),
+          Attribute("default_max_transition", max(SLEWS)),
+          Attribute("default_cell_leakage_power", 0),
+          Attribute("default_fanout_load", 1),
+          Attribute("default_inout_pin_cap", 0),
+          Attribute("default_input_pin_cap", 0),
+          Attribute("default_output_pin_cap", 0),
+          Attribute("default_leakage_power_density", 0),
+          Attribute("voltage_map", ["VPWR", num(corner.vdd)]),
+          Attribute("voltage_map", ["VGND", 0]),
+          Attribute("voltage_map", ["VPB", num(corner.vdd)]),
+          Attribute("voltage_map", ["VNB", 0])]
+    oc = Group("operating_conditions", [corner.name])
+    oc.attributes += [Attribute("process", 1), Attribute("temperature", corner.temp),
+                      Attribute("voltage", corner.vdd), Attribute("tree_type", "balanced_tree")]
+    lib.groups.append(oc)
+    for tname, var1, var2 in (("delay_template", "input_net_transition", "total_output_net_capacitance"),
+                              ("energy_template", "input_transition_time", "total_output_net_capacitance")):
+        grp = "lu_table_template" if tname == "delay_template" else "power_lut_template"
+        g = Group(grp, [tname])
+        g.attributes += [Attribute("variable_1", var1), Attribute("variable_2", var2),
+                         Attribute("index_1", [_row(SLEWS)]), Attribute("index_2", [_row(LOADS_X1)])]
+        lib.groups.append(g)
+    for cv in cells:
+        lib.groups.append(cell(cv, data.get(cv.name), corner))
+    return lib
+
+
+def cell(cv, d: dict | None, corner: Corner) -> Group:
+    spec = cv.spec
+    g = Group("cell", [cv.name])
+    a = g.attributes
+    a.append(Attribute("area", num(round(cv.width * T.HEIGHT, 4))))
+    a.append(Attribute("cell_footprint", _q(f"{spec.family}")))
+    for k, v in KIND_ATTRS.get(spec.kind, {}).items():
+        a.append(Attribute(k, v))
+    if d and d.get("leakage"):
+        leaks = d["leakage"]
+        a.append(Attribute("cell_leakage_power", num(sum(x["value"] for x in leaks) / len(leaks))))
+        for x in leaks:
+            if x["when"]:
+                lg = Group("leakage_power", [])
+                lg.attributes += [Attribute("when", _q(x["when"])), Attribute("value", num(x["value"]))]
+                g.groups.append(lg)
+    for pname, ptype in (("VPWR", "primary_power"), ("VGND", "primary_ground"),
+                         ("VPB", "nwell"), ("VNB", "pwell")):
+        if pname in cv.pins:
+            pg = Group("pg_pin", [pname])
+            pg.attributes += [Attribute("pg_type", ptype), Attribute("voltage_name", pname)]
+            g.groups.append(pg)
+    for p in spec.inputs:
+        pin = Group("pin", [p])
+        pa = pin.attributes
+        pa.append(Attribute("direction", "input"))
+        if d and p in d.get("pin_cap", {}):
+            c = d["pin_cap"][p]
+            pa += [Attribute("capacitance", num((c["rise"] + c["fall"]) / 2)),
+                   Attribute("rise_capacitance", num(c["rise"])),
+                   Attribute("fall_capacitance", num(c["fall"]))]
+        pa += [Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]
+        g.groups.append(pin)
+    for o in spec.outputs:
+        pin = Group("pin", [o])
+        pa = pin.attributes
+        pa += [Attribute("direction", "output"),
+               Attribute("function", _q(logic.liberty(logic.parse(spec.function[o]))))]
+        if d and d.get("arcs"):
+            pa.append(Attribute("max_capacitance", num(max(d["loads"]))))
+        pa += [Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]
+        for arc in (d or {}).get("arcs", []):
+            if arc["out"] != o:
+                continue
+            tg = Group("timing", [])
+            ta = tg.attributes
+            ta += [Attribute("related_pin", _q(arc["pin"])),
+                   Attribute("timing_sense", arc["sense"]),
+                   Attribute("timing_type", "combinational")]
+            if arc["when"]:
+                ta += [Attribute("when", _q(arc["when"])), Attribute("sdf_cond", _q(arc["sdf_cond"]))]
+            for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                tg.groups.append(table(k, "delay_template", d["slews"], d["loads"], arc[k]))
+            pin.groups.append(tg)
+            ip = Group("internal_power", [])
+            ip.attributes.append(Attribute("related_pin", _q(arc["pin"])))
+            if arc["when"]:
+                ip.attributes.append(Attribute("when", _q(arc["when"])))
+            for k in ("rise_power", "fall_power"):
+                ip.groups.append(table(k, "energy_template", d["slews"], d["loads"], arc[k]))
+            pin.groups.append(ip)
+        g.groups.append(pin)
+    return g
+
+
+def text(corner: Corner, cells: list, data: dict) -> str:
+    return "/* redly_sc7 at %s: characterised by redly from ngspice runs on Magic-extracted netlists */\n" % (
+        corner.name) + str(library(corner, cells, data)) + "\n"
