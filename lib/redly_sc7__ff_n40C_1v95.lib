@@ -328,8 +328,8 @@ library (redly_sc7__ff_n40C_1v95) {
             "0.001, 0.006, 0.024, 0.08, 0.2, 0.4" \
           );
           values ( \
-            "0.010281, 0.0110089, 0.0122793, 0.012597, 0.0128388, 0.0124722", \
-            "0.0106538, 0.0100025, 0.011285, 0.0118463, 0.0120666, 0.0120412", \
+            "0.010281, 0.0110089, 0.0122797, 0.012597, 0.0128388, 0.0124722", \
+            "0.0106538, 0.0100025, 0.011286, 0.0118463, 0.0120666, 0.0120412", \
             "0.0154777, 0.0144425, 0.0126491, 0.012326, 0.0123552, 0.012402", \
             "0.0244185, 0.0223722, 0.0193288, 0.0158945, 0.0142564, 0.0136129", \
             "0.040046, 0.0366746, 0.0314204, 0.0246597, 0.0195877, 0.0168558", \
@@ -358,14 +358,14 @@ library (redly_sc7__ff_n40C_1v95) {
   cell (redly_sc7__inv_4) {
     area : 5.474;
     cell_footprint : "inv";
-    cell_leakage_power : 0.151008;
+    cell_leakage_power : 0.151022;
     leakage_power () {
       when : "!A";
-      value : 0.0157546;
+      value : 0.0157684;
     }
     leakage_power () {
       when : "A";
-      value : 0.286262;
+      value : 0.286276;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -477,7 +477,7 @@ library (redly_sc7__ff_n40C_1v95) {
           );
           values ( \
             "0.0213069, 0.022136, 0.0247358, 0.0254007, 0.0258005, 0.02535", \
-            "0.0215867, 0.0206244, 0.0236594, 0.0246519, 0.0250653, 0.025038", \
+            "0.0215867, 0.0206244, 0.0236594, 0.0246519, 0.0250672, 0.025038", \
             "0.0309939, 0.0287602, 0.0254982, 0.0249834, 0.0250965, 0.0252135", \
             "0.0485605, 0.0444278, 0.0383955, 0.0318806, 0.0288775, 0.027729", \
             "0.0791872, 0.0724831, 0.0620685, 0.0488709, 0.0392457, 0.0341835", \
@@ -506,10 +506,10 @@ library (redly_sc7__ff_n40C_1v95) {
   cell (redly_sc7__inv_8) {
     area : 9.8532;
     cell_footprint : "inv";
-    cell_leakage_power : 0.302015;
+    cell_leakage_power : 0.302008;
     leakage_power () {
       when : "!A";
-      value : 0.0315083;
+      value : 0.0314943;
     }
     leakage_power () {
       when : "A";
@@ -640,12 +640,12 @@ library (redly_sc7__ff_n40C_1v95) {
             "0.004, 0.024, 0.096, 0.32, 0.8, 1.6" \
           );
           values ( \
-            "-0.0135545, -0.0114848, -0.0100277, -0.00983457, -0.00978838, -0.00944592", \
+            "-0.0135545, -0.0114848, -0.0100277, -0.00983457, -0.0097884, -0.00944592", \
             "-0.0129306, -0.0133534, -0.011711, -0.0108807, -0.0106576, -0.0105775", \
             "-0.00385995, -0.00889533, -0.00995145, -0.00965554, -0.00940399, -0.00929844", \
             "0.0283949, 0.0153156, -0.000403149, -0.00535739, -0.00646302, -0.00684315", \
-            "0.0884953, 0.0682215, 0.0333986, 0.0093381, 0.00260192, -5.99976e-06", \
-            "0.194865, 0.168233, 0.113562, 0.0513053, 0.0259368, 0.0162392" \
+            "0.0884953, 0.0682215, 0.0333986, 0.0093381, 0.00260192, -6.00144e-06", \
+            "0.194865, 0.168233, 0.113562, 0.0513053, 0.0259368, 0.0162391" \
           );
         }
       }
@@ -654,14 +654,14 @@ library (redly_sc7__ff_n40C_1v95) {
   cell (redly_sc7__buf_2) {
     area : 5.474;
     cell_footprint : "buf";
-    cell_leakage_power : 0.151001;
+    cell_leakage_power : 0.151015;
     leakage_power () {
       when : "!A";
-      value : 0.151001;
+      value : 0.151015;
     }
     leakage_power () {
       when : "A";
-      value : 0.151001;
+      value : 0.151015;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -950,7 +950,7 @@ library (redly_sc7__ff_n40C_1v95) {
   cell (redly_sc7__tiehi_1) {
     area : 3.2844;
     cell_footprint : "tiehi";
-    cell_leakage_power : 0;
+    cell_leakage_power : 5.2432e-08;
     pg_pin (VPWR) {
       pg_type : primary_power;
       voltage_name : VPWR;
@@ -1113,7 +1113,7 @@ library (redly_sc7__ff_n40C_1v95) {
     cell_footprint : "decap";
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : -1.89208e-05;
+    cell_leakage_power : -5.06518e-06;
     pg_pin (VPWR) {
       pg_type : primary_power;
       voltage_name : VPWR;

@@ -358,14 +358,14 @@ library (redly_sc7__ss_100C_1v60) {
   cell (redly_sc7__inv_4) {
     area : 5.474;
     cell_footprint : "inv";
-    cell_leakage_power : 4.14031;
+    cell_leakage_power : 4.14032;
     leakage_power () {
       when : "!A";
-      value : 0.0656544;
+      value : 0.0656658;
     }
     leakage_power () {
       when : "A";
-      value : 8.21496;
+      value : 8.21498;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -509,7 +509,7 @@ library (redly_sc7__ss_100C_1v60) {
     cell_leakage_power : 8.28062;
     leakage_power () {
       when : "!A";
-      value : 0.13132;
+      value : 0.131314;
     }
     leakage_power () {
       when : "A";
@@ -642,7 +642,7 @@ library (redly_sc7__ss_100C_1v60) {
           values ( \
             "-0.00733419, -0.00587691, -0.00517174, -0.00502147, -0.0048613, -0.00461718", \
             "-0.0102802, -0.00787438, -0.00634197, -0.00581384, -0.00554533, -0.00526646", \
-            "-0.00932587, -0.00870274, -0.0070188, -0.00587944, -0.00538034, -0.0050137", \
+            "-0.00932587, -0.00870274, -0.0070188, -0.00587944, -0.00538034, -0.00501371", \
             "-0.00555974, -0.00707099, -0.0070663, -0.00600656, -0.00531584, -0.00485707", \
             "0.0036957, -0.00034308, -0.00374875, -0.00430416, -0.00400749, -0.00367928", \
             "0.0211894, 0.014187, 0.0055771, 0.00109077, -0.000510813, -0.00109958" \
@@ -654,14 +654,14 @@ library (redly_sc7__ss_100C_1v60) {
   cell (redly_sc7__buf_2) {
     area : 5.474;
     cell_footprint : "buf";
-    cell_leakage_power : 4.14034;
+    cell_leakage_power : 4.14035;
     leakage_power () {
       when : "!A";
       value : 4.14035;
     }
     leakage_power () {
       when : "A";
-      value : 4.14034;
+      value : 4.14035;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -802,14 +802,14 @@ library (redly_sc7__ss_100C_1v60) {
   cell (redly_sc7__buf_4) {
     area : 7.6636;
     cell_footprint : "buf";
-    cell_leakage_power : 6.2105;
+    cell_leakage_power : 6.21049;
     leakage_power () {
       when : "!A";
-      value : 8.24784;
+      value : 8.24782;
     }
     leakage_power () {
       when : "A";
-      value : 4.17317;
+      value : 4.17315;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -950,7 +950,7 @@ library (redly_sc7__ss_100C_1v60) {
   cell (redly_sc7__tiehi_1) {
     area : 3.2844;
     cell_footprint : "tiehi";
-    cell_leakage_power : 9.71445e-09;
+    cell_leakage_power : 4.71845e-08;
     pg_pin (VPWR) {
       pg_type : primary_power;
       voltage_name : VPWR;

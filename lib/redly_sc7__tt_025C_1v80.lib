@@ -65,7 +65,7 @@ library (redly_sc7__tt_025C_1v80) {
     cell_leakage_power : 0.172773;
     leakage_power () {
       when : "!A";
-      value : 0.00535885;
+      value : 0.00535887;
     }
     leakage_power () {
       when : "A";
@@ -180,7 +180,7 @@ library (redly_sc7__tt_025C_1v80) {
             "0.0005, 0.003, 0.012, 0.04, 0.1, 0.2" \
           );
           values ( \
-            "0.00523521, 0.00587394, 0.00614844, 0.00622998, 0.0061254, 0.0061344", \
+            "0.00523521, 0.00587394, 0.00614844, 0.00623034, 0.0061254, 0.0061344", \
             "0.00518443, 0.00525778, 0.00571932, 0.00589428, 0.0059202, 0.0059418", \
             "0.00629714, 0.00593048, 0.00576, 0.00589068, 0.005994, 0.0060444", \
             "0.00802701, 0.007564, 0.00684432, 0.00634518, 0.0062352, 0.0062334", \
@@ -213,7 +213,7 @@ library (redly_sc7__tt_025C_1v80) {
     cell_leakage_power : 0.345545;
     leakage_power () {
       when : "!A";
-      value : 0.0107164;
+      value : 0.0107163;
     }
     leakage_power () {
       when : "A";
@@ -328,7 +328,7 @@ library (redly_sc7__tt_025C_1v80) {
             "0.001, 0.006, 0.024, 0.08, 0.2, 0.4" \
           );
           values ( \
-            "0.00890233, 0.00996588, 0.0107213, 0.0108846, 0.0107262, 0.0107424", \
+            "0.00890233, 0.00996588, 0.0107215, 0.0108846, 0.0107262, 0.0107424", \
             "0.0090072, 0.0089523, 0.00994572, 0.010278, 0.010332, 0.0103716", \
             "0.0112707, 0.0105602, 0.0100933, 0.0103392, 0.010521, 0.0106056", \
             "0.0148489, 0.0137831, 0.0123077, 0.0112662, 0.0110286, 0.011007", \
@@ -358,14 +358,14 @@ library (redly_sc7__tt_025C_1v80) {
   cell (redly_sc7__inv_4) {
     area : 5.474;
     cell_footprint : "inv";
-    cell_leakage_power : 0.691071;
+    cell_leakage_power : 0.691083;
     leakage_power () {
       when : "!A";
-      value : 0.0214133;
+      value : 0.0214259;
     }
     leakage_power () {
       when : "A";
-      value : 1.36073;
+      value : 1.36074;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -477,7 +477,7 @@ library (redly_sc7__tt_025C_1v80) {
           );
           values ( \
             "0.0186631, 0.0199811, 0.0215593, 0.0219132, 0.021726, 0.021762", \
-            "0.0179572, 0.0181922, 0.0204962, 0.0212238, 0.0213768, 0.021456", \
+            "0.0179572, 0.0181922, 0.020489, 0.0212238, 0.0213768, 0.021456", \
             "0.0226267, 0.0211405, 0.0204043, 0.0209214, 0.0212904, 0.021456", \
             "0.0297227, 0.0275989, 0.02466, 0.0227286, 0.0223182, 0.022302", \
             "0.0430117, 0.0390694, 0.0336312, 0.0279342, 0.0250146, 0.023868", \
@@ -506,14 +506,14 @@ library (redly_sc7__tt_025C_1v80) {
   cell (redly_sc7__inv_8) {
     area : 9.8532;
     cell_footprint : "inv";
-    cell_leakage_power : 1.38216;
+    cell_leakage_power : 1.38215;
     leakage_power () {
       when : "!A";
-      value : 0.0428486;
+      value : 0.0428422;
     }
     leakage_power () {
       when : "A";
-      value : 2.72147;
+      value : 2.72146;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -625,7 +625,7 @@ library (redly_sc7__tt_025C_1v80) {
           );
           values ( \
             "0.038646, 0.0401886, 0.043146, 0.0438426, 0.043668, 0.043722", \
-            "0.0363911, 0.0379762, 0.0416682, 0.0429876, 0.04329, 0.043434", \
+            "0.0363911, 0.0379762, 0.041652, 0.0429876, 0.04329, 0.043434", \
             "0.0455229, 0.0423027, 0.0413046, 0.0423234, 0.042966, 0.043254", \
             "0.0600379, 0.0555793, 0.0498618, 0.0465426, 0.045918, 0.0459", \
             "0.0866392, 0.0784822, 0.0677628, 0.0572706, 0.052254, 0.050346", \
@@ -641,7 +641,7 @@ library (redly_sc7__tt_025C_1v80) {
           );
           values ( \
             "-0.0105051, -0.00871036, -0.00761575, -0.00745085, -0.00720437, -0.00716526", \
-            "-0.0124316, -0.0112723, -0.00916816, -0.00847238, -0.008264, -0.00816898", \
+            "-0.0124316, -0.0112723, -0.00916816, -0.00847238, -0.008264, -0.00816899", \
             "-0.00910748, -0.0101696, -0.00926446, -0.00814955, -0.00772187, -0.0075395", \
             "0.00375502, -0.00222997, -0.0064782, -0.00695696, -0.00678463, -0.00666797", \
             "0.030089, 0.0191407, 0.00513727, -0.00119736, -0.00296714, -0.00362576", \
@@ -654,14 +654,14 @@ library (redly_sc7__tt_025C_1v80) {
   cell (redly_sc7__buf_2) {
     area : 5.474;
     cell_footprint : "buf";
-    cell_leakage_power : 0.691068;
+    cell_leakage_power : 0.691084;
     leakage_power () {
       when : "!A";
-      value : 0.691069;
+      value : 0.691081;
     }
     leakage_power () {
       when : "A";
-      value : 0.691067;
+      value : 0.691087;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -809,7 +809,7 @@ library (redly_sc7__tt_025C_1v80) {
     }
     leakage_power () {
       when : "A";
-      value : 0.701791;
+      value : 0.701786;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -950,7 +950,7 @@ library (redly_sc7__tt_025C_1v80) {
   cell (redly_sc7__tiehi_1) {
     area : 3.2844;
     cell_footprint : "tiehi";
-    cell_leakage_power : 7.49401e-08;
+    cell_leakage_power : 9.67975e-08;
     pg_pin (VPWR) {
       pg_type : primary_power;
       voltage_name : VPWR;
@@ -1113,7 +1113,7 @@ library (redly_sc7__tt_025C_1v80) {
     cell_footprint : "decap";
     dont_touch : true;
     dont_use : true;
-    cell_leakage_power : -1.0686e-05;
+    cell_leakage_power : 2.10379e-06;
     pg_pin (VPWR) {
       pg_type : primary_power;
       voltage_name : VPWR;

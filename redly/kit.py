@@ -43,7 +43,9 @@ def need_kit():
 
 def run(cmd: list, cwd: Path, stdin: str | None = None, timeout: int = 3600,
         log: Path | None = None) -> str:
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK=PDK)
+    # one thread per tool: ngspice's OpenMP device loop sums in a varying order,
+    # which would make characterisation results differ from run to run
+    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK=PDK, OMP_NUM_THREADS="1")
     p = subprocess.run(cmd, cwd=cwd, input=stdin, text=True, capture_output=True,
                        timeout=timeout, env=env)
     out = p.stdout + p.stderr

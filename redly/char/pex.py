@@ -34,4 +34,88 @@ def extract(gds: Path, cells: list[str], outdir: Path, tag: str = "pex") -> dict
     missing = [c for c, p in paths.items() if not p.exists()]
     if missing:
         raise kit.ToolError(f"Magic wrote no parasitic netlist for {missing}; see {work}")
+    for p in paths.values():
+        p.write_text(canonical(p.read_text()))
     return paths
+
+
+def canonical(text: str) -> str:
+    """The same parasitic netlist whatever order Magic wrote it in.
+
+    Magic numbers the pieces of a net (A.t3, Y.n1 ...) and orders elements
+    by memory address, so two extractions of one layout differ in names and
+    order, and ngspice's sums round differently.  Here every internal node
+    is named by its net and its place in the network (colour refinement
+    from the ports and net names), and the elements are sorted, so equal
+    layouts give equal netlists and equal simulations.
+    """
+    import hashlib
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.strip())
+    head = next(i for i, l in enumerate(lines) if l.lower().startswith(".subckt"))
+    sub = lines[head].split()
+    cell, ports = sub[1], sub[2:]
+    elems = []
+    for l in lines[head + 1:]:
+        if not l or l.startswith("*") or l.lower().startswith(".ends"):
+            continue
+        f = l.split()
+        kind = f[0][0].upper()
+        if kind == "X":
+            nets = f[1:5]
+            rest = " ".join(f[5:])
+        elif kind in "RC":
+            nets = f[1:3]
+            rest = " ".join(f[3:])
+        else:
+            raise ValueError(f"unexpected element in extracted netlist: {l}")
+        elems.append((kind, nets, rest))
+    nodes = sorted({n for _, ns, _ in elems for n in ns} | set(ports))
+    label = {n: (n if n in ports else "int:" + n.split(".")[0]) for n in nodes}
+    touching = {n: [] for n in nodes}
+    for e in elems:
+        for i, n in enumerate(e[1]):
+            touching[n].append((e, i))
+
+    def h(s: str) -> str:
+        return hashlib.sha1(s.encode()).hexdigest()[:16]
+
+    for _ in range(12):
+        new = {}
+        for n in nodes:
+            sig = []
+            for (kind, ns, rest), i in touching[n]:
+                others = [label[m] for j, m in enumerate(ns) if j != i]
+                if kind in "RC":
+                    i, others = 0, sorted(others)
+                sig.append(f"{kind}|{rest}|{i}|{'/'.join(others)}")
+            new[n] = label[n] if n in ports else h(label[n] + "#" + "&".join(sorted(sig)))
+        if len(set(new.values())) == len(set(label.values())):
+            label = new
+            break
+        label = new
+    name = {}
+    for base in sorted({n.split(".")[0] for n in nodes if n not in ports}):
+        group = sorted((label[n], n) for n in nodes if n not in ports and n.split(".")[0] == base)
+        for k, (_, n) in enumerate(group):
+            name[n] = f"{base}.c{k}"
+    name.update({p: p for p in ports})
+    body = []
+    for kind, ns, rest in elems:
+        ms = [name[n] for n in ns]
+        if kind in "RC":
+            ms = sorted(ms)
+        body.append((kind, " ".join(ms), rest))
+    body.sort()
+    count = {}
+    out = [f"* {cell}: Magic parasitic extraction, canonical order (redly)",
+           f".subckt {cell} {' '.join(ports)}"]
+    for kind, ms, rest in body:
+        count[kind] = count.get(kind, -1) + 1
+        out.append(f"{kind}{count[kind]} {ms} {rest}")
+    out += [".ends", ""]
+    return "\n".join(out)
