@@ -5,7 +5,7 @@ PY     := $(VENV)/bin/python
 REDLY  := $(VENV)/bin/redly
 OUT    ?= build
 
-.PHONY: all lib test drc lvs unit area update clean
+.PHONY: all lib test drc lvs func sta resim char compare unit area update clean
 
 all: lib
 
@@ -29,13 +29,33 @@ drc: lib
 lvs: lib
 	$(REDLY) check lvs --out $(OUT) --report reports/lvs.txt
 
+# function against the Verilog models at tt and ss (needs the views: lib)
+func: lib
+	$(REDLY) check func --out $(OUT) --report reports/function.txt
+
+# OpenSTA reads every committed Liberty file and times a chain of cells
+sta: $(VENV)/.installed
+	$(REDLY) check sta --out $(OUT) --report reports/sta.txt
+
+# one arc per cell re-simulated against the committed tt Liberty
+resim: lib
+	$(REDLY) check resim --out $(OUT) --report reports/resim.txt
+
+# characterise every corner into lib/*.lib, then the report beside sky130_fd_sc_hd
+char: lib
+	$(REDLY) char --out $(OUT)
+	$(REDLY) compare --out $(OUT) > /dev/null
+
+compare: lib
+	$(REDLY) compare --out $(OUT) > /dev/null
+
 unit: $(VENV)/.installed
 	$(PY) -m pytest -q tests
 
 area: $(VENV)/.installed
 	$(REDLY) report area --out reports/area.md > /dev/null
 
-test: drc lvs unit
+test: drc lvs func sta resim unit
 
 # copy the small views that are committed (the library LEF) from a fresh build
 update: lib

@@ -491,16 +491,16 @@ MACRO redly_sc7__tiehi_1
   CLASS CORE TIEHIGH ;
   FOREIGN redly_sc7__tiehi_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 1.380 BY 2.380 ;
+  SIZE 4.140 BY 2.380 ;
   SYMMETRY X Y ;
   SITE redly_sc7_site ;
   PIN HI
-    ANTENNADIFFAREA 0.1113 ;
+    ANTENNADIFFAREA 0.8848 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 1.445 0.775 2.035 ;
+        RECT 0.605 0.945 0.775 2.005 ;
     END
   END HI
   PIN VGND
@@ -509,7 +509,7 @@ MACRO redly_sc7__tiehi_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 1.380 0.240 ;
+        RECT 0.000 -0.240 4.140 0.240 ;
     END
   END VGND
   PIN VNB
@@ -517,7 +517,7 @@ MACRO redly_sc7__tiehi_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 1.380 1.130 ;
+        RECT 0.000 0.000 4.140 1.130 ;
     END
   END VNB
   PIN VPB
@@ -525,7 +525,7 @@ MACRO redly_sc7__tiehi_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.130 1.570 2.380 ;
+        RECT -0.190 1.130 4.330 2.380 ;
     END
   END VPB
   PIN VPWR
@@ -534,19 +534,30 @@ MACRO redly_sc7__tiehi_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.140 1.380 2.620 ;
+        RECT 0.000 2.140 4.140 2.620 ;
     END
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 1.380 0.085 ;
-      RECT 0.000 2.295 1.380 2.465 ;
+      RECT 0.000 -0.085 4.140 0.085 ;
+      RECT 0.000 2.295 4.140 2.465 ;
       RECT 0.095 0.945 0.425 1.115 ;
       RECT 0.175 0.345 0.345 0.675 ;
       RECT 0.175 0.345 0.345 1.115 ;
-      RECT 0.175 1.835 0.345 2.380 ;
+      RECT 0.175 1.495 0.345 2.380 ;
       RECT 0.605 0.000 0.775 0.545 ;
-      RECT 0.605 1.705 0.775 2.035 ;
+      RECT 0.605 0.945 3.355 1.115 ;
+      RECT 0.605 1.335 0.775 2.005 ;
+      RECT 1.035 1.495 1.205 2.380 ;
+      RECT 1.465 0.945 1.635 2.005 ;
+      RECT 1.465 1.335 1.635 2.005 ;
+      RECT 1.895 1.495 2.065 2.380 ;
+      RECT 2.325 0.945 2.495 2.005 ;
+      RECT 2.325 1.335 2.495 2.005 ;
+      RECT 2.755 1.495 2.925 2.380 ;
+      RECT 3.185 0.945 3.355 2.005 ;
+      RECT 3.185 1.335 3.355 2.005 ;
+      RECT 3.615 1.495 3.785 2.380 ;
   END
 END redly_sc7__tiehi_1
 
@@ -554,16 +565,16 @@ MACRO redly_sc7__tielo_1
   CLASS CORE TIELOW ;
   FOREIGN redly_sc7__tielo_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 1.380 BY 2.380 ;
+  SIZE 2.300 BY 2.380 ;
   SYMMETRY X Y ;
   SITE redly_sc7_site ;
   PIN LO
-    ANTENNADIFFAREA 0.1113 ;
+    ANTENNADIFFAREA 0.2912 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.345 0.775 0.675 ;
+        RECT 0.605 0.445 0.775 1.115 ;
     END
   END LO
   PIN VGND
@@ -572,7 +583,7 @@ MACRO redly_sc7__tielo_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 1.380 0.240 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
     END
   END VGND
   PIN VNB
@@ -580,7 +591,7 @@ MACRO redly_sc7__tielo_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 1.380 1.130 ;
+        RECT 0.000 0.000 2.300 1.130 ;
     END
   END VNB
   PIN VPB
@@ -588,7 +599,7 @@ MACRO redly_sc7__tielo_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.130 1.570 2.380 ;
+        RECT -0.190 1.130 2.490 2.380 ;
     END
   END VPB
   PIN VPWR
@@ -597,18 +608,24 @@ MACRO redly_sc7__tielo_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.140 1.380 2.620 ;
+        RECT 0.000 2.140 2.300 2.620 ;
     END
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 1.380 0.085 ;
-      RECT 0.000 2.295 1.380 2.465 ;
+      RECT 0.000 -0.085 2.300 0.085 ;
+      RECT 0.000 2.295 2.300 2.465 ;
       RECT 0.095 0.945 0.425 1.115 ;
       RECT 0.175 0.000 0.345 0.545 ;
       RECT 0.175 0.945 0.345 2.035 ;
       RECT 0.175 1.705 0.345 2.035 ;
+      RECT 0.605 0.445 0.775 0.775 ;
+      RECT 0.605 0.945 1.635 1.115 ;
       RECT 0.605 1.835 0.775 2.380 ;
+      RECT 1.035 0.000 1.205 0.545 ;
+      RECT 1.465 0.445 1.635 0.775 ;
+      RECT 1.465 0.445 1.635 1.115 ;
+      RECT 1.895 0.000 2.065 0.545 ;
   END
 END redly_sc7__tielo_1
 

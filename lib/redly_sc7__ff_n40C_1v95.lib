@@ -948,9 +948,9 @@ library (redly_sc7__ff_n40C_1v95) {
     }
   }
   cell (redly_sc7__tiehi_1) {
-    area : 3.2844;
+    area : 9.8532;
     cell_footprint : "tiehi";
-    cell_leakage_power : 5.2432e-08;
+    cell_leakage_power : 1.45068e-05;
     pg_pin (VPWR) {
       pg_type : primary_power;
       voltage_name : VPWR;
@@ -975,9 +975,9 @@ library (redly_sc7__ff_n40C_1v95) {
     }
   }
   cell (redly_sc7__tielo_1) {
-    area : 3.2844;
+    area : 5.474;
     cell_footprint : "tielo";
-    cell_leakage_power : -5.07408e-09;
+    cell_leakage_power : -7.27284e-08;
     pg_pin (VPWR) {
       pg_type : primary_power;
       voltage_name : VPWR;

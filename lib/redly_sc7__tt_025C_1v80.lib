@@ -948,9 +948,9 @@ library (redly_sc7__tt_025C_1v80) {
     }
   }
   cell (redly_sc7__tiehi_1) {
-    area : 3.2844;
+    area : 9.8532;
     cell_footprint : "tiehi";
-    cell_leakage_power : 9.67975e-08;
+    cell_leakage_power : 2.83289e-06;
     pg_pin (VPWR) {
       pg_type : primary_power;
       voltage_name : VPWR;
@@ -975,9 +975,9 @@ library (redly_sc7__tt_025C_1v80) {
     }
   }
   cell (redly_sc7__tielo_1) {
-    area : 3.2844;
+    area : 5.474;
     cell_footprint : "tielo";
-    cell_leakage_power : 7.33788e-08;
+    cell_leakage_power : 3.1225e-08;
     pg_pin (VPWR) {
       pg_type : primary_power;
       voltage_name : VPWR;

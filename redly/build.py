@@ -42,10 +42,20 @@ def resolve(names) -> list[str]:
     return [L.lookup(n).name for n in names]
 
 
+def timing() -> dict:
+    """The committed tt Liberty, summarised, or nothing before the first characterisation."""
+    from .char.corners import get
+    from .char.run import liberty_path
+    from .views import liberty
+    path = liberty_path(get("tt"))
+    return liberty.summary(path) if path.exists() else {}
+
+
 def build(names, out: Path, pictures: bool = True) -> list:
     names = resolve(names)
     out = Path(out)
     cvs = [L.build(n) for n in names]
+    tim = timing()
     n = len(cvs) + 2
     for i, cv in enumerate(cvs, 1):
         progress(i, n, f"{cv.name}: gds lef v cdl")
@@ -53,19 +63,20 @@ def build(names, out: Path, pictures: bool = True) -> list:
         d.mkdir(parents=True, exist_ok=True)
         gds.write([cv], d / f"{cv.name}.gds")
         write_text(d / f"{cv.name}.lef", lef.single(cv))
-        write_text(d / f"{cv.name}.v", netlist.verilog(cv))
+        write_text(d / f"{cv.name}.v", netlist.verilog(cv, tim.get(cv.name, {}).get("arcs")))
         write_text(d / f"{cv.name}.cdl", netlist.cdl(cv))
     progress(n - 1, n, "library: gds lef v cdl, Magic .mag")
     lib = out / "lib"
     lib.mkdir(parents=True, exist_ok=True)
     gds.write(cvs, lib / f"{T.LIB}.gds")
     write_text(lib / f"{T.LIB}.lef", lef.library(cvs))
-    write_text(lib / f"{T.LIB}.v", netlist.verilog_library(cvs))
+    write_text(lib / f"{T.LIB}.v", netlist.verilog_library(cvs, tim))
     write_text(lib / f"{T.LIB}.cdl", netlist.cdl_library(cvs))
     write_mag(lib / f"{T.LIB}.gds", [cv.name for cv in cvs], out / "cells")
     progress(n, n, "datasheets" + (" with pictures" if pictures else ""))
+    chars = datasheet.characterised()
     for cv in cvs:
-        datasheet.write(cv, out / "cells" / cv.name, picture=pictures)
+        datasheet.write(cv, out / "cells" / cv.name, picture=pictures, extra=chars.get(cv.name, ""))
     return cvs
 
 

@@ -17,7 +17,8 @@ def main(argv=None):
     d = sub.add_parser("datasheet", help="print a cell's datasheet (Markdown)")
     d.add_argument("cell")
     c = sub.add_parser("check", help="run a check: drc, lvs")
-    c.add_argument("what", choices=["drc", "lvs"])
+    c.add_argument("what", choices=["drc", "lvs", "func", "sta", "resim"])
+    c.add_argument("--liberty", type=Path, help="resim: the Liberty file to hold the cells against")
     c.add_argument("cells", nargs="*")
     c.add_argument("--out", default="build", type=Path)
     c.add_argument("--report", type=Path)
@@ -25,6 +26,9 @@ def main(argv=None):
     ch.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     ch.add_argument("--out", default="build", type=Path)
     ch.add_argument("--jobs", type=int, default=2)
+    cp = sub.add_parser("compare", help="our cells beside sky130_fd_sc_hd on one bench")
+    cp.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    cp.add_argument("--out", default="build", type=Path)
     r = sub.add_parser("report", help="write a short report: area")
     r.add_argument("what", choices=["area"])
     r.add_argument("--out", type=Path)
@@ -51,6 +55,9 @@ def main(argv=None):
                 from .char.corners import get
                 get(c)
             char_run.run(args.out, args.corners, jobs=args.jobs)
+        elif args.cmd == "compare":
+            from .char import compare
+            print(compare.run(args.out, args.corners))
         elif args.cmd == "report":
             from . import reports
             text = reports.area()
@@ -64,9 +71,18 @@ def main(argv=None):
             if args.what == "drc":
                 from .checks import drc
                 ok = drc.run(names, args.out, args.report)
-            else:
+            elif args.what == "lvs":
                 from .checks import lvs
                 ok = lvs.run(names, args.out, args.report)
+            else:
+                from .char import checks
+                if args.what == "func":
+                    ok = checks.func(names, args.out, args.report)
+                elif args.what == "sta":
+                    ok = checks.sta(args.out, args.report)
+                else:
+                    ok = checks.resim_check(args.out, args.report, liberty=args.liberty,
+                                            names=names if args.cells else None)
             sys.exit(0 if ok else 1)
     except (DesignError, ToolError) as e:
         print(f"redly: error: {e}", file=sys.stderr)

@@ -240,13 +240,23 @@ class Canvas:
             p = [None] * len(n)
         if len(n) != len(p):
             raise DesignError(f"{self.name}: n and p rows differ in length")
-        xs = [s(x0)]
-        for i in range(1, len(n)):
-            step = 0.0
-            for row in (n, p):
-                step = max(step, _half(row[i - 1], row[i]) + _half(row[i], row[i - 1])
-                           + getattr(row[i], "pre", 0.0))
-            xs.append(s(xs[-1] + step))
+        xs = []
+        last = {"n": None, "p": None}        # index of each row's previous item
+        for i in range(len(n)):
+            x = s(x0) if i == 0 else xs[-1]
+            for row, rn in ((n, "n"), (p, "p")):
+                it, j = row[i], last[rn]
+                if it is None:
+                    continue
+                if j is not None:
+                    prev = row[j]
+                    if j < i - 1:       # a diffusion break between them
+                        need = _end_ext(prev) + T.DIFF_S + _end_ext(it)
+                    else:
+                        need = _half(prev, it) + _half(it, prev)
+                    x = max(x, xs[j] + need + getattr(it, "pre", 0.0))
+                last[rn] = i
+            xs.append(s(x))
         for row, rowname in ((n, "n"), (p, "p")):
             for it, x in zip(row, xs):
                 if it is not None:

@@ -141,7 +141,7 @@ class LoopDeck:
         self.lines.append(text)
 
     def step(self, params: dict, analysis: str, measures: list[str], keys: list[str]):
-        """`analysis`: 'op' or 'tran <tstop_ns>'; `measures`: ngspice meas
+        """`analysis`: 'op', 'ac <freq>' or 'tran <tstop_ns>'; `measures`: ngspice meas
         commands naming `keys`, echoed back."""
         self.steps.append((params, analysis, measures, keys))
 
@@ -156,11 +156,14 @@ class LoopDeck:
         for i, (params, analysis, measures, keys) in enumerate(self.steps):
             out += [f"alterparam {k}={v:.6g}" for k, v in params.items()]
             out.append("reset")
-            if analysis == "op":
-                out.append("op")
-            else:
+            if analysis.startswith("tran"):
                 tstop = float(analysis.split()[1])
                 out.append(f"tran 10p {tstop:.4g}n 0 20p")
+            elif analysis.startswith("ac"):
+                f = analysis.split()[1]
+                out.append(f"ac lin 1 {f} {f}")
+            else:
+                out.append(analysis)
             out += measures
             out.append(f"echo \"@@ {i} " + " ".join(f"{k}=$&{k}" for k in keys) + "\"")
             if analysis != "op":

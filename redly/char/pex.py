@@ -66,8 +66,10 @@ def canonical(text: str) -> str:
         f = l.split()
         kind = f[0][0].upper()
         if kind == "X":
-            nets = f[1:5]
-            rest = " ".join(f[5:])
+            # terminals run up to the model name, the word before the first parameter
+            k = next((i for i, w in enumerate(f) if "=" in w), len(f)) - 1
+            nets = f[1:k]
+            rest = " ".join(f[k:])
         elif kind in "RC":
             nets = f[1:3]
             rest = " ".join(f[3:])
@@ -119,3 +121,22 @@ def canonical(text: str) -> str:
         out.append(f"{kind}{count[kind]} {ms} {rest}")
     out += [".ends", ""]
     return "\n".join(out)
+
+
+def poly_resistors_as_r(text: str) -> str:
+    """The combined model library has no subcircuit for the generic poly
+    resistor the kit's tie cell uses: write it as a plain resistor of the
+    kit's typical poly sheet resistance (rp1 in libs.tech/ngspice/r+c)."""
+    import re
+    src = (kit.TECH / "ngspice" / "r+c" / "res_typical__cap_typical.spice").read_text()
+    rsh = float(re.search(r"rp1\s*=\s*([\d.]+)", src).group(1))
+    out = []
+    for line in text.splitlines():
+        f = line.split()
+        if f and f[0].upper().startswith("X") and "sky130_fd_pr__res_generic_po" in f:
+            k = f.index("sky130_fd_pr__res_generic_po")
+            par = dict(w.split("=") for w in f[k + 1:])
+            r = rsh * float(par["l"]) / float(par["w"])
+            line = f"Rpoly{f[0][1:]} {' '.join(f[1:k])} {r:.6g}"
+        out.append(line)
+    return "\n".join(out) + "\n"

@@ -93,7 +93,13 @@ def draw_decap(spec: CellSpec) -> Canvas:
     return cv
 
 
+# stated figures the function check holds each decap to, at every corner:
+# capacitance at 1 MHz between VPWR and VGND, and leakage at the corner's VDD
+DECAP_STATED = {4: dict(c_min=9.5e-15, leak_max=1e-9), 8: dict(c_min=28e-15, leak_max=1e-9)}
+
+
 def decap_specs():
     for d in (4, 8):
         yield CellSpec("decap", d, draw_decap, kind="decap",
-                       description=f"Decoupling capacitor, {d} sites")
+                       description=f"Decoupling capacitor, {d} sites",
+                       params=DECAP_STATED[d])

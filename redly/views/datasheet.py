@@ -52,3 +52,40 @@ def write(cv, d: Path, picture: bool = True, extra: str = ""):
     if picture:
         from . import picture as pic
         pic.render(d / f"{cv.name}.gds", cv.name, d / f"{cv.name}.png")
+
+
+def characterised() -> dict[str, str]:
+    """Per cell, the datasheet's table of characterised figures from the
+    committed Liberty files (tt and ss), or nothing before characterisation."""
+    from ..char.corners import get
+    from ..char.run import liberty_path
+    from . import liberty
+    sums = {}
+    for c in ("tt", "ss"):
+        p = liberty_path(get(c))
+        if p.exists():
+            sums[get(c).name] = liberty.summary(p)
+    if not sums:
+        return {}
+    out = {}
+    for cell in next(iter(sums.values())):
+        lines = ["Characterised (Liberty, from ngspice on the extracted layout):", "",
+                 "| corner | input cap (fF) | leakage (nW) | arc | delay rise / fall (ns) | transition rise / fall (ns) |",
+                 "|---|---|---|---|---|---|"]
+        for corner, s in sums.items():
+            d = s.get(cell)
+            if d is None:
+                continue
+            caps = ", ".join(f"{p} {c * 1e3:.2f}" for p, c in d["caps"].items()) or "-"
+            leak = f"{float(d['leakage']):.4f}" if d["leakage"] is not None else "-"
+            arcs = d["arcs"] or [None]
+            for a in arcs:
+                if a is None:
+                    lines.append(f"| {corner} | {caps} | {leak} | - | - | - |")
+                    continue
+                name = f"{a['from']}->{a['to']}" + (f" when {a['when']}" if a["when"] else "")
+                lines.append(f"| {corner} | {caps} | {leak} | {name} (slew {a['slew']} ns, load {a['load'] * 1e3:g} fF) | "
+                             f"{a['cell_rise']:.4f} / {a['cell_fall']:.4f} | "
+                             f"{a['rise_transition']:.4f} / {a['fall_transition']:.4f} |")
+        out[cell] = "\n".join(lines)
+    return out

@@ -152,3 +152,32 @@ def cell(cv, d: dict | None, corner: Corner) -> Group:
 def text(corner: Corner, cells: list, data: dict) -> str:
     return "/* redly_sc7 at %s: characterised by redly from ngspice runs on Magic-extracted netlists */\n" % (
         corner.name) + str(library(corner, cells, data)) + "\n"
+
+
+REF_POINT = (2, 2)      # (slew, load) index quoted in Verilog specify blocks and datasheets
+
+
+def summary(path) -> dict:
+    """Per cell, from a written Liberty file: pin capacitances (pF), leakage
+    (nW) and each arc's delays and transitions (ns) at REF_POINT."""
+    from pathlib import Path
+    from liberty.parser import parse_liberty
+    lib = parse_liberty(Path(path).read_text())
+    out = {}
+    for c in lib.get_groups("cell"):
+        d = {"caps": {}, "arcs": [], "leakage": c["cell_leakage_power"]}
+        for pin in c.get_groups("pin"):
+            if pin["capacitance"] is not None:
+                d["caps"][pin.args[0]] = float(pin["capacitance"])
+            for t in pin.get_groups("timing"):
+                arc = {"from": t["related_pin"].value, "to": pin.args[0],
+                       "when": t["when"].value if t["when"] else "",
+                       "sdf_cond": t["sdf_cond"].value if t["sdf_cond"] else ""}
+                for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    tab = t.get_groups(k)[0]
+                    arc[k] = float(tab.get_array("values")[REF_POINT])
+                    arc["slew"] = float(tab["index_1"][0].value.split(",")[REF_POINT[0]])
+                    arc["load"] = float(tab["index_2"][0].value.split(",")[REF_POINT[1]])
+                d["arcs"].append(arc)
+        out[c.args[0]] = d
+    return out

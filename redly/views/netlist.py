@@ -38,9 +38,11 @@ def cdl_library(cvs) -> str:
     return "* redly_sc7 netlists (CDL)\n\n" + "\n".join(cdl(cv) for cv in cvs)
 
 
-def verilog(cv, delays: dict | None = None) -> str:
-    """Behavioural model with a specify block.  `delays` maps (in, out) to
-    (rise, fall) in ns from the Liberty; without it the paths carry 0."""
+def verilog(cv, arcs: list | None = None) -> str:
+    """Behavioural model with a specify block.  `arcs` are the cell's
+    characterised arcs (views.liberty.summary) whose delays (ns) the paths
+    carry, conditional ones under their sdf_cond; without them the paths
+    carry 0 until the cell is characterised."""
     spec = cv.spec
     sig = list(spec.inputs) + list(spec.outputs)
     power = [p for p in POWER if p in cv.pins]
@@ -65,15 +67,21 @@ def verilog(cv, delays: dict | None = None) -> str:
     paths = [(i, o) for o in spec.outputs for i in spec.inputs]
     if paths:
         out.append("    specify")
-        for i, o in paths:
-            r, f = (delays or {}).get((i, o), (0.0, 0.0))
-            out.append(f"        ({i} => {o}) = ({r:.4f}, {f:.4f});")
+        if arcs:
+            for a in arcs:
+                cond = f"if ({a['sdf_cond']}) " if a["sdf_cond"] else ""
+                out.append(f"        {cond}({a['from']} => {a['to']}) = "
+                           f"({a['cell_rise']:.4f}, {a['cell_fall']:.4f});")
+        else:
+            for i, o in paths:
+                out.append(f"        ({i} => {o}) = (0.0, 0.0);")
         out.append("    endspecify")
     out.append("endmodule")
     out.append("`endcelldefine")
     return "\n".join(out) + "\n"
 
 
-def verilog_library(cvs, delays: dict | None = None) -> str:
-    head = "// redly_sc7 behavioural models; times in ns\n`timescale 1ns/1ps\n\n"
-    return head + "\n".join(verilog(cv, (delays or {}).get(cv.name)) for cv in cvs)
+def verilog_library(cvs, timing: dict | None = None) -> str:
+    head = ("// redly_sc7 behavioural models; path delays in ns from the tt Liberty\n"
+            "`timescale 1ns/1ps\n\n")
+    return head + "\n".join(verilog(cv, (timing or {}).get(cv.name, {}).get("arcs")) for cv in cvs)

@@ -1,0 +1,88 @@
+"""The characterisation checks `make test` runs: function against the
+Verilog models, OpenSTA reading the Liberty, and the one-arc re-simulation."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from .. import kit, template as T
+from .. import library as L
+from ..build import publish
+from . import corners as C, function, resim
+from .run import liberty_path, ours
+
+
+def func(names, out: Path, report=None, corner_names=("tt", "ss")) -> bool:
+    out = Path(out)
+    nets = ours(out, names)
+    models = {n: out / "cells" / n / f"{n}.v" for n in names}
+    missing = [str(p) for p in models.values() if not p.exists()]
+    if missing:
+        raise kit.ToolError(f"Verilog models missing ({missing[0]} ...): run 'redly build' (make) first")
+    rows = function.run(nets, models, corner_names, out / "char" / "func", names=names)
+    lines = ["# Function: ngspice on the extracted netlists against the Verilog models (Icarus),",
+             "# full swing within 10 % of the rails; stated tests for tie, decap, fill and tap cells", "",
+             f"{'cell':24s} {'corner':14s} result"]
+    for cell, corner, ok, detail in rows:
+        lines.append(f"{cell.split('__')[1]:24s} {corner:14s} {'pass' if ok else 'FAIL'}  {detail}")
+    ok = all(r[2] for r in rows)
+    lines += ["", "result: " + ("all pass" if ok else "FAILURES")]
+    publish(lines, report)
+    return ok
+
+
+def sta(out: Path, report=None, corner_names=("tt", "ss", "ff")) -> bool:
+    """OpenSTA reads every Liberty file; any warning or error fails; and it
+    times a path through a chain of our cells."""
+    kit.need("sta")
+    work = (Path(out) / "char" / "sta").resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    chain = work / "chain.v"
+    chain.write_text("module chain (input a, output y);\n  wire n1, n2, n3;\n"
+                     f"  {T.LIB}__inv_1 u1 (.A(a), .Y(n1));\n"
+                     f"  {T.LIB}__buf_2 u2 (.A(n1), .X(n2));\n"
+                     f"  {T.LIB}__inv_4 u3 (.A(n2), .Y(n3));\n"
+                     f"  {T.LIB}__buf_4 u4 (.A(n3), .X(y));\nendmodule\n")
+    lines = ["# OpenSTA: every Liberty file read without a warning; a path through inv_1, buf_2, inv_4, buf_4", ""]
+    ok = True
+    for cn in corner_names:
+        lib = liberty_path(C.get(cn))
+        tcl = work / f"sta_{cn}.tcl"
+        tcl.write_text(f"read_liberty {lib}\nread_verilog {chain}\nlink_design chain\n"
+                       "set_input_transition 0.1 [get_ports a]\nset_load 0.02 [get_ports y]\n"
+                       "report_checks -from [get_ports a] -to [get_ports y] -unconstrained -digits 4\n")
+        text = kit.run(["sta", "-no_init", "-exit", str(tcl)], work)
+        noise = [l for l in text.splitlines() if re.search(r"warning|error", l, re.I)]
+        arrival = re.search(r"([\d.]+)\s+data arrival time", text)
+        good = not noise and arrival is not None
+        ok &= good
+        lines.append(f"{lib.name:36s} {'read clean' if not noise else 'WARNINGS'}; "
+                     f"path a->y {arrival.group(1) + ' ns' if arrival else 'NOT REPORTED'}")
+        lines += [f"    {l}" for l in noise[:10]]
+    lines += ["", "result: " + ("clean" if ok else "FAILURES")]
+    publish(lines, report)
+    return ok
+
+
+def resim_check(out: Path, report=None, liberty: Path | None = None, corner_name: str = "tt",
+                names=None) -> bool:
+    corner = C.get(corner_name)
+    liberty = Path(liberty or liberty_path(corner))
+    nets = ours(Path(out), names or L.names())
+    rows = resim.run(liberty, nets, corner, Path(out) / "char", names=names)
+    lines = [f"# One arc per cell re-simulated at {corner.name} against {liberty.name} "
+             f"(table point slew index {resim.POINT[0]}, load index {resim.POINT[1]}; "
+             f"limit {resim.TOLERANCE:.0%})", "",
+             f"{'cell':14s} {'arc':10s} {'table':16s} {'liberty':>9s} {'ngspice':>9s} {'error':>7s}"]
+    ok = True
+    for cell, arc, table, lib_v, sim_v, err in rows:
+        bad = err > resim.TOLERANCE
+        ok &= not bad
+        lines.append(f"{cell.split('__')[1]:14s} {arc:10s} {table:16s} {lib_v:9.4f} {sim_v:9.4f} "
+                     f"{err:7.1%}{'  OUT OF LIMIT' if bad else ''}")
+    checked = {r[0] for r in rows}
+    lines += ["", "cells without timing arcs (tie, tap, fill, decap): " +
+              ", ".join(n.split("__")[1] for n in (names or L.names()) if n not in checked)]
+    lines += ["", "result: " + ("within limit" if ok else "OUT OF LIMIT")]
+    publish(lines, report)
+    return ok

@@ -1,0 +1,39 @@
+"""Characterisation checks shown to bite: a Liberty copy with one delay halved
+fails the one-arc re-simulation, and a cell held against the wrong Verilog
+model fails the function check.  Needs the built library (make lib)."""
+from pathlib import Path
+
+import pytest
+
+from redly import library as L
+from redly.char import checks, corners, function, resim, run
+
+ROOT = Path(__file__).resolve().parents[1]
+OUT = ROOT / "build"
+TT = run.liberty_path(corners.get("tt"))
+
+pytestmark = pytest.mark.skipif(not (OUT / "lib" / "redly_sc7.gds").exists(),
+                                reason="needs the built library: make lib")
+
+
+def test_halved_delay_is_caught(tmp_path):
+    cell = L.lookup("inv_2").name
+    bad = resim.halve(TT, tmp_path / "halved.lib", cell)
+    assert not checks.resim_check(OUT, liberty=bad, names=[cell])
+    assert checks.resim_check(OUT, liberty=TT, names=[cell])
+    rows = resim.run(bad, run.ours(OUT, [cell]), corners.get("tt"), tmp_path, names=[cell])
+    errs = {table: err for _, _, table, _, _, err in rows}
+    assert errs["cell_rise"] == pytest.approx(1.0, abs=0.01)      # the table says half of what it does
+    assert errs["cell_fall"] < resim.TOLERANCE
+
+
+def test_function_check_fails_against_the_wrong_model(tmp_path):
+    inv, buf = L.lookup("inv_1"), L.lookup("buf_2")
+    nets = run.ours(OUT, [inv.name])
+    model = tmp_path / "inv_as_buf.v"
+    model.write_text((OUT / "cells" / buf.name / f"{buf.name}.v").read_text()
+                     .replace(buf.name, inv.name).replace("X", "Y"))
+    problems = function.logic_check(inv, nets[inv.name], model, corners.get("tt"), tmp_path)
+    assert problems and all("model says" in p for p in problems)
+    good = OUT / "cells" / inv.name / f"{inv.name}.v"
+    assert function.logic_check(inv, nets[inv.name], good, corners.get("tt"), tmp_path) == []
