@@ -20,8 +20,13 @@ LVS against a hand-written netlist, and written in every view.
 | `make drc` | Magic `drc(full)` and KLayout `sky130A_mr.drc` on every cell between two taps and on the abutment array; writes `reports/drc.txt` |
 | `make lvs` | Magic extraction + netgen against `tests/cases/*.cdl`; writes `reports/lvs.txt` |
 | `make unit` | pytest: refusal of bad requests, byte stability, committed LEF, pin grid, planted faults |
+| `make func` | ngspice on the extracted netlists against the Verilog models (Icarus), tt and ss; `reports/function.txt` |
+| `make sta` | OpenSTA reads every Liberty file without a warning and times a chain of cells; `reports/sta.txt` |
+| `make resim` | one arc per cell re-simulated against the committed tt Liberty (limit 10 %); `reports/resim.txt` |
+| `make char` | characterisation: extraction, ngspice at tt, ss and ff, `lib/*.lib`, then `make compare` |
+| `make compare` | `reports/compare.md` and `compare_delay.png`: every cell beside its sky130_fd_sc_hd peer |
 | `make area` | `reports/area.md`: cell areas beside sky130_fd_sc_hd |
-| `make update` | copy the committed view (`lib/redly_sc7.lef`) from a fresh build |
+| `make update` | copy the committed LEF (`lib/redly_sc7.lef`) from a fresh build (`make char` writes the Liberty files itself) |
 
 The `redly` command (`.venv/bin/python -m redly`, or `redly` once the package
 is installed) does the same steps one at a time:
@@ -55,6 +60,34 @@ GDS, `.mag`, pictures and check outputs stay in `build/`.
 | `redly_sc7__tap_1` | nwell to VPWR, substrate to VGND | 1 |
 | `redly_sc7__fill_N` | filler | 1, 2, 4 |
 | `redly_sc7__decap_N` | decoupling capacitor | 4, 8 |
+
+## Characterisation
+
+Every simulation runs on Magic's parasitic extraction (R and C:
+`extract do resistance`, `extresist`, `ext2spice cthresh 0`), never on the
+schematic.  Magic names the pieces of a net and orders elements by memory
+address, so `redly/char/pex.py` rewrites each netlist in a canonical order;
+with ngspice held to one thread, the Liberty files repeat byte for byte.
+
+- Corners (kit model sections of `libs.tech/combined/sky130.lib.spice`):
+  `tt_025C_1v80`, `ss_100C_1v60`, `ff_n40C_1v95`; one Liberty file each,
+  `lib/redly_sc7__<corner>.lib` (committed).
+- NLDM tables 6 x 6: input transition 0.01–1.5 ns (20–80 %), load
+  0.0005–0.2 pF times the drive; delays 50–50 %.  Each point is one
+  transient of the cell with an ideal ramp and an ideal load, all points of a
+  cell in one ngspice session (`alterparam` + `reset`), two sessions at a time.
+- Pin capacitance from the input charge; internal energy per transition
+  (supply energy less C·V² of the load on a rising output); leakage per
+  input state with `when`; `dont_touch`/`dont_use` on tap, fill and decap.
+- An arc whose timing depends on other inputs (the trim cells) is written
+  once per state of those inputs, with `when` and the matching `sdf_cond`;
+  the Verilog `specify` block carries the same conditional paths.
+- Liberty is built and read with **liberty-parser** (T. Kramer, PyPI): its
+  groups, attributes and arrays write the file and parse it back for the
+  checks, so no Liberty text is typed or parsed by hand here.  **charlib**
+  was the other candidate; it is a characteriser that drives its own
+  simulations from its own netlists, while redly characterises from its own
+  ngspice runs on extracted layouts and needs only a reader and writer.
 
 ## The template
 
@@ -99,6 +132,8 @@ standard-Vt nfet, which extracts as `sky130_fd_pr__special_nfet_01v8`
   cells are drawn directly with PDKMaster's layout API.
 - **klayout 0.30.12** (Python module): GDS writing, the check placements and
   the datasheet pictures.
+- **liberty-parser 0.0.29** (with lark, sympy, numpy): Liberty writing and reading.
+- **matplotlib**: the plots in the reports.
 
 All three PDKMaster packages are served by PyPI at the pinned versions.
 
@@ -120,6 +155,7 @@ redly/families/       one module per family (inv, buf, tie, physical: tap fill d
 redly/library.py      the cells offered, lookup with clear refusals
 redly/views/          one writer per view: gds, lef, netlist (cdl, verilog), datasheet, picture
 redly/checks/         drc, lvs, the check placements, planted faults
+redly/char/           characterisation: pex, ngspice benches, NLDM, function checks, kit comparison
 redly/kit.py          kit paths and tool invocations
 tests/cases/          hand-written reference netlists for LVS
 ```
