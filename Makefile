@@ -5,7 +5,7 @@ PY     := $(VENV)/bin/python
 REDLY  := $(VENV)/bin/redly
 OUT    ?= build
 
-.PHONY: all lib test drc lvs func sta resim char compare unit area update clean
+.PHONY: all lib test drc lvs func sta resim verify char compare unit area update clean
 
 all: lib
 
@@ -41,6 +41,10 @@ sta: $(VENV)/.installed
 resim: lib
 	$(REDLY) check resim --out $(OUT) --report reports/resim.txt
 
+# every code of every trim cell at tt and ss, one ngspice session per corner: monotonic
+verify: lib
+	$(REDLY) check verify --out $(OUT) --report reports/trim.md
+
 # characterise every corner into lib/*.lib, then the report beside sky130_fd_sc_hd
 char: lib
 	$(REDLY) char --out $(OUT)
@@ -55,7 +59,7 @@ unit: $(VENV)/.installed
 area: $(VENV)/.installed
 	$(REDLY) report area --out reports/area.md > /dev/null
 
-test: drc lvs func sta resim unit
+test: drc lvs func sta resim verify unit
 
 # copy the small views that are committed (the library LEF) from a fresh build
 update: lib

@@ -19,6 +19,7 @@ class CellSpec:
     description: str = ""
     params: dict = field(default_factory=dict)
     alias: str = ""             # a damaged copy's own name (checks only)
+    notes: str = ""             # the datasheet's word on why the cell is built as it is
 
     @property
     def name(self) -> str:

@@ -90,6 +90,7 @@ class C:
 class J:
     """Shared, uncontacted diffusion between two series gates."""
     net: str
+    pre: float = 0.0
     x: float = 0.0
 
 
@@ -100,6 +101,7 @@ class G:
     w: float
     l: float = T.MIN_L
     kind: Optional[str] = None      # 'n', 'p' or 'nsc'; default from the row
+    pre: float = 0.0                 # extra room before this gate
     x: float = 0.0
 
 
@@ -384,7 +386,8 @@ class Canvas:
         self.poly(net, x - T.CT / 2 - T.LICON_POLY_ENC, y0 - T.LICON_POLY_ENC1,
                   x + T.CT / 2 + T.LICON_POLY_ENC, y1 + T.LICON_POLY_ENC1)
         if narrow:
-            return self.li(net, x - T.CT / 2, y0 - T.LI_CT_ENC1, x + T.CT / 2, y1 + T.LI_CT_ENC1)
+            top = T.INPUT_TRACK_Y + T.CT / 2 if pin_high else y1 + T.LI_CT_ENC1
+            return self.li(net, x - T.CT / 2, y0 - T.LI_CT_ENC1, x + T.CT / 2, top)
         top = T.INPUT_TRACK_Y + T.CT / 2 if pin_high else y1
         return self.li(net, x - T.CT / 2 - T.LI_CT_ENC1, y0, x + T.CT / 2 + T.LI_CT_ENC1, top)
 

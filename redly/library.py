@@ -6,7 +6,7 @@ from functools import lru_cache
 from . import template as T
 from .cell import CellSpec
 from .draw import DesignError, finish
-from .families import inv, buf, tie, physical
+from .families import inv, buf, tie, physical, dlytrim, plat
 
 
 def _all_specs():
@@ -15,6 +15,8 @@ def _all_specs():
     yield from tie.specs()
     yield from physical.specs()
     yield from physical.decap_specs()
+    yield from dlytrim.specs()
+    yield from plat.specs()
 
 
 SPECS: dict[str, CellSpec] = {s.name: s for s in _all_specs()}

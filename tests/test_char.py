@@ -37,3 +37,15 @@ def test_function_check_fails_against_the_wrong_model(tmp_path):
     assert problems and all("model says" in p for p in problems)
     good = OUT / "cells" / inv.name / f"{inv.name}.v"
     assert function.logic_check(inv, nets[inv.name], good, corners.get("tt"), tmp_path) == []
+
+
+def test_swapped_trim_bits_fail_the_monotonic_check(tmp_path):
+    from redly.checks import faults
+    bad = faults.swapped_bits("dlytrim3_1")
+    gds = faults.write([bad], tmp_path / "swap.gds", with_lib=False)
+    assert not checks.verify(tmp_path, corner_names=("tt",), gds=gds, tag="_swap", specs=[bad.spec])
+    from redly.char import pex, trim
+    nets = pex.extract(gds, [bad.name], tmp_path / "pex")
+    d = trim.session([(bad.name, bad.spec)], nets, corners.get("tt"), tmp_path, "_swap")[bad.name]
+    m = trim.metrics(d["rise"])
+    assert not m["monotonic"] and m["min_step"] < 0       # code 2 (now one unit) is faster than code 1

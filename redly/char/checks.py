@@ -86,3 +86,34 @@ def resim_check(out: Path, report=None, liberty: Path | None = None, corner_name
     lines += ["", "result: " + ("within limit" if ok else "OUT OF LIMIT")]
     publish(lines, report)
     return ok
+
+
+def verify(out: Path, report=None, corner_names=("tt", "ss"), names=None, gds=None, tag: str = "",
+           specs=None) -> bool:
+    """The trim verification (make verify): every code of every trim cell in
+    one ngspice session per corner; writes the report and the plot.  `specs`
+    and `gds` put other cells (damaged copies) on the bench instead."""
+    from concurrent.futures import ThreadPoolExecutor
+    from . import pex, trim
+    out = Path(out)
+    specs = specs or trim.trim_specs(names)
+    if gds is None:
+        nets = ours(out, [s.name for s in specs])
+    else:
+        nets = pex.extract(gds, [s.name for s in specs], out / "char" / f"pex{tag}")
+    cells = [(s.name, s) for s in specs]
+    corners = [C.get(c) for c in corner_names]
+    with ThreadPoolExecutor(len(corners)) as ex:
+        res = list(ex.map(lambda c: trim.session(cells, nets, c, out / "char", tag), corners))
+    results = {c.name: r for c, r in zip(corners, res)}
+    rows, ok = trim.report_rows(results)
+    lines = ["# Trim verification", "",
+             f"Every code of every trim cell, A to X at {trim.SLEW} ns input slew and "
+             f"{trim.LOAD * 1e3:g} fF per unit of drive, on the Magic-extracted netlists; one ngspice "
+             "session per corner.  Pass: the delay rises strictly with the code on both edges.  "
+             "LSB = range / (codes - 1); DNL and INL in LSB.  Made by `make verify`.", ""] + rows
+    lines += ["", f"![delay versus code]({'trim' + tag}_delay.png)", "", "result: " + ("pass" if ok else "FAIL")]
+    if report:
+        trim.plot(results, Path(report).with_name(f"trim{tag}_delay.png"))
+    publish(lines, report)
+    return ok

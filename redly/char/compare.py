@@ -23,6 +23,8 @@ PAIRS = {
     "tiehi_1": ("conb_1", "HI"), "tielo_1": ("conb_1", "LO"),
     "decap_4": ("decap_4", None), "decap_8": ("decap_8", None),
 }
+# delay cells: each of ours at its code 0 and top code beside the kit's two delay cells
+DELAY_PEERS = ("dlygate4sd1_1", "clkdlybuf4s25_1")
 SLEW = 0.1                                                    # ns, 20-80 %, every step
 LOADS = (0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1, 0.2)     # pF
 FIXED = 0.02                                                  # pF: the fixed-load column
@@ -37,12 +39,24 @@ def _name(cell: str, ours: bool) -> str:
 def negative(tag: str) -> bool:
     """Does the pair's function invert (from our cell's function)?"""
     from .. import logic
-    ours = next(o for o in PAIRS if tag.startswith(f"o_{o}") or tag.startswith(f"k_{PAIRS[o][0]}_"))
+    ours = next(o for o in PAIRS if tag == f"o_{o}" or tag.startswith(f"k_{PAIRS[o][0]}_"))
     return next(logic.arcs(L.lookup(ours)))[2] == "negative_unate"
+
+
+def delay_cells():
+    return [n for n in L.names() if L.SPECS[n].family.startswith("dlytrim")]
 
 
 def duts():
     """(tag, cell name, kind, output pin) for every cell on the bench."""
+    yield from pair_duts()
+    for n in delay_cells():
+        yield f"o_{n.split('__')[1]}", n, "delay", "X"
+    for k in DELAY_PEERS:
+        yield f"k_{k}_x", f"{HD}{k}", "delay", "X"
+
+
+def pair_duts():
     seen = set()
     for ours, (kit_cell, pin) in PAIRS.items():
         for mine, cell in ((True, ours), (False, kit_cell)):
@@ -59,7 +73,8 @@ def bench(corner: C.Corner, nets: dict, work: Path) -> dict:
     deck = LoopDeck(corner, "redly beside sky130_fd_sc_hd")
     vdd = corner.vdd
     deck.params.update(slew=SLEW * 1e-9, cl=LOADS[0] * 1e-12, t1=T1 * 1e-9, t2=10e-9, lvl=0.0, sw=1.0,
-                       rtie=1e15)
+                       rtie=1e15, tc=0.0)
+    deck.line(f"Vtc tc 0 {{tc*{vdd}}}")
     deck.line("Vin in 0 PWL(0 {lvl} {t1-slew/1.2} {lvl} {t1+slew/1.2} {lvl+sw*%g} "
               "{t2-slew/1.2} {lvl+sw*%g} {t2+slew/1.2} {lvl})" % (vdd, vdd))
     logic = []
@@ -74,6 +89,14 @@ def bench(corner: C.Corner, nets: dict, work: Path) -> dict:
             deck.line(f"Ea_{tag} a_{tag} 0 in 0 1")
             deck.line(f"C_{tag} y_{tag} 0 {{cl}}")
             logic.append((tag, name, pin))
+        elif kind == "delay":
+            conns["A"] = f"a_{tag}"
+            conns["X"] = f"y_{tag}"
+            for p in deck.ports(name):
+                if p.startswith("T") and p[1:].isdigit():
+                    conns[p] = "tc"          # every trim bit together: code 0 or the top code
+            deck.line(f"Ea_{tag} a_{tag} 0 in 0 1")
+            deck.line(f"C_{tag} y_{tag} 0 {FIXED * 1e-12}")
         elif kind == "tie":
             for p in ("HI", "LO"):
                 if p in deck.ports(name):
@@ -121,6 +144,18 @@ def bench(corner: C.Corner, nets: dict, work: Path) -> dict:
     deck.step({"lvl": 0.0}, "ac 1MEG",
               [f"let c{t} = -imag(i(vvp_{t}))/(2*3.14159265*1e6)" for t in caps], [f"c{t}" for t in caps])
     steps.append(("ac", None))
+    w = 3.0
+    for tc in (0.0, 1.0):
+        ms, keys = [], []
+        for tag, name, kind, pin in duts():
+            if kind != "delay":
+                continue
+            for k, (tin, a, b) in enumerate((("RISE", T1, T1 + w), ("FALL", T1 + w, T1 + 2 * w)), 1):
+                ms += [f"meas tran d{k}{tag} TRIG v(in) VAL={h} {tin}=1 TARG v(y_{tag}) VAL={h} {tin}=1",
+                       f"meas tran e{k}{tag} INTEG i(vvp_{tag}) FROM={a - SLEW:.4g}n TO={b - SLEW:.4g}n"]
+                keys += [f"d{k}{tag}", f"e{k}{tag}"]
+        deck.step({"tc": tc, "lvl": 0.0, "sw": 1.0, "t2": (T1 + w) * 1e-9}, f"tran {T1 + 2 * w}", ms, keys)
+        steps.append(("code", tc))
     res = deck.run(Path(work) / "compare" / f"compare_{corner.name}.sp")
     return {"steps": steps, "res": res, "vdd": vdd}
 
@@ -133,6 +168,7 @@ def measure(corner: C.Corner, raw: dict) -> dict:
     ops = [r for s, r in zip(raw["steps"], raw["res"]) if s[0] == "op"]
     ac = next(r for s, r in zip(raw["steps"], raw["res"]) if s[0] == "ac")
     tie = next(r for s, r in zip(raw["steps"], raw["res"]) if s[0] == "tie")
+    codes = [r for s, r in zip(raw["steps"], raw["res"]) if s[0] == "code"]
     for tag, name, kind, pin in duts():
         f = {"name": name, "kind": kind}
         if kind == "logic":
@@ -150,6 +186,10 @@ def measure(corner: C.Corner, raw: dict) -> dict:
             f["cin"] = abs(trans[0][1][f"q{tag}"]) / vdd * 1e12                      # pF
         if kind == "decap":
             f["cap_fF"] = ac[f"c{tag}"] * 1e15
+        if kind == "delay":
+            for label, r in zip(("code0", "top"), codes):
+                f[label] = {"rise": r[f"d1{tag}"] * 1e9, "fall": r[f"d2{tag}"] * 1e9,
+                            "energy": -(r[f"e1{tag}"] + r[f"e2{tag}"]) / 2 * vdd * 1e15}
         f["leak_nW"] = sum(r[f"l{tag}"] for r in ops) / len(ops) * vdd * 1e9
         for p in ("hi", "lo"):
             if f"t{p}{tag}" in tie:
@@ -218,6 +258,32 @@ def report(results: dict, out_md: Path, out_png: Path) -> str:
             tiny = 1e-3      # nW: below this a ratio says nothing
             row.append(f"{lo_:.4f} / {lk_:.4f}" + (f" ({_r(lo_, lk_)})" if min(abs(lo_), abs(lk_)) > tiny else ""))
             lines.append("| " + " | ".join(row) + " |")
+        lines.append("")
+        lines += [f"### delay cells at {cname}", "",
+                  f"A to X with {FIXED * 1e3:g} fF, all trim bits low (code 0) or high (top code); "
+                  "energy per transition (mean of rise and fall, load charge included).  The kit's "
+                  "delay cells have one delay; ratios are to sky130_fd_sc_hd__dlygate4sd1_1.", "",
+                  "| cell | area um^2 | rise ns code 0 / top | fall ns code 0 / top | energy fJ code 0 / top | "
+                  "delay ratio to dlygate4sd1_1 (code 0 / top) |",
+                  "|---|---|---|---|---|---|"]
+        ref = res[f"k_{DELAY_PEERS[0]}_x"]["code0"]
+        refd = (ref["rise"] + ref["fall"]) / 2
+        for tag, name, kind, pin in duts():
+            if kind != "delay":
+                continue
+            f = res[tag]
+            short = name.split("__", 1)[1]
+            if tag.startswith("o_"):
+                area = L.build(name).width * T.HEIGHT
+                a, b = f["code0"], f["top"]
+                lines.append(f"| {short} | {area:.2f} | {a['rise']:.4f} / {b['rise']:.4f} | "
+                             f"{a['fall']:.4f} / {b['fall']:.4f} | {a['energy']:.2f} / {b['energy']:.2f} | "
+                             f"{(a['rise'] + a['fall']) / 2 / refd:.2f} / {(b['rise'] + b['fall']) / 2 / refd:.2f} |")
+            else:
+                w, h = hd[short]
+                a = f["code0"]
+                lines.append(f"| {short} (kit) | {w * h:.2f} | {a['rise']:.4f} | {a['fall']:.4f} | "
+                             f"{a['energy']:.2f} | {(a['rise'] + a['fall']) / 2 / refd:.2f} |")
         lines.append("")
     lines += [f"![delay versus load]({out_png.name})", ""]
     text = "\n".join(lines)

@@ -80,6 +80,20 @@ def edge_step(deck: LoopDeck, spec, pin, out, sense, side, slew, load, w) -> lis
     return keys
 
 
+def cap_step(deck: LoopDeck, spec, pin: str):
+    """A pin without timing arcs (a trim pin): ramp it alone, others low, and
+    take its capacitance from the charge it draws."""
+    vdd, slew, w = deck.vdd, SLEWS[2], 2.0
+    params = {"slew": slew * 1e-9, "t2": (T1 + w) * 1e-9}
+    for p in spec.inputs:
+        params[f"{p}_a"], params[f"{p}_b"] = (0.0, vdd) if p == pin else (0.0, 0.0)
+    for o in spec.outputs:
+        params[f"cl_{o}"] = LOADS_X1[0] * 1e-12
+    ms = [f"meas tran q1 INTEG i(V{pin}) FROM={T1 - slew:.4g}n TO={T1 + w - slew:.4g}n",
+          f"meas tran q2 INTEG i(V{pin}) FROM={T1 + w - slew:.4g}n TO={T1 + 2 * w - slew:.4g}n"]
+    deck.step(params, f"tran {T1 + 2 * w}", ms, ["q1", "q2"])
+
+
 def leak_step(deck: LoopDeck, spec, state: dict):
     params = {}
     for p in spec.inputs:
@@ -109,6 +123,11 @@ def _cell(spec, netlist, corner: Corner, work: Path) -> dict:
                 edge_step(deck, spec, pin, out, sense, side, slew, load,
                           settle_ns(slew, load, spec.drive, corner.vdd))
                 plan.append(("edge", ai, si, li))
+    timed = {a[0] for a in logic.arcs(spec)}
+    for pin in spec.inputs:
+        if pin not in timed:
+            cap_step(deck, spec, pin)
+            plan.append(("cap", pin))
     for st in logic.states(spec.inputs):
         leak_step(deck, spec, st)
         plan.append(("leak", st))
@@ -149,6 +168,9 @@ def collect(spec, plan, res, corner) -> dict:
     for p in cd["pin_cap"].values():
         p["rise"] = sum(p["rise"]) / len(p["rise"])
         p["fall"] = sum(p["fall"]) / len(p["fall"])
+    for (kind, *key), r in zip(plan, res):
+        if kind == "cap":
+            cd["pin_cap"][key[0]] = {"rise": abs(r["q1"]) / vdd * 1e12, "fall": abs(r["q2"]) / vdd * 1e12}
     for (kind, *key), r in zip(plan, res):
         if kind == "leak":
             w, _ = logic.when(key[0])

@@ -12,7 +12,7 @@ import klayout.db as kdb
 from .. import template as T
 
 TAP = f"{T.LIB}__tap_1"
-MAX_RUN = 20.0          # um of cells between taps
+MAX_RUN = 14.0          # um of cells between taps (LU.2/LU.3 want a tap within 15 um)
 SPACING = 10.0          # um between separate arrangements in the check layout
 
 

@@ -11,10 +11,10 @@ from .. import library as L
 from ..draw import Rect, finish
 
 
-def copy(name: str, tag: str):
+def copy(name: str, tag: str, **params):
     """A fresh, unfinished canvas of cell `name`, renamed '<name>__<tag>'."""
     spec = L.lookup(name)
-    spec = dataclasses.replace(spec, alias=f"{spec.name}__{tag}")
+    spec = dataclasses.replace(spec, alias=f"{spec.name}__{tag}", params={**spec.params, **params})
     cv = spec.draw(spec)
     cv.spec = spec
     return cv
@@ -47,3 +47,10 @@ def write(cvs, path: Path, with_lib: bool = True) -> Path:
     lib = [L.build(n) for n in L.names()] if with_lib else []
     gds.write(lib + list(cvs), path)
     return Path(path)
+
+
+def swapped_bits(name: str = "dlytrim3_1"):
+    """Pins T0 and T1 wired to each other's weights: T0 drives the two-unit
+    capacitors, T1 the one-unit ones."""
+    cv = copy(name, "swap01", wiring={0: 1, 1: 0})
+    return finish(cv)

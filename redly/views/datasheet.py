@@ -39,6 +39,8 @@ def text(cv, extra: str = "") -> str:
             lines.append(f"| {name} | {DEVICES[kind][1]} | {d} {g} {s} {b} | {w:.2f} | {l:.2f} |")
     if getattr(cv, "decap_area", None):
         lines += ["", f"Gate area {cv.decap_area:.3f} um^2; capacitance: see the characterisation report."]
+    if spec.notes:
+        lines += ["", spec.notes]
     lines += ["", DEVICE_RULE, ""]
     if extra:
         lines += [extra, ""]
@@ -87,5 +89,27 @@ def characterised() -> dict[str, str]:
                 lines.append(f"| {corner} | {caps} | {leak} | {name} (slew {a['slew']} ns, load {a['load'] * 1e3:g} fF) | "
                              f"{a['cell_rise']:.4f} / {a['cell_fall']:.4f} | "
                              f"{a['rise_transition']:.4f} / {a['fall_transition']:.4f} |")
+        coded = _codes(sums, cell)
+        if coded:
+            lines += ["", "Trim (from the per-code arcs above, mean of rise and fall):", "",
+                      "| corner | base delay (ns) | LSB (ps) | range (ps) |", "|---|---|---|---|"]
+            lines += coded
         out[cell] = "\n".join(lines)
     return out
+
+
+def _codes(sums: dict, cell: str) -> list[str]:
+    """Base delay, LSB and range of a trim cell from its per-code arcs."""
+    rows = []
+    for corner, s in sums.items():
+        arcs = [a for a in s.get(cell, {}).get("arcs", []) if a["when"]]
+        if not arcs:
+            return []
+        by_code = {}
+        for a in arcs:
+            code = sum(1 << int(t.lstrip("!")[1:]) for t in a["when"].split("&") if not t.startswith("!"))
+            by_code[code] = (a["cell_rise"] + a["cell_fall"]) / 2
+        d = [by_code[c] for c in sorted(by_code)]
+        rng = d[-1] - d[0]
+        rows.append(f"| {corner} | {d[0]:.4f} | {rng / (len(d) - 1) * 1e3:.2f} | {rng * 1e3:.1f} |")
+    return rows
