@@ -6,7 +6,7 @@ from functools import lru_cache
 from . import template as T
 from .cell import CellSpec
 from .draw import DesignError, finish
-from .families import inv, buf, tie, physical, dlytrim, plat
+from .families import inv, buf, tie, physical, dlytrim, plat, pulsegen
 
 
 def _all_specs():
@@ -17,6 +17,7 @@ def _all_specs():
     yield from physical.decap_specs()
     yield from dlytrim.specs()
     yield from plat.specs()
+    yield from pulsegen.specs()
 
 
 SPECS: dict[str, CellSpec] = {s.name: s for s in _all_specs()}

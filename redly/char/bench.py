@@ -162,8 +162,9 @@ class LoopDeck:
             elif analysis.startswith("ac"):
                 f = analysis.split()[1]
                 out.append(f"ac lin 1 {f} {f}")
-            else:
-                out.append(analysis)
+            elif analysis == "op":
+                out.append("op")
+            # "none": the measures run their own analyses (a bisection loop)
             out += measures
             out.append(f"echo \"@@ {i} " + " ".join(f"{k}=$&{k}" for k in keys) + "\"")
             if analysis != "op":

@@ -19,17 +19,25 @@ from ..cell import CellSpec
 from ..draw import C, G, J
 from . import trimchain as tc
 
-W_TS_N, W_TS_P = 0.52, 0.79        # tri-state stacks
+W_TS_N, W_TS_P = 0.52, 0.79        # tri-state stacks (the pfet stack is two fingers: at ss a
+                                   # single one loses too long to the keeper when writing a 0)
 W_N, W_P = 0.52, 0.79              # forward and output inverters
-W_FB, L_FB = 0.42, 0.5             # the weak feedback inverter (long channel)
-HOP_X = T.pin_y(4)                 # met1 track of the X hop (1.53; none on the 1.19 input track)
+W_FB, L_FB = 0.42, 1.0                  # the weak feedback inverter (long channels)
+HOP_X = T.pin_y(4)                 # met1 track of X (1.53; none on the 1.19 input track)
+HOP_PN = T.pin_y(2)                # met1 track joining the two PN gates (0.85)
 ROOM = tc.PAD_ROOM
+# the X pad sits in the break before the tri-state, a poly space (pads 0.27)
+# off the PN pad under its first column and a li1 space off the last Q column
+X_PAD_AT = T.POLY_S + 2 * (T.CT / 2 + T.LICON_POLY_ENC)              # 0.48 left of it
+X_PAD_ROOM = round(X_PAD_AT + T.CT + T.LI_S - (2 * (T.CT / 2 + T.LICON_DIFF_ENC) + T.DIFF_S), 3)
 
 
 def draw(spec: CellSpec):
     drive = spec.drive
     rows = tc.Rows()
-    # feedback inverter: Y -> X, long channel
+    near_n, near_p = T.NEAR_PAD_N_CT_TOP, T.NEAR_PAD_P_CT_BOT
+    low_n = T.RAIL_STUB_HALF + T.LI_S + T.LI_CT_ENC1 + T.CT   # 0.505: one contact at the bottom, under the PN hop
+    # feedback inverter: Y -> X, long channels
     rows.add([C("VGND"), G("Y", W_FB, L_FB), C("X")], [C("VPWR"), G("Y", W_FB, L_FB), C("X")])
     rows.gap()
     g0 = len(rows.n)
@@ -41,33 +49,22 @@ def draw(spec: CellSpec):
     rows.add(n, p)
     rows.gap()
     t0 = len(rows.n)
-    # tri-state: X | D | (a / b) | PN (pfet only) | (VPWR / b) | P (nfet only) | VGND
-    near = T.NEAR_PAD_N_CT_TOP
-    rows.add([C("X", pre=ROOM), G("D", W_TS_N), C("b", hi=near), None, C("b", hi=near), G("P", W_TS_N, pre=0.05), C("VGND", hi=near)],
-             [C("X", pre=ROOM, lo=T.NEAR_PAD_P_CT_BOT), G("D", W_TS_P), J("a"), G("PN", W_TS_P, pre=0.30),
-              C("VPWR", lo=T.NEAR_PAD_P_CT_BOT), None, None])
-    # pins on the grid: Q column, then the D, PN and P pads
-    q_col = g0 + 4
-    tc.align(rows, q_col, g0)
-    tc.align(rows, t0 + 2, t0)         # D pad sits over the column after D's gate
-    for idx, row in ((t0 + 3, rows.p), (t0 + 5, rows.n)):
+    # tri-state.  pfet stack, two fingers mirrored about X:
+    #   VPWR PN a D X D a' PN VPWR
+    # nfet stack, one finger, staggered right so no column holds two gate nets:
+    #   X D b | b P VGND
+    P_, N_ = rows.p, rows.n
+    rows.add(
+        [None, None, None, None, C("X"), G("D", W_TS_N), C("b", hi=low_n), None, C("b", hi=low_n),
+         G("P", W_TS_N, pre=0.05), C("VGND", hi=near_n)],
+        [C("VPWR", lo=near_p, pre=X_PAD_ROOM), G("PN", W_TS_P), J("a", pre=0.24), G("D", W_TS_P), C("X", lo=near_p),
+         G("D", W_TS_P), J("a2"), G("PN", W_TS_P, pre=0.12), C("VPWR", lo=near_p), None, None])
+    # pins on the grid
+    tc.align(rows, g0 + 4, g0)                     # Q
+    for idx, row in ((t0 + 2, rows.p), (t0 + 7, rows.p), (t0 + 9, rows.n)):
         x = tc.probe(rows)[idx]
         row[idx].pre += round((T.PIN_X0 - x) % T.SITE_W, 3)
     cv, xs = tc.canvas(spec, rows)
-
-    # storage node X: tri-state column crosses the gap; a pad to its left
-    # carries X onto a poly strap over the forward and output gates
-    xc, xcp = rows.n[t0], rows.p[t0]
-    cv.li("X", xc.x - T.CT / 2, xc.li.b, xc.x + T.CT / 2, xcp.li.t)
-    xpad = round(xc.x - 0.26, 3)
-    pad = cv.polycontact("X", xpad, narrow=True)
-    cv.li("X", pad.l, pad.b, xc.x + T.CT / 2, pad.t)
-    xg = [it for it in rows.n[g0:t0] if isinstance(it, G)]
-    cv.polybar("X", xg[0].x - xg[0].l / 2, xpad)
-    # the feedback drain joins X over the group on met1
-    fx, fxp = rows.n[2], rows.p[2]
-    cv.li("X", fx.x - T.CT / 2, fx.li.b, fx.x + T.CT / 2, fxp.li.t)
-    tc.hop(cv, "X", fx.x, xc.x, HOP_X)
 
     # Y: forward output crosses the gap; its pad to the left drives the feedback gate
     yc, ycp = rows.n[g0], rows.p[g0]
@@ -77,23 +74,48 @@ def draw(spec: CellSpec):
     fbg = rows.n[1]
     cv.polybar("Y", fbg.x - fbg.l / 2, round(yc.x - 0.26, 3))
 
+    # X: the feedback drain, a pad on the forward and output gates' strap, and
+    # the tri-state's X column, joined on met1
+    fx, fxp = rows.n[2], rows.p[2]
+    cv.li("X", fx.x - T.CT / 2, fx.li.b, fx.x + T.CT / 2, fxp.li.t)
+    xpad_x = round(xs[t0] - X_PAD_AT, 3)
+    xpad = cv.polycontact("X", xpad_x, narrow=True)
+    cv.li("X", xpad.l, xpad.b, xpad.r, HOP_X + T.CT / 2)
+    xg = [it for it in rows.n[g0:t0] if isinstance(it, G)]
+    cv.polybar("X", xg[0].x - xg[0].l / 2, xpad_x)
+    xc, xcp = rows.n[t0 + 4], rows.p[t0 + 4]
+    cv.li("X", xc.x - T.CT / 2, xc.li.b, xc.x + T.CT / 2, xcp.li.t)
+    tc.hop(cv, "X", fx.x, xc.x, HOP_X)
+    tc.hop(cv, "X", xpad_x, xpad_x, HOP_X)         # a third mcon, on the pad
+
     # Q: output columns through the gap, joined along it
     outs = tc.outputs(cv, rows, "Q")
     cv.pin("Q", "OUTPUT", outs[0])
 
-    # tri-state inputs
-    dg, png, pg = rows.n[t0 + 1], rows.p[t0 + 3], rows.n[t0 + 5]
-    dpad = cv.polycontact("D", xs[t0 + 2], pin_high=True)
-    cv.polybar("D", dg.x - dg.l / 2, xs[t0 + 2])
+    # D: the pfet-only gate, the shared gate, one strap with the pin pad left of X
+    d1, d2 = rows.p[t0 + 3], rows.p[t0 + 5]
+    dpad = cv.polycontact("D", xs[t0 + 2], narrow=True, pin_high=True)
+    cv.polybar("D", xs[t0 + 2], d2.x + d2.l / 2)
+    cv.poly("D", d1.x - d1.l / 2, T.POLYCT_BOT - T.LICON_POLY_ENC1, d1.x + d1.l / 2, T.PDIFF_TOP - d1.w - T.POLY_ENDCAP)
     cv.pin("D", "INPUT", dpad)
-    pnpad = cv.polycontact("PN", png.x, narrow=True, pin_high=True)
-    cv.poly("PN", png.x - png.l / 2, pnpad.b, png.x + png.l / 2, T.PDIFF_TOP - png.w - T.POLY_ENDCAP)
-    cv.pin("PN", "INPUT", pnpad)
+    # PN: two pfet-only gates, a pad under each, joined by a met1 hop; the right one is the pin
+    pn_pads = []
+    for idx, at in ((t0 + 1, xs[t0]), (t0 + 7, xs[t0 + 7])):
+        g = rows.p[idx]
+        pad = cv.polycontact("PN", at, narrow=True, pin_high=(idx == t0 + 7))
+        cv.poly("PN", min(g.x - g.l / 2, at - 0.135), T.POLYCT_BOT - T.LICON_POLY_ENC1,
+                max(g.x + g.l / 2, at + 0.135), T.PDIFF_TOP - g.w - T.POLY_ENDCAP)
+        cv.li("PN", pad.l, HOP_PN - T.CT / 2, pad.r, pad.b)
+        pn_pads.append(pad)
+    tc.hop(cv, "PN", xs[t0], xs[t0 + 7], HOP_PN)
+    cv.pin("PN", "INPUT", pn_pads[1])
+    # P: the nfet-only gate with its pad beneath
+    pg = rows.n[t0 + 9]
     ppad = cv.polycontact("P", pg.x, narrow=True, pin_high=True)
     cv.poly("P", pg.x - pg.l / 2, T.NDIFF_BOT + pg.w + T.POLY_ENDCAP, pg.x + pg.l / 2, ppad.t)
     cv.pin("P", "INPUT", ppad)
     # the two nfet pieces of node b
-    b1, b2 = rows.n[t0 + 2], rows.n[t0 + 4]
+    b1, b2 = rows.n[t0 + 6], rows.n[t0 + 8]
     cv.li("b", b1.x - T.CT / 2, b1.li.b, b2.x + T.CT / 2, min(b1.li.t, b2.li.t))
     return cv
 

@@ -104,8 +104,7 @@ def node(cv: Canvas, rows: Rows, net: str, wide: bool):
     for a bank's first column, a wide one for a source column."""
     n, p = rows.n, rows.p
     pairs = list(zip(cols(n, net), cols(p, net)))
-    for cn, cp in pairs:
-        cv.li(net, cn.x - T.CT / 2, cn.li.b, cn.x + T.CT / 2, cp.li.t)
+    crossings = [cv.li(net, cn.x - T.CT / 2, cn.li.b, cn.x + T.CT / 2, cp.li.t) for cn, cp in pairs]
     for row, other in ((n, p), (p, n)):
         # a node column in one row only reaches into the gap
         for i, c in enumerate(row):
@@ -125,7 +124,7 @@ def node(cv: Canvas, rows: Rows, net: str, wide: bool):
             cv.poly(net, g.x - g.l / 2, bar.b, g.x + g.l / 2, T.PDIFF_TOP - g.w - T.POLY_ENDCAP)
         elif p[i] is None:       # an nfet-only gate reaches up to it
             cv.poly(net, g.x - g.l / 2, T.NDIFF_BOT + g.w + T.POLY_ENDCAP, g.x + g.l / 2, bar.t)
-    return pad
+    return pad, crossings
 
 
 def outputs(cv: Canvas, rows: Rows, net: str) -> list:
@@ -164,7 +163,8 @@ def hop(cv: Canvas, net: str, xa: float, xb: float, y: float):
     for x in (xa, xb):
         cv.rect("mcon", x - T.CT / 2, y - T.CT / 2, x + T.CT / 2, y + T.CT / 2, net)
         cv.rect("m1", x - T.CT / 2 - 0.06, y - T.CT / 2 - 0.03, x + T.CT / 2 + 0.06, y + T.CT / 2 + 0.03, net)
-    cv.rect("m1", min(xa, xb), y - T.M1_W / 2, max(xa, xb), y + T.M1_W / 2, net)
+    if xa != xb:
+        cv.rect("m1", min(xa, xb), y - T.M1_W / 2, max(xa, xb), y + T.M1_W / 2, net)
 
 
 def pin_strap(cv: Canvas, net: str, strap: Rect) -> Rect:

@@ -9,7 +9,7 @@ from __future__ import annotations
 from .. import template as T
 
 LAYER = {"li": "li1", "m1": "met1", "nwell": "nwell", "pwell": "pwell"}
-CLASS = {"logic": "CORE", "latch": "CORE", "tie": "CORE TIEHIGH", "tap": "CORE WELLTAP",
+CLASS = {"logic": "CORE", "latch": "CORE", "pulse": "CORE", "tie": "CORE TIEHIGH", "tap": "CORE WELLTAP",
          "fill": "CORE SPACER", "decap": "CORE SPACER"}
 
 

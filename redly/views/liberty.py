@@ -79,8 +79,18 @@ def library(corner: Corner, cells: list, data: dict) -> Group:
         g.attributes += [Attribute("variable_1", var1), Attribute("variable_2", var2),
                          Attribute("index_1", [_row(SLEWS)]), Attribute("index_2", [_row(LOADS_X1)])]
         lib.groups.append(g)
+    from ..char.latch import CONSTRAINT_SLEWS
+    g = Group("lu_table_template", ["constraint_template"])
+    g.attributes += [Attribute("variable_1", "constrained_pin_transition"),
+                     Attribute("variable_2", "related_pin_transition"),
+                     Attribute("index_1", [_row(CONSTRAINT_SLEWS)]), Attribute("index_2", [_row(CONSTRAINT_SLEWS)])]
+    lib.groups.append(g)
     for cv in cells:
-        lib.groups.append(cell(cv, data.get(cv.name), corner))
+        d = data.get(cv.name)
+        if cv.spec.kind == "latch":
+            lib.groups.append(latch_cell(cv, d, corner))
+        else:
+            lib.groups.append(cell(cv, d, corner))
     return lib
 
 
@@ -146,6 +156,91 @@ def cell(cv, d: dict | None, corner: Corner) -> Group:
                 ip.groups.append(table(k, "energy_template", d["slews"], d["loads"], arc[k]))
             pin.groups.append(ip)
         g.groups.append(pin)
+    return g
+
+
+def _head(cv, d) -> Group:
+    """A cell group with area, footprint, leakage and power pins."""
+    spec = cv.spec
+    g = Group("cell", [cv.name])
+    g.attributes.append(Attribute("area", num(round(cv.width * T.HEIGHT, 4))))
+    g.attributes.append(Attribute("cell_footprint", _q(spec.family)))
+    if d and d.get("leakage"):
+        leaks = d["leakage"]
+        g.attributes.append(Attribute("cell_leakage_power", num(sum(x["value"] for x in leaks) / len(leaks))))
+        for x in leaks:
+            if x["when"]:
+                lg = Group("leakage_power", [])
+                lg.attributes += [Attribute("when", _q(x["when"])), Attribute("value", num(x["value"]))]
+                g.groups.append(lg)
+    for pname, ptype in (("VPWR", "primary_power"), ("VGND", "primary_ground"),
+                         ("VPB", "nwell"), ("VNB", "pwell")):
+        if pname in cv.pins:
+            pg = Group("pg_pin", [pname])
+            pg.attributes += [Attribute("pg_type", ptype), Attribute("voltage_name", pname)]
+            g.groups.append(pg)
+    return g
+
+
+def _in_pin(name: str, d: dict | None) -> Group:
+    pin = Group("pin", [name])
+    pin.attributes.append(Attribute("direction", "input"))
+    if d and name in d.get("pin_cap", {}):
+        c = d["pin_cap"][name]
+        pin.attributes += [Attribute("capacitance", num((c["rise"] + c["fall"]) / 2)),
+                           Attribute("rise_capacitance", num(c["rise"])),
+                           Attribute("fall_capacitance", num(c["fall"]))]
+    pin.attributes += [Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]
+    return pin
+
+
+def _arc(related: str, sense: str, kind: str, d: dict, tab: dict) -> list:
+    tg = Group("timing", [])
+    tg.attributes += [Attribute("related_pin", _q(related)), Attribute("timing_sense", sense),
+                      Attribute("timing_type", kind)]
+    for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        tg.groups.append(table(k, "delay_template", d["slews"], d["loads"], tab[k]))
+    ip = Group("internal_power", [])
+    ip.attributes.append(Attribute("related_pin", _q(related)))
+    for k in ("rise_power", "fall_power"):
+        ip.groups.append(table(k, "energy_template", d["slews"], d["loads"], tab[k]))
+    return [tg, ip]
+
+
+def latch_cell(cv, d: dict | None, corner: Corner) -> Group:
+    """A latch transparent while P is high: latch group, setup and hold of D
+    to the falling (closing) edge of P, a minimum high pulse width on P, the
+    transparent D -> Q arc and the opening P -> Q arc.  PN is P's complement
+    and carries no arc of its own."""
+    g = _head(cv, d)
+    lt = Group("latch", ["IQ", "IQN"])
+    lt.attributes += [Attribute("enable", _q("P")), Attribute("data_in", _q("D"))]
+    g.groups.append(lt)
+    dpin = _in_pin("D", d)
+    if d:
+        cs = d["constraint_slews"]
+        for kind in ("setup", "hold"):
+            tg = Group("timing", [])
+            tg.attributes += [Attribute("related_pin", _q("P")), Attribute("timing_type", f"{kind}_falling")]
+            for edge in ("rise", "fall"):
+                tg.groups.append(table(f"{edge}_constraint", "constraint_template", cs, cs, d[kind][edge]))
+            dpin.groups.append(tg)
+    g.groups.append(dpin)
+    ppin = _in_pin("P", d)
+    ppin.attributes.insert(1, Attribute("clock", "true"))
+    if d:
+        ppin.attributes.append(Attribute("min_pulse_width_high", num(d["min_pulse_width"])))
+    g.groups.append(ppin)
+    g.groups.append(_in_pin("PN", d))
+    q = Group("pin", [cv.spec.outputs[0]])
+    q.attributes += [Attribute("direction", "output"), Attribute("function", _q("IQ"))]
+    if d:
+        q.attributes.append(Attribute("max_capacitance", num(max(d["loads"]))))
+    q.attributes += [Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]
+    if d:
+        q.groups += _arc("D", "positive_unate", "combinational", d, d["dq"])
+        q.groups += _arc("P", "non_unate", "rising_edge", d, d["pq"])
+    g.groups.append(q)
     return g
 
 

@@ -62,23 +62,73 @@ def verilog(cv, arcs: list | None = None) -> str:
     for p in power:
         out.append(f"    inout  {p};")
     out.append("`endif")
-    for o, expr in spec.function.items():
-        out.append(f"    assign {o} = {expr};")
-    paths = [(i, o) for o in spec.outputs for i in spec.inputs]
-    if paths:
-        out.append("    specify")
-        if arcs:
-            for a in arcs:
-                cond = f"if ({a['sdf_cond']}) " if a["sdf_cond"] else ""
-                out.append(f"        {cond}({a['from']} => {a['to']}) = "
-                           f"({a['cell_rise']:.4f}, {a['cell_fall']:.4f});")
-        else:
-            for i, o in paths:
-                out.append(f"        ({i} => {o}) = (0.0, 0.0);")
-        out.append("    endspecify")
+    if spec.kind == "latch":
+        out += _latch_body(spec, arcs)
+    elif spec.kind == "pulse":
+        out += _pulse_body(spec, arcs)
+    else:
+        for o, expr in spec.function.items():
+            out.append(f"    assign {o} = {expr};")
+        paths = [(i, o) for o in spec.outputs for i in spec.inputs]
+        if paths:
+            out.append("    specify")
+            if arcs:
+                for a in arcs:
+                    cond = f"if ({a['sdf_cond']}) " if a["sdf_cond"] else ""
+                    out.append(f"        {cond}({a['from']} => {a['to']}) = "
+                               f"({a['cell_rise']:.4f}, {a['cell_fall']:.4f});")
+            else:
+                for i, o in paths:
+                    out.append(f"        ({i} => {o}) = (0.0, 0.0);")
+            out.append("    endspecify")
     out.append("endmodule")
     out.append("`endcelldefine")
     return "\n".join(out) + "\n"
+
+
+def _delay(arcs, frm, to, kind=None):
+    for a in arcs or []:
+        if a["from"] == frm and a["to"] == to and (kind is None or a.get("type") == kind):
+            return a
+    return None
+
+
+def _latch_body(spec, arcs) -> list[str]:
+    """A latch transparent while P is high (PN is its complement and
+    carries no function of its own)."""
+    q = spec.outputs[0]
+    out = ["    reg state;",
+           "    always @(D or P) if (P) state <= D;",
+           f"    assign {q} = state;",
+           "    specify"]
+    dq, pq = _delay(arcs, "D", q), _delay(arcs, "P", q)
+    r, f = (dq["cell_rise"], dq["cell_fall"]) if dq else (0.0, 0.0)
+    out.append(f"        (D => {q}) = ({r:.4f}, {f:.4f});")
+    r, f = (pq["cell_rise"], pq["cell_fall"]) if pq else (0.0, 0.0)
+    out.append(f"        (posedge P => ({q} +: D)) = ({r:.4f}, {f:.4f});")
+    out.append("    endspecify")
+    return out
+
+
+def _pulse_body(spec, arcs) -> list[str]:
+    """A one-shot: P goes high on each rising CLK edge for the code's width;
+    PN is its complement.  Widths (ns) per code come from the Liberty."""
+    bits = [p for p in spec.inputs if p.startswith("T")]
+    out = ["    reg pulse;", "    real width;",
+           "    initial pulse = 1'b0;",
+           "    always @(posedge CLK) begin",
+           f"        case ({{{', '.join(reversed(bits))}}})"]
+    widths = {}
+    for a in arcs or []:
+        if a["to"] == "P" and a["when"]:
+            code = sum(1 << int(t[1:]) for t in a["when"].split("&") if not t.startswith("!"))
+            widths[code] = a["cell_fall"] - a["cell_rise"]
+    for code in range(2 ** len(bits)):
+        out.append(f"            {len(bits)}'d{code}: width = {widths.get(code, 0.1):.4f};")
+    out += ["            default: width = 0.1;", "        endcase",
+            "        pulse = 1'b1;", "        #(width) pulse = 1'b0;", "    end",
+            "    assign P = pulse;", "    assign PN = ~pulse;"]
+    return out
 
 
 def verilog_library(cvs, timing: dict | None = None) -> str:

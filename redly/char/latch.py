@@ -1,0 +1,314 @@
+"""The pulsed latch on the bench: function against its Verilog model, and its
+Liberty data (transparent D->Q, opening P->Q, setup and hold to the closing
+edge of P, minimum pulse width, pin capacitance, leakage).
+
+One test circuit: the latch, PN the ideal complement of P (a controlled
+source), a load on Q.  D and P are piecewise-linear sources whose corners
+are parameters; each step of a session sets them, and searches (setup, hold,
+pulse width) bisect inside ngspice, so a whole table is one session.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from .. import logic
+from . import corners as C
+from .bench import LoopDeck
+from .nldm import SLEWS, LOADS_X1, settle_ns
+
+# P: up to three pulses (a0..a2 open, b0..b2 close), D: up to three changes (c0..c2)
+NP, ND = 3, 3
+FAR = 1e-6                      # a corner put out of the way (s)
+CONSTRAINT_SLEWS = (0.04, 0.15, 0.6)      # ns, D and P transitions of the setup/hold tables
+BISECT = 12                     # halvings: resolution window / 4096
+CAPTURE = 0.9                   # Q within 10 % of the rail counts as captured
+
+
+def _pwl(name: str, net: str, edges: int, prefix: str, slew: str, level: str, deck: LoopDeck):
+    """A source starting at {level}; each edge k toggles it at {prefix}k."""
+    vdd = deck.vdd
+    pts = [("0", f"{{{level}*{vdd}}}")]
+    cur = f"{level}*{vdd}"
+    for k in range(edges):
+        nxt = f"({vdd}-{cur})"
+        t = f"{prefix}{k}"
+        pts += [(f"{{{t}-{slew}/1.2}}", f"{{{cur}}}"), (f"{{{t}+{slew}/1.2}}", f"{{{nxt}}}")]
+        cur = nxt
+        deck.params[t] = FAR * (k + 1)
+    deck.line(f"V{name} {net} 0 PWL(" + " ".join(f"{a} {b}" for a, b in pts) + ")")
+
+
+def circuit(deck: LoopDeck, cell: str):
+    deck.params.update(sd=0.05e-9, sp=0.05e-9, d0=0.0, cl=LOADS_X1[2] * 1e-12)
+    conns = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0", "D": "d", "P": "p", "PN": "pn", "Q": "q"}
+    for p in deck.ports(cell):
+        conns.setdefault(p, f"nc_{p}")
+    deck.dut(cell, conns)
+    deck.line(f"Vvp vp 0 {deck.vdd}")
+    # P: 2*NP edges from low; D: ND edges from {d0}
+    _pwl("P", "p", 2 * NP, "tp", "sp", "0", deck)
+    deck.params["zero"] = 0.0
+    _pwl("D", "d", ND, "td", "sd", "d0", deck)
+    deck.line(f"EPN pn 0 vp p 1")
+    deck.line("CQ q 0 {cl}")
+
+
+def times(**kw) -> dict:
+    """Parameters in seconds from ns keyword values; unused corners stay far."""
+    out = {}
+    for k, v in kw.items():
+        out[k] = v * 1e-9 if k.startswith(("tp", "td", "sd", "sp")) else v
+    return out
+
+
+def _far(n: int, prefix: str, used: int) -> dict:
+    return {f"{prefix}{k}": FAR * (k + 1) for k in range(used, n)}
+
+
+# --- Liberty data -----------------------------------------------------------------
+def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
+    deck = LoopDeck(corner, f"redly latch characterisation of {spec.name}")
+    deck.netlist(spec.name, netlist)
+    circuit(deck, spec.name)
+    vdd, h = corner.vdd, corner.vdd / 2
+    loads = tuple(round(c * spec.drive, 6) for c in LOADS_X1)
+    plan = []
+    # 1. transparent D -> Q: P high from 0.2 ns on; D rises at T1, falls at T1 + w
+    for si, s in enumerate(SLEWS):
+        for li, c in enumerate(loads):
+            w = settle_ns(s, c, spec.drive, vdd)
+            t1, t2 = 0.6, 0.6 + w
+            p = {"sp": 0.05e-9, "sd": s * 1e-9, "cl": c * 1e-12, "d0": 0.0, "tp0": 0.2e-9,
+                 **_far(2 * NP, "tp", 1), "td0": t1 * 1e-9, "td1": t2 * 1e-9, **_far(ND, "td", 2)}
+            ms = [f"meas tran dr TRIG v(d) VAL={h} RISE=1 TARG v(q) VAL={h} RISE=1",
+                  f"meas tran df TRIG v(d) VAL={h} FALL=1 TARG v(q) VAL={h} FALL=1",
+                  f"meas tran sr TRIG v(q) VAL={0.2 * vdd} RISE=1 TARG v(q) VAL={0.8 * vdd} RISE=1",
+                  f"meas tran sf TRIG v(q) VAL={0.8 * vdd} FALL=1 TARG v(q) VAL={0.2 * vdd} FALL=1",
+                  f"meas tran er INTEG i(vvp) FROM={t1 - s:.4g}n TO={t2 - s:.4g}n",
+                  f"meas tran ef INTEG i(vvp) FROM={t2 - s:.4g}n TO={t2 + w - s:.4g}n",
+                  f"meas tran qd INTEG i(vd) FROM={t1 - s:.4g}n TO={t2 - s:.4g}n"]
+            deck.step(p, f"tran {t2 + w}", ms, ["dr", "df", "sr", "sf", "er", "ef", "qd"])
+            plan.append(("dq", si, li))
+    # 2. opening edge P -> Q: store 0 (pulse with D low), D rises, P opens: Q rises;
+    #    P closes, D falls, P opens again: Q falls
+    for si, s in enumerate(SLEWS):
+        for li, c in enumerate(loads):
+            w = settle_ns(s, c, spec.drive, vdd)
+            tpa, tda = 0.3, 1.0 + w / 4
+            t1 = tda + 0.5
+            t2, t3 = t1 + w, t1 + w + 0.4
+            p = {"sp": s * 1e-9, "sd": 0.05e-9, "cl": c * 1e-12, "d0": 0.0,
+                 "tp0": tpa * 1e-9, "tp1": (tpa + 0.4) * 1e-9, "tp2": t1 * 1e-9, "tp3": t2 * 1e-9,
+                 "tp4": (t3 + 0.5) * 1e-9, "tp5": (t3 + 0.5 + w) * 1e-9,
+                 "td0": tda * 1e-9, "td1": t3 * 1e-9, **_far(ND, "td", 2)}
+            ms = [f"meas tran dr TRIG v(p) VAL={h} RISE=2 TARG v(q) VAL={h} RISE=1",
+                  f"meas tran df TRIG v(p) VAL={h} RISE=3 TARG v(q) VAL={h} FALL=1",
+                  f"meas tran sr TRIG v(q) VAL={0.2 * vdd} RISE=1 TARG v(q) VAL={0.8 * vdd} RISE=1",
+                  f"meas tran sf TRIG v(q) VAL={0.8 * vdd} FALL=1 TARG v(q) VAL={0.2 * vdd} FALL=1",
+                  f"meas tran er INTEG i(vvp) FROM={t1 - s:.4g}n TO={t2 - s:.4g}n",
+                  f"meas tran ef INTEG i(vvp) FROM={t3 + 0.5 - s:.4g}n TO={t3 + 0.5 + w - s:.4g}n",
+                  f"meas tran qp INTEG i(vp) FROM={t1 - s:.4g}n TO={t2 - s:.4g}n"]
+            deck.step(p, f"tran {t3 + 0.5 + 2 * w}", ms, ["dr", "df", "sr", "sf", "er", "ef", "qp"])
+            plan.append(("pq", si, li))
+    # 3. setup and hold to the closing edge of P, bisected in ngspice
+    for kind in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            for di, sd in enumerate(CONSTRAINT_SLEWS):
+                for pi, sp in enumerate(CONSTRAINT_SLEWS):
+                    constraint_step(deck, kind, edge, sd, sp, loads[2])
+                    plan.append(("con", kind, edge, di, pi))
+    # 4. minimum pulse width: the narrowest pulse that writes a new value, both ways
+    for edge in ("rise", "fall"):
+        width_step(deck, edge, 0.05, loads[2])
+        plan.append(("mpw", edge))
+    # 5. leakage: each (D, P) state, and each stored value while closed
+    for d in (0, 1):
+        for stored in (0, 1):
+            for popen in (0, 1):
+                if popen and stored != d:
+                    continue
+                leak_step(deck, d, stored, popen)
+                plan.append(("leak", d, popen, stored))
+    res = deck.run(Path(work) / corner.name / f"{spec.name}.sp")
+    return collect(spec, plan, res, corner, loads)
+
+
+def constraint_step(deck: LoopDeck, kind: str, edge: str, sd: float, sp: float, load: float):
+    """Bisect the setup (D arrives before P closes) or hold (D leaves after P
+    closes) time of a rising or falling D, to the 50 % points."""
+    vdd = deck.vdd
+    v = 1 if edge == "rise" else 0
+    t_open, t_close = 1.2, 1.8          # ns: the measured pulse
+    t_end = 3.2
+    base = {"sp": sp * 1e-9, "sd": sd * 1e-9, "cl": load * 1e-12, "d0": float(1 - v),
+            "tp0": 0.2e-9, "tp1": 0.6e-9, "tp2": t_open * 1e-9, "tp3": t_close * 1e-9,
+            **_far(2 * NP, "tp", 4), **_far(ND, "td", 1)}
+    # the stored value before the measured edge of D is !v (D starts there and
+    # a first pulse writes it); setup: D goes to v at t_close - x and must be
+    # captured; hold: D goes to v at t_close + x and must not be
+    base["d0"] = float(1 - v)
+    lo, hi, ref, tgt = -0.5, 0.6, t_close, "td0"
+    sign = -1.0 if kind == "setup" else 1.0
+    if kind == "setup":
+        # captured: Q ends within 10 % of the new value
+        probe = f"meas tran qe FIND v(q) AT={t_end - 0.05}n"
+        ok = f"qe > {CAPTURE * vdd}" if v else f"qe < {(1 - CAPTURE) * vdd}"
+    else:
+        # held: Q never leaves the stored rail by more than 10 % after the pulse
+        probe = (f"meas tran qe {'MAX' if v else 'MIN'} v(q) FROM={t_close + 0.2}n TO={t_end}n")
+        ok = f"qe < {(1 - CAPTURE) * vdd}" if v else f"qe > {CAPTURE * vdd}"
+    lines = [f"let lo = {lo}", f"let hi = {hi}", "let k = 0", f"while k < {BISECT}",
+             "let mid = (lo + hi) / 2", f"let tt = ({ref} + {sign} * mid) * 1e-9",
+             f"alterparam {tgt} = $&tt"]
+    lines += [f"alterparam {k} = {val:.6g}" for k, val in base.items()]
+    lines += ["reset", f"tran 10p {t_end}n 0 20p", probe,
+              f"if {ok}", "let hi = mid", "else", "let lo = mid", "end", "destroy all", "let k = k + 1", "end",
+              "let res = hi"]
+    deck.step({}, "none", lines, ["res"])
+
+
+def width_step(deck: LoopDeck, edge: str, sp: float, load: float):
+    """Bisect the narrowest P pulse (50 % to 50 %) that writes !stored."""
+    vdd = deck.vdd
+    v = 1 if edge == "rise" else 0
+    t_open = 1.2
+    base = {"sp": sp * 1e-9, "sd": 0.05e-9, "cl": load * 1e-12, "d0": float(1 - v),
+            "tp0": 0.2e-9, "tp1": 0.6e-9, "tp2": t_open * 1e-9, **_far(2 * NP, "tp", 4),
+            "td0": 0.9e-9, **_far(ND, "td", 1)}
+    ok = f"qe > {CAPTURE * vdd}" if v else f"qe < {(1 - CAPTURE) * vdd}"
+    lines = ["let lo = 0.005", "let hi = 0.6", "let k = 0", f"while k < {BISECT}",
+             "let mid = (lo + hi) / 2", f"let tt = ({t_open} + mid) * 1e-9", "alterparam tp3 = $&tt"]
+    lines += [f"alterparam {k} = {val:.6g}" for k, val in base.items()]
+    lines += ["reset", "tran 10p 3.2n 0 20p", "meas tran qe FIND v(q) AT=3.15n",
+              f"if {ok}", "let hi = mid", "else", "let lo = mid", "end", "destroy all", "let k = k + 1", "end",
+              "let res = hi"]
+    deck.step({}, "none", lines, ["res"])
+
+
+def leak_step(deck: LoopDeck, d: int, stored: int, popen: int):
+    """Average supply current in a quiet window after setting the state."""
+    p = {"sp": 0.05e-9, "sd": 0.05e-9, "d0": float(stored), "tp0": 0.2e-9, "tp1": 0.6e-9}
+    if popen:
+        p.update({"tp2": 1.0e-9, **_far(2 * NP, "tp", 3)})
+    else:
+        p.update(_far(2 * NP, "tp", 2))
+    if d != stored:
+        p.update({"td0": 0.8e-9, **_far(ND, "td", 1)})
+    else:
+        p.update(_far(ND, "td", 0))
+    deck.step(p, "tran 3", ["meas tran lk AVG i(vvp) FROM=2.5n TO=3n"], ["lk"])
+
+
+def collect(spec, plan, res, corner, loads) -> dict:
+    vdd = corner.vdd
+    n, m = len(SLEWS), len(loads)
+
+    def table():
+        return [[0.0] * m for _ in range(n)]
+
+    dq = {k: table() for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+    pq = {k: table() for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+    con = {(k, e): [[0.0] * 3 for _ in range(3)] for k in ("setup", "hold") for e in ("rise", "fall")}
+    caps = {"D": [], "P": []}
+    mpw, leaks = {}, []
+    for (kind, *key), r in zip(plan, res):
+        if kind in ("dq", "pq"):
+            si, li = key
+            tab = dq if kind == "dq" else pq
+            c = loads[li] * 1e-12
+            tab["cell_rise"][si][li] = r["dr"] * 1e9
+            tab["cell_fall"][si][li] = r["df"] * 1e9
+            tab["rise_transition"][si][li] = r["sr"] * 1e9
+            tab["fall_transition"][si][li] = r["sf"] * 1e9
+            tab["rise_power"][si][li] = (-r["er"] * vdd - c * vdd * vdd) * 1e12
+            tab["fall_power"][si][li] = -r["ef"] * vdd * 1e12
+            if li == 0 and 1 <= si <= 3:
+                caps["D" if kind == "dq" else "P"].append(abs(r["qd" if kind == "dq" else "qp"]) / vdd * 1e12)
+        elif kind == "con":
+            k, e, di, pi = key
+            sign = 1.0
+            con[(k, e)][di][pi] = r["res"] * sign
+        elif kind == "mpw":
+            mpw[key[0]] = r["res"]
+        elif kind == "leak":
+            d, popen, stored = key
+            leaks.append((d, popen, -r["lk"] * vdd * 1e9))
+    leakage = []
+    for d in (0, 1):
+        for popen in (0, 1):
+            vals = [x for dd, pp, x in leaks if dd == d and pp == popen]
+            w, _ = logic.when({"D": d, "P": popen})
+            leakage.append({"when": w, "value": sum(vals) / len(vals)})
+    return {"kind": "latch", "slews": list(SLEWS), "loads": list(loads),
+            "constraint_slews": list(CONSTRAINT_SLEWS),
+            "dq": dq, "pq": pq,
+            "setup": {"rise": con[("setup", "rise")], "fall": con[("setup", "fall")]},
+            "hold": {"rise": con[("hold", "rise")], "fall": con[("hold", "fall")]},
+            "min_pulse_width": max(mpw.values()),
+            "pin_cap": {p: {"rise": sum(v) / len(v), "fall": sum(v) / len(v)} for p, v in caps.items()},
+            "leakage": leakage}
+
+
+# --- function against the Verilog model -------------------------------------------
+# (D, pulse?) per period: writes of both values, holds while D moves, and a
+# pulse that writes the value already held
+SEQUENCE = [(1, 1), (0, 0), (0, 1), (1, 0), (1, 1), (1, 1), (0, 0), (1, 0), (0, 1), (0, 0)]
+
+
+def function_check(spec, netlist: Path, model: Path, corner: C.Corner, work: Path):
+    """Problems found, and what was checked."""
+    from . import function as F
+    from .. import kit
+    P = F.PERIOD[corner.model]
+    vdd = corner.vdd
+    # the model in Icarus
+    work = Path(work).resolve()
+    (work / "icarus").mkdir(parents=True, exist_ok=True)
+    tb = work / "icarus" / f"tb_{spec.name}.v"
+    body = []
+    for i, (d, pulse) in enumerate(SEQUENCE):
+        body += [f"    D = {d};", "    #1.0;"]
+        body += ["    P = 1; PN = 0;", "    #0.5;", "    P = 0; PN = 1;"] if pulse else ["    #0.5;"]
+        body += [f"    #{P - 1.6:.3f} $display(\"@@ {i} %b\", Q);", "    #0.1;"]
+    tb.write_text("`timescale 1ns/1ps\nmodule tb;\n  reg D = 0, P = 0, PN = 1;\n  wire Q;\n"
+                  f"  {spec.name} dut (.D(D), .P(P), .PN(PN), .Q(Q));\n"
+                  "  initial begin\n" + "\n".join(body) + "\n    $finish;\n  end\nendmodule\n")
+    exe = tb.with_suffix(".vvp")
+    kit.run(["iverilog", "-g2012", "-gspecify", "-o", str(exe), str(tb), str(Path(model).resolve())], tb.parent)
+    out = kit.run(["vvp", "-n", str(exe)], tb.parent)
+    want = {}
+    for line in out.splitlines():
+        if line.startswith("@@ "):
+            f = line.split()
+            want[int(f[1])] = f[2]
+    # the extracted netlist in ngspice, the same events
+    deck = LoopDeck(corner, f"redly function check of {spec.name}")
+    deck.netlist(spec.name, netlist)
+    conns = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0", "D": "d", "P": "p", "PN": "pn", "Q": "q"}
+    deck.dut(spec.name, conns)
+    deck.line(f"Vvp vp 0 {vdd}")
+    e = F.EDGE
+    dpts, ppts, last = [(0.0, 0.0)], [(0.0, 0.0)], 0
+    for i, (d, pulse) in enumerate(SEQUENCE):
+        t = i * P
+        if d != last:
+            dpts += [(t, vdd * last), (t + e, vdd * d)]
+            last = d
+        if pulse:
+            ppts += [(t + 1.0, 0.0), (t + 1.0 + e, vdd), (t + 1.5, vdd), (t + 1.5 + e, 0.0)]
+    deck.line("Vd d 0 PWL(" + " ".join(f"{a:.4f}n {b:.4g}" for a, b in dpts) + ")")
+    deck.line("Vp p 0 PWL(" + " ".join(f"{a:.4f}n {b:.4g}" for a, b in ppts) + ")")
+    deck.line("Epn pn 0 vp p 1")
+    deck.line(f"Cq q 0 {F.LOAD}")
+    ms = [f"meas tran v{i} FIND v(q) AT={(i + 1) * P - 0.1:.4f}n" for i in range(len(SEQUENCE))]
+    deck.step({}, f"tran {len(SEQUENCE) * P}", ms, [f"v{i}" for i in range(len(SEQUENCE))])
+    res = deck.run(work / corner.name / f"func_{spec.name}.sp")[0]
+    problems = []
+    for i, (d, pulse) in enumerate(SEQUENCE):
+        x = res[f"v{i}"]
+        bit = "1" if x >= (1 - F.SWING) * vdd else "0" if x <= F.SWING * vdd else "x"
+        if bit == "x":
+            problems.append(f"Q={x:.3f} V after event {i}: not within {F.SWING:.0%} of a rail")
+        elif bit != want.get(i):
+            problems.append(f"Q={bit} after event {i} (D={d}, {'pulse' if pulse else 'no pulse'}), model says {want.get(i)}")
+    return problems, f"{len(SEQUENCE)} events (writes, holds, rewrites) agree with the Verilog model, full swing"
