@@ -42,8 +42,9 @@ resim: lib
 	$(REDLY) check resim --out $(OUT) --report reports/resim.txt
 
 # every code of every trim cell at tt and ss, one ngspice session per corner: monotonic
+# delays and pulse widths, the narrowest pulse captures, negative setup, 20-cycle hold
 verify: lib
-	$(REDLY) check verify --out $(OUT) --report reports/trim.md
+	$(REDLY) check verify --out $(OUT) --report reports/verify.md
 
 # characterise every corner into lib/*.lib, then the report beside sky130_fd_sc_hd
 char: lib

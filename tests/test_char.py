@@ -44,8 +44,33 @@ def test_swapped_trim_bits_fail_the_monotonic_check(tmp_path):
     bad = faults.swapped_bits("dlytrim3_1")
     gds = faults.write([bad], tmp_path / "swap.gds", with_lib=False)
     assert not checks.verify(tmp_path, corner_names=("tt",), gds=gds, tag="_swap", specs=[bad.spec])
-    from redly.char import pex, trim
+    from redly.char import pex, verify
     nets = pex.extract(gds, [bad.name], tmp_path / "pex")
-    d = trim.session([(bad.name, bad.spec)], nets, corners.get("tt"), tmp_path, "_swap")[bad.name]
-    m = trim.metrics(d["rise"])
+    d = verify.session([(bad.name, bad.spec)], nets, corners.get("tt"), tmp_path, "_swap")["delay"][bad.name]
+    m = verify.metrics(d["rise"])
     assert not m["monotonic"] and m["min_step"] < 0       # code 2 (now one unit) is faster than code 1
+
+
+def test_swapped_pulse_width_bits_fail_the_verification(tmp_path):
+    from redly.checks import faults
+    from redly.char import pex, verify
+    bad = faults.swapped_bits("pulsegen_2")
+    gds = faults.write([bad], tmp_path / "swap.gds")
+    nets = pex.extract(gds, [bad.name, verify.LATCH], tmp_path / "pex")
+    p = verify.session([(bad.name, bad.spec)], nets, corners.get("tt"), tmp_path, "_pgswap")["pulse"][bad.name]
+    print("swapped pulse widths (ns):", p["width"])
+    assert p["width"][2] < p["width"][1]      # code 2 (now one unit pair) is narrower than code 1 (now two)
+    assert verify.report({"tt": {"delay": {}, "pulse": {bad.name: p}}})[1] is False
+
+
+def test_cut_keeper_loses_the_held_value(tmp_path):
+    from redly.checks import faults
+    bad = faults.keeper_cut("plat_1")
+    gds = faults.write([bad], tmp_path / "keeper.gds")
+    pg = L.lookup("pulsegen_2")
+    from redly.char import pex, verify
+    nets = pex.extract(gds, [pg.name, bad.name], tmp_path / "pex")
+    p = verify.session([(pg.name, pg)], nets, corners.get("tt"), tmp_path, "_keeper", latch=bad.name)["pulse"][pg.name]
+    print("cut keeper, worst held Q (of VDD) for a stored 1 / 0:", p["hold_worst"])
+    assert not p["hold"]
+    assert verify.report({"tt": {"delay": {}, "pulse": {pg.name: p}}})[1] is False

@@ -189,3 +189,21 @@ class LoopDeck:
             raise kit.ToolError(f"ngspice could not measure {bad[:6]} ({len(bad)} in all); "
                                 f"see {deck.with_suffix('.log')}")
         return results
+
+
+def pwl_source(deck: LoopDeck, name: str, net: str, edges: int, prefix: str, slew: str, level: str):
+    """A PWL source starting at {level} x VDD whose k-th edge, at parameter
+    {prefix}k, toggles it with the ramp {slew} (20-80 %); edge times default
+    to far away, in order."""
+    vdd = deck.vdd
+    pts = [("0", f"{{{level}*{vdd}}}")]
+    cur = f"{level}*{vdd}"
+    for k in range(edges):
+        nxt = f"({vdd}-{cur})"
+        t = f"{prefix}{k}"
+        pts += [(f"{{{t}-{slew}/1.2}}", f"{{{cur}}}"), (f"{{{t}+{slew}/1.2}}", f"{{{nxt}}}")]
+        cur = nxt
+        deck.params[t] = 1e-6 * (k + 1)
+    if not level.replace(".", "").isdigit():
+        deck.params.setdefault(level, 0.0)
+    deck.line(f"V{name} {net} 0 PWL(" + " ".join(f"{a} {b}" for a, b in pts) + ")")

@@ -89,31 +89,42 @@ def resim_check(out: Path, report=None, liberty: Path | None = None, corner_name
 
 
 def verify(out: Path, report=None, corner_names=("tt", "ss"), names=None, gds=None, tag: str = "",
-           specs=None) -> bool:
-    """The trim verification (make verify): every code of every trim cell in
-    one ngspice session per corner; writes the report and the plot.  `specs`
-    and `gds` put other cells (damaged copies) on the bench instead."""
+           specs=None, latch: str | None = None) -> bool:
+    """The trim verification (make verify), one ngspice session per corner;
+    writes the report and the plot.  `specs` and `gds` put other cells
+    (damaged copies) on the bench instead of the library's."""
     from concurrent.futures import ThreadPoolExecutor
-    from . import pex, trim
+    from . import pex, verify as V
     out = Path(out)
-    specs = specs or trim.trim_specs(names)
+    specs = specs or V.trim_specs(names)
+    names_ = [s.name for s in specs]
+    latch = latch or V.LATCH
+    if any(s.family.startswith("pulsegen") for s in specs):
+        names_.append(latch)
     if gds is None:
-        nets = ours(out, [s.name for s in specs])
+        nets = ours(out, names_)
     else:
-        nets = pex.extract(gds, [s.name for s in specs], out / "char" / f"pex{tag}")
+        nets = pex.extract(gds, names_, out / "char" / f"pex{tag}")
     cells = [(s.name, s) for s in specs]
     corners = [C.get(c) for c in corner_names]
     with ThreadPoolExecutor(len(corners)) as ex:
-        res = list(ex.map(lambda c: trim.session(cells, nets, c, out / "char", tag), corners))
+        res = list(ex.map(lambda c: V.session(cells, nets, c, out / "char", tag, latch), corners))
     results = {c.name: r for c, r in zip(corners, res)}
-    rows, ok = trim.report_rows(results)
+    rows, ok = V.report(results)
     lines = ["# Trim verification", "",
-             f"Every code of every trim cell, A to X at {trim.SLEW} ns input slew and "
-             f"{trim.LOAD * 1e3:g} fF per unit of drive, on the Magic-extracted netlists; one ngspice "
-             "session per corner.  Pass: the delay rises strictly with the code on both edges.  "
-             "LSB = range / (codes - 1); DNL and INL in LSB.  Made by `make verify`.", ""] + rows
-    lines += ["", f"![delay versus code]({'trim' + tag}_delay.png)", "", "result: " + ("pass" if ok else "FAIL")]
+             f"Every code of every trim cell on the Magic-extracted netlists, one ngspice session per "
+             f"corner.  Delay cells: A to X at {V.SLEW} ns input slew, {V.LOAD * 1e3:g} fF per unit of "
+             "drive; pass when the delay rises strictly with the code on both edges.  Pulse generators: "
+             "CLK at the same slew, each into ten plat_1 latches plus its stated wire; pass when the width "
+             "rises strictly with the code, the code-0 pulse captures D = 1 and D = 0 in all ten "
+             "latches, the setup time to the rising CLK edge is negative, and the latches hold a 1 and a 0 "
+             f"through {V.HOLD_CYCLES} D toggles without a pulse.  LSB = range / (codes - 1); DNL and INL "
+             "in LSB.  Made by `make verify`.", ""] + rows
+    lines += ["", f"![by code](verify{tag}.png)", "", "result: " + ("pass" if ok else "FAIL")]
     if report:
-        trim.plot(results, Path(report).with_name(f"trim{tag}_delay.png"))
+        V.plot(results, Path(report).with_name(f"verify{tag}.png"))
+        from ..build import write_text
+        import json
+        write_text(Path(out) / "char" / f"verify{tag}.json", json.dumps(results, indent=1, sort_keys=True))
     publish(lines, report)
     return ok

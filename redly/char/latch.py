@@ -13,7 +13,7 @@ from pathlib import Path
 
 from .. import logic
 from . import corners as C
-from .bench import LoopDeck
+from .bench import LoopDeck, pwl_source
 from .nldm import SLEWS, LOADS_X1, settle_ns
 
 # P: up to three pulses (a0..a2 open, b0..b2 close), D: up to three changes (c0..c2)
@@ -24,20 +24,6 @@ BISECT = 12                     # halvings: resolution window / 4096
 CAPTURE = 0.9                   # Q within 10 % of the rail counts as captured
 
 
-def _pwl(name: str, net: str, edges: int, prefix: str, slew: str, level: str, deck: LoopDeck):
-    """A source starting at {level}; each edge k toggles it at {prefix}k."""
-    vdd = deck.vdd
-    pts = [("0", f"{{{level}*{vdd}}}")]
-    cur = f"{level}*{vdd}"
-    for k in range(edges):
-        nxt = f"({vdd}-{cur})"
-        t = f"{prefix}{k}"
-        pts += [(f"{{{t}-{slew}/1.2}}", f"{{{cur}}}"), (f"{{{t}+{slew}/1.2}}", f"{{{nxt}}}")]
-        cur = nxt
-        deck.params[t] = FAR * (k + 1)
-    deck.line(f"V{name} {net} 0 PWL(" + " ".join(f"{a} {b}" for a, b in pts) + ")")
-
-
 def circuit(deck: LoopDeck, cell: str):
     deck.params.update(sd=0.05e-9, sp=0.05e-9, d0=0.0, cl=LOADS_X1[2] * 1e-12)
     conns = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0", "D": "d", "P": "p", "PN": "pn", "Q": "q"}
@@ -46,9 +32,8 @@ def circuit(deck: LoopDeck, cell: str):
     deck.dut(cell, conns)
     deck.line(f"Vvp vp 0 {deck.vdd}")
     # P: 2*NP edges from low; D: ND edges from {d0}
-    _pwl("P", "p", 2 * NP, "tp", "sp", "0", deck)
-    deck.params["zero"] = 0.0
-    _pwl("D", "d", ND, "td", "sd", "d0", deck)
+    pwl_source(deck, "P", "p", 2 * NP, "tp", "sp", "0")
+    pwl_source(deck, "D", "d", ND, "td", "sd", "d0")
     deck.line(f"EPN pn 0 vp p 1")
     deck.line("CQ q 0 {cl}")
 

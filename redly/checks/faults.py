@@ -49,6 +49,18 @@ def write(cvs, path: Path, with_lib: bool = True) -> Path:
     return Path(path)
 
 
+def keeper_cut(name: str = "plat_1"):
+    """The keeper's node cut: the poly contact that carries Y (the forward
+    inverter's output) onto the feedback gate is gone; the feedback gate floats."""
+    from .. import template as T
+    cv = copy(name, "keeper_cut")
+    hits = [i for i, (ly, n, r) in enumerate(cv.shapes)
+            if ly == "licon" and n == "Y" and r.b >= T.POLYCT_BOT - 1e-9 and r.t <= T.POLYCT_TOP + 1e-9]
+    assert len(hits) == 1, f"{name}: {len(hits)} poly contacts on Y, want the one"
+    del cv.shapes[hits[0]]
+    return finish(cv)
+
+
 def swapped_bits(name: str = "dlytrim3_1"):
     """Pins T0 and T1 wired to each other's weights: T0 drives the two-unit
     capacitors, T1 the one-unit ones."""

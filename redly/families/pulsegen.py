@@ -16,23 +16,23 @@ from ..cell import CellSpec
 from ..draw import C, G, J
 from . import trimchain as tc
 
-UNIT_W, UNIT_L = 0.79, 0.30
+UNIT_W = 0.79
 W_N1, W_P1 = 0.42, 0.63
 W_N, W_P = 0.52, 0.79
 HOP_T = {0: T.pin_y(4), 1: T.pin_y(5)}
 HOP_CLK = T.pin_y(2)
 HOP_NX = T.pin_y(4)
 # drive -> (chain channel length, P inverter fingers, PN inverter fingers, the stated wire on
-# each of P and PN).  PN carries the latches' pfet gates (two 0.79 um per latch), P their
+# each of P and PN, capacitor unit length).  PN carries the latches' pfet gates (two 0.79 um per latch), P their
 # nfet gates and the PN inverter.  Both drives stay under 14.7 um so that two of them side
 # by side keep every diffusion within 15 um of a tap (LU.2/LU.3).
-SIZES = {2: (0.35, 3, 3, 10e-15), 4: (0.40, 3, 4, 25e-15)}
+SIZES = {2: (0.35, 3, 3, 10e-15, 0.30), 4: (0.50, 3, 4, 25e-15, 0.20)}
 UNDER_HOP_N_CT = T.RAIL_STUB_HALF + T.LI_S + T.LI_CT_ENC1 + T.CT + 0.01     # one low contact
 ABOVE_HOP_P_CT = HOP_NX + T.CT / 2 + T.LI_S + T.LI_CT_ENC1   # 1.865: licon above a li1 pad over an mcon at 1.53
 
 
 def draw(spec: CellSpec):
-    lc, m, mn = spec.params["lc"], spec.params["fingers"], spec.params["fingers_pn"]
+    lc, m, mn, ul = (spec.params[k] for k in ("lc", "fingers", "fingers_pn", "unit_l"))
     wiring = spec.params.get("wiring", {})
     pin = lambda k: f"T{wiring.get(k, k)}"
     rows = tc.Rows()
@@ -41,11 +41,11 @@ def draw(spec: CellSpec):
     rows.add(n1, p1)
     rows.gap()
     units = lambda k: 2 ** k
-    rows.add(*tc.bank(2, "n1", pin, UNIT_W, UNIT_L, units))
+    rows.add(*tc.bank(2, "n1", pin, UNIT_W, ul, units))
     rows.gap()
     rows.add(*tc.inverter("n1", "n2", W_N1, W_P1, l=lc))
     rows.gap()
-    rows.add(*tc.bank(2, "n2", pin, UNIT_W, UNIT_L, units))
+    rows.add(*tc.bank(2, "n2", pin, UNIT_W, ul, units))
     rows.gap()
     rows.add(*tc.inverter("n2", "ckbd", W_N1, W_P1))
     rows.gap()
@@ -103,7 +103,8 @@ def draw(spec: CellSpec):
 NOTES = (
     "Pulse P = CLK AND NOT(CLK delayed): high for the width after each rising CLK edge; PN its "
     "complement.  The delay is two long-channel inverters (the paper's slow inverter) and a third, "
-    "with two switched pfet-capacitor banks (W 0.79 L 0.30 um units; T0 one unit per bank, T1 two) "
+    "with two switched pfet-capacitor banks (W 0.79 um units, L 0.30 um in drive 2 and 0.20 um in "
+    "drive 4; T0 one unit per bank, T1 two) "
     "on the nodes between them: each code step adds one unit pair, so the width rises strictly "
     "with the code and each step is the same pair of devices.  P and PN come from m-finger "
     "inverters sized, with the chain, for a full-swing pulse into ten pulsed latches plus the "
@@ -111,9 +112,9 @@ NOTES = (
 
 
 def specs():
-    for d, (lc, m, mn, wire) in SIZES.items():
+    for d, (lc, m, mn, wire, ul) in SIZES.items():
         yield CellSpec("pulsegen", d, draw, function={"P": "CLK", "PN": "~CLK"},
                        inputs=("CLK", "T0", "T1"), outputs=("P", "PN"), kind="pulse",
                        description=f"Pulse generator, 2-bit width trim T1..T0, drive {d}: sized for ten "
                                    f"pulsed latches plus {wire * 1e15:.0f} fF of wire on each of P and PN",
-                       params=dict(lc=lc, fingers=m, fingers_pn=mn, wire=wire), notes=NOTES)
+                       params=dict(lc=lc, fingers=m, fingers_pn=mn, wire=wire, unit_l=ul), notes=NOTES)

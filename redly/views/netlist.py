@@ -114,19 +114,20 @@ def _pulse_body(spec, arcs) -> list[str]:
     """A one-shot: P goes high on each rising CLK edge for the code's width;
     PN is its complement.  Widths (ns) per code come from the Liberty."""
     bits = [p for p in spec.inputs if p.startswith("T")]
-    out = ["    reg pulse;", "    real width;",
+    out = ["    reg pulse;", "    real open, width;",
            "    initial pulse = 1'b0;",
            "    always @(posedge CLK) begin",
            f"        case ({{{', '.join(reversed(bits))}}})"]
-    widths = {}
+    timing = {}
     for a in arcs or []:
         if a["to"] == "P" and a["when"]:
             code = sum(1 << int(t[1:]) for t in a["when"].split("&") if not t.startswith("!"))
-            widths[code] = a["cell_fall"] - a["cell_rise"]
+            timing[code] = (a["cell_rise"], a["cell_fall"] - a["cell_rise"])
     for code in range(2 ** len(bits)):
-        out.append(f"            {len(bits)}'d{code}: width = {widths.get(code, 0.1):.4f};")
-    out += ["            default: width = 0.1;", "        endcase",
-            "        pulse = 1'b1;", "        #(width) pulse = 1'b0;", "    end",
+        o, w = timing.get(code, (0.0, 0.1))
+        out.append(f"            {len(bits)}'d{code}: begin open = {o:.4f}; width = {w:.4f}; end")
+    out += ["            default: begin open = 0.0; width = 0.1; end", "        endcase",
+            "        #(open) pulse = 1'b1;", "        #(width) pulse = 1'b0;", "    end",
             "    assign P = pulse;", "    assign PN = ~pulse;"]
     return out
 
