@@ -5,7 +5,7 @@ PY     := $(VENV)/bin/python
 REDLY  := $(VENV)/bin/redly
 OUT    ?= build
 
-.PHONY: all lib test drc lvs func sta resim verify char compare unit area update clean
+.PHONY: all lib test drc lvs func sta resim verify char compare mc unit area update clean
 
 all: lib
 
@@ -50,6 +50,10 @@ verify: lib
 char: lib
 	$(REDLY) char --out $(OUT)
 	$(REDLY) compare --out $(OUT) > /dev/null
+
+# mismatch Monte Carlo of the pulse width (100 runs per code, tt and ss)
+mc: lib
+	$(REDLY) mc --out $(OUT) --report reports/mc.md
 
 compare: lib
 	$(REDLY) compare --out $(OUT) > /dev/null

@@ -29,6 +29,10 @@ def main(argv=None):
     cp = sub.add_parser("compare", help="our cells beside sky130_fd_sc_hd on one bench")
     cp.add_argument("--corners", nargs="+", default=["tt", "ss"])
     cp.add_argument("--out", default="build", type=Path)
+    mc = sub.add_parser("mc", help="mismatch Monte Carlo of the pulse width, every code")
+    mc.add_argument("--out", default="build", type=Path)
+    mc.add_argument("--runs", type=int, default=100)
+    mc.add_argument("--report", type=Path, default=Path("reports/mc.md"))
     r = sub.add_parser("report", help="write a short report: area")
     r.add_argument("what", choices=["area"])
     r.add_argument("--out", type=Path)
@@ -55,6 +59,9 @@ def main(argv=None):
                 from .char.corners import get
                 get(c)
             char_run.run(args.out, args.corners, jobs=args.jobs)
+        elif args.cmd == "mc":
+            from .char import mc as mc_
+            sys.exit(0 if mc_.run(args.out, args.report, runs=args.runs) else 1)
         elif args.cmd == "compare":
             from .char import compare
             print(compare.run(args.out, args.corners))

@@ -145,14 +145,14 @@ class LoopDeck:
         commands naming `keys`, echoed back."""
         self.steps.append((params, analysis, measures, keys))
 
-    def text(self) -> str:
+    def text(self, prelude: list[str] = ()) -> str:
         c = self.corner
         out = [f"* {self.title} -- {c.name}", f".lib {kit.SPICE_LIB} {c.model}",
                f".temp {c.temp}", ".option method=gear"]
         out += [f".include {p}" for p in self.includes.values()]
         out.append(".param " + " ".join(f"{k}={v:.6g}" for k, v in sorted(self.params.items())))
         out += self.lines
-        out += [".control", "set noaskquit"]
+        out += [".control", "set noaskquit"] + list(prelude)
         for i, (params, analysis, measures, keys) in enumerate(self.steps):
             out += [f"alterparam {k}={v:.6g}" for k, v in params.items()]
             out.append("reset")
@@ -172,10 +172,10 @@ class LoopDeck:
         out += [".endc", ".end"]
         return "\n".join(out) + "\n"
 
-    def run(self, deck: Path) -> list[dict[str, float]]:
+    def run(self, deck: Path, prelude: list[str] = ()) -> list[dict[str, float]]:
         deck = Path(deck)
         deck.parent.mkdir(parents=True, exist_ok=True)
-        deck.write_text(self.text())
+        deck.write_text(self.text(prelude))
         out = kit.ngspice(deck)
         deck.with_suffix(".log").write_text(out)
         results: list[dict] = [{} for _ in self.steps]

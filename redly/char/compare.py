@@ -211,7 +211,7 @@ def _r(a, b) -> str:
     return f"{a / b:.2f}" if b and not math.isnan(b) else "-"
 
 
-def report(results: dict, out_md: Path, out_png: Path) -> str:
+def report(results: dict, out_md: Path, out_png: Path, extra: list[str] = ()) -> str:
     hd = hd_sizes()
     lines = ["# redly_sc7 beside sky130_fd_sc_hd", "",
              "Each pair on one bench: both cells extracted by Magic with parasitics (ours from our "
@@ -286,6 +286,7 @@ def report(results: dict, out_md: Path, out_png: Path) -> str:
                              f"{a['energy']:.2f} | {(a['rise'] + a['fall']) / 2 / refd:.2f} |")
         lines.append("")
     lines += [f"![delay versus load]({out_png.name})", ""]
+    lines += list(extra)
     text = "\n".join(lines)
     from ..build import write_text
     write_text(out_md, text)
@@ -336,4 +337,6 @@ def run(out: Path, corner_names=("tt", "ss"), report_dir: Path = Path("reports")
     with ThreadPoolExecutor(len(corners)) as ex:
         raws = list(ex.map(lambda c: bench(c, nets, out / "char"), corners))
     results = {c.name: measure(c, r) for c, r in zip(corners, raws)}
-    return report(results, Path(report_dir) / "compare.md", Path(report_dir) / "compare_delay.png")
+    from . import compare_seq
+    seq = compare_seq.run(out, corner_names)
+    return report(results, Path(report_dir) / "compare.md", Path(report_dir) / "compare_delay.png", extra=seq)

@@ -160,6 +160,9 @@ def run(nets: dict, models: dict, corner_names, work: Path, names=None, jobs: in
         if spec.kind == "latch":
             from . import latch
             probs, what = latch.function_check(spec, nets[spec.name], models[spec.name], corner, Path(work))
+        elif spec.kind == "pulse":
+            from . import pulse
+            probs, what = pulse.function_check(spec, nets[spec.name], models[spec.name], corner, Path(work))
         elif spec.kind == "logic":
             probs = logic_check(spec, nets[spec.name], models[spec.name], corner, Path(work))
             what = f"{len(vectors(spec))} vectors agree with the Verilog model, full swing"

@@ -106,8 +106,19 @@ def characterize(specs, netlists: dict, corner: Corner, work: Path, jobs: int = 
     `jobs` at a time; return their data (JSON-able)."""
     from concurrent.futures import ThreadPoolExecutor
     specs = list(specs)
+    def one(s):
+        if s.kind == "latch":
+            from . import latch
+            return {s.name: latch.characterize(s, netlists[s.name], corner, Path(work))}
+        if s.kind == "pulse":
+            from . import pulse
+            return {s.name: pulse.characterize(s, netlists[s.name], corner, Path(work))}
+        return _cell(s, netlists[s.name], corner, Path(work))
+
+    # the longest sessions first, so the two workers finish together
+    order = sorted(specs, key=lambda s: -(len(list(logic.arcs(s))) + 40 * (s.kind in ("latch", "pulse"))))
     with ThreadPoolExecutor(jobs) as ex:
-        parts = list(ex.map(lambda s: _cell(s, netlists[s.name], corner, Path(work)), specs))
+        parts = list(ex.map(one, order))
     return {k: v for part in parts for k, v in part.items()}
 
 

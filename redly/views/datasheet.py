@@ -91,15 +91,18 @@ def characterised() -> dict[str, str]:
                              f"{a['rise_transition']:.4f} / {a['fall_transition']:.4f} |")
         coded = _codes(sums, cell)
         if coded:
-            lines += ["", "Trim (from the per-code arcs above, mean of rise and fall):", "",
-                      "| corner | base delay (ns) | LSB (ps) | range (ps) |", "|---|---|---|---|"]
+            lines += ["", "Trim (from the per-code arcs above; delay cells: mean of rise and fall; pulse "
+                      "generators: P's width at the nominal load):", "",
+                      "| corner | code 0 (ns) | LSB (ps) | range (ps) |", "|---|---|---|---|"]
             lines += coded
         out[cell] = "\n".join(lines)
     return out
 
 
 def _codes(sums: dict, cell: str) -> list[str]:
-    """Base delay, LSB and range of a trim cell from its per-code arcs."""
+    """Base, LSB and range of a trim cell from its per-code arcs: the delay
+    (mean of rise and fall) of a delay cell, the width of P (closing less
+    opening) of a pulse generator."""
     rows = []
     for corner, s in sums.items():
         arcs = [a for a in s.get(cell, {}).get("arcs", []) if a["when"]]
@@ -108,6 +111,10 @@ def _codes(sums: dict, cell: str) -> list[str]:
         by_code = {}
         for a in arcs:
             code = sum(1 << int(t.lstrip("!")[1:]) for t in a["when"].split("&") if not t.startswith("!"))
+            if a["type"] == "rising_edge":
+                if a["to"] == "P":
+                    by_code[code] = a["cell_fall"] - a["cell_rise"]
+                continue
             by_code[code] = (a["cell_rise"] + a["cell_fall"]) / 2
         d = [by_code[c] for c in sorted(by_code)]
         rng = d[-1] - d[0]

@@ -72,6 +72,9 @@ def library(corner: Corner, cells: list, data: dict) -> Group:
     oc.attributes += [Attribute("process", 1), Attribute("temperature", corner.temp),
                       Attribute("voltage", corner.vdd), Attribute("tree_type", "balanced_tree")]
     lib.groups.append(oc)
+    g = Group("power_lut_template", ["energy_template_1d"])
+    g.attributes += [Attribute("variable_1", "input_transition_time"), Attribute("index_1", [_row(SLEWS)])]
+    lib.groups.append(g)
     for tname, var1, var2 in (("delay_template", "input_net_transition", "total_output_net_capacitance"),
                               ("energy_template", "input_transition_time", "total_output_net_capacitance")):
         grp = "lu_table_template" if tname == "delay_template" else "power_lut_template"
@@ -89,6 +92,8 @@ def library(corner: Corner, cells: list, data: dict) -> Group:
         d = data.get(cv.name)
         if cv.spec.kind == "latch":
             lib.groups.append(latch_cell(cv, d, corner))
+        elif cv.spec.kind == "pulse":
+            lib.groups.append(pulse_cell(cv, d, corner))
         else:
             lib.groups.append(cell(cv, d, corner))
     return lib
@@ -244,6 +249,48 @@ def latch_cell(cv, d: dict | None, corner: Corner) -> Group:
     return g
 
 
+def pulse_cell(cv, d: dict | None, corner: Corner) -> Group:
+    """A pulse generator: both edges of P (and of PN) follow the rising edge
+    of CLK, so each output has a rising_edge arc from CLK per width code:
+    P's cell_rise opens the pulse, its cell_fall closes it.  Clock power on
+    CLK per code; trim pins are inputs with capacitance and no arcs."""
+    g = _head(cv, d)
+    ck = _in_pin("CLK", d)
+    ck.attributes.insert(1, Attribute("clock", "true"))
+    for cp in (d or {}).get("clk_power", []):
+        ip = Group("internal_power", [])
+        if cp["when"]:
+            ip.attributes.append(Attribute("when", _q(cp["when"])))
+        for k in ("rise_power", "fall_power"):
+            tg = Group(k, ["energy_template_1d"])
+            tg.attributes += [Attribute("index_1", [_row(d["slews"])]), Attribute("values", [_row(cp[k])])]
+            ip.groups.append(tg)
+        ck.groups.append(ip)
+    g.groups.append(ck)
+    for p in cv.spec.inputs:
+        if p != "CLK":
+            g.groups.append(_in_pin(p, d))
+    for o in cv.spec.outputs:
+        pin = Group("pin", [o])
+        pin.attributes += [Attribute("direction", "output")]
+        if d:
+            pin.attributes.append(Attribute("max_capacitance", num(max(d["loads"]))))
+        pin.attributes += [Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]
+        for arc in (d or {}).get("arcs", []):
+            if arc["out"] != o:
+                continue
+            tg = Group("timing", [])
+            tg.attributes += [Attribute("related_pin", _q("CLK")), Attribute("timing_sense", "non_unate"),
+                              Attribute("timing_type", "rising_edge")]
+            if arc["when"]:
+                tg.attributes += [Attribute("when", _q(arc["when"])), Attribute("sdf_cond", _q(arc["sdf_cond"]))]
+            for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                tg.groups.append(table(k, "delay_template", d["slews"], d["loads"], arc[k]))
+            pin.groups.append(tg)
+        g.groups.append(pin)
+    return g
+
+
 def text(corner: Corner, cells: list, data: dict) -> str:
     return "/* redly_sc7 at %s: characterised by redly from ngspice runs on Magic-extracted netlists */\n" % (
         corner.name) + str(library(corner, cells, data)) + "\n"
@@ -265,7 +312,10 @@ def summary(path) -> dict:
             if pin["capacitance"] is not None:
                 d["caps"][pin.args[0]] = float(pin["capacitance"])
             for t in pin.get_groups("timing"):
+                if not t.get_groups("cell_rise"):
+                    continue          # a setup or hold constraint
                 arc = {"from": t["related_pin"].value, "to": pin.args[0],
+                       "type": str(t["timing_type"]),
                        "when": t["when"].value if t["when"] else "",
                        "sdf_cond": t["sdf_cond"].value if t["sdf_cond"] else ""}
                 for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):

@@ -111,24 +111,30 @@ def _latch_body(spec, arcs) -> list[str]:
 
 
 def _pulse_body(spec, arcs) -> list[str]:
-    """A one-shot: P goes high on each rising CLK edge for the code's width;
-    PN is its complement.  Widths (ns) per code come from the Liberty."""
+    """A one-shot: on each rising CLK edge P goes high and PN low, each with
+    its own opening and closing time for the code (ns, from the Liberty)."""
     bits = [p for p in spec.inputs if p.startswith("T")]
-    out = ["    reg pulse;", "    real open, width;",
-           "    initial pulse = 1'b0;",
-           "    always @(posedge CLK) begin",
-           f"        case ({{{', '.join(reversed(bits))}}})"]
     timing = {}
     for a in arcs or []:
-        if a["to"] == "P" and a["when"]:
+        if a["when"]:
             code = sum(1 << int(t[1:]) for t in a["when"].split("&") if not t.startswith("!"))
-            timing[code] = (a["cell_rise"], a["cell_fall"] - a["cell_rise"])
+            # P: opens on its rise, closes on its fall; PN the other way round
+            o, c = (a["cell_rise"], a["cell_fall"]) if a["to"] == "P" else (a["cell_fall"], a["cell_rise"])
+            timing.setdefault(code, {})[a["to"]] = (o, c - o)
+    out = ["    reg p, pn;", "    real po, pw, no, nw;", "    initial begin p = 1'b0; pn = 1'b1; end",
+           "    always @(posedge CLK) begin",
+           f"        case ({{{', '.join(reversed(bits))}}})"]
     for code in range(2 ** len(bits)):
-        o, w = timing.get(code, (0.0, 0.1))
-        out.append(f"            {len(bits)}'d{code}: begin open = {o:.4f}; width = {w:.4f}; end")
-    out += ["            default: begin open = 0.0; width = 0.1; end", "        endcase",
-            "        #(open) pulse = 1'b1;", "        #(width) pulse = 1'b0;", "    end",
-            "    assign P = pulse;", "    assign PN = ~pulse;"]
+        (po, pw), (no, nw) = timing.get(code, {}).get("P", (0.0, 0.1)), timing.get(code, {}).get("PN", (0.0, 0.1))
+        out.append(f"            {len(bits)}'d{code}: begin po = {po:.4f}; pw = {pw:.4f}; "
+                   f"no = {no:.4f}; nw = {nw:.4f}; end")
+    out += ["            default: begin po = 0.0; pw = 0.1; no = 0.0; nw = 0.1; end", "        endcase",
+            "        fork",
+            "            begin #(po) p = 1'b1; #(pw) p = 1'b0; end",
+            "            begin #(no) pn = 1'b0; #(nw) pn = 1'b1; end",
+            "        join",
+            "    end",
+            "    assign P = p;", "    assign PN = pn;"]
     return out
 
 

@@ -1,0 +1,222 @@
+"""The pulse generator on the bench: Liberty data per width code, and the
+function check against its Verilog model.
+
+Both P edges follow the rising CLK edge, so the arcs CLK -> P and CLK -> PN
+are rising_edge arcs: P's cell_rise is the opening (CLK rise to P rise), its
+cell_fall the closing (CLK rise to P fall); PN the other way round.  One arc
+per code, selected by `when` on T0, T1.  Each table sweeps the load of its
+own output; the other output carries its nominal load (ten latch inputs plus
+the stated wire).  Clock power sits on the CLK pin: the energy of the rising
+edge (less the charge of both outputs, which the switching power of their
+nets accounts for) and of the falling edge, per code.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from .. import logic
+from . import corners as C
+from .bench import LoopDeck, pwl_source
+from .nldm import SLEWS
+
+LOADS_X2 = (0.002, 0.006, 0.012, 0.02, 0.027, 0.035)  # pF for drive 2, scaled with drive: a full pulse at code 0
+LATCH_P_CAP, LATCH_PN_CAP = 1.0e-15, 2.3e-15        # F per plat_1 input, from its Liberty (tt)
+N_LATCHES = 10
+T1 = 0.5
+WINDOW = 3.0
+
+
+def nominal(spec) -> dict:
+    w = spec.params["wire"]
+    return {"P": N_LATCHES * LATCH_P_CAP + w, "PN": N_LATCHES * LATCH_PN_CAP + w}
+
+
+def loads_for(spec) -> tuple:
+    return tuple(round(c * spec.drive / 2, 6) for c in LOADS_X2)
+
+
+def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
+    deck = LoopDeck(corner, f"redly pulse generator characterisation of {spec.name}")
+    deck.netlist(spec.name, netlist)
+    vdd, h = corner.vdd, corner.vdd / 2
+    bits = [p for p in spec.inputs if p.startswith("T")]
+    deck.params.update(slew=0.05e-9, clp=1e-15, clpn=1e-15, **{f"b{k}": 0.0 for k in range(len(bits))})
+    conns = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0", "CLK": "clk", "P": "p", "PN": "pn"}
+    conns.update({b: f"t{k}" for k, b in enumerate(bits)})
+    deck.dut(spec.name, conns)
+    deck.line(f"Vvp vp 0 {vdd}")
+    for k in range(len(bits)):
+        deck.line(f"VT{k} t{k} 0 {{b{k}*{vdd}}}")
+    pwl_source(deck, "CLK", "clk", 2, "tc", "slew", "0")
+    deck.line("CP p 0 {clp}")
+    deck.line("CPN pn 0 {clpn}")
+    nom = nominal(spec)
+    loads = loads_for(spec)
+    plan = []
+    for code in range(2 ** len(bits)):
+        side = {b: (code >> k) & 1 for k, b in enumerate(bits)}
+        for out in ("P", "PN"):
+            for si, s in enumerate(SLEWS):
+                for li, c in enumerate(loads):
+                    p = {f"b{k}": float(v) for k, v in enumerate(side.values())}
+                    p.update(slew=s * 1e-9, tc0=T1 * 1e-9, tc1=(T1 + WINDOW) * 1e-9,
+                             clp=(c * 1e-12 if out == "P" else nom["P"]),
+                             clpn=(c * 1e-12 if out == "PN" else nom["PN"]))
+                    net, first = ("p", "RISE") if out == "P" else ("pn", "FALL")
+                    second = "FALL" if first == "RISE" else "RISE"
+                    lo, hi = 0.2 * vdd, 0.8 * vdd
+                    ms = [f"meas tran d1 TRIG v(clk) VAL={h} RISE=1 TARG v({net}) VAL={h} {first}=1",
+                          f"meas tran d2 TRIG v(clk) VAL={h} RISE=1 TARG v({net}) VAL={h} {second}=1",
+                          f"meas tran s1 TRIG v({net}) VAL={lo if first == 'RISE' else hi} {first}=1 "
+                          f"TARG v({net}) VAL={hi if first == 'RISE' else lo} {first}=1",
+                          f"meas tran s2 TRIG v({net}) VAL={lo if second == 'RISE' else hi} {second}=1 "
+                          f"TARG v({net}) VAL={hi if second == 'RISE' else lo} {second}=1",
+                          f"meas tran er INTEG i(vvp) FROM={T1 - s:.4g}n TO={T1 + WINDOW - s:.4g}n",
+                          f"meas tran ef INTEG i(vvp) FROM={T1 + WINDOW - s:.4g}n TO={T1 + 2 * WINDOW - s:.4g}n",
+                          f"meas tran qc INTEG i(vclk) FROM={T1 - s:.4g}n TO={T1 + WINDOW - s:.4g}n"]
+                    deck.step(p, f"tran {T1 + 2 * WINDOW}", ms, ["d1", "d2", "s1", "s2", "er", "ef", "qc"])
+                    plan.append((code, out, si, li, p["clp"], p["clpn"]))
+    for st in logic.states(spec.inputs):
+        p = {f"b{k}": float(st[b]) for k, b in enumerate(bits)}
+        lvl = st["CLK"]
+        p.update(tc0=(0.1e-9 if lvl else 1e-6), tc1=2e-6, clp=nom["P"], clpn=nom["PN"])
+        deck.step(p, "tran 3", ["meas tran lk AVG i(vvp) FROM=2.5n TO=3n"], ["lk"])
+        plan.append(("leak", st))
+    res = deck.run(Path(work) / corner.name / f"{spec.name}.sp")
+    return collect(spec, plan, res, corner, loads)
+
+
+def collect(spec, plan, res, corner, loads) -> dict:
+    vdd = corner.vdd
+    bits = [p for p in spec.inputs if p.startswith("T")]
+    n, m = len(SLEWS), len(loads)
+    arcs, clk_power, caps, leak = [], {}, [], []
+    tabs = {}
+    for key, r in zip(plan, res):
+        if key[0] == "leak":
+            w, _ = logic.when(key[1])
+            leak.append({"when": w, "value": -r["lk"] * vdd * 1e9})
+            continue
+        code, out, si, li, clp, clpn = key
+        t = tabs.setdefault((code, out), {k: [[0.0] * m for _ in range(n)] for k in
+                                          ("cell_rise", "cell_fall", "rise_transition", "fall_transition")})
+        opening, closing = r["d1"] * 1e9, r["d2"] * 1e9
+        s1, s2 = r["s1"] * 1e9, r["s2"] * 1e9
+        if out == "P":
+            t["cell_rise"][si][li], t["cell_fall"][si][li] = opening, closing
+            t["rise_transition"][si][li], t["fall_transition"][si][li] = s1, s2
+        else:
+            t["cell_fall"][si][li], t["cell_rise"][si][li] = opening, closing
+            t["fall_transition"][si][li], t["rise_transition"][si][li] = s1, s2
+        if li == 0 and out == "P":
+            e_r = -r["er"] * vdd - (clp + clpn) * vdd * vdd
+            e_f = -r["ef"] * vdd
+            cp = clk_power.setdefault(code, {"rise_power": [0.0] * n, "fall_power": [0.0] * n})
+            cp["rise_power"][si] = e_r * 1e12
+            cp["fall_power"][si] = e_f * 1e12
+            if 1 <= si <= 3:
+                caps.append(abs(r["qc"]) / vdd * 1e12)
+    for (code, out), t in sorted(tabs.items()):
+        side = {b: (code >> k) & 1 for k, b in enumerate(bits)}
+        w, sdf = logic.when(side)
+        arcs.append({"pin": "CLK", "out": out, "code": code, "when": w, "sdf_cond": sdf, **t})
+    clk = []
+    for code, cp in sorted(clk_power.items()):
+        w, _ = logic.when({b: (code >> k) & 1 for k, b in enumerate(bits)})
+        clk.append({"when": w, **cp})
+    return {"kind": "pulse", "slews": list(SLEWS), "loads": list(loads), "arcs": arcs,
+            "clk_power": clk, "leakage": leak,
+            "pin_cap": {"CLK": {"rise": sum(caps) / len(caps), "fall": sum(caps) / len(caps)}},
+            "nominal": {k: v * 1e12 for k, v in nominal(spec).items()}}
+
+
+# --- function against the Verilog model -------------------------------------------
+def function_check(spec, netlist: Path, model: Path, corner: C.Corner, work: Path):
+    """For every code, one CLK period: the model and the extracted netlist
+    must agree on the number of P pulses (P high, PN low) after the rising
+    edge and after the falling edge, and on P and PN between pulses.  The
+    circuit's pulse must be full swing; its timing is the corner's own."""
+    from . import function as F
+    from .. import kit
+    vdd = corner.vdd
+    bits = [p for p in spec.inputs if p.startswith("T")]
+    n = 2 ** len(bits)
+    period, rise_at, fall_at = 6.0, 1.0, 3.5
+    work = Path(work).resolve()
+    (work / "icarus").mkdir(parents=True, exist_ok=True)
+    tb = work / "icarus" / f"tb_{spec.name}.v"
+    body = []
+    for code in range(n):
+        tv = " ".join(f"{b} = {(code >> k) & 1};" for k, b in enumerate(bits))
+        body += [f"    {tv} np = 0; nn = 0;", f"    #{rise_at} CLK = 1;", f"    #{fall_at - rise_at - 0.2:.3f};",
+                 f"    $display(\"@@ {code} rise %0d %0d %b %b\", np, nn, P, PN); np = 0; nn = 0;",
+                 "    #0.2 CLK = 0;", f"    #{period - fall_at - 0.1:.3f};",
+                 f"    $display(\"@@ {code} fall %0d %0d %b %b\", np, nn, P, PN);", "    #0.1;"]
+    tb.write_text("`timescale 1ns/1ps\nmodule tb;\n  reg CLK = 0" + "".join(f", {b} = 0" for b in bits) +
+                  ";\n  wire P, PN;\n  integer np = 0, nn = 0;\n"
+                  f"  {spec.name} dut (.CLK(CLK), " + "".join(f".{b}({b}), " for b in bits) + ".P(P), .PN(PN));\n"
+                  "  always @(posedge P) np = np + 1;\n  always @(negedge PN) nn = nn + 1;\n"
+                  "  initial begin\n" + "\n".join(body) + "\n    $finish;\n  end\nendmodule\n")
+    exe = tb.with_suffix(".vvp")
+    kit.run(["iverilog", "-g2012", "-o", str(exe), str(tb), str(Path(model).resolve())], tb.parent)
+    out = kit.run(["vvp", "-n", str(exe)], tb.parent)
+    want = {}
+    for line in out.splitlines():
+        if line.startswith("@@ "):
+            f = line.split()
+            want[(int(f[1]), f[2])] = (int(f[3]), int(f[4]), f[5], f[6])
+    deck = LoopDeck(corner, f"redly function check of {spec.name}")
+    deck.netlist(spec.name, netlist)
+    conns = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0", "CLK": "clk", "P": "p", "PN": "pn"}
+    conns.update({b: f"t{k}" for k, b in enumerate(bits)})
+    deck.dut(spec.name, conns)
+    deck.line(f"Vvp vp 0 {vdd}")
+    e = F.EDGE
+    clk = [(0.0, 0.0)]
+    for code in range(n):
+        t0 = code * period
+        clk += [(t0 + rise_at, 0.0), (t0 + rise_at + e, vdd), (t0 + fall_at, vdd), (t0 + fall_at + e, 0.0)]
+    deck.line("Vclk clk 0 PWL(" + " ".join(f"{a:.4f}n {b:.4g}" for a, b in clk) + ")")
+    for k, b in enumerate(bits):
+        pts, lvl = [(0.0, 0.0)], 0
+        for code in range(n):
+            v = (code >> k) & 1
+            if v != lvl:
+                pts += [(code * period, vdd * lvl), (code * period + e, vdd * v)]
+                lvl = v
+        deck.line(f"VT{k} t{k} 0 PWL(" + " ".join(f"{a:.4f}n {x:.4g}" for a, x in pts) + ")")
+    nom = nominal(spec)
+    deck.line(f"CP p 0 {nom['P']}")
+    deck.line(f"CPN pn 0 {nom['PN']}")
+    ms, keys = [], []
+    for code in range(n):
+        t0 = code * period
+        for edge, a, b in (("rise", rise_at, fall_at - 0.2), ("fall", fall_at, period - 0.1)):
+            ms += [f"meas tran pmax{edge}{code} MAX v(p) FROM={t0 + a:.4f}n TO={t0 + b:.4f}n",
+                   f"meas tran nmin{edge}{code} MIN v(pn) FROM={t0 + a:.4f}n TO={t0 + b:.4f}n",
+                   f"meas tran pend{edge}{code} FIND v(p) AT={t0 + b:.4f}n",
+                   f"meas tran nend{edge}{code} FIND v(pn) AT={t0 + b:.4f}n"]
+            keys += [f"{k}{edge}{code}" for k in ("pmax", "nmin", "pend", "nend")]
+    deck.step({}, f"tran {n * period - 0.05}", ms, keys)
+    res = deck.run(work / corner.name / f"func_{spec.name}.sp")[0]
+
+    def level(x):
+        return "1" if x >= (1 - F.SWING) * vdd else "0" if x <= F.SWING * vdd else "x"
+
+    problems = []
+    for code in range(n):
+        for edge in ("rise", "fall"):
+            wp, wn, wpe, wne = want.get((code, edge), (None, None, None, None))
+            pulsed = res[f"pmax{edge}{code}"] >= (1 - F.SWING) * vdd and res[f"nmin{edge}{code}"] <= F.SWING * vdd
+            quiet = res[f"pmax{edge}{code}"] <= F.SWING * vdd and res[f"nmin{edge}{code}"] >= (1 - F.SWING) * vdd
+            got = 1 if pulsed else 0 if quiet else None
+            if got is None:
+                problems.append(f"code {code}, CLK {edge}: P reached {res[f'pmax{edge}{code}']:.3f} V, "
+                                f"PN {res[f'nmin{edge}{code}']:.3f} V: neither a full pulse nor quiet")
+            elif got != min(wp, 1) or (wp or 0) > 1 or (wn or 0) != (wp or 0):
+                problems.append(f"code {code}, CLK {edge}: {got} pulse(s), model gives {wp} on P, {wn} on PN")
+            for name, key, exp in (("P", "pend", wpe), ("PN", "nend", wne)):
+                if level(res[f"{key}{edge}{code}"]) != exp:
+                    problems.append(f"code {code}, after CLK {edge}: {name}={res[f'{key}{edge}{code}']:.3f} V, model {exp}")
+    return problems, ("every code: one full-swing pulse (P high, PN low) after the rising CLK edge and none "
+                      "after the falling edge, P and PN settled between, as the Verilog model gives")

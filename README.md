@@ -16,13 +16,15 @@ LVS against a hand-written netlist, and written in every view.
 | command | what it does |
 |---|---|
 | `make` | every view of every cell into `build/` |
-| `make test` | `drc`, `lvs` and `unit` below |
+| `make test` | `drc`, `lvs`, `func`, `sta`, `resim`, `verify` and `unit` below |
 | `make drc` | Magic `drc(full)` and KLayout `sky130A_mr.drc` on every cell between two taps and on the abutment array; writes `reports/drc.txt` |
 | `make lvs` | Magic extraction + netgen against `tests/cases/*.cdl`; writes `reports/lvs.txt` |
 | `make unit` | pytest: refusal of bad requests, byte stability, committed LEF, pin grid, planted faults |
 | `make func` | ngspice on the extracted netlists against the Verilog models (Icarus), tt and ss; `reports/function.txt` |
 | `make sta` | OpenSTA reads every Liberty file without a warning and times a chain of cells; `reports/sta.txt` |
 | `make resim` | one arc per cell re-simulated against the committed tt Liberty (limit 10 %); `reports/resim.txt` |
+| `make verify` | the trim verification: every code of every trim cell, one ngspice session per corner (tt, ss); `reports/verify.md` |
+| `make mc` | mismatch Monte Carlo of the pulse width, 100 runs per code at tt and ss; `reports/mc.md` |
 | `make char` | characterisation: extraction, ngspice at tt, ss and ff, `lib/*.lib`, then `make compare` |
 | `make compare` | `reports/compare.md` and `compare_delay.png`: every cell beside its sky130_fd_sc_hd peer |
 | `make area` | `reports/area.md`: cell areas beside sky130_fd_sc_hd |
@@ -60,6 +62,35 @@ GDS, `.mag`, pictures and check outputs stay in `build/`.
 | `redly_sc7__tap_1` | nwell to VPWR, substrate to VGND | 1 |
 | `redly_sc7__fill_N` | filler | 1, 2, 4 |
 | `redly_sc7__decap_N` | decoupling capacitor | 4, 8 |
+| `redly_sc7__dlytrimB_N` | X = A, delay trimmed by a B-bit code T(B-1)..T0 | B = 1, 2, 3; N = 1, 2, 4 |
+| `redly_sc7__pulsegen_N` | P: a pulse after each rising CLK edge, width trimmed by T1..T0; PN its complement | 2, 4 |
+| `redly_sc7__plat_N` | pulsed latch: Q = D while P is high (PN its complement) | 1, 2 |
+
+### The trim cells and the pulsed flip-flop
+
+- **Delay cells** (`dlytrim`): A runs through four inverters; the two nodes
+  after the first two carry banks of switched pfet capacitors (gate on the
+  node, source and drain on a trim pin; bit k owns 2^k identical units per
+  bank).  A unit loads its node only when its pin is high, so the delay
+  rises strictly with the code and every LSB is the same pair of devices;
+  the two nodes swing in opposite directions, so rise and fall steps match.
+  About 10 ps per LSB at tt, 15 ps at ss (`reports/verify.md`).
+- **Pulse generator** (`pulsegen`, after the reference paper's Fig. 8):
+  P = CLK AND NOT(CLK delayed through two long-channel inverters and a third),
+  with the same capacitor banks on the delay for the 2-bit width trim.
+  pulsegen_2 is sized for ten latches plus 10 fF of wire on each of P and PN,
+  pulsegen_4 for ten latches plus 25 fF.
+- **Pulsed latch** (`plat`, the paper's Fig. 10): a tri-state inverter
+  (pfets gated by PN and D, two fingers; nfets by D and P) writes the storage
+  node; a forward inverter and a weak long-channel feedback inverter keep it;
+  Q comes from an inverter of its own.
+- **Liberty**: the latch is a `latch` group (enable P, data D) with setup and
+  hold of D to the falling edge of P, `min_pulse_width_high` on P, the
+  transparent D->Q and the opening P->Q arcs.  Both edges of P follow the
+  rising CLK edge, so CLK->P and CLK->PN are `rising_edge` arcs, one per code
+  (`when` on T0, T1): P's cell_rise opens the pulse, its cell_fall closes it.
+- Cells stay under 14.7 um wide: two of them side by side still keep every
+  diffusion within 15 um of a tap (LU.2/LU.3) with taps at their outer edges.
 
 ## Characterisation
 
