@@ -5,7 +5,7 @@ PY     := $(VENV)/bin/python
 REDLY  := $(VENV)/bin/redly
 OUT    ?= build
 
-.PHONY: all lib test drc lvs func sta resim verify char compare mc unit area update clean
+.PHONY: all lib test drc lvs func sta resim verify char compare mc pnr xor pins unit damage regen area update clean
 
 all: lib
 
@@ -28,6 +28,14 @@ drc: lib
 
 lvs: lib
 	$(REDLY) check lvs --out $(OUT) --report reports/lvs.txt
+
+# every LEF pin on its drawn, labelled shape; SIZE equal to the boundary
+pins: lib
+	$(REDLY) check pins --out $(OUT) --report reports/pins.txt
+
+# KLayout XOR of diff, poly and met1 of every cell against every sky130_fd_sc_hd cell
+xor: lib
+	$(REDLY) check xor --out $(OUT) --report reports/xor.txt
 
 # function against the Verilog models at tt and ss (needs the views: lib)
 func: lib
@@ -55,16 +63,35 @@ char: lib
 mc: lib
 	$(REDLY) mc --out $(OUT) --report reports/mc.md
 
+# the block redly_pipeline through OpenROAD-flow-scripts; STA tt/ss, DRC and LVS of the merged GDS
+pnr: lib
+	$(REDLY) pnr --out $(OUT) --report reports/pnr.md
+
 compare: lib
 	$(REDLY) compare --out $(OUT) > /dev/null
 
 unit: $(VENV)/.installed
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q tests/test_build.py
+
+# damaged copies, each caught by the check a user would expect to catch it
+damage: lib
+	$(PY) -m pytest -v -s -p no:cacheprovider tests/test_faults.py tests/test_char.py
+
+# full re-characterisation into build/regen; the committed lib/*.lib and LEF must equal it
+# (its own build folder, so it can run beside the other checks)
+regen: $(VENV)/.installed
+	$(REDLY) build --out $(OUT)/regen --no-pictures
+	$(REDLY) char --out $(OUT)/regen --libdir $(OUT)/regen/lib
+	cmp lib/redly_sc7.lef $(OUT)/regen/lib/redly_sc7.lef
+	for f in lib/*.lib; do cmp $$f $(OUT)/regen/lib/$$(basename $$f) || exit 1; done
+	@echo "regen: lib/redly_sc7.lef and lib/*.lib equal the regenerated ones"
 
 area: $(VENV)/.installed
 	$(REDLY) report area --out reports/area.md > /dev/null
 
-test: drc lvs func sta resim verify unit
+# every stage below, two at a time, with a summary table
+test: $(VENV)/.installed
+	$(PY) -m redly.ci
 
 # copy the small views that are committed (the library LEF) from a fresh build
 update: lib

@@ -17,7 +17,7 @@ def main(argv=None):
     d = sub.add_parser("datasheet", help="print a cell's datasheet (Markdown)")
     d.add_argument("cell")
     c = sub.add_parser("check", help="run a check: drc, lvs")
-    c.add_argument("what", choices=["drc", "lvs", "func", "sta", "resim", "verify"])
+    c.add_argument("what", choices=["drc", "lvs", "func", "sta", "resim", "verify", "xor", "pins"])
     c.add_argument("--liberty", type=Path, help="resim: the Liberty file to hold the cells against")
     c.add_argument("cells", nargs="*")
     c.add_argument("--out", default="build", type=Path)
@@ -26,6 +26,7 @@ def main(argv=None):
     ch.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     ch.add_argument("--out", default="build", type=Path)
     ch.add_argument("--jobs", type=int, default=2)
+    ch.add_argument("--libdir", type=Path, help="where the Liberty files go (default: the committed lib/)")
     cp = sub.add_parser("compare", help="our cells beside sky130_fd_sc_hd on one bench")
     cp.add_argument("--corners", nargs="+", default=["tt", "ss"])
     cp.add_argument("--out", default="build", type=Path)
@@ -33,6 +34,9 @@ def main(argv=None):
     mc.add_argument("--out", default="build", type=Path)
     mc.add_argument("--runs", type=int, default=100)
     mc.add_argument("--report", type=Path, default=Path("reports/mc.md"))
+    pr = sub.add_parser("pnr", help="place and route the block redly_pipeline; STA, DRC and LVS on it")
+    pr.add_argument("--out", default="build", type=Path)
+    pr.add_argument("--report", type=Path, default=Path("reports/pnr.md"))
     r = sub.add_parser("report", help="write a short report: area")
     r.add_argument("what", choices=["area"])
     r.add_argument("--out", type=Path)
@@ -58,10 +62,14 @@ def main(argv=None):
             for c in args.corners:
                 from .char.corners import get
                 get(c)
-            char_run.run(args.out, args.corners, jobs=args.jobs)
+            kw = {"libdir": args.libdir} if args.libdir else {}
+            char_run.run(args.out, args.corners, jobs=args.jobs, **kw)
         elif args.cmd == "mc":
             from .char import mc as mc_
             sys.exit(0 if mc_.run(args.out, args.report, runs=args.runs) else 1)
+        elif args.cmd == "pnr":
+            from .checks import pnr
+            sys.exit(0 if pnr.run(args.out, args.report) else 1)
         elif args.cmd == "compare":
             from .char import compare
             print(compare.run(args.out, args.corners))
@@ -81,6 +89,12 @@ def main(argv=None):
             elif args.what == "lvs":
                 from .checks import lvs
                 ok = lvs.run(names, args.out, args.report)
+            elif args.what == "pins":
+                from .checks import pins
+                ok = pins.run(names, args.out, args.report)
+            elif args.what == "xor":
+                from .checks import xor
+                ok = xor.run(names, args.out, args.report)
             else:
                 from .char import checks
                 if args.what == "func":

@@ -460,6 +460,13 @@ def finish(cv: Canvas):
             if a - x > 1e-9:
                 cv.rect("lvtn", x, 0, a, T.LVTN_Y)
             x = max(x, b)
+    # met1 that carries a signal pin's net inside the cell (the hops over a
+    # column) is part of that pin: the router may land on it, and it must not
+    # be an obstruction that hides the pin's li1 below it
+    for layer, net, r in cv.shapes:
+        if layer == "m1" and net in cv.pins and cv.pins[net].use == "SIGNAL" \
+                and ("m1", r) not in cv.pins[net].rects:
+            cv.pins[net].rects.append(("m1", r))
     for layer, net, r in cv.shapes:
         cv.layout.add_shape(
             layer=prims[layer], net=cv.nets[net] if net else None,

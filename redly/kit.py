@@ -22,6 +22,7 @@ HD = REF / "sky130_fd_sc_hd"
 HD_GDS = HD / "gds" / "sky130_fd_sc_hd.gds"
 HD_LEF = HD / "lef" / "sky130_fd_sc_hd.lef"
 HD_CDL = HD / "cdl" / "sky130_fd_sc_hd.cdl"
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 
 
 class ToolError(RuntimeError):
@@ -86,6 +87,22 @@ def netgen_lvs(layout_spice: Path, layout_cell: str, ref_spice: Path, ref_cell: 
     return run(["netgen", "-batch", "lvs", f"{layout_spice} {layout_cell}",
                 f"{ref_spice} {ref_cell}", str(NETGEN_SETUP), str(out)],
                Path(out).parent, log=Path(out).with_suffix(".log"))
+
+
+def orfs(targets: list[str], variables: dict, log: Path, timeout: int = 3600) -> str:
+    """OpenROAD-flow-scripts where it lies ($FLOW_HOME), on our platform and
+    design config; every result goes under variables['WORK_HOME']."""
+    for tool in ("openroad", "yosys", "klayout", "make"):
+        need(tool)
+    if not (FLOW_HOME / "Makefile").exists():
+        raise ToolError(f"OpenROAD-flow-scripts not found at FLOW_HOME={FLOW_HOME}")
+    args = ["make", "-C", str(FLOW_HOME)] + [f"{k}={v}" for k, v in variables.items()] + targets
+    return run(args, FLOW_HOME, timeout=timeout, log=log)
+
+
+def sta(tcl: Path, cwd: Path, log: Path | None = None) -> str:
+    need("sta")
+    return run(["sta", "-no_init", "-exit", str(Path(tcl).resolve())], cwd, log=log)
 
 
 def ngspice(deck: Path, timeout: int = 3600) -> str:

@@ -54,7 +54,7 @@ def test_refuses_diffusion_outside_the_cell():
 
 
 def test_build_is_byte_stable(tmp_path):
-    names = ["inv_2", "buf_2", "tap_1"]
+    names = ["inv_2", "buf_2", "tap_2"]
     build(names, tmp_path / "a", pictures=False)
     build(names, tmp_path / "b", pictures=False)
     files = sorted(p.relative_to(tmp_path / "a") for p in (tmp_path / "a").rglob("*")

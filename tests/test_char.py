@@ -74,3 +74,19 @@ def test_cut_keeper_loses_the_held_value(tmp_path):
     print("cut keeper, worst held Q (of VDD) for a stored 1 / 0:", p["hold_worst"])
     assert not p["hold"]
     assert verify.report({"tt": {"delay": {}, "pulse": {pg.name: p}}})[1] is False
+
+
+def test_swapped_inputs_fail_the_function_check(tmp_path):
+    """dlytrim1_1 with A and T0 swapped, held against the real cell's model:
+    X follows what the model calls T0, so the sampled outputs disagree."""
+    from redly.checks import faults
+    from redly.char import pex
+    good = L.lookup("dlytrim1_1")
+    bad = faults.swapped_inputs("dlytrim1_1", "A", "T0")
+    gds = faults.write([bad], tmp_path / "swap_in.gds", with_lib=False)
+    nets = pex.extract(gds, [bad.name], tmp_path / "pex")
+    model = tmp_path / "model.v"
+    model.write_text((OUT / "cells" / good.name / f"{good.name}.v").read_text().replace(good.name, bad.name))
+    problems = function.logic_check(bad.spec, nets[bad.name], model, corners.get("tt"), tmp_path)
+    print("swapped inputs:", problems[:4])
+    assert problems and any("model says" in p for p in problems)

@@ -21,3 +21,69 @@ def test_removed_contact_caught_by_lvs(tmp_path):
     good = L.lookup("inv_2").name
     assert not lvs.run([bad.name], tmp_path, gds=gds, refs={bad.name: good})
     assert lvs.run([good], tmp_path, gds=gds)
+
+
+def test_kit_copy_caught_by_xor(tmp_path):
+    """A cell made of sky130_fd_sc_hd__inv_1's diff, poly and met1, moved onto
+    another origin, is found; our own cells are not."""
+    import klayout.db as kdb
+    from redly import kit
+    from redly.checks import xor
+    src = kdb.Layout()
+    src.read(str(kit.HD_GDS))
+    ly = kdb.Layout()
+    ly.dbu = src.dbu
+    c = ly.create_cell("redly_sc7__inv_copy")
+    hd = src.cell("sky130_fd_sc_hd__inv_1")
+    for lp in xor.LAYERS.values():
+        li = src.find_layer(*lp)
+        c.shapes(ly.layer(*lp)).insert(kdb.Region(hd.begin_shapes_rec(li)).moved(kdb.Vector(230, 170)))
+    gds = tmp_path / "copy.gds"
+    ly.write(str(gds))
+    hits = xor.compare(xor.signatures(gds), xor.signatures(kit.HD_GDS, prefix="sky130_fd_sc_hd__"))
+    assert ("redly_sc7__inv_copy", "sky130_fd_sc_hd__inv_1", "bbox-aligned") in hits
+    ours = faults.write([L.build(L.lookup("inv_1").name)], tmp_path / "inv_1.gds", with_lib=False)
+    assert xor.compare(xor.signatures(ours, prefix="redly_sc7__"),
+                       xor.signatures(kit.HD_GDS, prefix="sky130_fd_sc_hd__")) == []
+
+
+def test_swapped_inputs_caught_by_lvs(tmp_path):
+    bad = faults.swapped_inputs("dlytrim1_1", "A", "T0")
+    gds = faults.write([bad], tmp_path / "faults.gds")
+    good = L.lookup("dlytrim1_1").name
+    assert not lvs.run([bad.name], tmp_path, gds=gds, refs={bad.name: good})
+    assert lvs.run([good], tmp_path, gds=gds)
+
+
+def test_inner_node_cut_caught_by_lvs(tmp_path):
+    bad = faults.inner_cut("buf_2", "Ab")
+    gds = faults.write([bad], tmp_path / "faults.gds")
+    good = L.lookup("buf_2").name
+    assert not lvs.run([bad.name], tmp_path, gds=gds, refs={bad.name: good})
+    assert lvs.run([good], tmp_path, gds=gds)
+
+
+def test_moved_lef_pin_caught_by_the_pin_check(tmp_path):
+    """A copy of the library LEF with inv_1's pin A moved one site right, off
+    its li1 pad: the LEF-against-layout check must refuse it."""
+    import re
+    from pathlib import Path
+    import pytest
+    from redly.checks import pins
+    out = Path(__file__).resolve().parents[1] / "build" / "lib"
+    if not (out / "redly_sc7.gds").exists():
+        pytest.skip("needs the built library: make lib")
+    lef, gds = out / "redly_sc7.lef", out / "redly_sc7.gds"
+    cell = L.lookup("inv_1").name
+    assert pins.check(lef, gds, [cell]) == {cell: []}
+    text = lef.read_text()
+    start = text.index(f"MACRO {cell}\n")
+    pin_a = text.index("PIN A", start)
+    m = re.compile(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;").search(text, pin_a)
+    l, b, r, t = (float(v) for v in m.groups())
+    moved = f"RECT {l + 0.46:.3f} {b:.3f} {r + 0.46:.3f} {t:.3f} ;"
+    bad = tmp_path / "moved.lef"
+    bad.write_text(text[:m.start()] + moved + text[m.end():])
+    probs = pins.check(bad, gds, [cell])[cell]
+    print("moved pin:", probs)
+    assert any(p.startswith("pin A:") for p in probs)

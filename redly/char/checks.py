@@ -51,7 +51,7 @@ def sta(out: Path, report=None, corner_names=("tt", "ss", "ff")) -> bool:
         tcl.write_text(f"read_liberty {lib}\nread_verilog {chain}\nlink_design chain\n"
                        "set_input_transition 0.1 [get_ports a]\nset_load 0.02 [get_ports y]\n"
                        "report_checks -from [get_ports a] -to [get_ports y] -unconstrained -digits 4\n")
-        text = kit.run(["sta", "-no_init", "-exit", str(tcl)], work)
+        text = kit.sta(tcl, work)
         noise = [l for l in text.splitlines() if re.search(r"warning|error", l, re.I)]
         arrival = re.search(r"([\d.]+)\s+data arrival time", text)
         good = not noise and arrival is not None

@@ -62,13 +62,19 @@ def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
     for si, s in enumerate(SLEWS):
         for li, c in enumerate(loads):
             w = settle_ns(s, c, spec.drive, vdd)
-            t1, t2 = 0.6, 0.6 + w
+            # the opened latch first settles Q low from whatever state the
+            # operating point left it in: a whole settling time before D moves
+            t1 = 0.6 + w
+            t2 = t1 + w
             p = {"sp": 0.05e-9, "sd": s * 1e-9, "cl": c * 1e-12, "d0": 0.0, "tp0": 0.2e-9,
                  **_far(2 * NP, "tp", 1), "td0": t1 * 1e-9, "td1": t2 * 1e-9, **_far(ND, "td", 2)}
-            ms = [f"meas tran dr TRIG v(d) VAL={h} RISE=1 TARG v(q) VAL={h} RISE=1",
-                  f"meas tran df TRIG v(d) VAL={h} FALL=1 TARG v(q) VAL={h} FALL=1",
-                  f"meas tran sr TRIG v(q) VAL={0.2 * vdd} RISE=1 TARG v(q) VAL={0.8 * vdd} RISE=1",
-                  f"meas tran sf TRIG v(q) VAL={0.8 * vdd} FALL=1 TARG v(q) VAL={0.2 * vdd} FALL=1",
+            # every output edge is looked for after the input edge that makes it (TD):
+            # the state the operating point leaves Q in is the corner's, not ours
+            a, b = f"TD={t1:.4g}n", f"TD={t2:.4g}n"
+            ms = [f"meas tran dr TRIG v(d) VAL={h} RISE=1 TARG v(q) VAL={h} {a} RISE=1",
+                  f"meas tran df TRIG v(d) VAL={h} FALL=1 TARG v(q) VAL={h} {b} FALL=1",
+                  f"meas tran sr TRIG v(q) VAL={0.2 * vdd} {a} RISE=1 TARG v(q) VAL={0.8 * vdd} {a} RISE=1",
+                  f"meas tran sf TRIG v(q) VAL={0.8 * vdd} {b} FALL=1 TARG v(q) VAL={0.2 * vdd} {b} FALL=1",
                   f"meas tran er INTEG i(vvp) FROM={t1 - s:.4g}n TO={t2 - s:.4g}n",
                   f"meas tran ef INTEG i(vvp) FROM={t2 - s:.4g}n TO={t2 + w - s:.4g}n",
                   f"meas tran qd INTEG i(vd) FROM={t1 - s:.4g}n TO={t2 - s:.4g}n"]
@@ -86,10 +92,11 @@ def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
                  "tp0": tpa * 1e-9, "tp1": (tpa + 0.4) * 1e-9, "tp2": t1 * 1e-9, "tp3": t2 * 1e-9,
                  "tp4": (t3 + 0.5) * 1e-9, "tp5": (t3 + 0.5 + w) * 1e-9,
                  "td0": tda * 1e-9, "td1": t3 * 1e-9, **_far(ND, "td", 2)}
-            ms = [f"meas tran dr TRIG v(p) VAL={h} RISE=2 TARG v(q) VAL={h} RISE=1",
-                  f"meas tran df TRIG v(p) VAL={h} RISE=3 TARG v(q) VAL={h} FALL=1",
-                  f"meas tran sr TRIG v(q) VAL={0.2 * vdd} RISE=1 TARG v(q) VAL={0.8 * vdd} RISE=1",
-                  f"meas tran sf TRIG v(q) VAL={0.8 * vdd} FALL=1 TARG v(q) VAL={0.2 * vdd} FALL=1",
+            a, b = f"TD={t1:.4g}n", f"TD={t3 + 0.5:.4g}n"
+            ms = [f"meas tran dr TRIG v(p) VAL={h} RISE=2 TARG v(q) VAL={h} {a} RISE=1",
+                  f"meas tran df TRIG v(p) VAL={h} RISE=3 TARG v(q) VAL={h} {b} FALL=1",
+                  f"meas tran sr TRIG v(q) VAL={0.2 * vdd} {a} RISE=1 TARG v(q) VAL={0.8 * vdd} {a} RISE=1",
+                  f"meas tran sf TRIG v(q) VAL={0.8 * vdd} {b} FALL=1 TARG v(q) VAL={0.2 * vdd} {b} FALL=1",
                   f"meas tran er INTEG i(vvp) FROM={t1 - s:.4g}n TO={t2 - s:.4g}n",
                   f"meas tran ef INTEG i(vvp) FROM={t3 + 0.5 - s:.4g}n TO={t3 + 0.5 + w - s:.4g}n",
                   f"meas tran qp INTEG i(vp) FROM={t1 - s:.4g}n TO={t2 - s:.4g}n"]

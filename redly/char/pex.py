@@ -1,6 +1,7 @@
 """Parasitic extraction with Magic: R and C, for every simulation."""
 from __future__ import annotations
 
+import shutil
 from pathlib import Path
 
 from .. import kit
@@ -20,22 +21,30 @@ ext2spice -o {out}
 
 
 def extract(gds: Path, cells: list[str], outdir: Path, tag: str = "pex") -> dict[str, Path]:
-    """Extract `cells` from `gds`; returns the netlist of each.  Magic's
-    side files (.ext, .sim, .res.ext) stay in outdir/work."""
+    """Extract `cells` from `gds`; returns the netlist of each.  Magic runs
+    in a folder of its own (checks running side by side may extract the same
+    cells), and each finished netlist replaces the old one in one step."""
+    import os
+    import tempfile
     outdir = Path(outdir).resolve()
-    work = outdir / "work"
-    work.mkdir(parents=True, exist_ok=True)
+    outdir.mkdir(parents=True, exist_ok=True)
+    work = Path(tempfile.mkdtemp(prefix="work_", dir=outdir))
     script = [f"gds read {Path(gds).resolve()}"]
-    paths = {}
+    raw = {}
     for c in cells:
-        paths[c] = outdir / f"{c}.spice"
-        script.append(PEX.format(cell=c, out=paths[c]))
+        raw[c] = work / f"{c}.spice"
+        script.append(PEX.format(cell=c, out=raw[c]))
     kit.magic("\n".join(script), work, log=work / f"magic_{tag}.log")
-    missing = [c for c, p in paths.items() if not p.exists()]
+    missing = [c for c, p in raw.items() if not p.exists()]
     if missing:
         raise kit.ToolError(f"Magic wrote no parasitic netlist for {missing}; see {work}")
-    for p in paths.values():
-        p.write_text(canonical(p.read_text()))
+    paths = {}
+    for c, p in raw.items():
+        done = work / f"{c}.canonical"
+        done.write_text(canonical(p.read_text()))
+        paths[c] = outdir / f"{c}.spice"
+        os.replace(done, paths[c])
+    shutil.rmtree(work)
     return paths
 
 

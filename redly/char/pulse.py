@@ -19,7 +19,11 @@ from . import corners as C
 from .bench import LoopDeck, pwl_source
 from .nldm import SLEWS
 
-LOADS_X2 = (0.002, 0.006, 0.012, 0.02, 0.027, 0.035)  # pF for drive 2, scaled with drive: a full pulse at code 0
+# The load axis is the stated load (ten latches plus wire) scaled: up to 10% over
+# it, because past that the code-0 pulse of pulsegen_4 at ff no longer reaches
+# 80% of VDD (measured: 44 fF fails, 32 fF passes), and a table must not
+# promise a pulse the cell does not make.  max_capacitance follows.
+LOAD_FRACTIONS = (0.1, 0.3, 0.5, 0.75, 1.0, 1.1)
 LATCH_P_CAP, LATCH_PN_CAP = 1.0e-15, 2.3e-15        # F per plat_1 input, from its Liberty (tt)
 N_LATCHES = 10
 T1 = 0.5
@@ -32,7 +36,7 @@ def nominal(spec) -> dict:
 
 
 def loads_for(spec) -> tuple:
-    return tuple(round(c * spec.drive / 2, 6) for c in LOADS_X2)
+    return tuple(round(f * nominal(spec)["P"] * 1e12, 6) for f in LOAD_FRACTIONS)
 
 
 def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:

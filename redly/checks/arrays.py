@@ -1,8 +1,10 @@
 """Placements that the DRC decks check: each cell between two tap cells, and
 the abutment array -- every ordered pair of cells side by side in a row, in
 four rows that together take every orientation a placer uses (R0, flipped in
-y, mirrored in x, both), rows sharing their rails, taps at the row ends and
-often enough for the latch-up rules (LU.2/LU.3: 15 um to a tap)."""
+y, mirrored in x, both), rows sharing their rails and staggered by a site each
+so that cells meet unlike neighbours above and below, taps at the row ends and
+often enough for the latch-up rules (LU.2/LU.3: 15 um to a tap), and a row of
+taps and fillers below and above, as neighbouring rows are in a block."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -11,7 +13,8 @@ import klayout.db as kdb
 
 from .. import template as T
 
-TAP = f"{T.LIB}__tap_1"
+TAP = f"{T.LIB}__tap_2"
+FILL1 = f"{T.LIB}__fill_1"
 MAX_RUN = 14.0          # um of cells between taps (LU.2/LU.3 want a tap within 15 um)
 SPACING = 10.0          # um between separate arrangements in the check layout
 
@@ -48,7 +51,7 @@ def build(lib_gds: Path, names: list[str], out: Path, array: bool = True):
     ly = kdb.Layout()
     ly.read(str(lib_gds))
     dbu = ly.dbu
-    width = {n: ly.cell(n).bbox_per_layer(ly.layer(235, 4)).width() * dbu for n in names + [TAP]}
+    width = {n: ly.cell(n).bbox_per_layer(ly.layer(235, 4)).width() * dbu for n in set(names) | {TAP, FILL1}}
     top = ly.create_cell("drc_all")
     boxes, y = {}, 0.0
     H = T.HEIGHT
@@ -80,12 +83,27 @@ def build(lib_gds: Path, names: list[str], out: Path, array: bool = True):
     row = with_taps(euler_pairs(names), width)
     arr = ly.create_cell("drc_array")
     for r, trans in enumerate(("R0", "MX", "MY", "R180")):
+        # each row starts r sites later (fill_1), so cell edges do not line up
+        # with the rows above and below: cells meet unlike vertical and
+        # diagonal neighbours across the shared rails, as in a placed block
         x = 0.0
-        for n in row:
+        for n in [FILL1] * r + row:
             place(arr, n, x, r * H, trans)
             x += width[n]
-    top.insert(kdb.CellInstArray(arr.cell_index(), kdb.Trans(0, round(y / dbu))))
-    boxes["array"] = (0.0, y, x, y + 4 * H)
+    # A tie row below and above, sharing VGND with the outer rows: inside a
+    # block every row has neighbours whose taps help tie its substrate, and
+    # a pair of the widest cells (2 x 14.72 um between two taps) relies on
+    # them, as it does under the flow's checkerboard of taps (LU.2/LU.3).
+    F4 = f"{T.LIB}__fill_4"
+    width.setdefault(F4, ly.cell(F4).bbox_per_layer(ly.layer(235, 4)).width() * dbu)
+    for yy, trans in ((-H, "MX"), (4 * H, "R0")):
+        xx = 0.0
+        while xx < x:
+            for n in (TAP, F4, F4, F4):
+                place(arr, n, xx, yy, trans)
+                xx += width[n]
+    top.insert(kdb.CellInstArray(arr.cell_index(), kdb.Trans(0, round((y + H) / dbu))))
+    boxes["array"] = (0.0, y, x + 10, y + 6 * H)   # x: the last (longest) row
     return _write(ly, out), boxes, len(row)
 
 

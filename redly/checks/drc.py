@@ -39,13 +39,14 @@ def magic_drc(gds: Path, tops: list[str], workdir: Path) -> tuple[dict, list]:
     return counts, whys
 
 
-def klayout_items(report: Path) -> list[tuple[str, float, float]]:
-    """(category, x, y) of each violation in a KLayout report database."""
+def klayout_items(report: Path, with_cell: bool = False) -> list[tuple]:
+    """(category, x, y[, cell]) of each violation in a KLayout report database."""
     text = Path(report).read_text()
     items = []
-    for m in re.finditer(r"<item>.*?<category>'?([^<']*)'?</category>.*?<value>([^<]*)</value>", text, re.S):
-        nums = [float(v) for v in re.findall(r"-?\d+\.?\d*", m.group(2).split(":", 1)[-1])[:2]]
-        items.append((m.group(1), nums[0], nums[1]))
+    for m in re.finditer(r"<item>.*?<category>'?([^<']*)'?</category>.*?<cell>([^<]*)</cell>"
+                         r".*?<value>([^<]*)</value>", text, re.S):
+        nums = [float(v) for v in re.findall(r"-?\d+\.?\d*", m.group(3).split(":", 1)[-1])[:2]]
+        items.append((m.group(1), nums[0], nums[1]) + ((m.group(2),) if with_cell else ()))
     return items
 
 
@@ -63,9 +64,12 @@ def check(gds: Path, names: list[str], work: Path, array: bool = True, threads: 
         fk.result()
     kcounts = {k: 0 for k in keys}
     kwhy = []
-    for cat, x, y in klayout_items(rep):
-        where = next((k for k, (x0, y0, x1, y1) in boxes.items()
-                      if x0 - 1 <= x <= x1 + 1 and y0 - 1 <= y <= y1 + 1), "elsewhere")
+    by_top = {t: k for k, t in tops.items()}
+    for cat, x, y, cell in klayout_items(rep, with_cell=True):
+        # the deck reports each violation in the cell it lies in: a placement's
+        # own cell, or the top (coordinates then tell the placement)
+        where = by_top.get(cell) or next((k for k, (x0, y0, x1, y1) in boxes.items()
+                                         if x0 - 1 <= x <= x1 + 1 and y0 - 1 <= y <= y1 + 1), "elsewhere")
         kcounts[where] = kcounts.get(where, 0) + 1
         kwhy.append((where, cat))
     counts = {k: (mcounts[tops[k]], kcounts.get(k, 0)) for k in keys}

@@ -66,3 +66,22 @@ def swapped_bits(name: str = "dlytrim3_1"):
     capacitors, T1 the one-unit ones."""
     cv = copy(name, "swap01", wiring={0: 1, 1: 0})
     return finish(cv)
+
+
+def swapped_inputs(name: str = "dlytrim1_1", a: str = "A", b: str = "T0"):
+    """Two inputs of an asymmetric cell swapped: the pin shapes (and labels)
+    of `a` and `b` trade places, so the pin called A lands on the trim gate."""
+    cv = copy(name, "swap_in")
+    cv.pins[a].rects, cv.pins[b].rects = cv.pins[b].rects, cv.pins[a].rects
+    return finish(cv)
+
+
+def inner_cut(name: str = "buf_2", net: str = "Ab"):
+    """An inner node cut: the li1 bridge that carries the first stage's output
+    to the second stage's gate contact is gone; that gate floats."""
+    cv = copy(name, "inner_cut")
+    bridge = [i for i, (ly, n, r) in enumerate(cv.shapes)
+              if ly == "li" and n == net and r.t - r.b < 0.2 and r.r - r.l > 0.5]
+    assert len(bridge) == 1, f"{name}: {len(bridge)} li1 bridges on {net}, want the one"
+    del cv.shapes[bridge[0]]
+    return finish(cv)

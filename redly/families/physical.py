@@ -3,48 +3,65 @@ from .. import template as T
 from ..cell import CellSpec
 from ..draw import Canvas
 
-# The tap cell keeps the row's implant bands and swaps them only round its
-# ties, far enough from the bands' edge that neither implant is left with a
-# neck or a gap under nsd.1/nsd.2 (0.38 um) where the tap meets a logic cell.
-PSDM_TOP = T.IMPLANT_Y - 0.38          # 0.845: p+ island round the substrate tie
-NSDM_BOT = T.IMPLANT_Y + 0.38          # 1.605: n+ island round the well tie
-PTAP_Y = (T.DIFF_EDGE_X, PSDM_TOP - T.IMPLANT_DIFF_ENC)              # 0.135 .. 0.72
-NTAP_Y = (NSDM_BOT + T.IMPLANT_DIFF_ENC, T.HEIGHT - T.NWELL_NTAP_ENC)  # 1.73 .. 2.2
+# The tap cell keeps the row's implant at both rails, 0.38 um (nsd.1/psd.1)
+# deep, so that two taps meeting at a corner across a shared rail, or a tap in
+# the outermost row, leave no implant neck or gap; its islands sit inside:
+#   0 .. 0.38       nsdm  (the row's n+ band at VGND)
+#   0.38 .. 0.845   psdm  island round the substrate tie; 0.845 keeps 0.38 of
+#                         nsdm below the row's implant edge (1.225) beside it
+#   0.845 .. 2.0    nsdm  the row's n+ band, carried up round the well tie
+#   2.0 .. 2.38     psdm  (the row's p+ band at VPWR)
+# The substrate tie has room for its contact only with the tap's 0.12 um
+# contact enclosure taken along x (licon.7): 0.41 um of tap plus psdm on both
+# sides is wider than a site, so the tap cell is two sites wide.
+EDGE_BAND = 0.38                        # nsd.1 / psd.1
+PSDM_BOT = EDGE_BAND                    # 0.38
+PSDM_TOP = T.IMPLANT_Y - EDGE_BAND      # 0.845
+NSDM_TOP = T.HEIGHT - EDGE_BAND         # 2.0
+PTAP_Y = (PSDM_BOT + T.IMPLANT_DIFF_ENC, PSDM_TOP - T.IMPLANT_DIFF_ENC)              # 0.505 .. 0.72
+NTAP_Y = (T.NWELL_Y + T.NWELL_NTAP_ENC, NSDM_TOP - T.IMPLANT_DIFF_ENC)                # 1.31 .. 1.875
+TAP_SITES = 2
 
 
 def draw_tap(spec: CellSpec) -> Canvas:
-    cv = Canvas(spec.name, 1)
-    cv.furniture(logic=False, implants=False, lvtn=False, well_pins=False)
+    cv = Canvas(spec.name, TAP_SITES)
+    cv.furniture(logic=False, implants=False, lvtn=True, well_pins=False)
     W, H = cv.width, T.HEIGHT
-    x = T.pin_x(0)
-    cv.rect("psdm", 0, 0, W, PSDM_TOP)
-    cv.rect("nsdm", 0, PSDM_TOP, W, T.IMPLANT_Y)
-    cv.rect("psdm", 0, T.IMPLANT_Y, W, NSDM_BOT)
-    cv.rect("nsdm", 0, NSDM_BOT, W, H)
-    for net, (y0, y1), from_top in (("VGND", PTAP_Y, False), ("VPWR", NTAP_Y, True)):
-        cv.kit("tap", x - T.CT / 2, y0, x + T.CT / 2, y1)
-        lo, hi = y0 + T.LICON_TAP_ENC1, y1 - T.LICON_TAP_ENC1
-        n = int((hi - lo + T.LICON_S + 1e-9) // (T.CT + T.LICON_S))
-        span = n * T.CT + (n - 1) * T.LICON_S
-        start = hi - span if from_top else lo
-        for k in range(n):
-            yb = start + k * (T.CT + T.LICON_S)
-            cv.rect("licon", x - T.CT / 2, yb, x + T.CT / 2, yb + T.CT, net)
-        if net == "VGND":
-            cv.li(net, x - T.CT / 2, 0, x + T.CT / 2, start + span + T.LI_CT_ENC1)
-        else:
-            cv.li(net, x - T.CT / 2, start - T.LI_CT_ENC1, x + T.CT / 2, H)
+    xc = W / 2
+    cv.rect("nsdm", 0, 0, W, PSDM_BOT)
+    cv.rect("psdm", 0, PSDM_BOT, W, PSDM_TOP)
+    cv.rect("nsdm", 0, PSDM_TOP, W, NSDM_TOP)
+    cv.rect("psdm", 0, NSDM_TOP, W, H)
+    # substrate tie: one contact, enclosed 0.12 or more along x and flush along
+    # y; the tie runs the island's width, so that cells up to 14.72 um wide
+    # on either side keep their n-diffusion within 15 um of it (LU.2)
+    y0, y1 = PTAP_Y
+    ym = (y0 + y1) / 2
+    cv.kit("tap", T.DIFF_EDGE_X, y0, W - T.DIFF_EDGE_X, y1)   # diff/tap.3 to the neighbours
+    cv.rect("licon", xc - T.CT / 2, ym - T.CT / 2, xc + T.CT / 2, ym + T.CT / 2, "VGND")
+    cv.li("VGND", xc - T.CT / 2, 0, xc + T.CT / 2, ym + T.CT / 2 + T.LI_CT_ENC1)
+    # well tie: a column of contacts, enclosed 0.12 along y, down from VPWR
+    y0, y1 = NTAP_Y
+    cv.kit("tap", xc - T.CT / 2, y0, xc + T.CT / 2, y1)
+    lo, hi = y0 + T.LICON_TAP_ENC1, y1 - T.LICON_TAP_ENC1
+    n = int((hi - lo + T.LICON_S + 1e-9) // (T.CT + T.LICON_S))
+    span = n * T.CT + (n - 1) * T.LICON_S
+    start = hi - span
+    for k in range(n):
+        yb = start + k * (T.CT + T.LICON_S)
+        cv.rect("licon", xc - T.CT / 2, yb, xc + T.CT / 2, yb + T.CT, "VPWR")
+    cv.li("VPWR", xc - T.CT / 2, start - T.LI_CT_ENC1, xc + T.CT / 2, H)
     return cv
 
 
 def draw_fill(spec: CellSpec) -> Canvas:
     cv = Canvas(spec.name, spec.drive)
-    cv.furniture(logic=False, implants=True, lvtn=False)
+    cv.furniture(logic=False, implants=True, lvtn=True)
     return cv
 
 
 def specs():
-    yield CellSpec("tap", 1, draw_tap, kind="tap",
+    yield CellSpec("tap", TAP_SITES, draw_tap, kind="tap",
                    description="Well and substrate tie: VPWR to the nwell, VGND to the substrate")
     for d in (1, 2, 4):
         yield CellSpec("fill", d, draw_fill, kind="fill", description=f"Filler, {d} site(s)")

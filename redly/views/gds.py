@@ -36,10 +36,13 @@ def to_db(cv, ly: kdb.Layout | None = None) -> kdb.Layout:
     cell.shapes(ly.layer(*KIT["boundary"])).insert(
         kdb.Box(0, 0, round(cv.width / dbu), round(cv.height / dbu)))
     for p in cv.pins.values():
-        for i, (layer, r) in enumerate(p.rects):
+        labelled = set()
+        for layer, r in p.rects:
             shp, txt = PIN[layer]
             cell.shapes(ly.layer(*shp)).insert(box(r))
-            if i == 0:
+            # a label on each layer the pin is drawn on (li1, and met1 where it hops)
+            if layer not in labelled:
+                labelled.add(layer)
                 t = kdb.Text(p.name, kdb.Trans(box(r).center()))
                 cell.shapes(ly.layer(*txt)).insert(t)
     return ly

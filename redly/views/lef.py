@@ -52,10 +52,16 @@ def macro(cv) -> str:
                     pinrects.add((layer, r))
         out.append("    END")
         out.append(f"  END {name}")
-    obs = sorted({r for layer, _, r in cv.shapes if layer == "li" and ("li", r) not in pinrects},
-                 key=lambda r: (r.l, r.b, r.r, r.t))
+    # the router must see every li1 and met1 shape that is not a pin: met1
+    # carries the trim cells' and latches' internal hops
+    obs = []
+    for layer, lef_layer in (("li", "li1"), ("m1", "met1")):
+        rs = sorted({r for ly, _, r in cv.shapes if ly == layer and (layer, r) not in pinrects},
+                    key=lambda r: (r.l, r.b, r.r, r.t))
+        if rs:
+            obs += [f"    LAYER {lef_layer} ;"] + [f"      {_r(r)}" for r in rs]
     if obs:
-        out += ["  OBS", "    LAYER li1 ;"] + [f"      {_r(r)}" for r in obs] + ["  END"]
+        out += ["  OBS"] + obs + ["  END"]
     out.append(f"END {cv.name}")
     return "\n".join(out) + "\n"
 

@@ -59,7 +59,7 @@ GDS, `.mag`, pictures and check outputs stay in `build/`.
 | `redly_sc7__inv_N` | Y = !A | 1, 2, 4, 8 |
 | `redly_sc7__buf_N` | X = A | 2, 4 |
 | `redly_sc7__tiehi_1`, `__tielo_1` | constant 1 / 0 | 1 |
-| `redly_sc7__tap_1` | nwell to VPWR, substrate to VGND | 1 |
+| `redly_sc7__tap_2` | nwell to VPWR, substrate to VGND (two sites) | 2 |
 | `redly_sc7__fill_N` | filler | 1, 2, 4 |
 | `redly_sc7__decap_N` | decoupling capacitor | 4, 8 |
 | `redly_sc7__dlytrimB_N` | X = A, delay trimmed by a B-bit code T(B-1)..T0 | B = 1, 2, 3; N = 1, 2, 4 |
