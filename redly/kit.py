@@ -105,6 +105,25 @@ def sta(tcl: Path, cwd: Path, log: Path | None = None) -> str:
     return run(["sta", "-no_init", "-exit", str(Path(tcl).resolve())], cwd, log=log)
 
 
+def openroad(tcl: Path, cwd: Path, log: Path | None = None) -> str:
+    need("openroad")
+    return run(["openroad", "-no_init", "-no_splash", "-exit", str(Path(tcl).resolve())], cwd, log=log)
+
+
+def netgen_block_lvs(layout_spice: Path, cell: str, ref_cdl: Path, ref_verilog: Path, out: Path) -> str:
+    """netgen LVS of a block: the layout's SPICE against a structural Verilog
+    netlist whose cells are defined in a CDL file."""
+    need("netgen")
+    need_kit()
+    layout_spice, ref_cdl, ref_verilog, out = (Path(p).resolve() for p in (layout_spice, ref_cdl, ref_verilog, out))
+    tcl = out.with_suffix(".tcl")
+    tcl.write_text(f"set c1 [readnet spice {layout_spice}]\n"
+                   f"set c2 [readnet spice {ref_cdl}]\n"
+                   f"readnet verilog {ref_verilog} $c2\n"
+                   f"lvs \"$c1 {cell}\" \"$c2 {cell}\" {NETGEN_SETUP} {out}\n")
+    return run(["netgen", "-batch", "source", str(tcl)], out.parent, log=out.with_suffix(".log"))
+
+
 def ngspice(deck: Path, timeout: int = 3600) -> str:
     need("ngspice")
     need_kit()

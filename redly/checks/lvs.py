@@ -27,7 +27,11 @@ def extract(gds: Path, names: list[str], workdir: Path) -> dict[str, Path]:
 
 def compare(layout: Path, cell: str, ref: Path, ref_cell: str, out: Path) -> tuple[bool, str]:
     kit.netgen_lvs(layout, cell, ref, ref_cell, out)
-    text = Path(out).read_text()
+    return verdict(Path(out).read_text())
+
+
+def verdict(text: str) -> tuple[bool, str]:
+    """netgen's last 'Final result', with property errors counted as failure."""
     final = re.findall(r"^Final result: (.*)$", text, re.M)
     match = bool(final) and final[-1].startswith("Circuits match uniquely")
     prop = "Property errors were found" in text

@@ -31,8 +31,8 @@ def _say(msg: str):
 
 
 def reference_cdl(path: Path) -> Path:
-    """Every cell's hand-written CDL in one file: the masters the routed
-    netlist is written against and the reference for the block LVS."""
+    """Every cell's hand-written CDL in one file: the cells of the reference
+    for the block LVS."""
     parts = sorted(CASES.glob(f"{T.LIB}__*.cdl")) + [CASES / "block" / "cells_physical.cdl"]
     path.write_text("".join(p.read_text().rstrip() + "\n\n" for p in parts))
     return path
@@ -47,14 +47,12 @@ def flow(out: Path, work: Path) -> Path:
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
+    reference_cdl(work / "cells_ref.cdl")
     variables = {"DESIGN_CONFIG": DESIGN_CONFIG, "WORK_HOME": work, "REDLY_ROOT": ROOT,
-                 "REDLY_BUILD": out, "CDL_FILE": reference_cdl(work / "cells_ref.cdl"),
-                 "NUM_CORES": 2}
+                 "REDLY_BUILD": out, "NUM_CORES": 2}
     results = work / "results" / "redly_sc7" / DESIGN / "base"
     _say("OpenROAD-flow-scripts: floorplan, place, CTS, route, final GDS")
     kit.orfs(["finish"], variables, log=work / "orfs.log")
-    _say("routed netlist as CDL")
-    kit.orfs([str(results / "6_final.cdl")], variables, log=work / "orfs_cdl.log")
     return results
 
 
@@ -100,15 +98,20 @@ def router_drc(results: Path, reports: Path) -> int:
 
 def block_lvs(results: Path, work: Path) -> tuple[bool, str]:
     """Magic extracts the merged GDS hierarchically; netgen compares it with
-    the routed netlist (write_cdl) over the hand-written cell CDL."""
+    the routed netlist, written by OpenROAD with its power connections, over
+    the hand-written cell CDL."""
     work.mkdir(parents=True, exist_ok=True)
     gds = results / "6_final.gds"
     kit.magic("\n".join([f"gds read {gds.resolve()}", f"load {DESIGN}", "extract all",
                          "ext2spice lvs", f"ext2spice -o {DESIGN}.spice"]),
               work, log=work / "magic_extract.log")
-    ref = work / "reference.cdl"
-    ref.write_text((work.parent / "cells_ref.cdl").read_text() + "\n" + (results / "6_final.cdl").read_text())
-    return lvs.compare(work / f"{DESIGN}.spice", DESIGN, ref, DESIGN, work / "netgen.out")
+    routed = work / f"{DESIGN}_pwr.v"
+    tcl = work / "write_pwr.tcl"
+    tcl.write_text(f"read_db {results / '6_final.odb'}\nwrite_verilog -include_pwr_gnd {routed}\n")
+    kit.openroad(tcl, work, log=work / "write_pwr.log")
+    text = kit.netgen_block_lvs(work / f"{DESIGN}.spice", DESIGN, work.parent / "cells_ref.cdl",
+                                routed, work / "netgen.out")
+    return lvs.verdict(Path(work / "netgen.out").read_text())
 
 
 def metrics(results: Path, work: Path) -> dict:

@@ -1,10 +1,6 @@
 # Power grid for redly_sc7: met1 rails on the 2.38 um rows (flipped rows share
 # them, so the pitch is two rows), met4 and met5 straps above.
-add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {VPWR} -power
-add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {VPB}
-add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {VGND} -ground
-add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {VNB}
-global_connect
+source $::env(PLATFORM_DIR)/global_connect.tcl
 set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
 define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {met5}
 add_pdn_stripe -grid {grid} -layer {met1} -width {0.48} -pitch {4.76} -offset {0} -followpins

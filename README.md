@@ -2,7 +2,7 @@
 
 ```sh
 make          # builds the whole library (creates .venv with the pinned packages if needed)
-make test     # runs every check: DRC (Magic + KLayout), LVS (netgen), unit and planted-fault tests
+make test     # runs every check: DRC, LVS, function, STA, trim verification, the routed block, damaged copies
 ```
 
 redly is a Python generator for `redly_sc7`, a dense standard-cell library for
@@ -16,10 +16,15 @@ LVS against a hand-written netlist, and written in every view.
 | command | what it does |
 |---|---|
 | `make` | every view of every cell into `build/` |
-| `make test` | `drc`, `lvs`, `func`, `sta`, `resim`, `verify` and `unit` below |
+| `make test` | every check below as its own stage, two at a time, with a summary table of each stage, its result and its time, and `N passed, M failed` |
 | `make drc` | Magic `drc(full)` and KLayout `sky130A_mr.drc` on every cell between two taps and on the abutment array; writes `reports/drc.txt` |
 | `make lvs` | Magic extraction + netgen against `tests/cases/*.cdl`; writes `reports/lvs.txt` |
-| `make unit` | pytest: refusal of bad requests, byte stability, committed LEF, pin grid, planted faults |
+| `make unit` | pytest: refusal of bad requests, byte stability, committed LEF, pin grid |
+| `make damage` | damaged copies, each caught by its check: li1 spacing cut (both DRC decks), removed contact, swapped inputs and cut inner node (LVS), swapped inputs (function), moved LEF pin (pin check), halved Liberty delay (re-simulation), swapped trim bits (monotonicity), cut keeper (hold window), a kit cell's shapes (XOR) |
+| `make pins` | every LEF pin rectangle on its drawn, labelled shape; SIZE equal to the boundary; `reports/pins.txt` |
+| `make xor` | KLayout XOR of diff, poly and met1 of every cell against every sky130_fd_sc_hd cell; none equal; `reports/xor.txt` |
+| `make regen` | full re-characterisation into `build/regen`; the committed `lib/*.lib` and LEF must equal it byte for byte |
+| `make pnr` | the block `redly_pipeline` through OpenROAD-flow-scripts on `flow/platform/redly_sc7`: OpenSTA at tt and ss, router DRC, Magic and KLayout DRC and netgen LVS of the merged GDS; `reports/pnr.md` |
 | `make func` | ngspice on the extracted netlists against the Verilog models (Icarus), tt and ss; `reports/function.txt` |
 | `make sta` | OpenSTA reads every Liberty file without a warning and times a chain of cells; `reports/sta.txt` |
 | `make resim` | one arc per cell re-simulated against the committed tt Liberty (limit 10 %); `reports/resim.txt` |
@@ -89,8 +94,36 @@ GDS, `.mag`, pictures and check outputs stay in `build/`.
   transparent D->Q and the opening P->Q arcs.  Both edges of P follow the
   rising CLK edge, so CLK->P and CLK->PN are `rising_edge` arcs, one per code
   (`when` on T0, T1): P's cell_rise opens the pulse, its cell_fall closes it.
-- Cells stay under 14.7 um wide: two of them side by side still keep every
-  diffusion within 15 um of a tap (LU.2/LU.3) with taps at their outer edges.
+- Cells stay under 14.7 um wide: one between two taps keeps every diffusion
+  within 15 um of a tie (LU.2/LU.3); two of the widest side by side rely on
+  the ties of the rows above and below, as the flow's checkerboard of taps
+  gives them (the abutment array has a tie row below and above for this).
+- **Tap cell** (`tap_2`, two sites): the row's own implant stays 0.38 um
+  deep along both rails and the tie islands sit inside, so taps may meet at
+  a corner across a rail, or stand in the outermost row, without an implant
+  neck.  The substrate tie has room for its contact only with the 0.12 um
+  tap enclosure taken along x, which needs two sites.
+
+## The block (make pnr)
+
+`flow/platform/redly_sc7` is an OpenROAD-flow-scripts platform for the
+library: our LEF, Liberty, GDS and site, `tap_2` every 14 um in a
+checkerboard, fill_1/2/4, the tie cells, tracks on the 0.46 x 0.34 um pin
+grid, met1 followpins on the 2.38 um rows with met4/met5 straps.  The
+technology LEF, layer parasitics and KLayout layer map are the kit's and the
+flow's sky130hd ones, read where they lie.  `flow/designs/redly_pipeline`
+places and routes `tests/cases/block/redly_pipeline.v`, written by hand: two
+pulse generators (one code from tie cells, one from ports) clock eight pulsed
+latches in two ranks, with every delay cell, inverter and buffer between
+them.  The netlist is the flow's synthesised netlist; the resizer may not
+touch its cells, and the pulse nets are left unbuffered (the generators are
+sized for them).  In the SDC each pulse is a generated clock with both edges
+on the master's rising edge (`-edges {1 1 3}`): with propagated clocks
+OpenSTA takes the opening and closing from the Liberty's CLK->P cell_rise
+and cell_fall, so the latches are timed against the characterised pulse at
+each corner.  The merged GDS is checked by Magic drc(full) and the KLayout
+deck, and Magic's extraction is compared by netgen with the routed netlist
+(written by OpenROAD with its power connections) over the hand-written CDL.
 
 ## Characterisation
 
@@ -170,7 +203,9 @@ All three PDKMaster packages are served by PyPI at the pinned versions.
 
 ## Tools (as used here)
 
-Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8, ngspice 45, Python 3.11;
+Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8, ngspice 45, OpenROAD 26Q2
+with OpenSTA 3.1.0, OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys 0.69,
+Icarus Verilog 13, Python 3.11;
 the sky130A kit in `$PDK_ROOT` (Magic tech version 1.0.493).  Kit files
 are used where they lie: `libs.tech/magic/sky130A.magicrc`,
 `libs.tech/klayout/drc/sky130A_mr.drc` (with feol, beol and offgrid on),
@@ -185,8 +220,10 @@ redly/draw.py         Canvas: PDKMaster circuit + layout, columns of contacts an
 redly/families/       one module per family (inv, buf, tie, physical: tap fill decap)
 redly/library.py      the cells offered, lookup with clear refusals
 redly/views/          one writer per view: gds, lef, netlist (cdl, verilog), datasheet, picture
-redly/checks/         drc, lvs, the check placements, planted faults
+redly/checks/         drc, lvs, pins (LEF vs layout), xor (vs the kit), pnr (the block), the check placements, planted faults
 redly/char/           characterisation: pex, ngspice benches, NLDM, function checks, kit comparison
 redly/kit.py          kit paths and tool invocations
-tests/cases/          hand-written reference netlists for LVS
+redly/ci.py           make test: the stages, two at a time, and the summary table
+flow/                 the OpenROAD-flow-scripts platform and the block's configuration
+tests/cases/          hand-written reference netlists for LVS; block/: the block's netlist
 ```
