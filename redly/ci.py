@@ -34,9 +34,11 @@ SHOW_WHOLE = {"damage"}
 def _make(target: str, logdir: Path) -> tuple[str, bool, float]:
     t0 = time.time()
     log = logdir / f"{target}.log"
+    # -o lib: the library was built once, before the stages; do not rebuild it in
+    # each (but never on the build itself: `make -o lib lib` does nothing at all)
+    hold = [] if target == "lib" else ["-o", "lib"]
     with open(log, "w") as f:
-        # -o lib: the library was built once, before the stages; do not rebuild it in each
-        p = subprocess.run(["make", "--no-print-directory", "-o", "lib", target], cwd=ROOT,
+        p = subprocess.run(["make", "--no-print-directory", *hold, target], cwd=ROOT,
                            stdout=f, stderr=subprocess.STDOUT)
     dt = time.time() - t0
     ok = p.returncode == 0

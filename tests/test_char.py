@@ -12,8 +12,12 @@ ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build"
 TT = run.liberty_path(corners.get("tt"))
 
-pytestmark = pytest.mark.skipif(not (OUT / "lib" / "redly_sc7.gds").exists(),
-                                reason="needs the built library: make lib")
+
+
+@pytest.fixture(autouse=True)
+def built_library():
+    # a missing library is a failure, not a skip: `make damage` builds it first
+    assert (OUT / "lib" / "redly_sc7.gds").exists(), "needs the built library: make lib"
 
 
 def test_halved_delay_is_caught(tmp_path):

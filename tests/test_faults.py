@@ -71,8 +71,7 @@ def test_moved_lef_pin_caught_by_the_pin_check(tmp_path):
     import pytest
     from redly.checks import pins
     out = Path(__file__).resolve().parents[1] / "build" / "lib"
-    if not (out / "redly_sc7.gds").exists():
-        pytest.skip("needs the built library: make lib")
+    assert (out / "redly_sc7.gds").exists(), "needs the built library: make lib"
     lef, gds = out / "redly_sc7.lef", out / "redly_sc7.gds"
     cell = L.lookup("inv_1").name
     assert pins.check(lef, gds, [cell]) == {cell: []}

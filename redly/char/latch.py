@@ -70,7 +70,7 @@ def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
                  **_far(2 * NP, "tp", 1), "td0": t1 * 1e-9, "td1": t2 * 1e-9, **_far(ND, "td", 2)}
             # every output edge is looked for after the input edge that makes it (TD):
             # the state the operating point leaves Q in is the corner's, not ours
-            a, b = f"TD={t1:.4g}n", f"TD={t2:.4g}n"
+            a, b = f"TD={t1 - s / 1.2:.4g}n", f"TD={t2 - s / 1.2:.4g}n"
             ms = [f"meas tran dr TRIG v(d) VAL={h} RISE=1 TARG v(q) VAL={h} {a} RISE=1",
                   f"meas tran df TRIG v(d) VAL={h} FALL=1 TARG v(q) VAL={h} {b} FALL=1",
                   f"meas tran sr TRIG v(q) VAL={0.2 * vdd} {a} RISE=1 TARG v(q) VAL={0.8 * vdd} {a} RISE=1",
@@ -85,14 +85,20 @@ def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
     for si, s in enumerate(SLEWS):
         for li, c in enumerate(loads):
             w = settle_ns(s, c, spec.drive, vdd)
-            tpa, tda = 0.3, 1.0 + w / 4
+            # P's edges are ramps centred on their times (half-width r): each ramp
+            # ends before the next one starts, and the storing pulse reaches the rail
+            r = s / 1.2
+            tpa = 0.3 + r
+            tpb = tpa + 2 * r + 0.4
+            tda = tpb + 2 * r + 0.3 + w / 4
             t1 = tda + 0.5
-            t2, t3 = t1 + w, t1 + w + 0.4
+            t2 = t1 + w
+            t3 = t2 + r + 0.4          # D falls once P has closed
             p = {"sp": s * 1e-9, "sd": 0.05e-9, "cl": c * 1e-12, "d0": 0.0,
-                 "tp0": tpa * 1e-9, "tp1": (tpa + 0.4) * 1e-9, "tp2": t1 * 1e-9, "tp3": t2 * 1e-9,
-                 "tp4": (t3 + 0.5) * 1e-9, "tp5": (t3 + 0.5 + w) * 1e-9,
+                 "tp0": tpa * 1e-9, "tp1": tpb * 1e-9, "tp2": t1 * 1e-9, "tp3": t2 * 1e-9,
+                 "tp4": (t3 + 0.5 + r) * 1e-9, "tp5": (t3 + 0.5 + r + w) * 1e-9,
                  "td0": tda * 1e-9, "td1": t3 * 1e-9, **_far(ND, "td", 2)}
-            a, b = f"TD={t1:.4g}n", f"TD={t3 + 0.5:.4g}n"
+            a, b = f"TD={t1 - r:.4g}n", f"TD={t3 + 0.5:.4g}n"
             ms = [f"meas tran dr TRIG v(p) VAL={h} RISE=2 TARG v(q) VAL={h} {a} RISE=1",
                   f"meas tran df TRIG v(p) VAL={h} RISE=3 TARG v(q) VAL={h} {b} FALL=1",
                   f"meas tran sr TRIG v(q) VAL={0.2 * vdd} {a} RISE=1 TARG v(q) VAL={0.8 * vdd} {a} RISE=1",
