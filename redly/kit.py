@@ -46,7 +46,8 @@ def run(cmd: list, cwd: Path, stdin: str | None = None, timeout: int = 3600,
         log: Path | None = None) -> str:
     # one thread per tool: ngspice's OpenMP device loop sums in a varying order,
     # which would make characterisation results differ from run to run
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK=PDK, OMP_NUM_THREADS="1")
+    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK=PDK, OMP_NUM_THREADS="1",
+               OMP_WAIT_POLICY="passive")
     p = subprocess.run(cmd, cwd=cwd, input=stdin, text=True, capture_output=True,
                        timeout=timeout, env=env)
     out = p.stdout + p.stderr
@@ -129,7 +130,12 @@ def ngspice(deck: Path, timeout: int = 3600) -> str:
     need_kit()
     deck = Path(deck).resolve()
     d = deck.parent
+    # ngspice sets its own OpenMP thread count (2 unless num_threads says
+    # otherwise), overriding OMP_NUM_THREADS: a second thread spins beside each
+    # session, which on two cores starved the other sessions tenfold, and it
+    # sums device currents in a varying order
     rc = d / ".spiceinit"
-    if not rc.exists():
-        shutil.copy(SPINIT, rc)
+    text = SPINIT.read_text() + "set num_threads=1\n"
+    if not rc.exists() or rc.read_text() != text:
+        rc.write_text(text)
     return run(["ngspice", "-b", str(deck)], d, timeout=timeout)

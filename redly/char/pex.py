@@ -21,30 +21,30 @@ ext2spice -o {out}
 
 
 def extract(gds: Path, cells: list[str], outdir: Path, tag: str = "pex") -> dict[str, Path]:
-    """Extract `cells` from `gds`; returns the netlist of each.  Magic runs
-    in a folder of its own (checks running side by side may extract the same
-    cells), and each finished netlist replaces the old one in one step."""
+    """Extract `cells` from `gds`; returns the netlist of each.
+
+    Each cell gets a Magic session and a folder of its own: in one session
+    `extresist` leaves state behind, so a cell's network came out different
+    depending on which cells were extracted before it (pulsegen_2: 303 or 344
+    resistors), and the Liberty would depend on what else was asked for.
+    Each finished netlist replaces the old one in one step."""
     import os
     import tempfile
     outdir = Path(outdir).resolve()
     outdir.mkdir(parents=True, exist_ok=True)
-    work = Path(tempfile.mkdtemp(prefix="work_", dir=outdir))
-    script = [f"gds read {Path(gds).resolve()}"]
-    raw = {}
-    for c in cells:
-        raw[c] = work / f"{c}.spice"
-        script.append(PEX.format(cell=c, out=raw[c]))
-    kit.magic("\n".join(script), work, log=work / f"magic_{tag}.log")
-    missing = [c for c, p in raw.items() if not p.exists()]
-    if missing:
-        raise kit.ToolError(f"Magic wrote no parasitic netlist for {missing}; see {work}")
     paths = {}
-    for c, p in raw.items():
+    for c in cells:
+        work = Path(tempfile.mkdtemp(prefix=f"work_{c}_", dir=outdir))
+        raw = work / f"{c}.spice"
+        kit.magic(f"gds read {Path(gds).resolve()}\n" + PEX.format(cell=c, out=raw), work,
+                  log=work / f"magic_{tag}.log")
+        if not raw.exists():
+            raise kit.ToolError(f"Magic wrote no parasitic netlist for {c}; see {work}")
         done = work / f"{c}.canonical"
-        done.write_text(canonical(p.read_text()))
+        done.write_text(canonical(raw.read_text()))
         paths[c] = outdir / f"{c}.spice"
         os.replace(done, paths[c])
-    shutil.rmtree(work)
+        shutil.rmtree(work)
     return paths
 
 
