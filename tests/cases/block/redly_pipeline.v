@@ -15,7 +15,7 @@ module redly_pipeline (
 );
     wire lo, hi;
     wire p0, pn0, p1, pn1;
-    wire [3:0] qa, qb, da;
+    wire [3:0] qa, qb, da, dh;
     wire [13:0] n;
 
     redly_sc7__tielo_1 u_lo (.LO(lo));
@@ -25,11 +25,19 @@ module redly_pipeline (
     redly_sc7__pulsegen_2 pg0 (.CLK(clk), .T0(hi), .T1(lo), .P(p0), .PN(pn0));
     redly_sc7__pulsegen_4 pg1 (.CLK(clk), .T0(pcode[0]), .T1(pcode[1]), .P(p1), .PN(pn1));
 
+    // input hold: the input rank's pulse closes about 1 ns after clk (ss), and
+    // an upstream stage on the same clk may launch before that; a delay cell at
+    // code 0 on each input keeps the launched value out of the closing pulse
+    redly_sc7__dlytrim1_1 h0 (.A(din[0]), .T0(lo), .X(dh[0]));
+    redly_sc7__dlytrim1_1 h1 (.A(din[1]), .T0(lo), .X(dh[1]));
+    redly_sc7__dlytrim1_1 h2 (.A(din[2]), .T0(lo), .X(dh[2]));
+    redly_sc7__dlytrim1_1 h3 (.A(din[3]), .T0(lo), .X(dh[3]));
+
     // input rank
-    redly_sc7__plat_1 la0 (.D(din[0]), .P(p0), .PN(pn0), .Q(qa[0]));
-    redly_sc7__plat_1 la1 (.D(din[1]), .P(p0), .PN(pn0), .Q(qa[1]));
-    redly_sc7__plat_1 la2 (.D(din[2]), .P(p0), .PN(pn0), .Q(qa[2]));
-    redly_sc7__plat_1 la3 (.D(din[3]), .P(p0), .PN(pn0), .Q(qa[3]));
+    redly_sc7__plat_1 la0 (.D(dh[0]), .P(p0), .PN(pn0), .Q(qa[0]));
+    redly_sc7__plat_1 la1 (.D(dh[1]), .P(p0), .PN(pn0), .Q(qa[1]));
+    redly_sc7__plat_1 la2 (.D(dh[2]), .P(p0), .PN(pn0), .Q(qa[2]));
+    redly_sc7__plat_1 la3 (.D(dh[3]), .P(p0), .PN(pn0), .Q(qa[3]));
 
     // bit 0: the 1-bit delay cells, then inv_1, inv_2 (two inversions)
     redly_sc7__dlytrim1_1 d10 (.A(qa[0]), .T0(dcode[0]), .X(n[0]));

@@ -115,7 +115,9 @@ flow's sky130hd ones, read where they lie.  `flow/designs/redly_pipeline`
 places and routes `tests/cases/block/redly_pipeline.v`, written by hand: two
 pulse generators (one code from tie cells, one from ports) clock eight pulsed
 latches in two ranks, with every delay cell, inverter and buffer between
-them.  The netlist is the flow's synthesised netlist; the resizer may not
+them, and a delay cell at code 0 before each input latch: a pulsed latch
+holds until its pulse closes (about 1 ns after clk at ss), so data from a
+stage on the same clock needs that much minimum delay, as between the ranks.  The netlist is the flow's synthesised netlist; the resizer may not
 touch its cells, and the pulse nets are left unbuffered (the generators are
 sized for them).  In the SDC each pulse is a generated clock with both edges
 on the master's rising edge (`-edges {1 1 3}`): with propagated clocks
