@@ -10,6 +10,19 @@ from .corners import Corner
 
 NUM = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
+# ngspice's step control judges its truncation error against chgtol (1e-14 C by
+# default): an output into a few fF moves less charge than that, so its edge was
+# taken in 20 ps steps and a 22 ps transition read as 30 ps.  At 1e-18 C the
+# step control follows those edges (measured within 2 % of a 5 ps step bound).
+OPTIONS = ".option method=gear chgtol=1e-18"
+
+
+def max_step_ps(tstop_ns: float) -> float:
+    """The longest step of a transient: 20 ps, or 1/300 of a long run, whose
+    quiet tail then costs no more than a short one (step control still
+    shortens the steps through every edge)."""
+    return max(20.0, tstop_ns * 1e3 / 300)
+
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:
     text = Path(netlist).read_text()
@@ -17,94 +30,6 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
     if not m:
         raise kit.ToolError(f"{netlist} has no .subckt {cell}")
     return m.group(1).split()
-
-
-class Deck:
-    """A transient deck of independent test circuits sharing one run."""
-
-    def __init__(self, corner: Corner, title: str = "redly bench"):
-        self.corner = corner
-        self.title = title
-        self.includes: dict[str, Path] = {}
-        self.lines: list[str] = []
-        self.meas: list[str] = []
-        self.n = 0
-
-    @property
-    def vdd(self) -> float:
-        return self.corner.vdd
-
-    def uid(self, prefix: str) -> str:
-        self.n += 1
-        return f"{prefix}{self.n}"
-
-    def netlist(self, cell: str, path: Path):
-        self.includes[cell] = Path(path)
-
-    def dut(self, cell: str, conns: dict[str, str]) -> str:
-        """Instantiate `cell` with pins mapped to nets (every port named)."""
-        ports = subckt_ports(self.includes[cell], cell)
-        missing = [p for p in ports if p not in conns]
-        if missing:
-            raise ValueError(f"{cell}: ports {missing} unconnected")
-        name = self.uid("X")
-        self.lines.append(f"{name} {' '.join(conns[p] for p in ports)} {cell}")
-        return name
-
-    def supply(self, net: str, volts: float | None = None) -> str:
-        name = "V" + net
-        self.lines.append(f"{name} {net} 0 {self.vdd if volts is None else volts}")
-        return name
-
-    def pwl(self, net: str, points: list[tuple[float, float]]) -> str:
-        name = "V" + net
-        pts = " ".join(f"{t * 1e-9:.6g} {v:.6g}" for t, v in points)
-        self.lines.append(f"{name} {net} 0 PWL({pts})")
-        return name
-
-    def cap(self, net: str, farad: float):
-        self.lines.append(f"{self.uid('C')} {net} 0 {farad:.6g}")
-
-    def res(self, a: str, b: str, ohm: float):
-        self.lines.append(f"{self.uid('R')} {a} {b} {ohm:.6g}")
-
-    def measure(self, line: str):
-        self.meas.append(line)
-
-    def text(self, tstop_ns: float, tstep_ns: float = 0.01, tmax_ns: float = 0.02) -> str:
-        c = self.corner
-        out = [f"* {self.title} -- {c.name}",
-               f".lib {kit.SPICE_LIB} {c.model}",
-               f".temp {c.temp}",
-               ".option method=gear"]
-        out += [f".include {p}" for p in self.includes.values()]
-        out += self.lines
-        # the maximum step bounds the error of the interpolated crossings;
-        # ngspice shortens steps on its own through every fast edge
-        out += [f".tran {tstep_ns}n {tstop_ns}n 0 {tmax_ns}n"]
-        out += self.meas
-        out += [".control", "set noaskquit", "run", ".endc", ".end"]
-        return "\n".join(out) + "\n"
-
-    def run(self, deck: Path, tstop_ns: float) -> dict[str, float]:
-        deck = Path(deck)
-        deck.parent.mkdir(parents=True, exist_ok=True)
-        deck.write_text(self.text(tstop_ns))
-        out = kit.ngspice(deck)
-        deck.with_suffix(".log").write_text(out)
-        return parse_measures(out, self.meas, deck)
-
-
-def parse_measures(out: str, meas: list[str], deck: Path) -> dict[str, float]:
-    want = [m.split()[2].lower() for m in meas]
-    got = {}
-    for m in re.finditer(rf"^\s*(\w+)\s*=\s*({NUM})", out, re.M):
-        got[m.group(1).lower()] = float(m.group(2))
-    failed = [w for w in want if w not in got]
-    if failed:
-        raise kit.ToolError(f"ngspice could not measure {failed[:8]}{'...' if len(failed) > 8 else ''}"
-                            f" ({len(failed)} of {len(want)}); see {deck.with_suffix('.log')}")
-    return {w: got[w] for w in want}
 
 
 class LoopDeck:
@@ -145,20 +70,23 @@ class LoopDeck:
         commands naming `keys`, echoed back."""
         self.steps.append((params, analysis, measures, keys))
 
-    def text(self, prelude: list[str] = ()) -> str:
+    def circuit(self) -> list[str]:
         c = self.corner
         out = [f"* {self.title} -- {c.name}", f".lib {kit.SPICE_LIB} {c.model}",
-               f".temp {c.temp}", ".option method=gear"]
+               f".temp {c.temp}", OPTIONS]
         out += [f".include {p}" for p in self.includes.values()]
         out.append(".param " + " ".join(f"{k}={v:.6g}" for k, v in sorted(self.params.items())))
-        out += self.lines
-        out += [".control", "set noaskquit"] + list(prelude)
-        for i, (params, analysis, measures, keys) in enumerate(self.steps):
+        return out + self.lines
+
+    def control(self, first: int = 0) -> list[str]:
+        """The steps as ngspice commands, numbered from `first`."""
+        out = []
+        for i, (params, analysis, measures, keys) in enumerate(self.steps, first):
             out += [f"alterparam {k}={v:.6g}" for k, v in params.items()]
             out.append("reset")
             if analysis.startswith("tran"):
                 tstop = float(analysis.split()[1])
-                out.append(f"tran 10p {tstop:.4g}n 0 20p")
+                out.append(f"tran 10p {tstop:.4g}n 0 {max_step_ps(tstop):.3g}p")
             elif analysis.startswith("ac"):
                 f = analysis.split()[1]
                 out.append(f"ac lin 1 {f} {f}")
@@ -169,22 +97,39 @@ class LoopDeck:
             out.append(f"echo \"@@ {i} " + " ".join(f"{k}=$&{k}" for k in keys) + "\"")
             if analysis != "op":
                 out.append("destroy all")
+        return out
+
+    def text(self, prelude: list[str] = (), then: list[tuple[Path, "LoopDeck"]] = ()) -> str:
+        """The deck; `then`: further circuits (each in its own file) whose steps
+        follow in the same session, each loaded by `source` once the ones
+        before are done, so a step simulates only the circuit it needs."""
+        out = self.circuit() + [".control", "set noaskquit"] + list(prelude) + self.control()
+        first = len(self.steps)
+        for path, other in then:
+            out += [f"source {Path(path).resolve()}"] + other.control(first)
+            first += len(other.steps)
         out += [".endc", ".end"]
         return "\n".join(out) + "\n"
 
-    def run(self, deck: Path, prelude: list[str] = ()) -> list[dict[str, float]]:
+    def run(self, deck: Path, prelude: list[str] = (), then: list["LoopDeck"] = ()) -> list[dict[str, float]]:
+        """Run the deck (and the decks of `then` after it, in the same ngspice
+        session); the measurements of every step, in order."""
         deck = Path(deck)
         deck.parent.mkdir(parents=True, exist_ok=True)
-        deck.write_text(self.text(prelude))
+        chained = [(deck.with_name(f"{deck.stem}_{k + 1}.cir"), d) for k, d in enumerate(then)]
+        for path, d in chained:
+            path.write_text("\n".join(d.circuit() + [".end"]) + "\n")
+        deck.write_text(self.text(prelude, chained))
         out = kit.ngspice(deck)
         deck.with_suffix(".log").write_text(out)
-        results: list[dict] = [{} for _ in self.steps]
+        steps = self.steps + [s for d in then for s in d.steps]
+        results: list[dict] = [{} for _ in steps]
         for m in re.finditer(r"^@@ (\d+) (.*)$", out, re.M):
             for kv in m.group(2).split():
                 k, _, v = kv.partition("=")
                 if re.fullmatch(NUM, v):
                     results[int(m.group(1))][k] = float(v)
-        bad = [(i, k) for i, (p, a, ms, keys) in enumerate(self.steps) for k in keys if k not in results[i]]
+        bad = [(i, k) for i, (p, a, ms, keys) in enumerate(steps) for k in keys if k not in results[i]]
         if bad:
             raise kit.ToolError(f"ngspice could not measure {bad[:6]} ({len(bad)} in all); "
                                 f"see {deck.with_suffix('.log')}")

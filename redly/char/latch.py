@@ -20,7 +20,7 @@ from .nldm import SLEWS, LOADS_X1, settle_ns
 NP, ND = 3, 3
 FAR = 1e-6                      # a corner put out of the way (s)
 CONSTRAINT_SLEWS = (0.04, 0.15, 0.6)      # ns, D and P transitions of the setup/hold tables
-BISECT = 12                     # halvings: resolution window / 4096
+BISECT = 10                     # halvings: 1.1 ns window / 1024, about 1 ps
 CAPTURE = 0.9                   # Q within 10 % of the rail counts as captured
 
 

@@ -16,8 +16,10 @@ from .. import logic
 from .bench import LoopDeck
 from .corners import Corner
 
-SLEWS = (0.01, 0.04, 0.15, 0.4, 0.8, 1.5)                 # ns, 20-80 %
-LOADS_X1 = (0.0005, 0.003, 0.012, 0.04, 0.1, 0.2)         # pF for drive 1, scaled with drive
+# 5 x 5, the size the issue asks for at least: each point of every trim code is a
+# transient, and the full re-characterisation of three corners runs in CI
+SLEWS = (0.01, 0.05, 0.2, 0.6, 1.5)                       # ns, 20-80 %
+LOADS_X1 = (0.0005, 0.004, 0.02, 0.07, 0.2)               # pF for drive 1, scaled with drive
 T1 = 0.5                                                  # ns
 
 

@@ -23,7 +23,7 @@ from .nldm import SLEWS
 # it, because past that the code-0 pulse of pulsegen_4 at ff no longer reaches
 # 80% of VDD (measured: 44 fF fails, 32 fF passes), and a table must not
 # promise a pulse the cell does not make.  max_capacitance follows.
-LOAD_FRACTIONS = (0.1, 0.3, 0.5, 0.75, 1.0, 1.1)
+LOAD_FRACTIONS = (0.1, 0.3, 0.6, 1.0, 1.2)
 LATCH_P_CAP, LATCH_PN_CAP = 1.0e-15, 2.3e-15        # F per plat_1 input, from its Liberty (tt)
 N_LATCHES = 10
 T1 = 0.5

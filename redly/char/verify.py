@@ -1,5 +1,7 @@
 """The trim verification (`make verify`): one ngspice session per corner on
-the extracted netlists, holding every trim cell at once.
+the extracted netlists, holding every trim cell: the delay cells in one
+circuit, the pulse generators with their latches in a second one that the
+session loads once the first is done.
 
 On the bench: every delay cell (A -> X, its own load) and every pulse
 generator, each pulse generator feeding ten pulsed latches (plat_1) plus its
@@ -10,9 +12,10 @@ stated wire on P and PN.  Steps of the session:
 2. at code 0, the narrowest pulse: D = 1 captured, then D = 0 captured, in
    all ten latches;
 3. at code 0, the setup time of pulse generator plus latch referenced to the
-   rising CLK edge, bisected in ngspice (negative: D may come after CLK);
-4. a 20-cycle window in which D toggles and no pulse comes: the latches hold
-   a 1, then a 0.
+   rising CLK edge, searched in ngspice with ten D arrival times per
+   transient, one per latch (negative: D may come after CLK);
+4. a 20-cycle window in which D toggles and no pulse comes: half of the
+   latches hold a 1, the other half a 0.
 
 Pass: delays and widths rise strictly with the code (both edges of the
 delay cells), the narrowest pulse captures both values, setup is negative,
@@ -35,7 +38,7 @@ N_LATCHES = 10
 HOLD_CYCLES = 20
 HOLD_PERIOD = 2.0    # ns per D toggle in the hold window
 CAPTURE = 0.9        # within 10 % of the rail
-BISECT = 12
+SWEEP_ROUNDS = 3     # setup search: each round narrows the window 11-fold (1.2 ns -> 0.9 ps)
 
 
 def trim_specs(names=None):
@@ -48,49 +51,60 @@ def bits_of(spec) -> int:
 
 
 class Bench:
-    """The verification circuit and its step builders."""
+    """The verification bench: two circuits simulated in one ngspice session,
+    the delay cells (`ddeck`) and the pulse generators with their latches
+    (`pdeck`), so that a step on the latches does not carry the delay cells."""
 
     def __init__(self, cells: list, nets: dict, corner: C.Corner, title="redly trim verification",
                  latch: str = LATCH):
-        self.cells = cells
         self.corner = corner
         self.vdd = corner.vdd
-        self.deck = d = LoopDeck(corner, title)
         self.delay = [(n, s) for n, s in cells if s.family.startswith("dlytrim")]
         self.pulse = [(n, s) for n, s in cells if s.family.startswith("pulsegen")]
-        self.maxbits = max(bits_of(s) for _, s in cells)
-        d.params.update(slew=SLEW * 1e-9, **{f"b{k}": 0.0 for k in range(self.maxbits)})
-        d.line(f"Vvp vp 0 {self.vdd}")
-        for k in range(self.maxbits):
-            d.line(f"VT{k} t{k} 0 {{b{k}*{self.vdd}}}")
-        # A of the delay cells and CLK of the pulse generators: one waveform, 4 edges
-        pwl_source(d, "A", "a", 4, "ta", "slew", "0")
-        # D of the latches: up to 2 * HOLD_CYCLES + 2 edges
-        pwl_source(d, "DD", "dd", 2 * HOLD_CYCLES + 2, "tdd", "slew", "d0")
+        self.ddeck = self._deck(f"{title}: delay cells", self.delay)
+        self.pdeck = self._deck(f"{title}: pulse generators into latches", self.pulse)
+        d = self.ddeck
+        pwl_source(d, "A", "a", 2, "ta", "slew", "0")
         for i, (name, spec) in enumerate(self.delay):
             d.netlist(name, nets[name])
             conns = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0", "A": "a", "X": f"x{i}"}
             conns.update({f"T{k}": f"t{k}" for k in range(bits_of(spec))})
             d.dut(name, conns, name=f"XD{i}")
             d.line(f"CL{i} x{i} 0 {LOAD * spec.drive * 1e-12}")
+        d = self.pdeck
+        pwl_source(d, "CLK", "clk", 4, "tc", "slew", "0")
         if self.pulse:
             d.netlist(latch, nets[latch])
         for j, (name, spec) in enumerate(self.pulse):
             d.netlist(name, nets[name])
-            conns = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0", "CLK": "a",
+            conns = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0", "CLK": "clk",
                      "P": f"p{j}", "PN": f"pn{j}"}
             conns.update({f"T{k}": f"t{k}" for k in range(bits_of(spec))})
             d.dut(name, conns, name=f"XP{j}")
             wire = spec.params["wire"]
             d.line(f"CWP{j} p{j} 0 {wire}")
             d.line(f"CWN{j} pn{j} 0 {wire}")
+            # each latch has a D source of its own (up to 2 * HOLD_CYCLES + 2 edges):
+            # one transient then tries ten D arrival times for the setup search,
+            # and holds a 1 in half of the latches and a 0 in the other half
             for i in range(N_LATCHES):
-                d.dut(latch, {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0", "D": "dd",
+                pwl_source(d, f"DD{j}_{i}", f"dd{j}_{i}", 2 * HOLD_CYCLES + 2, f"td{j}_{i}_", "slew", "d0")
+                d.dut(latch, {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0", "D": f"dd{j}_{i}",
                               "P": f"p{j}", "PN": f"pn{j}", "Q": f"q{j}_{i}"}, name=f"XL{j}_{i}")
                 d.line(f"CQ{j}_{i} q{j}_{i} 0 2f")
 
-    def code(self, code: int) -> dict:
-        return {f"b{k}": float((code >> k) & 1) for k in range(self.maxbits)}
+    def _deck(self, title: str, cells: list) -> LoopDeck:
+        d = LoopDeck(self.corner, title)
+        bits = max((bits_of(s) for _, s in cells), default=0)
+        d.params.update(slew=SLEW * 1e-9, **{f"b{k}": 0.0 for k in range(bits)})
+        d.line(f"Vvp vp 0 {self.vdd}")
+        for k in range(bits):
+            d.line(f"VT{k} t{k} 0 {{b{k}*{self.vdd}}}")
+        return d
+
+    @staticmethod
+    def code(code: int, bits: int) -> dict:
+        return {f"b{k}": float((code >> k) & 1) for k in range(bits)}
 
     @staticmethod
     def edges(prefix: str, times_ns: list, n: int) -> dict:
@@ -99,29 +113,46 @@ class Bench:
         out.update({f"{prefix}{k}": 1e-6 * (k + 1) for k in range(len(times_ns), n)})
         return out
 
-    def code_steps(self) -> list:
-        """Step 1: every code; delays of the delay cells, pulses of the generators."""
+    def data(self, times_ns: list, latches=range(N_LATCHES)) -> dict:
+        """The same D waveform on these latches of every generator."""
+        out = {}
+        for j, _ in enumerate(self.pulse):
+            for i in latches:
+                out.update(self.edges(f"td{j}_{i}_", times_ns, 2 * HOLD_CYCLES + 2))
+        return out
+
+    def pbits(self) -> int:
+        return max(bits_of(s) for _, s in self.pulse)
+
+    def delay_steps(self):
+        """Step 1a: every code; delays of the delay cells, both edges."""
         h = self.vdd / 2
-        keys_by_code = []
-        for code in range(2 ** self.maxbits):
+        bits = max(bits_of(s) for _, s in self.delay)
+        for code in range(2 ** bits):
             ms, keys = [], []
             for i, (name, spec) in enumerate(self.delay):
                 if code < 2 ** bits_of(spec):
                     ms += [f"meas tran r{i} TRIG v(a) VAL={h} RISE=1 TARG v(x{i}) VAL={h} RISE=1",
                            f"meas tran f{i} TRIG v(a) VAL={h} FALL=1 TARG v(x{i}) VAL={h} FALL=1"]
                     keys += [f"r{i}", f"f{i}"]
+            p = {**self.code(code, bits), **self.edges("ta", [T1, T1 + WINDOW], 2)}
+            self.ddeck.step(p, f"tran {T1 + 2 * WINDOW}", ms, keys)
+
+    def pulse_steps(self):
+        """Step 1b: every code; width, opening delay, peak of P and low of PN."""
+        h = self.vdd / 2
+        bits = self.pbits()
+        for code in range(2 ** bits):
+            ms, keys = [], []
             for j, (name, spec) in enumerate(self.pulse):
                 if code < 2 ** bits_of(spec):
                     ms += [f"meas tran w{j} TRIG v(p{j}) VAL={h} RISE=1 TARG v(p{j}) VAL={h} FALL=1",
-                           f"meas tran o{j} TRIG v(a) VAL={h} RISE=1 TARG v(p{j}) VAL={h} RISE=1",
+                           f"meas tran o{j} TRIG v(clk) VAL={h} RISE=1 TARG v(p{j}) VAL={h} RISE=1",
                            f"meas tran k{j} MAX v(p{j}) FROM={T1}n TO={T1 + WINDOW}n",
                            f"meas tran n{j} MIN v(pn{j}) FROM={T1}n TO={T1 + WINDOW}n"]
                     keys += [f"w{j}", f"o{j}", f"k{j}", f"n{j}"]
-            p = {**self.code(code), **self.edges("ta", [T1, T1 + WINDOW], 4),
-                 **self.edges("tdd", [], 2 * HOLD_CYCLES + 2), "d0": 0.0}
-            self.deck.step(p, f"tran {T1 + 2 * WINDOW}", ms, keys)
-            keys_by_code.append(keys)
-        return keys_by_code
+            p = {**self.code(code, bits), **self.edges("tc", [T1, T1 + WINDOW], 4), **self.data([]), "d0": 0.0}
+            self.pdeck.step(p, f"tran {T1 + 2 * WINDOW}", ms, keys)
 
     def capture_step(self):
         """Step 2: code 0; D = 1 and a pulse, then D = 0 and a pulse."""
@@ -134,89 +165,102 @@ class Bench:
                     k = f"c{s}_{j}_{i}"
                     ms.append(f"meas tran {k} FIND v(q{j}_{i}) AT={at}n")
                     keys.append(k)
-        p = {**self.code(0), **self.edges("ta", clk, 4), **self.edges("tdd", data, 2 * HOLD_CYCLES + 2),
-             "d0": 0.0}
-        self.deck.step(p, "tran 6", ms, keys)
-        return keys
+        p = {**self.code(0, self.pbits()), **self.edges("tc", clk, 4), **self.data(data), "d0": 0.0}
+        self.pdeck.step(p, "tran 6", ms, keys)
 
-    def setup_steps(self) -> list:
+    def setup_steps(self):
         """Step 3: code 0; latest D edge after the rising CLK edge that is still
-        captured (latch 0), for D rising and D falling."""
-        out = []
+        captured, for D rising and D falling.  Each round gives the ten latches
+        of a generator ten D arrival times evenly inside the window [lo, hi]:
+        the latest arrival still captured (with every earlier one) becomes lo,
+        the next one hi.  D is sampled well after the pulse has closed."""
         vdd = self.vdd
         t_clk = 3.0          # CLK low for 1.5 ns before it: the delay chain has settled
-        for j, _ in enumerate(self.pulse):
-            for v in (1, 0):
-                # store !v with a first pulse at 0.5 ns, then D -> v at t_clk + x
-                base = {**self.code(0), **self.edges("ta", [0.5, 1.5, t_clk, t_clk + 1.0], 4),
-                        **self.edges("tdd", [], 2 * HOLD_CYCLES + 2), "d0": float(1 - v)}
-                ok = f"qe > {CAPTURE * vdd}" if v else f"qe < {(1 - CAPTURE) * vdd}"
-                lines = ["let lo = -0.4", "let hi = 0.8", "let k = 0", f"while k < {BISECT}",
-                         "let mid = (lo + hi) / 2", f"let tt = ({t_clk} + mid) * 1e-9", "alterparam tdd0 = $&tt"]
-                lines += [f"alterparam {k} = {val:.6g}" for k, val in base.items() if k != "tdd0"]
-                lines += ["reset", f"tran 10p {t_clk + 2.2}n 0 20p", f"meas tran qe FIND v(q{j}_0) AT={t_clk + 2.1}n",
-                          f"if {ok}", "let lo = mid", "else", "let hi = mid", "end",
-                          "destroy all", "let k = k + 1", "end", f"let s{j}_{v} = -lo"]
-                self.deck.step({}, "none", lines, [f"s{j}_{v}"])
-                out.append(f"s{j}_{v}")
-        return out
-
-    def hold_steps(self) -> list:
-        """Step 4: a pulse stores v; then D toggles HOLD_CYCLES times, no pulse."""
-        keys = []
+        js = range(len(self.pulse))
+        n = N_LATCHES
         for v in (1, 0):
-            toggles = [3.0 + HOLD_PERIOD * (c + 1) / 2 for c in range(2 * HOLD_CYCLES)]
-            data = ([0.5] if v else []) + toggles
-            p = {**self.code(0), **self.edges("ta", [1.0, 2.5], 4),
-                 **self.edges("tdd", data, 2 * HOLD_CYCLES + 2), "d0": 0.0}
-            end = 3.0 + HOLD_PERIOD * HOLD_CYCLES + 1.0
-            ms, ks = [], []
-            for j, _ in enumerate(self.pulse):
-                for i in range(N_LATCHES):
-                    k = f"h{v}_{j}_{i}"
-                    ms.append(f"meas tran {k} {'MIN' if v else 'MAX'} v(q{j}_{i}) FROM=3n TO={end}n")
-                    ks.append(k)
-            self.deck.step(p, f"tran {end}", ms, ks)
-            keys.append((v, ks))
-        return keys
+            # store !v with a first pulse at 0.5 ns, then D -> v at t_clk + x
+            base = {**self.code(0, self.pbits()), **self.edges("tc", [0.5, 1.5, t_clk, t_clk + 1.0], 4),
+                    **self.data([]), "d0": float(1 - v)}
+            lines = [f"alterparam {k} = {val:.6g}" for k, val in base.items()]
+            lines += [f"let lo{j} = -0.4" for j in js] + [f"let hi{j} = 0.8" for j in js]
+            lines += ["let r = 0", f"while r < {SWEEP_ROUNDS}"]
+            for j in js:
+                lines.append(f"let st{j} = (hi{j} - lo{j}) / {n + 1}")
+                for i in range(n):
+                    lines += [f"let tt = ({t_clk} + lo{j} + {i + 1} * st{j}) * 1e-9", f"alterparam td{j}_{i}_0 = $&tt"]
+            lines += ["reset", f"tran 10p {t_clk + 2.2}n 0 20p"]
+            for j in js:
+                # nlo/nhi: the new window; run: every earlier arrival was captured
+                lines += [f"let nlo = lo{j}", f"let nhi = hi{j}", "let run = 1"]
+                for i in range(n):
+                    ok = f"qe > {CAPTURE * vdd}" if v else f"qe < {(1 - CAPTURE) * vdd}"
+                    lines += [f"meas tran qe FIND v(q{j}_{i}) AT={t_clk + 2.1}n",
+                              "if run = 1", f"if {ok}", f"let nlo = lo{j} + {i + 1} * st{j}", "else",
+                              f"let nhi = lo{j} + {i + 1} * st{j}", "let run = 0", "end", "end"]
+                lines += [f"let lo{j} = nlo", f"let hi{j} = nhi"]
+            lines += ["destroy all", "let r = r + 1", "end"]
+            lines += [f"let s{j}_{v} = -lo{j}" for j in js]
+            self.pdeck.step({}, "none", lines, [f"s{j}_{v}" for j in js])
+
+    def hold_step(self):
+        """Step 4: a pulse stores 1 in the first half of the latches and 0 in the
+        other half; then D toggles HOLD_CYCLES times and no pulse comes."""
+        toggles = [3.0 + HOLD_PERIOD * (c + 1) / 2 for c in range(2 * HOLD_CYCLES)]
+        half = N_LATCHES // 2
+        p = {**self.code(0, self.pbits()), **self.edges("tc", [1.0, 2.5], 4),
+             **self.data([0.5] + toggles, range(half)), **self.data(toggles, range(half, N_LATCHES)),
+             "d0": 0.0}
+        end = 3.0 + HOLD_PERIOD * HOLD_CYCLES + 1.0
+        ms, ks = [], []
+        for j, _ in enumerate(self.pulse):
+            for i in range(N_LATCHES):
+                v = int(i < half)
+                k = f"h{v}_{j}_{i}"
+                ms.append(f"meas tran {k} {'MIN' if v else 'MAX'} v(q{j}_{i}) FROM=3n TO={end}n")
+                ks.append(k)
+        self.pdeck.step(p, f"tran {end}", ms, ks)
 
 
 def session(cells: list, nets: dict, corner: C.Corner, work: Path, tag: str = "", latch: str = LATCH) -> dict:
     """Run the whole verification at one corner; returns the measured figures."""
     b = Bench(cells, nets, corner, latch=latch)
-    b.code_steps()
+    if b.delay:
+        b.delay_steps()
     if b.pulse:
+        b.pulse_steps()
         b.capture_step()
         b.setup_steps()
-        b.hold_steps()
-    res = b.deck.run(Path(work) / "verify" / f"verify{tag}_{corner.name}.sp")
+        b.hold_step()
+    decks = [d for d in (b.ddeck, b.pdeck) if d.steps]
+    res = decks[0].run(Path(work) / "verify" / f"verify{tag}_{corner.name}.sp", then=decks[1:])
+    dres, pres = res[:len(b.ddeck.steps)], res[len(b.ddeck.steps):]
     out = {"delay": {}, "pulse": {}}
-    ncodes = 2 ** b.maxbits
     for i, (name, spec) in enumerate(b.delay):
         n = 2 ** bits_of(spec)
-        out["delay"][name] = {"rise": [res[c][f"r{i}"] * 1e9 for c in range(n)],
-                              "fall": [res[c][f"f{i}"] * 1e9 for c in range(n)]}
-    r = ncodes
+        out["delay"][name] = {"rise": [dres[c][f"r{i}"] * 1e9 for c in range(n)],
+                              "fall": [dres[c][f"f{i}"] * 1e9 for c in range(n)]}
     if b.pulse:
-        cap, setups = res[r], res[r + 1: r + 1 + 2 * len(b.pulse)]
-        holds = res[r + 1 + 2 * len(b.pulse):]
+        r = 2 ** b.pbits()
+        cap, setups, hold = pres[r], pres[r + 1: r + 3], pres[r + 3]
+        half = N_LATCHES // 2
         vdd = corner.vdd
         for j, (name, spec) in enumerate(b.pulse):
             n = 2 ** bits_of(spec)
             out["pulse"][name] = {
-                "width": [res[c][f"w{j}"] * 1e9 for c in range(n)],
-                "open": [res[c][f"o{j}"] * 1e9 for c in range(n)],
-                "peak": [res[c][f"k{j}"] / vdd for c in range(n)],
-                "pn_low": [res[c][f"n{j}"] / vdd for c in range(n)],
+                "width": [pres[c][f"w{j}"] * 1e9 for c in range(n)],
+                "open": [pres[c][f"o{j}"] * 1e9 for c in range(n)],
+                "peak": [pres[c][f"k{j}"] / vdd for c in range(n)],
+                "pn_low": [pres[c][f"n{j}"] / vdd for c in range(n)],
                 "capture": all(cap[f"c1_{j}_{i}"] >= CAPTURE * vdd and cap[f"c0_{j}_{i}"] <= (1 - CAPTURE) * vdd
                                for i in range(N_LATCHES)),
                 "capture_worst": (min(cap[f"c1_{j}_{i}"] for i in range(N_LATCHES)) / vdd,
                                   max(cap[f"c0_{j}_{i}"] for i in range(N_LATCHES)) / vdd),
-                "setup": max(setups[2 * j][f"s{j}_1"], setups[2 * j + 1][f"s{j}_0"]),
-                "hold": all(holds[0][f"h1_{j}_{i}"] >= CAPTURE * vdd and holds[1][f"h0_{j}_{i}"] <= (1 - CAPTURE) * vdd
-                            for i in range(N_LATCHES)),
-                "hold_worst": (min(holds[0][f"h1_{j}_{i}"] for i in range(N_LATCHES)) / vdd,
-                               max(holds[1][f"h0_{j}_{i}"] for i in range(N_LATCHES)) / vdd),
+                "setup": max(setups[0][f"s{j}_1"], setups[1][f"s{j}_0"]),
+                "hold": (all(hold[f"h1_{j}_{i}"] >= CAPTURE * vdd for i in range(half))
+                         and all(hold[f"h0_{j}_{i}"] <= (1 - CAPTURE) * vdd for i in range(half, N_LATCHES))),
+                "hold_worst": (min(hold[f"h1_{j}_{i}"] for i in range(half)) / vdd,
+                               max(hold[f"h0_{j}_{i}"] for i in range(half, N_LATCHES)) / vdd),
             }
     return out
 

@@ -132,14 +132,28 @@ deck, and Magic's extraction is compared by netgen with the routed netlist
 Every simulation runs on Magic's parasitic extraction (R and C:
 `extract do resistance`, `extresist`, `ext2spice cthresh 0`), never on the
 schematic.  Magic names the pieces of a net and orders elements by memory
-address, so `redly/char/pex.py` rewrites each netlist in a canonical order;
-with ngspice held to one thread, the Liberty files repeat byte for byte.
+address, so `redly/char/pex.py` rewrites each netlist in a canonical order,
+and each cell is extracted in a Magic session of its own (in a shared one,
+`extresist` made a cell's network depend on the cells extracted before it).
+ngspice is held to one thread with `set num_threads=1` in the run folder's
+`.spiceinit` (ngspice sets its own OpenMP count of 2, overriding
+`OMP_NUM_THREADS`; the second thread spun, and sums in a varying order), so
+the Liberty files repeat byte for byte.
+
+Step control: every bench runs `.option method=gear chgtol=1e-18`.  With the
+default chgtol (1e-14 C) ngspice's truncation-error test ignores the small
+charges of an output into a few fF, steps through its edge at the 20 ps
+maximum, and a 22 ps transition read as 30 ps; at 1e-18 the steps follow the
+edge and the results lie within 2 % of a run bounded to 5 ps steps.  The
+maximum step is 20 ps, or 1/300 of a long transient, whose quiet tail then
+costs no more than a short one.
 
 - Corners (kit model sections of `libs.tech/combined/sky130.lib.spice`):
   `tt_025C_1v80`, `ss_100C_1v60`, `ff_n40C_1v95`; one Liberty file each,
   `lib/redly_sc7__<corner>.lib` (committed).
-- NLDM tables 6 x 6: input transition 0.01–1.5 ns (20–80 %), load
-  0.0005–0.2 pF times the drive; delays 50–50 %.  Each point is one
+- NLDM tables 5 x 5: input transition 0.01–1.5 ns (20–80 %), load
+  0.0005–0.2 pF times the drive (pulse generators: 0.1–1.2 times the
+  ten-latch load they are sized for); delays 50–50 %.  Each point is one
   transient of the cell with an ideal ramp and an ideal load, all points of a
   cell in one ngspice session (`alterparam` + `reset`), two sessions at a time.
 - Pin capacitance from the input charge; internal energy per transition
