@@ -17,6 +17,18 @@ NUM = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 OPTIONS = ".option method=gear chgtol=1e-18"
 
 
+# ngspice's absolute current tolerance (abstol, its default): a supply current
+# below it is not resolved, and came out as noise of either sign (a tie cell's
+# "leakage" of -27 fW).  Leakage under it is written as 0.
+ABSTOL_A = 1e-12
+
+
+def leakage_nw(supply_current_a: float, vdd: float) -> float:
+    """Leakage power (nW) from the current into the supply source (negative
+    when the cell draws it), 0 below the simulator's resolution."""
+    return 0.0 if abs(supply_current_a) < ABSTOL_A else -supply_current_a * vdd * 1e9
+
+
 def max_step_ps(tstop_ns: float) -> float:
     """The longest step of a transient: 20 ps, or 1/300 of a long run, whose
     quiet tail then costs no more than a short one (step control still

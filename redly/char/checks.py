@@ -73,12 +73,12 @@ def resim_check(out: Path, report=None, liberty: Path | None = None, corner_name
     lines = [f"# One arc per cell re-simulated at {corner.name} against {liberty.name} "
              f"(table point slew index {resim.POINT[0]}, load index {resim.POINT[1]}; "
              f"limit {resim.TOLERANCE:.0%})", "",
-             f"{'cell':14s} {'arc':10s} {'table':16s} {'liberty':>9s} {'ngspice':>9s} {'error':>7s}"]
+             f"{'cell':14s} {'arc':24s} {'table':16s} {'liberty':>9s} {'ngspice':>9s} {'error':>7s}"]
     ok = True
     for cell, arc, table, lib_v, sim_v, err in rows:
         bad = err > resim.TOLERANCE
         ok &= not bad
-        lines.append(f"{cell.split('__')[1]:14s} {arc:10s} {table:16s} {lib_v:9.4f} {sim_v:9.4f} "
+        lines.append(f"{cell.split('__')[1]:14s} {arc:24s} {table:16s} {lib_v:9.4f} {sim_v:9.4f} "
                      f"{err:7.1%}{'  OUT OF LIMIT' if bad else ''}")
     checked = {r[0] for r in rows}
     lines += ["", "cells without timing arcs (tie, tap, fill, decap): " +

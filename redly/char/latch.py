@@ -13,7 +13,7 @@ from pathlib import Path
 
 from .. import logic
 from . import corners as C
-from .bench import LoopDeck, pwl_source
+from .bench import LoopDeck, leakage_nw, pwl_source
 from .nldm import SLEWS, LOADS_X1, settle_ns
 
 # P: up to three pulses (a0..a2 open, b0..b2 close), D: up to three changes (c0..c2)
@@ -58,27 +58,10 @@ def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
     vdd, h = corner.vdd, corner.vdd / 2
     loads = tuple(round(c * spec.drive, 6) for c in LOADS_X1)
     plan = []
-    # 1. transparent D -> Q: P high from 0.2 ns on; D rises at T1, falls at T1 + w
+    # 1. transparent D -> Q
     for si, s in enumerate(SLEWS):
         for li, c in enumerate(loads):
-            w = settle_ns(s, c, spec.drive, vdd)
-            # the opened latch first settles Q low from whatever state the
-            # operating point left it in: a whole settling time before D moves
-            t1 = 0.6 + w
-            t2 = t1 + w
-            p = {"sp": 0.05e-9, "sd": s * 1e-9, "cl": c * 1e-12, "d0": 0.0, "tp0": 0.2e-9,
-                 **_far(2 * NP, "tp", 1), "td0": t1 * 1e-9, "td1": t2 * 1e-9, **_far(ND, "td", 2)}
-            # every output edge is looked for after the input edge that makes it (TD):
-            # the state the operating point leaves Q in is the corner's, not ours
-            a, b = f"TD={t1 - s / 1.2:.4g}n", f"TD={t2 - s / 1.2:.4g}n"
-            ms = [f"meas tran dr TRIG v(d) VAL={h} RISE=1 TARG v(q) VAL={h} {a} RISE=1",
-                  f"meas tran df TRIG v(d) VAL={h} FALL=1 TARG v(q) VAL={h} {b} FALL=1",
-                  f"meas tran sr TRIG v(q) VAL={0.2 * vdd} {a} RISE=1 TARG v(q) VAL={0.8 * vdd} {a} RISE=1",
-                  f"meas tran sf TRIG v(q) VAL={0.8 * vdd} {b} FALL=1 TARG v(q) VAL={0.2 * vdd} {b} FALL=1",
-                  f"meas tran er INTEG i(vvp) FROM={t1 - s:.4g}n TO={t2 - s:.4g}n",
-                  f"meas tran ef INTEG i(vvp) FROM={t2 - s:.4g}n TO={t2 + w - s:.4g}n",
-                  f"meas tran qd INTEG i(vd) FROM={t1 - s:.4g}n TO={t2 - s:.4g}n"]
-            deck.step(p, f"tran {t2 + w}", ms, ["dr", "df", "sr", "sf", "er", "ef", "qd"])
+            dq_step(deck, spec, s, c)
             plan.append(("dq", si, li))
     # 2. opening edge P -> Q: store 0 (pulse with D low), D rises, P opens: Q rises;
     #    P closes, D falls, P opens again: Q falls
@@ -129,6 +112,30 @@ def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
                 plan.append(("leak", d, popen, stored))
     res = deck.run(Path(work) / corner.name / f"{spec.name}.sp")
     return collect(spec, plan, res, corner, loads)
+
+
+def dq_step(deck: LoopDeck, spec, s: float, c: float):
+    """One table point of the transparent D -> Q arc: P high from 0.2 ns on;
+    D (slew s ns) rises at T1 and falls at T1 + w, Q loaded by c pF."""
+    vdd, h = deck.vdd, deck.vdd / 2
+    w = settle_ns(s, c, spec.drive, vdd)
+    # the opened latch first settles Q low from whatever state the
+    # operating point left it in: a whole settling time before D moves
+    t1 = 0.6 + w
+    t2 = t1 + w
+    p = {"sp": 0.05e-9, "sd": s * 1e-9, "cl": c * 1e-12, "d0": 0.0, "tp0": 0.2e-9,
+         **_far(2 * NP, "tp", 1), "td0": t1 * 1e-9, "td1": t2 * 1e-9, **_far(ND, "td", 2)}
+    # every output edge is looked for after the input edge that makes it (TD):
+    # the state the operating point leaves Q in is the corner's, not ours
+    a, b = f"TD={t1 - s / 1.2:.4g}n", f"TD={t2 - s / 1.2:.4g}n"
+    ms = [f"meas tran dr TRIG v(d) VAL={h} RISE=1 TARG v(q) VAL={h} {a} RISE=1",
+          f"meas tran df TRIG v(d) VAL={h} FALL=1 TARG v(q) VAL={h} {b} FALL=1",
+          f"meas tran sr TRIG v(q) VAL={0.2 * vdd} {a} RISE=1 TARG v(q) VAL={0.8 * vdd} {a} RISE=1",
+          f"meas tran sf TRIG v(q) VAL={0.8 * vdd} {b} FALL=1 TARG v(q) VAL={0.2 * vdd} {b} FALL=1",
+          f"meas tran er INTEG i(vvp) FROM={t1 - s:.4g}n TO={t2 - s:.4g}n",
+          f"meas tran ef INTEG i(vvp) FROM={t2 - s:.4g}n TO={t2 + w - s:.4g}n",
+          f"meas tran qd INTEG i(vd) FROM={t1 - s:.4g}n TO={t2 - s:.4g}n"]
+    deck.step(p, f"tran {t2 + w}", ms, ["dr", "df", "sr", "sf", "er", "ef", "qd"])
 
 
 def constraint_step(deck: LoopDeck, kind: str, edge: str, sd: float, sp: float, load: float):
@@ -230,7 +237,7 @@ def collect(spec, plan, res, corner, loads) -> dict:
             mpw[key[0]] = r["res"]
         elif kind == "leak":
             d, popen, stored = key
-            leaks.append((d, popen, -r["lk"] * vdd * 1e9))
+            leaks.append((d, popen, leakage_nw(r["lk"], vdd)))
     leakage = []
     for d in (0, 1):
         for popen in (0, 1):

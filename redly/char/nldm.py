@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import logic
-from .bench import LoopDeck
+from .bench import LoopDeck, leakage_nw
 from .corners import Corner
 
 # 5 x 5, the size the issue asks for at least: each point of every trim code is a
@@ -187,7 +187,7 @@ def collect(spec, plan, res, corner) -> dict:
     for (kind, *key), r in zip(plan, res):
         if kind == "leak":
             w, _ = logic.when(key[0])
-            cd["leakage"].append({"when": w, "value": -r["lk"] * vdd * 1e9})   # nW
+            cd["leakage"].append({"when": w, "value": leakage_nw(r["lk"], vdd)})   # nW
     return cd
 
 

@@ -48,6 +48,17 @@ def extract(gds: Path, cells: list[str], outdir: Path, tag: str = "pex") -> dict
     return paths
 
 
+def quantised(kind: str, value: str) -> str:
+    """A parasitic value on a fixed quantum: 0.1 aF, or 4 significant digits of
+    a resistance.  Magic sums a net's fragments in memory order, so the last
+    printed digit of a value can change between two extractions of one layout
+    (0.0391f against 0.03911f), far below anything the value means."""
+    if kind == "C":
+        num = float(value[:-1]) if value.endswith("f") else float(value) * 1e15
+        return f"{round(num, 4):g}f"
+    return f"{float(value):.4g}"
+
+
 def canonical(text: str) -> str:
     """The same parasitic netlist whatever order Magic wrote it in.
 
@@ -81,7 +92,7 @@ def canonical(text: str) -> str:
             rest = " ".join(f[k:])
         elif kind in "RC":
             nets = f[1:3]
-            rest = " ".join(f[3:])
+            rest = quantised(kind, " ".join(f[3:]))
         else:
             raise ValueError(f"unexpected element in extracted netlist: {l}")
         elems.append((kind, nets, rest))
@@ -95,20 +106,42 @@ def canonical(text: str) -> str:
     def h(s: str) -> str:
         return hashlib.sha1(s.encode()).hexdigest()[:16]
 
-    for _ in range(12):
-        new = {}
-        for n in nodes:
-            sig = []
-            for (kind, ns, rest), i in touching[n]:
-                others = [label[m] for j, m in enumerate(ns) if j != i]
-                if kind in "RC":
-                    i, others = 0, sorted(others)
-                sig.append(f"{kind}|{rest}|{i}|{'/'.join(others)}")
-            new[n] = label[n] if n in ports else h(label[n] + "#" + "&".join(sorted(sig)))
-        if len(set(new.values())) == len(set(label.values())):
+    def refine(label: dict) -> dict:
+        # colour refinement: a node's label from its own and its elements' labels,
+        # until the partition stops splitting
+        for _ in range(len(nodes) + 1):
+            new = {}
+            for n in nodes:
+                sig = []
+                for (kind, ns, rest), i in touching[n]:
+                    others = [label[m] for j, m in enumerate(ns) if j != i]
+                    if kind in "RC":
+                        i, others = 0, sorted(others)
+                    sig.append(f"{kind}|{rest}|{i}|{'/'.join(others)}")
+                new[n] = label[n] if n in ports else h(label[n] + "#" + "&".join(sorted(sig)))
+            split = len(set(new.values())) > len(set(label.values()))
             label = new
+            if not split:
+                break
+        return label
+
+    label = refine(label)
+    # nodes refinement cannot tell apart (the parallel fingers of a device, the
+    # mirror halves of a rail) are told apart one at a time: whichever one is
+    # picked, a symmetric network gives the same netlist, where picking by
+    # Magic's names gave names, order and so the simulator's sums that changed
+    # from one extraction to the next
+    while True:
+        groups = {}
+        for n in nodes:
+            if n not in ports:
+                groups.setdefault(label[n], []).append(n)
+        shared = sorted(lab for lab, ns in groups.items() if len(ns) > 1)
+        if not shared:
             break
-        label = new
+        pick = min(groups[shared[0]])
+        label = dict(label, **{pick: h(label[pick] + "!")})
+        label = refine(label)
     name = {}
     for base in sorted({n.split(".")[0] for n in nodes if n not in ports}):
         group = sorted((label[n], n) for n in nodes if n not in ports and n.split(".")[0] == base)

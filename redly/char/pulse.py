@@ -16,7 +16,7 @@ from pathlib import Path
 
 from .. import logic
 from . import corners as C
-from .bench import LoopDeck, pwl_source
+from .bench import LoopDeck, leakage_nw, pwl_source
 from .nldm import SLEWS
 
 # The load axis is the stated load (ten latches plus wire) scaled: up to 10% over
@@ -39,11 +39,11 @@ def loads_for(spec) -> tuple:
     return tuple(round(f * nominal(spec)["P"] * 1e12, 6) for f in LOAD_FRACTIONS)
 
 
-def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
-    deck = LoopDeck(corner, f"redly pulse generator characterisation of {spec.name}")
-    deck.netlist(spec.name, netlist)
-    vdd, h = corner.vdd, corner.vdd / 2
+def test_circuit(deck: LoopDeck, spec) -> list[str]:
+    """The generator with its trim pins on sources, CLK a ramp source and a
+    load capacitor on each of P and PN, all set by parameters; the trim bits."""
     bits = [p for p in spec.inputs if p.startswith("T")]
+    vdd = deck.vdd
     deck.params.update(slew=0.05e-9, clp=1e-15, clpn=1e-15, **{f"b{k}": 0.0 for k in range(len(bits))})
     conns = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0", "CLK": "clk", "P": "p", "PN": "pn"}
     conns.update({b: f"t{k}" for k, b in enumerate(bits)})
@@ -54,32 +54,59 @@ def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
     pwl_source(deck, "CLK", "clk", 2, "tc", "slew", "0")
     deck.line("CP p 0 {clp}")
     deck.line("CPN pn 0 {clpn}")
+    return bits
+
+
+def edge_step(deck: LoopDeck, spec, code: int, out: str, s: float, c: float) -> tuple:
+    """One table point: CLK rises at T1 (slew s ns) with `out` loaded by c pF and
+    the other output by its nominal load; the opening and closing edges of
+    `out`, their transitions and the energies.  Returns the plan key."""
+    vdd, h = deck.vdd, deck.vdd / 2
+    nom = nominal(spec)
+    bits = [p for p in spec.inputs if p.startswith("T")]
+    p = {f"b{k}": float((code >> k) & 1) for k in range(len(bits))}
+    p.update(slew=s * 1e-9, tc0=T1 * 1e-9, tc1=(T1 + WINDOW) * 1e-9,
+             clp=(c * 1e-12 if out == "P" else nom["P"]),
+             clpn=(c * 1e-12 if out == "PN" else nom["PN"]))
+    net, first = ("p", "RISE") if out == "P" else ("pn", "FALL")
+    second = "FALL" if first == "RISE" else "RISE"
+    lo, hi = 0.2 * vdd, 0.8 * vdd
+    ms = [f"meas tran d1 TRIG v(clk) VAL={h} RISE=1 TARG v({net}) VAL={h} {first}=1",
+          f"meas tran d2 TRIG v(clk) VAL={h} RISE=1 TARG v({net}) VAL={h} {second}=1",
+          f"meas tran s1 TRIG v({net}) VAL={lo if first == 'RISE' else hi} {first}=1 "
+          f"TARG v({net}) VAL={hi if first == 'RISE' else lo} {first}=1",
+          f"meas tran s2 TRIG v({net}) VAL={lo if second == 'RISE' else hi} {second}=1 "
+          f"TARG v({net}) VAL={hi if second == 'RISE' else lo} {second}=1",
+          f"meas tran er INTEG i(vvp) FROM={T1 - s:.4g}n TO={T1 + WINDOW - s:.4g}n",
+          f"meas tran ef INTEG i(vvp) FROM={T1 + WINDOW - s:.4g}n TO={T1 + 2 * WINDOW - s:.4g}n",
+          f"meas tran qc INTEG i(vclk) FROM={T1 - s:.4g}n TO={T1 + WINDOW - s:.4g}n"]
+    deck.step(p, f"tran {T1 + 2 * WINDOW}", ms, ["d1", "d2", "s1", "s2", "er", "ef", "qc"])
+    return p["clp"], p["clpn"]
+
+
+def tables_of(out: str, r: dict) -> dict:
+    """The Liberty table entries of `out` from one edge_step's measurements (ns):
+    P rises at the opening edge and falls at the closing one, PN the reverse."""
+    opening, closing = r["d1"] * 1e9, r["d2"] * 1e9
+    s1, s2 = r["s1"] * 1e9, r["s2"] * 1e9
+    if out == "P":
+        return {"cell_rise": opening, "cell_fall": closing, "rise_transition": s1, "fall_transition": s2}
+    return {"cell_fall": opening, "cell_rise": closing, "fall_transition": s1, "rise_transition": s2}
+
+
+def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
+    deck = LoopDeck(corner, f"redly pulse generator characterisation of {spec.name}")
+    deck.netlist(spec.name, netlist)
+    bits = test_circuit(deck, spec)
     nom = nominal(spec)
     loads = loads_for(spec)
     plan = []
     for code in range(2 ** len(bits)):
-        side = {b: (code >> k) & 1 for k, b in enumerate(bits)}
         for out in ("P", "PN"):
             for si, s in enumerate(SLEWS):
                 for li, c in enumerate(loads):
-                    p = {f"b{k}": float(v) for k, v in enumerate(side.values())}
-                    p.update(slew=s * 1e-9, tc0=T1 * 1e-9, tc1=(T1 + WINDOW) * 1e-9,
-                             clp=(c * 1e-12 if out == "P" else nom["P"]),
-                             clpn=(c * 1e-12 if out == "PN" else nom["PN"]))
-                    net, first = ("p", "RISE") if out == "P" else ("pn", "FALL")
-                    second = "FALL" if first == "RISE" else "RISE"
-                    lo, hi = 0.2 * vdd, 0.8 * vdd
-                    ms = [f"meas tran d1 TRIG v(clk) VAL={h} RISE=1 TARG v({net}) VAL={h} {first}=1",
-                          f"meas tran d2 TRIG v(clk) VAL={h} RISE=1 TARG v({net}) VAL={h} {second}=1",
-                          f"meas tran s1 TRIG v({net}) VAL={lo if first == 'RISE' else hi} {first}=1 "
-                          f"TARG v({net}) VAL={hi if first == 'RISE' else lo} {first}=1",
-                          f"meas tran s2 TRIG v({net}) VAL={lo if second == 'RISE' else hi} {second}=1 "
-                          f"TARG v({net}) VAL={hi if second == 'RISE' else lo} {second}=1",
-                          f"meas tran er INTEG i(vvp) FROM={T1 - s:.4g}n TO={T1 + WINDOW - s:.4g}n",
-                          f"meas tran ef INTEG i(vvp) FROM={T1 + WINDOW - s:.4g}n TO={T1 + 2 * WINDOW - s:.4g}n",
-                          f"meas tran qc INTEG i(vclk) FROM={T1 - s:.4g}n TO={T1 + WINDOW - s:.4g}n"]
-                    deck.step(p, f"tran {T1 + 2 * WINDOW}", ms, ["d1", "d2", "s1", "s2", "er", "ef", "qc"])
-                    plan.append((code, out, si, li, p["clp"], p["clpn"]))
+                    clp, clpn = edge_step(deck, spec, code, out, s, c)
+                    plan.append((code, out, si, li, clp, clpn))
     for st in logic.states(spec.inputs):
         p = {f"b{k}": float(st[b]) for k, b in enumerate(bits)}
         lvl = st["CLK"]
@@ -99,19 +126,13 @@ def collect(spec, plan, res, corner, loads) -> dict:
     for key, r in zip(plan, res):
         if key[0] == "leak":
             w, _ = logic.when(key[1])
-            leak.append({"when": w, "value": -r["lk"] * vdd * 1e9})
+            leak.append({"when": w, "value": leakage_nw(r["lk"], vdd)})
             continue
         code, out, si, li, clp, clpn = key
         t = tabs.setdefault((code, out), {k: [[0.0] * m for _ in range(n)] for k in
                                           ("cell_rise", "cell_fall", "rise_transition", "fall_transition")})
-        opening, closing = r["d1"] * 1e9, r["d2"] * 1e9
-        s1, s2 = r["s1"] * 1e9, r["s2"] * 1e9
-        if out == "P":
-            t["cell_rise"][si][li], t["cell_fall"][si][li] = opening, closing
-            t["rise_transition"][si][li], t["fall_transition"][si][li] = s1, s2
-        else:
-            t["cell_fall"][si][li], t["cell_rise"][si][li] = opening, closing
-            t["fall_transition"][si][li], t["rise_transition"][si][li] = s1, s2
+        for table, v in tables_of(out, r).items():
+            t[table][si][li] = v
         if li == 0 and out == "P":
             e_r = -r["er"] * vdd - (clp + clpn) * vdd * vdd
             e_f = -r["ef"] * vdd

@@ -135,6 +135,10 @@ schematic.  Magic names the pieces of a net and orders elements by memory
 address, so `redly/char/pex.py` rewrites each netlist in a canonical order,
 and each cell is extracted in a Magic session of its own (in a shared one,
 `extresist` made a cell's network depend on the cells extracted before it).
+Magic also sums a net's fragments in memory order, so the last printed digit
+of a value could change between two extractions of one layout (0.0391f
+against 0.03911f); values are put on a fixed quantum (0.1 aF, 4 significant
+digits of a resistance) before the netlist is named and ordered.
 ngspice is held to one thread with `set num_threads=1` in the run folder's
 `.spiceinit` (ngspice sets its own OpenMP count of 2, overriding
 `OMP_NUM_THREADS`; the second thread spun, and sums in a varying order), so
@@ -158,7 +162,8 @@ costs no more than a short one.
   cell in one ngspice session (`alterparam` + `reset`), two sessions at a time.
 - Pin capacitance from the input charge; internal energy per transition
   (supply energy less C·V² of the load on a rising output); leakage per
-  input state with `when`; `dont_touch`/`dont_use` on tap, fill and decap.
+  input state with `when` (a supply current below ngspice's resolution,
+  abstol = 1 pA, is written as 0: the tie, fill and tap cells); `dont_touch`/`dont_use` on tap, fill and decap.
 - An arc whose timing depends on other inputs (the trim cells) is written
   once per state of those inputs, with `when` and the matching `sdf_cond`;
   the Verilog `specify` block carries the same conditional paths.
