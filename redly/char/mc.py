@@ -11,6 +11,8 @@ from __future__ import annotations
 
 import math
 import statistics
+import sys
+import time
 from pathlib import Path
 
 from .. import library as L, template as T
@@ -58,7 +60,11 @@ def session(spec, nets: dict, corner: C.Corner, work: Path, runs: int = RUNS) ->
     for _ in range(runs):
         deck.step({}, "tran 6", ms, keys)
     text_path = Path(work) / "mc" / f"mc_{spec.name}_{corner.name}.sp"
+    # one session takes about 20 minutes: say when each starts and ends
+    t0 = time.time()
+    print(f"[mc] {spec.name} {corner.name}: {runs} runs ...", file=sys.stderr, flush=True)
     res = deck.run(text_path, prelude=[f"set rndseed={SEED}"])
+    print(f"[mc] {spec.name} {corner.name}: done in {time.time() - t0:.0f} s", file=sys.stderr, flush=True)
     widths = [[r[f"w{c}"] * 1e9 for r in res] for c in range(codes)]
     captures = [all(r[f"a{i}"] >= CAPTURE * vdd and r[f"z{i}"] <= (1 - CAPTURE) * vdd for i in range(N_LATCHES))
                 for r in res]
