@@ -1,6 +1,6 @@
 # Block redly_pipeline on redly_sc7 (OpenROAD-flow-scripts, make pnr)
 
-- flow (floorplan to final GDS): 69 s; all of make pnr with checks: 86 s
+- flow (floorplan to final GDS): 104 s; all of make pnr with checks: 154 s
 - die area 2275.77 um^2, core area 1506.44 um^2, utilisation 0.449128
 - router DRC violations: 0
 - merged GDS: Magic drc(full) 0 errors, KLayout sky130A_mr.drc 0 errors
@@ -8,8 +8,8 @@
 
 | corner | worst setup slack (ns) | worst hold slack (ns) | latch paths timed | STA warnings |
 |---|---|---|---|---|
-| tt_025C_1v80 | 2.5884 | 0.3172 | yes | 0 |
-| ss_100C_1v60 | 2.3175 | 0.1912 | yes | 0 |
+| tt_025C_1v80 | 2.5897 | 0.3135 | yes | 0 |
+| ss_100C_1v60 | 2.3228 | 0.1943 | yes | 0 |
 
 | cell | count |
 |---|---|
