@@ -83,8 +83,10 @@ def run_corner(corner: C.Corner, nets: dict, work: Path) -> dict:
             **edges("tg", [1.0, 1.0 + GATE_W, 4.0, 4.0 + GATE_W], 4), "d0": 0.0}
     ms, keys = [], []
     for q, ref in (("qa0", "ck"), ("qb", "ck"), ("qc", "g"), ("qe", "g")):
-        ms += [f"meas tran r{q} TRIG v({ref}) VAL={h} RISE=1 TARG v({q}) VAL={h} RISE=1",
-               f"meas tran f{q} TRIG v({ref}) VAL={h} RISE=2 TARG v({q}) VAL={h} FALL=1"]
+        # TD: Q's first edge after its clock; the operating point may start a
+        # storage node either way, and dlxtp_1's Q then fell before its gate opened
+        ms += [f"meas tran r{q} TRIG v({ref}) VAL={h} TD=0.9n RISE=1 TARG v({q}) VAL={h} TD=0.9n RISE=1",
+               f"meas tran f{q} TRIG v({ref}) VAL={h} TD=3.9n RISE=1 TARG v({q}) VAL={h} TD=3.9n FALL=1"]
         keys += [f"r{q}", f"f{q}"]
     d.step(base, "tran 6", ms, keys)
     # 2, 3. setup and hold by bisection: store !v at 1.0, capture edge at 3.0 (CLK rise or enable fall)

@@ -49,6 +49,27 @@ A request the library cannot serve (an unknown cell, a drive the family does
 not offer, a width off the site grid, a device size without a model bin) is
 refused with a message before anything is written.
 
+## CI
+
+`.ci/run` checks that the tools are on PATH and runs `make test`, which
+creates `.venv` from `requirements.txt` on a fresh clone (no pip cache), builds
+the library and runs the thirteen stages of `redly/ci.py`, two at a time, each
+with its log under `build/ci/`.  Measured on a fresh clone with two cores
+(`CI=true taskset -c 0,1 bash .ci/run`, 2026-12-16): 37 min 55 s in all.
+
+| stage | s | | stage | s |
+|---|---:|---|---|---:|
+| lib | 13 | | drc | 331 |
+| regen | 1892 | | lvs | 9 |
+| pnr | 161 | | resim | 214 |
+| verify | 898 | | unit | 30 |
+| func | 451 | | pins | 6 |
+| damage | 369 | | xor | 8 |
+| | | | sta | 6 |
+
+regen (three corners re-characterised from a fresh extraction) is the long
+pole; it runs beside the others, so the wall time is close to its own.
+
 ## What is built
 
 Per cell, in `build/cells/<cell>/`: GDS, Magic `.mag`, LEF, Verilog model
