@@ -94,7 +94,7 @@ the whole group of ten latches and its pulse generator, divided by ten).
 | pulsegen_2 / 10 + plat_1 (code 0) | 420.2 | -345.3 | 74.9 | 414.8 | 76.6 | 23.10 |
 | sky130_fd_sc_hd__dfxtp_1 | 343.1 | 107.0 | 450.1 | -45.3 | 87.0 | 20.02 |
 | plat_1 (0.5 ns enable) | 174.9 | 141.0 | 315.9 | -91.0 | 45.4 | 19.71 |
-| sky130_fd_sc_hd__dlxtp_1 (0.5 ns enable) | -1499.9 | 193.8 | -1306.2 | -27.0 | 72.0 | 15.01 |
+| sky130_fd_sc_hd__dlxtp_1 (0.5 ns enable) | 332.7 | 193.8 | 526.5 | -27.0 | 72.0 | 15.01 |
 
 Pulsed flip-flop over dfxtp_1: Tcq + Tsu 0.17x, energy 0.88x, area 1.15x.
 
