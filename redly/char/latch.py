@@ -55,7 +55,7 @@ def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
     deck = LoopDeck(corner, f"redly latch characterisation of {spec.name}")
     deck.netlist(spec.name, netlist)
     circuit(deck, spec.name)
-    vdd, h = corner.vdd, corner.vdd / 2
+    vdd = corner.vdd
     loads = tuple(round(c * spec.drive, 6) for c in LOADS_X1)
     plan = []
     # 1. transparent D -> Q
@@ -81,14 +81,9 @@ def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
                  "tp0": tpa * 1e-9, "tp1": tpb * 1e-9, "tp2": t1 * 1e-9, "tp3": t2 * 1e-9,
                  "tp4": (t3 + 0.5 + r) * 1e-9, "tp5": (t3 + 0.5 + r + w) * 1e-9,
                  "td0": tda * 1e-9, "td1": t3 * 1e-9, **_far(ND, "td", 2)}
-            a, b = f"TD={t1 - r:.4g}n", f"TD={t3 + 0.5:.4g}n"
-            ms = [f"meas tran dr TRIG v(p) VAL={h} RISE=2 TARG v(q) VAL={h} {a} RISE=1",
-                  f"meas tran df TRIG v(p) VAL={h} RISE=3 TARG v(q) VAL={h} {b} FALL=1",
-                  f"meas tran sr TRIG v(q) VAL={0.2 * vdd} {a} RISE=1 TARG v(q) VAL={0.8 * vdd} {a} RISE=1",
-                  f"meas tran sf TRIG v(q) VAL={0.8 * vdd} {b} FALL=1 TARG v(q) VAL={0.2 * vdd} {b} FALL=1",
-                  f"meas tran er INTEG i(vvp) FROM={t1 - s:.4g}n TO={t2 - s:.4g}n",
-                  f"meas tran ef INTEG i(vvp) FROM={t3 + 0.5 - s:.4g}n TO={t3 + 0.5 + w - s:.4g}n",
-                  f"meas tran qp INTEG i(vp) FROM={t1 - s:.4g}n TO={t2 - s:.4g}n"]
+            ms = q_edge_measures(vdd, "v(p) VAL={h} RISE=2", "v(p) VAL={h} RISE=3",
+                                 t1 - r, t3 + 0.5, (t1 - s, t2 - s), (t3 + 0.5 - s, t3 + 0.5 + w - s),
+                                 "qp", "i(vp)")
             deck.step(p, f"tran {t3 + 0.5 + 2 * w}", ms, ["dr", "df", "sr", "sf", "er", "ef", "qp"])
             plan.append(("pq", si, li))
     # 3. setup and hold to the closing edge of P, bisected in ngspice
@@ -114,10 +109,34 @@ def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
     return collect(spec, plan, res, corner, loads)
 
 
+def q_edge_measures(vdd: float, trig_rise: str, trig_fall: str, after_rise: float, after_fall: float,
+                    e_rise: tuple, e_fall: tuple, charge: str, current: str) -> list[str]:
+    """The measures of one Q-rising and one Q-falling arc: delay from its
+    trigger ({h} stands for VDD/2), 20-80 % transitions, supply energy over
+    each window and the input charge `charge` of `current`.  Each Q edge is
+    looked for only after its input edge (`after_*`, ns): the operating point
+    may leave Q in either state."""
+    h = vdd / 2
+    a, b = f"TD={after_rise:.4g}n", f"TD={after_fall:.4g}n"
+    return [f"meas tran dr TRIG {trig_rise.format(h=h)} TARG v(q) VAL={h} {a} RISE=1",
+            f"meas tran df TRIG {trig_fall.format(h=h)} TARG v(q) VAL={h} {b} FALL=1",
+            f"meas tran sr TRIG v(q) VAL={0.2 * vdd} {a} RISE=1 TARG v(q) VAL={0.8 * vdd} {a} RISE=1",
+            f"meas tran sf TRIG v(q) VAL={0.8 * vdd} {b} FALL=1 TARG v(q) VAL={0.2 * vdd} {b} FALL=1",
+            f"meas tran er INTEG i(vvp) FROM={e_rise[0]:.4g}n TO={e_rise[1]:.4g}n",
+            f"meas tran ef INTEG i(vvp) FROM={e_fall[0]:.4g}n TO={e_fall[1]:.4g}n",
+            f"meas tran {charge} INTEG {current} FROM={e_rise[0]:.4g}n TO={e_rise[1]:.4g}n"]
+
+
+def tables_of(r: dict) -> dict:
+    """The Liberty delay and transition entries (ns) of one arc step's measures."""
+    return {"cell_rise": r["dr"] * 1e9, "cell_fall": r["df"] * 1e9,
+            "rise_transition": r["sr"] * 1e9, "fall_transition": r["sf"] * 1e9}
+
+
 def dq_step(deck: LoopDeck, spec, s: float, c: float):
     """One table point of the transparent D -> Q arc: P high from 0.2 ns on;
     D (slew s ns) rises at T1 and falls at T1 + w, Q loaded by c pF."""
-    vdd, h = deck.vdd, deck.vdd / 2
+    vdd = deck.vdd
     w = settle_ns(s, c, spec.drive, vdd)
     # the opened latch first settles Q low from whatever state the
     # operating point left it in: a whole settling time before D moves
@@ -127,14 +146,8 @@ def dq_step(deck: LoopDeck, spec, s: float, c: float):
          **_far(2 * NP, "tp", 1), "td0": t1 * 1e-9, "td1": t2 * 1e-9, **_far(ND, "td", 2)}
     # every output edge is looked for after the input edge that makes it (TD):
     # the state the operating point leaves Q in is the corner's, not ours
-    a, b = f"TD={t1 - s / 1.2:.4g}n", f"TD={t2 - s / 1.2:.4g}n"
-    ms = [f"meas tran dr TRIG v(d) VAL={h} RISE=1 TARG v(q) VAL={h} {a} RISE=1",
-          f"meas tran df TRIG v(d) VAL={h} FALL=1 TARG v(q) VAL={h} {b} FALL=1",
-          f"meas tran sr TRIG v(q) VAL={0.2 * vdd} {a} RISE=1 TARG v(q) VAL={0.8 * vdd} {a} RISE=1",
-          f"meas tran sf TRIG v(q) VAL={0.8 * vdd} {b} FALL=1 TARG v(q) VAL={0.2 * vdd} {b} FALL=1",
-          f"meas tran er INTEG i(vvp) FROM={t1 - s:.4g}n TO={t2 - s:.4g}n",
-          f"meas tran ef INTEG i(vvp) FROM={t2 - s:.4g}n TO={t2 + w - s:.4g}n",
-          f"meas tran qd INTEG i(vd) FROM={t1 - s:.4g}n TO={t2 - s:.4g}n"]
+    ms = q_edge_measures(vdd, "v(d) VAL={h} RISE=1", "v(d) VAL={h} FALL=1",
+                         t1 - s / 1.2, t2 - s / 1.2, (t1 - s, t2 - s), (t2 - s, t2 + w - s), "qd", "i(vd)")
     deck.step(p, f"tran {t2 + w}", ms, ["dr", "df", "sr", "sf", "er", "ef", "qd"])
 
 
@@ -221,10 +234,8 @@ def collect(spec, plan, res, corner, loads) -> dict:
             si, li = key
             tab = dq if kind == "dq" else pq
             c = loads[li] * 1e-12
-            tab["cell_rise"][si][li] = r["dr"] * 1e9
-            tab["cell_fall"][si][li] = r["df"] * 1e9
-            tab["rise_transition"][si][li] = r["sr"] * 1e9
-            tab["fall_transition"][si][li] = r["sf"] * 1e9
+            for name, v in tables_of(r).items():
+                tab[name][si][li] = v
             tab["rise_power"][si][li] = (-r["er"] * vdd - c * vdd * vdd) * 1e12
             tab["fall_power"][si][li] = -r["ef"] * vdd * 1e12
             if li == 0 and 1 <= si <= 3:

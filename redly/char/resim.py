@@ -58,8 +58,7 @@ def plan_cell(spec, g, net: Path, corner: C.Corner):
         si, li = POINT
         latch.circuit(deck, spec.name)
         latch.dq_step(deck, spec, _index(t, 1)[si], _index(t, 2)[li])
-        return "D->Q", t, deck, lambda r: {"cell_rise": r["dr"] * 1e9, "cell_fall": r["df"] * 1e9,
-                                           "rise_transition": r["sr"] * 1e9, "fall_transition": r["sf"] * 1e9}
+        return "D->Q", t, deck, latch.tables_of
     pin, t = first_arc(g)
     if t is None:
         return None
