@@ -5,7 +5,7 @@ PY     := $(VENV)/bin/python
 REDLY  := $(VENV)/bin/redly
 OUT    ?= build
 
-.PHONY: all lib test drc lvs func sta resim verify char compare mc pnr xor pins unit damage regen area update clean
+.PHONY: all lib test drc lvs func sta resim verify char compare mc pnr xor pins unit damage regen area targets release update clean
 
 all: lib
 
@@ -56,7 +56,7 @@ verify: lib
 
 # characterise every corner into lib/*.lib, then the report beside sky130_fd_sc_hd
 char: lib
-	$(REDLY) char --out $(OUT)
+	$(REDLY) char --out $(OUT) --report reports/char.md
 	$(REDLY) compare --out $(OUT) > /dev/null
 
 # mismatch Monte Carlo of the pulse width (100 runs per code, tt and ss)
@@ -71,7 +71,7 @@ compare: lib
 	$(REDLY) compare --out $(OUT) > /dev/null
 
 unit: $(VENV)/.installed
-	$(PY) -m pytest -q tests/test_build.py
+	$(PY) -m pytest -q tests/test_build.py tests/test_targets.py
 
 # damaged copies, each caught by the check a user would expect to catch it
 damage: lib
@@ -81,13 +81,21 @@ damage: lib
 # (its own build folder, so it can run beside the other checks)
 regen: $(VENV)/.installed
 	$(REDLY) build --out $(OUT)/regen --no-pictures
-	$(REDLY) char --out $(OUT)/regen --libdir $(OUT)/regen/lib
+	$(REDLY) char --out $(OUT)/regen --libdir $(OUT)/regen/lib --report $(OUT)/regen/char.md
 	cmp lib/redly_sc7.lef $(OUT)/regen/lib/redly_sc7.lef
 	for f in lib/*.lib; do cmp $$f $(OUT)/regen/lib/$$(basename $$f) || exit 1; done
 	@echo "regen: lib/redly_sc7.lef and lib/*.lib equal the regenerated ones"
 
 area: $(VENV)/.installed
 	$(REDLY) report area --out reports/area.md > /dev/null
+
+# the figures not yet met, measured from the reports; writes TARGETS.md
+targets: $(VENV)/.installed
+	$(REDLY) targets
+
+# tag vVERSION; refused while targets.toml holds an unmet figure or the tree is not clean
+release: $(VENV)/.installed
+	$(REDLY) release
 
 # every stage below, two at a time, with a summary table
 test: $(VENV)/.installed

@@ -27,7 +27,10 @@ STAGES = [
     ("pins", "LEF pins against the layout"),
     ("xor", "KLayout XOR vs every sky130_fd_sc_hd cell"),
     ("sta", "OpenSTA reads every Liberty file without a warning"),
+    ("area", "cell areas beside sky130_fd_sc_hd"),
 ]
+# after every other stage, since it reads the reports they write
+LAST = ("targets", "the figures not yet met, measured from the reports (TARGETS.md)")
 SHOW_WHOLE = {"damage"}
 
 
@@ -60,13 +63,14 @@ def main(argv=None) -> int:
     if results[0][1]:
         with ThreadPoolExecutor(2) as ex:
             results += list(ex.map(lambda n: _make(n, logdir), names))
+        results.append(_make(LAST[0], logdir))
     total = time.time() - t0
     for target, ok, _ in results:
         text = (logdir / f"{target}.log").read_text(errors="replace").splitlines()
         if target in SHOW_WHOLE or not ok:
             print(f"\n----- {target}: {'whole record' if ok else 'last 40 lines'} ({logdir / (target + '.log')})")
             print("\n".join(text if ok else text[-40:]))
-    what = dict(STAGES, lib="every view of every cell, rebuilt from source")
+    what = dict(STAGES, lib="every view of every cell, rebuilt from source", targets=LAST[1])
     print(f"\n| stage | result | time (s) | what |\n|---|---|---:|---|")
     for target, ok, dt in results:
         print(f"| {target} | {'pass' if ok else 'FAIL'} | {dt:.0f} | {what[target]} |")
@@ -74,6 +78,10 @@ def main(argv=None) -> int:
     failed = len(results) - passed
     print(f"| total (wall, two at a time) | | {total:.0f} | |\n")
     print(f"{passed} passed, {failed} failed")
+    tl = logdir / f"{LAST[0]}.log"
+    if tl.exists():
+        print(f"\n----- the figures not yet met (make targets; {tl})")
+        print(tl.read_text(errors="replace").rstrip())
     return 0 if failed == 0 else 1
 
 

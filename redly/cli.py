@@ -27,6 +27,7 @@ def main(argv=None):
     ch.add_argument("--out", default="build", type=Path)
     ch.add_argument("--jobs", type=int, default=2)
     ch.add_argument("--libdir", type=Path, help="where the Liberty files go (default: the committed lib/)")
+    ch.add_argument("--report", type=Path, help="where the time report goes")
     cp = sub.add_parser("compare", help="our cells beside sky130_fd_sc_hd on one bench")
     cp.add_argument("--corners", nargs="+", default=["tt", "ss"])
     cp.add_argument("--out", default="build", type=Path)
@@ -40,6 +41,8 @@ def main(argv=None):
     r = sub.add_parser("report", help="write a short report: area")
     r.add_argument("what", choices=["area"])
     r.add_argument("--out", type=Path)
+    sub.add_parser("targets", help="measure the figures of targets.toml; print and write TARGETS.md")
+    sub.add_parser("release", help="tag vVERSION if no figure is unmet and the tree is clean")
     args = ap.parse_args(argv)
 
     from .draw import DesignError
@@ -63,7 +66,7 @@ def main(argv=None):
                 from .char.corners import get
                 get(c)
             kw = {"libdir": args.libdir} if args.libdir else {}
-            char_run.run(args.out, args.corners, jobs=args.jobs, **kw)
+            char_run.run(args.out, args.corners, jobs=args.jobs, report=args.report, **kw)
         elif args.cmd == "mc":
             from .char import mc as mc_
             sys.exit(0 if mc_.run(args.out, args.report, runs=args.runs) else 1)
@@ -73,6 +76,16 @@ def main(argv=None):
         elif args.cmd == "compare":
             from .char import compare
             print(compare.run(args.out, args.corners))
+        elif args.cmd in ("targets", "release"):
+            from . import targets
+            try:
+                if args.cmd == "targets":
+                    targets.run()
+                else:
+                    sys.exit(targets.release())
+            except targets.ReportError as e:
+                print(f"redly {args.cmd}: error: {e}", file=sys.stderr)
+                sys.exit(2)
         elif args.cmd == "report":
             from . import reports
             text = reports.area()

@@ -42,5 +42,26 @@ def area() -> str:
                          f"{w:.2f} x {h:.2f} | {w * h:.3f} | {a / (w * h):.2f} |")
         else:
             lines.append(f"| {short} | {cv.width:.2f} x {T.HEIGHT:.2f} | {a:.3f} | - | - | - | - |")
-    lines += ["", "tiehi_1 and tielo_1 each stand for one half of conb_1, which gives both constants."]
+    lines += ["", "tiehi_1 and tielo_1 each stand for one half of conb_1, which gives both constants.", ""]
+    lines += sequential(hd)
     return "\n".join(lines) + "\n"
+
+
+# a pulsed flip-flop is one latch plus its share of a generator that clocks ten
+PAIR_GROUP = 10
+
+
+def sequential(hd: dict) -> list[str]:
+    """The storage cells per bit beside the kit's: the pulsed pair against the
+    master-slave flop it replaces, the latch against the kit's latch."""
+    def a(short):
+        return L.build(f"{T.LIB}__{short}").width * T.HEIGHT
+    dff, dlx = (hd[c][0] * hd[c][1] for c in ("dfxtp_1", "dlxtp_1"))
+    pair = a("plat_1") + a("pulsegen_2") / PAIR_GROUP
+    rows = [("pulsed pair per bit (plat_1 + pulsegen_2 / 10)", pair, "dfxtp_1", dff),
+            ("plat_1", a("plat_1"), "dlxtp_1", dlx)]
+    lines = ["## Storage per bit", "",
+             "| redly_sc7 | area (um^2) | sky130_fd_sc_hd | area (um^2) | ratio |", "|---|---|---|---|---|"]
+    for ours, ao, kits, ak in rows:
+        lines.append(f"| {ours} | {ao:.3f} | {kits} | {ak:.3f} | {ao / ak:.2f} |")
+    return lines

@@ -88,7 +88,7 @@ def resim_check(out: Path, report=None, liberty: Path | None = None, corner_name
     return ok
 
 
-def verify(out: Path, report=None, corner_names=("tt", "ss"), names=None, gds=None, tag: str = "",
+def verify(out: Path, report=None, corner_names=("tt", "ss", "ff"), names=None, gds=None, tag: str = "",
            specs=None, latch: str | None = None) -> bool:
     """The trim verification (make verify), one ngspice session per corner;
     writes the report and the plot.  `specs` and `gds` put other cells
@@ -111,6 +111,8 @@ def verify(out: Path, report=None, corner_names=("tt", "ss"), names=None, gds=No
         res = list(ex.map(lambda c: V.session(cells, nets, c, out / "char", tag, latch), corners))
     results = {c.name: r for c, r in zip(corners, res)}
     rows, ok = V.report(results)
+    if any(r["pulse"] for r in results.values()):
+        rows += V.authority(results, {c.name: V.latch_mpw(c) for c in corners})
     lines = ["# Trim verification", "",
              f"Every code of every trim cell on the Magic-extracted netlists, one ngspice session per "
              f"corner.  Delay cells: A to X at {V.SLEW} ns input slew, {V.LOAD * 1e3:g} fF per unit of "

@@ -103,19 +103,27 @@ def leak_step(deck: LoopDeck, spec, state: dict):
     deck.step(params, "op", ["let lk = i(vvp)"], ["lk"])
 
 
-def characterize(specs, netlists: dict, corner: Corner, work: Path, jobs: int = 2) -> dict:
+def characterize(specs, netlists: dict, corner: Corner, work: Path, jobs: int = 2,
+                 seconds: dict | None = None) -> dict:
     """Characterise the cells at one corner, one ngspice session per cell,
-    `jobs` at a time; return their data (JSON-able)."""
+    `jobs` at a time; return their data (JSON-able).  `seconds`, if given,
+    receives each cell's session time (one core each)."""
+    import time
     from concurrent.futures import ThreadPoolExecutor
     specs = list(specs)
     def one(s):
+        t0 = time.time()
         if s.kind == "latch":
             from . import latch
-            return {s.name: latch.characterize(s, netlists[s.name], corner, Path(work))}
-        if s.kind == "pulse":
+            r = {s.name: latch.characterize(s, netlists[s.name], corner, Path(work))}
+        elif s.kind == "pulse":
             from . import pulse
-            return {s.name: pulse.characterize(s, netlists[s.name], corner, Path(work))}
-        return _cell(s, netlists[s.name], corner, Path(work))
+            r = {s.name: pulse.characterize(s, netlists[s.name], corner, Path(work))}
+        else:
+            r = _cell(s, netlists[s.name], corner, Path(work))
+        if seconds is not None:
+            seconds[s.name] = time.time() - t0
+        return r
 
     # the longest sessions first, so the two workers finish together
     order = sorted(specs, key=lambda s: -(len(list(logic.arcs(s))) + 40 * (s.kind in ("latch", "pulse"))))

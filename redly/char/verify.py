@@ -38,7 +38,11 @@ N_LATCHES = 10
 HOLD_CYCLES = 20
 HOLD_PERIOD = 2.0    # ns per D toggle in the hold window
 CAPTURE = 0.9        # within 10 % of the rail
-SWEEP_ROUNDS = 3     # setup search: each round narrows the window 11-fold (1.2 ns -> 0.9 ps)
+SWEEP_ROUNDS = 3
+# trim authority: a code whose pulse is this many times the latch's own minimum
+# pulse width captures with margin yet keeps the hold it costs small
+BAND = (1.25, 1.5)
+PAIR = f"{T.LIB}__pulsegen_2"      # the generator a plat_1 group is clocked by     # setup search: each round narrows the window 11-fold (1.2 ns -> 0.9 ps)
 
 
 def trim_specs(names=None):
@@ -276,6 +280,36 @@ def metrics(d: list[float]) -> dict:
     return {"base": d[0], "lsb": lsb, "range": rng, "dnl": max(abs(v) for v in dnl),
             "inl": max(abs(v) for v in inl), "monotonic": all(s > 0 for s in steps),
             "min_step": min(steps)}
+
+
+def latch_mpw(corner: C.Corner, latch: str = LATCH) -> float:
+    """The latch's min_pulse_width_high (ns) in our Liberty for the corner."""
+    import re
+    from .run import liberty_path
+    path = liberty_path(corner)
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing: the trim authority needs the latch's minimum "
+                                f"pulse width at {corner.name} (make char)")
+    text = path.read_text()
+    cell = text[text.index(f"cell ({latch})"):]
+    m = re.search(r"min_pulse_width_high : ([\d.]+);", cell)
+    return float(m.group(1))
+
+
+def authority(results: dict, mpw: dict) -> list[str]:
+    """Per corner and code of each generator: width over the latch's minimum
+    pulse width, and the narrowest code inside BAND."""
+    lines = ["", f"## Trim authority: codes whose pulse is {BAND[0]}x to {BAND[1]}x the latch's minimum pulse width", "",
+             "The latch's minimum pulse width is `min_pulse_width_high` of plat_1 in our Liberty at that corner.", "",
+             "| cell | corner | plat_1 min pulse width (ps) | width / min pulse width by code | in-band code |",
+             "|---|---|---|---|---|"]
+    for cname, r in results.items():
+        for name, p in r["pulse"].items():
+            ratios = [w / mpw[cname] for w in p["width"]]
+            band = [c for c, x in enumerate(ratios) if BAND[0] <= x <= BAND[1]]
+            lines.append(f"| {name.split('__', 1)[1]} | {cname} | {mpw[cname] * 1e3:.0f} | "
+                         f"{' / '.join(f'{x:.2f}' for x in ratios)} | {band[0] if band else 'none'} |")
+    return lines
 
 
 def report(results: dict) -> tuple[list[str], bool]:

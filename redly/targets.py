@@ -1,0 +1,269 @@
+"""The figures not yet met (`make targets`) and the release gate (`make release`).
+
+targets.toml holds the figures; each is measured here from a report that
+another make target writes, so the table can never say more than the last
+measurement.  A report that is missing, or that does not hold the figure, is
+an error naming the report and the make target that writes it."""
+from __future__ import annotations
+
+import datetime
+import re
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+DATA = ROOT / "targets.toml"
+RENDERED = ROOT / "TARGETS.md"
+CORES = 2                                  # the CI machine the time figures are for
+
+
+class ReportError(Exception):
+    pass
+
+
+@dataclass
+class Measure:
+    text: str          # what the table shows as the value now
+    met: bool
+
+
+def _report(reports: Path, name: str, make: str) -> str:
+    path = Path(reports) / name
+    if not path.exists():
+        raise ReportError(f"{path} is missing: run `{make}`")
+    return path.read_text()
+
+
+def _row(text: str, first_cell: str, where: str) -> list[str]:
+    """The cells of the Markdown table row whose first cell is `first_cell`."""
+    for line in text.splitlines():
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if line.startswith("|") and cells[0] == first_cell:
+            return cells
+    raise ReportError(f"{where} has no row {first_cell!r}")
+
+
+def _ratio(reports, first_cell) -> float:
+    cells = _row(_report(reports, "area.md", "make area"), first_cell, "reports/area.md")
+    return float(cells[-1])
+
+
+def pair_area(reports, lib, limit):
+    cells = _row(_report(reports, "area.md", "make area"), "pulsed pair per bit (plat_1 + pulsegen_2 / 10)",
+                 "reports/area.md")
+    r = float(cells[-1])
+    return Measure(f"{r:.2f}x ({float(cells[1]):.1f} vs {float(cells[3]):.1f} um^2)", r <= limit)
+
+
+def latch_area(reports, lib, limit):
+    # the cell table has a plat_1 row too (no kit peer there): read the storage table
+    part = _section(_report(reports, "area.md", "make area"), "## Storage per bit", "reports/area.md")
+    cells = _row(part, "plat_1", "reports/area.md (Storage per bit)")
+    r = float(cells[-1])
+    return Measure(f"{r:.2f}x ({float(cells[1]):.1f} vs {float(cells[3]):.1f} um^2)", r <= limit)
+
+
+def tie_area(reports, lib, limit):
+    hi, lo = _ratio(reports, "tiehi_1"), _ratio(reports, "tielo_1")
+    return Measure(f"{hi:.2f}x and {lo:.2f}x", max(hi, lo) <= limit)
+
+
+def _section(text: str, heading: str, where: str) -> str:
+    i = text.find(heading)
+    if i < 0:
+        raise ReportError(f"{where} has no section {heading!r}")
+    return text[i:]
+
+
+AUTHORITY_CORNERS = ("tt", "ss", "ff")
+
+
+def trim_authority(reports, lib, limit):
+    text = _section(_report(reports, "verify.md", "make verify"), "## Trim authority", "reports/verify.md")
+    miss, seen = [], {}
+    for line in text.splitlines():
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if line.startswith("|") and cells[0] == "pulsegen_2":
+            seen[cells[1].split("_")[0]] = cells
+    for c in AUTHORITY_CORNERS:
+        if c not in seen:
+            raise ReportError(f"reports/verify.md has no trim authority row for pulsegen_2 at {c}: run `make verify`")
+        if seen[c][4] == "none":
+            miss.append(f"{c} (code 0 {seen[c][3].split(' / ')[0]}x)")
+    text = ("no code in the band at " + ", ".join(miss)) if miss else \
+        "in band at " + ", ".join(f"{c} (code {seen[c][4]})" for c in AUTHORITY_CORNERS)
+    return Measure(text, len(miss) <= limit)
+
+
+def pair_hold(reports, lib, limit):
+    text = _section(_report(reports, "compare.md", "make compare"), "### tt_025C_1v80", "reports/compare.md")
+    # until the pair report holds a row per code, code 0 is the narrowest pulse there is
+    cells = _row(text, "pulsegen_2 / 10 + plat_1 (code 0)", "reports/compare.md (tt)")
+    hold = float(cells[4])
+    return Measure(f"{hold:.0f} ps (code 0)", hold <= limit)
+
+
+def kit_corners() -> list[str]:
+    from . import kit
+    libs = sorted((kit.HD / "lib").glob("sky130_fd_sc_hd__*.lib"))
+    if not libs:
+        raise ReportError(f"no Liberty files in {kit.HD / 'lib'}: is PDK_ROOT set?")
+    # the ccsnoise files repeat a corner with noise data
+    return [c for c in (p.stem.split("__", 1)[1] for p in libs) if re.fullmatch(r"[a-z]{2}_n?\d+C_\dv\d+", c)]
+
+
+def corners(reports, lib, limit):
+    from . import template as T
+    kit = kit_corners()
+    ours = [c for c in kit if (Path(lib) / f"{T.LIB}__{c}.lib").exists()]
+    verified = set()
+    text = _report(reports, "verify.md", "make verify")
+    for line in text.splitlines():
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if line.startswith("|") and len(cells) > 1:
+            verified.add(cells[1].split("_")[0])
+    skew = [c for c in ("sf", "fs") if c not in verified]
+    text = f"{len(ours)} of {len(kit)} kit corners" + (f"; {', '.join(skew)} not verified" if skew else "")
+    return Measure(text, len(kit) - len(ours) + len(skew) <= limit)
+
+
+def char_time(reports, lib, limit):
+    text = _report(reports, "char.md", "make char")
+    def field(name):
+        m = re.search(rf"^- {name}: (\S+)", text, re.M)
+        if not m:
+            raise ReportError(f"reports/char.md has no '{name}' line: run `make char`")
+        return m.group(1)
+    cores, n_corners, wall = int(field("cores")), int(field("corners")), float(field("wall"))
+    if cores != CORES:
+        raise ReportError(f"reports/char.md was measured on {cores} cores; the figure is for {CORES} "
+                          f"(taskset -c 0,1 make char)")
+    total = len(kit_corners()) + 2
+    mins = wall / 60
+    return Measure(f"{mins:.1f} min for {n_corners} corners", mins <= limit and n_corners >= total)
+
+
+READERS = {f.__name__: f for f in (pair_area, latch_area, trim_authority, pair_hold, tie_area, corners, char_time)}
+
+
+def load(path: Path = DATA) -> list[dict]:
+    rows = tomllib.loads(Path(path).read_text())["figure"]
+    for r in rows:
+        if r["key"] not in READERS:
+            raise ReportError(f"{path}: no reader for figure key {r['key']!r}; readers: {', '.join(READERS)}")
+    return rows
+
+
+def measure(rows: list[dict], reports: Path, lib: Path) -> list[Measure]:
+    return [READERS[r["key"]](reports, lib, r["limit"]) for r in rows]
+
+
+def _toml_value(v) -> str:
+    if isinstance(v, str):
+        return '"' + v.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(v, dict):
+        return "{" + ", ".join(f"{k} = {_toml_value(x)}" for k, x in v.items()) + "}" if v else "{}"
+    return repr(v)
+
+
+def save(rows: list[dict], path: Path):
+    """Rewrite the data file: its leading comment kept, the rows in order."""
+    head = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("[[figure]]"):
+            break
+        head.append(line)
+    out = head[:]
+    for r in rows:
+        out.append("[[figure]]")
+        out += [f"{k} = {_toml_value(v)}" for k, v in r.items()]
+        out.append("")
+    text = "\n".join(out).rstrip("\n") + "\n"
+    tmp = Path(path).with_suffix(".tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+
+
+def update(rows: list[dict], ms: list[Measure], today: str) -> list[str]:
+    """Move met figures to the met section and regressed ones back; returns notes."""
+    notes = []
+    for r, m in zip(rows, ms):
+        if m.met and not r.get("met"):
+            r["met"] = {"date": today, "value": m.text}
+            notes.append(f"MET: {r['figure']}: {m.text} (target {r['target']})")
+        elif not m.met and r.get("met"):
+            notes.append(f"REGRESSED: {r['figure']}: {m.text}, met on {r['met']['date']} with {r['met']['value']}")
+            r["met"] = {}
+    return notes
+
+
+def render(rows: list[dict], ms: list[Measure]) -> str:
+    unmet = [(r, m) for r, m in zip(rows, ms) if not r.get("met")]
+    met = [(r, m) for r, m in zip(rows, ms) if r.get("met")]
+    lines = ["# Figures not yet met", "",
+             "Rendered by `make targets` from `targets.toml` and the reports the `measured by` targets write; "
+             "edit the data file, never this table.  No release is cut while this list holds a row.", "",
+             "| figure | target | now | measured by | issue |", "|---|---|---|---|---|"]
+    lines += [f"| {r['figure']} | {r['target']} | {m.text} | `{r['measured_by']}` | #{r['issue']} |" for r, m in unmet]
+    if not unmet:
+        lines.append("| (none) | | | | |")
+    lines += ["", "## Met", "", "| figure | target | value when met | met on | now | issue |", "|---|---|---|---|---|---|"]
+    lines += [f"| {r['figure']} | {r['target']} | {r['met']['value']} | {r['met']['date']} | {m.text} | #{r['issue']} |"
+              for r, m in met]
+    if not met:
+        lines.append("| (none yet) | | | | | |")
+    return "\n".join(lines) + "\n"
+
+
+def run(data: Path = DATA, rendered: Path = RENDERED, reports: Path = ROOT / "reports",
+        lib: Path = ROOT / "lib", today: str | None = None) -> list[dict]:
+    """Measure, move met rows, write the data and the table; returns the unmet rows."""
+    rows = load(data)
+    ms = measure(rows, reports, lib)
+    notes = update(rows, ms, today or datetime.date.today().isoformat())
+    save(rows, data)
+    text = render(rows, ms)
+    tmp = Path(rendered).with_suffix(".tmp")
+    tmp.write_text(text)
+    tmp.replace(rendered)
+    print(text, end="")
+    for n in notes:
+        print(n)
+    return [r for r in rows if not r.get("met")]
+
+
+def release(data: Path = DATA, reports: Path = ROOT / "reports", lib: Path = ROOT / "lib",
+            root: Path = ROOT) -> int:
+    """Tag vX.Y.Z from VERSION when no figure is unmet and the tree is clean."""
+    rows = load(data)
+    ms = measure(rows, reports, lib)
+    unmet = [(r, m) for r, m in zip(rows, ms) if not m.met]
+    if unmet:
+        print(f"redly release: refused: {len(unmet)} figure(s) not met:", file=sys.stderr)
+        for r, m in unmet:
+            print(f"  - {r['figure']}: {m.text} (target {r['target']}, issue #{r['issue']})", file=sys.stderr)
+        return 1
+    version = (Path(root) / "VERSION").read_text().strip()
+    if not re.fullmatch(r"\d+\.\d+\.\d+", version):
+        print(f"redly release: refused: VERSION {version!r} is not X.Y.Z", file=sys.stderr)
+        return 1
+    if f"## [{version}]" not in (Path(root) / "CHANGELOG.md").read_text():
+        print(f"redly release: refused: CHANGELOG.md has no '## [{version}]' section", file=sys.stderr)
+        return 1
+    git = lambda *a: subprocess.run(["git", *a], cwd=root, capture_output=True, text=True)
+    dirty = git("status", "--porcelain").stdout.strip()
+    if dirty:
+        print("redly release: refused: the tree is not clean:\n" + dirty, file=sys.stderr)
+        return 1
+    if git("rev-parse", "-q", "--verify", f"refs/tags/v{version}").returncode == 0:
+        print(f"redly release: refused: v{version} is already tagged; raise VERSION", file=sys.stderr)
+        return 1
+    p = git("tag", "-a", f"v{version}", "-m", f"redly_sc7 {version}")
+    if p.returncode:
+        print(f"redly release: git tag failed: {p.stderr}", file=sys.stderr)
+        return 1
+    print(f"redly release: tagged v{version}")
+    return 0

@@ -28,11 +28,13 @@ LVS against a hand-written netlist, and written in every view.
 | `make func` | ngspice on the extracted netlists against the Verilog models (Icarus), tt and ss; `reports/function.txt` |
 | `make sta` | OpenSTA reads every Liberty file without a warning and times a chain of cells; `reports/sta.txt` |
 | `make resim` | one arc per cell re-simulated against the committed tt Liberty (limit 10 %); `reports/resim.txt` |
-| `make verify` | the trim verification: every code of every trim cell, one ngspice session per corner (tt, ss); `reports/verify.md` |
+| `make verify` | the trim verification: every code of every trim cell, one ngspice session per corner (tt, ss, ff), and the trim authority (pulse width over the latch's minimum pulse width per code); `reports/verify.md` |
 | `make mc` | mismatch Monte Carlo of the pulse width, 100 runs per code at tt and ss; `reports/mc.md` |
-| `make char` | characterisation: extraction, ngspice at tt, ss and ff, `lib/*.lib`, then `make compare` |
+| `make char` | characterisation: extraction, ngspice at tt, ss and ff, `lib/*.lib` and its time (`reports/char.md`), then `make compare` |
 | `make compare` | `reports/compare.md` and `compare_delay.png`: every cell beside its sky130_fd_sc_hd peer |
 | `make area` | `reports/area.md`: cell areas beside sky130_fd_sc_hd |
+| `make targets` | the figures not yet met: each measured from the report its row names (`targets.toml`), printed and rendered to `TARGETS.md`; a met figure moves to its Met section with the date |
+| `make release` | tags `v$(cat VERSION)`; refused, naming the rows, while `TARGETS.md` lists an unmet figure, and refused on a dirty tree or a version `CHANGELOG.md` does not describe |
 | `make update` | copy the committed LEF (`lib/redly_sc7.lef`) from a fresh build (`make char` writes the Liberty files itself) |
 
 The `redly` command (`.venv/bin/python -m redly`, or `redly` once the package
@@ -53,7 +55,7 @@ refused with a message before anything is written.
 
 `.ci/run` checks that the tools are on PATH and runs `make test`, which
 creates `.venv` from `requirements.txt` on a fresh clone (no pip cache), builds
-the library and runs the thirteen stages of `redly/ci.py`, two at a time, each
+the library and runs the stages of `redly/ci.py`, two at a time (then `make targets`, which reads their reports), each
 with its log under `build/ci/`.  Measured on a fresh clone with two cores
 (`CI=true taskset -c 0,1 bash .ci/run`, 2026-12-16): 37 min 55 s in all.
 
@@ -69,6 +71,18 @@ with its log under `build/ci/`.  Measured on a fresh clone with two cores
 
 regen (three corners re-characterised from a fresh extraction) is the long
 pole; it runs beside the others, so the wall time is close to its own.
+
+## Figures not yet met, and releases
+
+`TARGETS.md` is the one list of figures the library has set itself and does
+not reach yet; it is the only place a shortfall may stand.  Its source is
+`targets.toml` (figure, target, limit, the make target that measures it, the
+owning issue); `make targets` reads every value from the reports and fails
+if a report does not hold one.  CI prints the table after the stage summary
+on every run.  No test may be skipped or xfailed: `tests/conftest.py` fails
+the session on any, and a unit test looks for the markers in the tree.
+`VERSION` names the next release and `CHANGELOG.md` says what it holds;
+0.1.0 is cut by `make release` once the list is empty.
 
 ## What is built
 

@@ -33,3 +33,10 @@ From the generator and the kit's LEF (sky130_fd_sc_hd.lef); redly_sc7 rows are 2
 | pulsegen_4 | 14.72 x 2.38 | 35.034 | - | - | - | - |
 
 tiehi_1 and tielo_1 each stand for one half of conb_1, which gives both constants.
+
+## Storage per bit
+
+| redly_sc7 | area (um^2) | sky130_fd_sc_hd | area (um^2) | ratio |
+|---|---|---|---|---|
+| pulsed pair per bit (plat_1 + pulsegen_2 / 10) | 23.100 | dfxtp_1 | 20.019 | 1.15 |
+| plat_1 | 19.706 | dlxtp_1 | 15.014 | 1.31 |
