@@ -10,25 +10,8 @@ from pathlib import Path
 
 from . import kit, template as T
 from . import library as L
+from .files import write_text, publish  # noqa: F401  (the writers' home; kept importable here)
 from .views import gds, lef, netlist, datasheet
-
-
-def write_text(path: Path, text: str):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    if path.exists() and path.read_text() == text:
-        return
-    tmp = path.with_name(path.name + ".tmp")
-    tmp.write_text(text)
-    tmp.replace(path)
-
-
-def publish(lines: list[str], report: Path | None = None):
-    """Print a check's report and, if asked, keep it as a file."""
-    text = "\n".join(lines) + "\n"
-    print(text)
-    if report:
-        write_text(report, text)
 
 
 def progress(i: int, n: int, what: str):
@@ -45,7 +28,7 @@ def resolve(names) -> list[str]:
 def timing() -> dict:
     """The committed tt Liberty, summarised, or nothing before the first characterisation."""
     from .char.corners import get
-    from .char.run import liberty_path
+    from .files import liberty_path
     from .views import liberty
     path = liberty_path(get("tt"))
     return liberty.summary(path) if path.exists() else {}

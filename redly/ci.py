@@ -15,9 +15,9 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # (make target, what it shows), longest first so that two workers finish together
 STAGES = [
-    ("regen", "committed Liberty and LEF equal the regenerated ones, byte for byte"),
-    ("pnr", "OpenROAD block: STA tt/ss, router DRC, merged-GDS DRC (Magic, KLayout) and LVS"),
-    ("verify", "trim verification: monotonic codes, code-0 capture at ss, setup < 0, 20-cycle hold"),
+    ("regen", "every corner re-characterised: committed Liberty and LEF equal the regenerated ones, byte for byte"),
+    ("pnr", "OpenROAD block: STA tt/ss/ff, router DRC, merged-GDS DRC (Magic, KLayout) and LVS"),
+    ("verify", "trim verification at tt, ss, ff, sf, fs and the ss/ff temperature extremes: monotonic codes, code-0 capture, setup < 0, 20-cycle hold, trim authority"),
     ("func", "ngspice on extracted netlists vs Verilog models (Icarus), tt and ss"),
     ("damage", "damaged copies caught by their checks"),
     ("drc", "Magic drc(full) + KLayout sky130A_mr.drc, cells between taps and abutment array"),

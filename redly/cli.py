@@ -23,7 +23,8 @@ def main(argv=None):
     c.add_argument("--out", default="build", type=Path)
     c.add_argument("--report", type=Path)
     ch = sub.add_parser("char", help="characterise: extraction, ngspice at each corner, Liberty")
-    ch.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    ch.add_argument("--corners", nargs="+", default=["all"],
+                    help="short (tt ss ff sf fs) or full names (ss_n40C_1v28); 'kit' the kit's 16, 'all' those and sf, fs")
     ch.add_argument("--out", default="build", type=Path)
     ch.add_argument("--jobs", type=int, default=2)
     ch.add_argument("--libdir", type=Path, help="where the Liberty files go (default: the committed lib/)")
@@ -41,6 +42,10 @@ def main(argv=None):
     r = sub.add_parser("report", help="write a short report: area")
     r.add_argument("what", choices=["area"])
     r.add_argument("--out", type=Path)
+    ag = sub.add_parser("agree", help="every number of two Liberty files side by side (method changes)")
+    ag.add_argument("old", type=Path)
+    ag.add_argument("new", type=Path)
+    ag.add_argument("--limit", type=float, default=0.02)
     sub.add_parser("targets", help="measure the figures of targets.toml; print and write TARGETS.md")
     sub.add_parser("release", help="tag vVERSION if no figure is unmet and the tree is clean")
     args = ap.parse_args(argv)
@@ -62,9 +67,11 @@ def main(argv=None):
             print(datasheet.text(L.build(L.lookup(args.cell).name)))
         elif args.cmd == "char":
             from .char import run as char_run
-            for c in args.corners:
-                from .char.corners import get
-                get(c)
+            from .char.corners import expand
+            try:
+                expand(args.corners)
+            except ValueError as e:
+                raise DesignError(str(e)) from None
             kw = {"libdir": args.libdir} if args.libdir else {}
             char_run.run(args.out, args.corners, jobs=args.jobs, report=args.report, **kw)
         elif args.cmd == "mc":
@@ -76,6 +83,12 @@ def main(argv=None):
         elif args.cmd == "compare":
             from .char import compare
             print(compare.run(args.out, args.corners))
+        elif args.cmd == "agree":
+            from .char import agree
+            lines, ok = agree.compare(args.old, args.new, args.limit)
+            print("\n".join(lines))
+            print("result: " + ("agree" if ok else f"DIFFER by more than {args.limit:.0%}"))
+            sys.exit(0 if ok else 1)
         elif args.cmd in ("targets", "release"):
             from . import targets
             try:
@@ -90,7 +103,7 @@ def main(argv=None):
             from . import reports
             text = reports.area()
             if args.out:
-                from .build import write_text
+                from .files import write_text
                 write_text(args.out, text)
             print(text)
         elif args.cmd == "check":

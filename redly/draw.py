@@ -18,6 +18,7 @@ from dataclasses import dataclass, field
 from typing import Optional
 
 from . import template as T
+from .template import DesignError  # noqa: F401  (defined with the template numbers, which raise it too)
 from .pdk import tech, prims, new_pdk_cell, geo
 
 # device kinds: PDKMaster primitive, kit model (what Magic extracts)
@@ -32,10 +33,6 @@ DEVICE_LIMITS = {
     "p": dict(wmin=T.MIN_FET_W, lmin=T.MIN_L, lmax=20.0),
     "nsc": dict(wmin=T.MIN_NFET_W_SC, wmax=0.42, lmin=0.15, lmax=0.18),
 }
-
-
-class DesignError(ValueError):
-    """A request the generator refuses (bad size, off-grid pin, rule)."""
 
 
 def s(v: float) -> float:

@@ -125,6 +125,97 @@ def netgen_block_lvs(layout_spice: Path, cell: str, ref_cdl: Path, ref_verilog: 
     return run(["netgen", "-batch", "source", str(tcl)], out.parent, log=out.with_suffix(".log"))
 
 
+# --- SPICE models -------------------------------------------------------------------
+import re as _re
+import threading as _threading
+
+_MODELS_LOCK = _threading.Lock()
+DEVICE = _re.compile(r"sky130_fd_pr__\w+")
+
+
+def devices_in(netlists) -> set[str]:
+    """The kit devices a set of netlists instantiate."""
+    found = set()
+    for n in netlists:
+        found |= set(DEVICE.findall(Path(n).read_text()))
+    return found
+
+
+def _statements(path: Path):
+    """The lines of a SPICE file with its continuation lines joined, includes
+    followed where they are (relative to the including file)."""
+    lines = Path(path).read_text(errors="replace").splitlines()
+    stmt = None
+    for raw in lines + ["* end"]:
+        if not raw.strip() or (raw.lstrip().startswith("*") and raw != "* end"):
+            continue      # a comment may stand between a statement and its continuations
+        if raw.startswith("+") and stmt is not None:
+            stmt += "\n" + raw
+            continue
+        if stmt is not None:
+            m = _re.match(r'\s*\.include\s+"?([^"\s]+)"?', stmt, _re.I)
+            if m:
+                yield from _statements((Path(path).parent / m.group(1)).resolve())
+            else:
+                yield stmt
+        stmt = raw
+
+
+def _section(section: str) -> list[str]:
+    text = SPICE_LIB.read_text()
+    m = _re.search(rf"^\.lib\s+{_re.escape(section)}\s*$(.*?)^\.endl\s+{_re.escape(section)}",
+                   text, _re.M | _re.S)
+    if not m:
+        raise ToolError(f"{SPICE_LIB} has no section {section!r}")
+    return m.group(1).splitlines()
+
+
+def model_text(section: str, devices: set[str]) -> str:
+    """The section `section` of the combined library with every include
+    followed and only the device definitions in `devices` kept: every
+    .param, and each .subckt or top-level .model of a device we use.  ngspice
+    spent about 3 s per session reading the whole library, against a tenth
+    of a second for this; what it simulates is the same text."""
+    out, keep, depth = [], True, 0
+    for line in _section(section):
+        m = _re.match(r'\s*\.include\s+"?([^"\s]+)"?', line, _re.I)
+        stmts = _statements((SPICE_LIB.parent / m.group(1)).resolve()) if m else [line]
+        for st in stmts:
+            head = st.lstrip().lower()
+            if head.startswith("*") or not head:
+                continue
+            if head.startswith(".subckt"):
+                depth += 1
+                if depth == 1:
+                    keep = st.split()[1] in devices
+            elif head.startswith(".model") and depth == 0:
+                name = st.split()[1]
+                base = _re.sub(r"(__model)?\.\d+$", "", name)
+                if name.startswith("sky130_fd_pr__") and base not in devices:
+                    continue
+            if keep or depth == 0:
+                out.append(st)
+            if head.startswith(".ends"):
+                depth -= 1
+                if depth == 0:
+                    keep = True
+    return f"* {SPICE_LIB} section {section}, devices {' '.join(sorted(devices))}\n" + "\n".join(out) + "\n"
+
+
+def spice_models(section: str, devices: set[str], folder: Path) -> Path:
+    """A file holding `model_text` in `folder`, written once (kept if equal)."""
+    import hashlib
+    key = hashlib.sha1(f"{section} {sorted(devices)}".encode()).hexdigest()[:10]
+    path = Path(folder) / f"sky130_{section}_{key}.spice"
+    with _MODELS_LOCK:
+        if not path.exists():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            tmp = path.with_suffix(".tmp")
+            tmp.write_text(model_text(section, devices))
+            tmp.replace(path)
+    return path
+
+
 def ngspice(deck: Path, timeout: int = 3600) -> str:
     need("ngspice")
     need_kit()

@@ -78,7 +78,8 @@ def _section(text: str, heading: str, where: str) -> str:
     return text[i:]
 
 
-AUTHORITY_CORNERS = ("tt", "ss", "ff")
+# the signoff triple the figure is set for
+AUTHORITY_CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 
 
 def trim_authority(reports, lib, limit):
@@ -87,14 +88,14 @@ def trim_authority(reports, lib, limit):
     for line in text.splitlines():
         cells = [c.strip() for c in line.strip().strip("|").split("|")]
         if line.startswith("|") and cells[0] == "pulsegen_2":
-            seen[cells[1].split("_")[0]] = cells
+            seen[cells[1]] = cells
     for c in AUTHORITY_CORNERS:
         if c not in seen:
             raise ReportError(f"reports/verify.md has no trim authority row for pulsegen_2 at {c}: run `make verify`")
         if seen[c][4] == "none":
-            miss.append(f"{c} (code 0 {seen[c][3].split(' / ')[0]}x)")
+            miss.append(f"{c.split('_')[0]} (code 0 {seen[c][3].split(' / ')[0]}x)")
     text = ("no code in the band at " + ", ".join(miss)) if miss else \
-        "in band at " + ", ".join(f"{c} (code {seen[c][4]})" for c in AUTHORITY_CORNERS)
+        "in band at " + ", ".join(f"{c.split('_')[0]} (code {seen[c][4]})" for c in AUTHORITY_CORNERS)
     return Measure(text, len(miss) <= limit)
 
 

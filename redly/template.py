@@ -7,6 +7,11 @@ below from the kit's periphery rules, so a change to one rule moves the
 template, not a cell.
 """
 
+
+class DesignError(ValueError):
+    """A request the generator refuses (bad size, off-grid pin, rule)."""
+
+
 GRID = 0.005            # manufacturing grid (x.1b)
 
 # --- kit periphery rules used when drawing (sky130 periodic table names) ---
@@ -112,7 +117,6 @@ def snap(v: float) -> float:
 def sites(width: float) -> int:
     n = width / SITE_W
     if abs(n - round(n)) > 1e-6:
-        from .draw import DesignError
         raise DesignError(f"width {width:.3f} um is not a whole number of {SITE_W} um sites")
     return int(round(n))
 

@@ -56,6 +56,7 @@ class LoopDeck:
         self.params: dict[str, float] = {}
         self.lines: list[str] = []
         self.steps: list[tuple[dict, str, list[str], list[str]]] = []
+        self.models: Path | None = None      # the kit's models pruned to our devices (run sets it)
 
     @property
     def vdd(self) -> float:
@@ -82,10 +83,21 @@ class LoopDeck:
         commands naming `keys`, echoed back."""
         self.steps.append((params, analysis, measures, keys))
 
+    def use_models(self, folder: Path):
+        """Simulate with the kit's model section pruned to the devices of our
+        netlists (kit.spice_models): the same model text, read in a tenth of
+        a second instead of three."""
+        if self.corner.model.endswith("_mm") or self.corner.model == "mc":
+            # AGAUSS draws in the order the library's parameters are read: a pruned
+            # text would draw other (equally likely) devices; keep the kit's draws
+            self.models = None
+            return
+        self.models = kit.spice_models(self.corner.model, kit.devices_in(self.includes.values()), folder)
+
     def circuit(self) -> list[str]:
         c = self.corner
-        out = [f"* {self.title} -- {c.name}", f".lib {kit.SPICE_LIB} {c.model}",
-               f".temp {c.temp}", OPTIONS]
+        models = f".include {self.models}" if self.models else f".lib {kit.SPICE_LIB} {c.model}"
+        out = [f"* {self.title} -- {c.name}", models, f".temp {c.temp}", OPTIONS]
         out += [f".include {p}" for p in self.includes.values()]
         out.append(".param " + " ".join(f"{k}={v:.6g}" for k, v in sorted(self.params.items())))
         return out + self.lines
@@ -97,8 +109,11 @@ class LoopDeck:
             out += [f"alterparam {k}={v:.6g}" for k, v in params.items()]
             out.append("reset")
             if analysis.startswith("tran"):
-                tstop = float(analysis.split()[1])
-                out.append(f"tran 10p {tstop:.4g}n 0 {max_step_ps(tstop):.3g}p")
+                # 'tran <tstop ns> [<longest edge window ns>]': the step bound is that of the window
+                words = analysis.split()
+                tstop = float(words[1])
+                window = float(words[2]) if len(words) > 2 else tstop
+                out.append(f"tran 10p {tstop:.4g}n 0 {max_step_ps(window):.3g}p")
             elif analysis.startswith("ac"):
                 f = analysis.split()[1]
                 out.append(f"ac lin 1 {f} {f}")
@@ -129,6 +144,8 @@ class LoopDeck:
         deck = Path(deck)
         deck.parent.mkdir(parents=True, exist_ok=True)
         chained = [(deck.with_name(f"{deck.stem}_{k + 1}.cir"), d) for k, d in enumerate(then)]
+        for d in (self, *then):
+            d.use_models(deck.parent.resolve())
         for path, d in chained:
             path.write_text("\n".join(d.circuit() + [".end"]) + "\n")
         deck.write_text(self.text(prelude, chained))

@@ -7,9 +7,31 @@ from pathlib import Path
 
 from .. import kit, template as T
 from .. import library as L
-from ..build import publish
-from . import corners as C, function, resim
-from .run import liberty_path, ours
+from ..files import publish
+from . import corners as C, function, latch, pulse, resim
+from ..files import liberty_path
+from .run import ours
+
+
+def function_rows(nets: dict, models: dict, corner_names, work: Path, names=None, jobs: int = 2) -> list[tuple]:
+    """Each cell's function check at each corner, by its kind: rows (cell, corner, ok, detail)."""
+    from concurrent.futures import ThreadPoolExecutor
+    jobs_ = [(L.lookup(n), C.get(cn)) for cn in corner_names for n in names or L.names()]
+
+    def one(job):
+        spec, corner = job
+        if spec.kind in ("latch", "pulse"):
+            bench = latch if spec.kind == "latch" else pulse
+            probs, what = bench.function_check(spec, nets[spec.name], models[spec.name], corner, Path(work))
+        elif spec.kind == "logic":
+            probs = function.logic_check(spec, nets[spec.name], models[spec.name], corner, Path(work))
+            what = f"{len(function.vectors(spec))} vectors agree with the Verilog model, full swing"
+        else:
+            probs, what = function.stated_check(spec, nets[spec.name], corner, Path(work))
+        return spec.name, corner.name, not probs, "; ".join(probs) if probs else what
+
+    with ThreadPoolExecutor(jobs) as ex:
+        return list(ex.map(one, jobs_))
 
 
 def func(names, out: Path, report=None, corner_names=("tt", "ss")) -> bool:
@@ -19,7 +41,7 @@ def func(names, out: Path, report=None, corner_names=("tt", "ss")) -> bool:
     missing = [str(p) for p in models.values() if not p.exists()]
     if missing:
         raise kit.ToolError(f"Verilog models missing ({missing[0]} ...): run 'redly build' (make) first")
-    rows = function.run(nets, models, corner_names, out / "char" / "func", names=names)
+    rows = function_rows(nets, models, corner_names, out / "char" / "func", names=names)
     lines = ["# Function: ngspice on the extracted netlists against the Verilog models (Icarus),",
              "# full swing within 10 % of the rails; stated tests for tie, decap, fill and tap cells", "",
              f"{'cell':24s} {'corner':14s} result"]
@@ -31,7 +53,7 @@ def func(names, out: Path, report=None, corner_names=("tt", "ss")) -> bool:
     return ok
 
 
-def sta(out: Path, report=None, corner_names=("tt", "ss", "ff")) -> bool:
+def sta(out: Path, report=None, corner_names=C.ALL) -> bool:
     """OpenSTA reads every Liberty file; any warning or error fails; and it
     times a path through a chain of our cells."""
     kit.need("sta")
@@ -47,6 +69,8 @@ def sta(out: Path, report=None, corner_names=("tt", "ss", "ff")) -> bool:
     ok = True
     for cn in corner_names:
         lib = liberty_path(C.get(cn))
+        if not lib.exists():
+            raise kit.ToolError(f"{lib} is missing: make char writes every corner's Liberty")
         tcl = work / f"sta_{cn}.tcl"
         tcl.write_text(f"read_liberty {lib}\nread_verilog {chain}\nlink_design chain\n"
                        "set_input_transition 0.1 [get_ports a]\nset_load 0.02 [get_ports y]\n"
@@ -88,7 +112,7 @@ def resim_check(out: Path, report=None, liberty: Path | None = None, corner_name
     return ok
 
 
-def verify(out: Path, report=None, corner_names=("tt", "ss", "ff"), names=None, gds=None, tag: str = "",
+def verify(out: Path, report=None, corner_names=C.VERIFY, names=None, gds=None, tag: str = "",
            specs=None, latch: str | None = None) -> bool:
     """The trim verification (make verify), one ngspice session per corner;
     writes the report and the plot.  `specs` and `gds` put other cells
@@ -106,9 +130,20 @@ def verify(out: Path, report=None, corner_names=("tt", "ss", "ff"), names=None, 
     else:
         nets = pex.extract(gds, names_, out / "char" / f"pex{tag}")
     cells = [(s.name, s) for s in specs]
-    corners = [C.get(c) for c in corner_names]
-    with ThreadPoolExecutor(len(corners)) as ex:
-        res = list(ex.map(lambda c: V.session(cells, nets, c, out / "char", tag, latch), corners))
+    corners = C.expand(corner_names)
+    import os
+    import sys
+    import time
+    t0, done = time.time(), []
+
+    def one(c):
+        r = V.session(cells, nets, c, out / "char", tag, latch)
+        done.append(c.name)
+        print(f"[verify] {c.name} done ({len(done)}/{len(corners)} corners, {time.time() - t0:.0f} s so far)",
+              file=sys.stderr, flush=True)
+        return r
+    with ThreadPoolExecutor(min(len(corners), len(os.sched_getaffinity(0)))) as ex:
+        res = list(ex.map(one, corners))
     results = {c.name: r for c, r in zip(corners, res)}
     rows, ok = V.report(results)
     if any(r["pulse"] for r in results.values()):
@@ -125,7 +160,7 @@ def verify(out: Path, report=None, corner_names=("tt", "ss", "ff"), names=None, 
     lines += ["", f"![by code](verify{tag}.png)", "", "result: " + ("pass" if ok else "FAIL")]
     if report:
         V.plot(results, Path(report).with_name(f"verify{tag}.png"))
-        from ..build import write_text
+        from ..files import write_text
         import json
         write_text(Path(out) / "char" / f"verify{tag}.json", json.dumps(results, indent=1, sort_keys=True))
     publish(lines, report)

@@ -288,7 +288,7 @@ def report(results: dict, out_md: Path, out_png: Path, extra: list[str] = ()) ->
     lines += [f"![delay versus load]({out_png.name})", ""]
     lines += list(extra)
     text = "\n".join(lines)
-    from ..build import write_text
+    from ..files import write_text
     write_text(out_md, text)
     plot(results, out_png)
     return text

@@ -1,4 +1,8 @@
-"""Process corners: kit model section, temperature, supply; names as the kit's."""
+"""Process corners: kit model section, temperature, supply; named as the kit's
+Liberty files name them (tt_025C_1v80, ss_n40C_1v28 ...)."""
+from __future__ import annotations
+
+import re
 from dataclasses import dataclass
 
 
@@ -10,15 +14,46 @@ class Corner:
     vdd: float
 
 
-CORNERS = {
-    "tt": Corner("tt_025C_1v80", "tt", 25.0, 1.80),
-    "ss": Corner("ss_100C_1v60", "ss", 100.0, 1.60),
-    "ff": Corner("ff_n40C_1v95", "ff", -40.0, 1.95),
-}
+NAME = re.compile(r"(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d\d)")
+
+
+def parse(name: str) -> Corner:
+    m = NAME.fullmatch(name)
+    if not m:
+        raise ValueError(f"corner {name!r} is not <tt|ss|ff|sf|fs>_<[n]TTT>C_<V>v<VV>, e.g. ss_n40C_1v60")
+    proc, neg, t, v, vv = m.groups()
+    return Corner(name, proc, -float(t) if neg else float(t), float(f"{v}.{vv}"))
+
+
+# the corners sky130_fd_sc_hd ships Liberty for (its lib/ folder), and the n/p skew
+# corners that no kit Liberty covers but the trim and pulse cells depend on
+KIT = ("ff_100C_1v65", "ff_100C_1v95", "ff_n40C_1v56", "ff_n40C_1v65", "ff_n40C_1v76", "ff_n40C_1v95",
+       "ss_100C_1v40", "ss_100C_1v60", "ss_n40C_1v28", "ss_n40C_1v35", "ss_n40C_1v40", "ss_n40C_1v44",
+       "ss_n40C_1v60", "ss_n40C_1v76", "tt_025C_1v80", "tt_100C_1v80")
+SKEW = ("sf_025C_1v80", "fs_025C_1v80")
+ALL = KIT + SKEW
+
+# short names: the signoff triple the checks and the block use
+CORNERS = {c.model: c for c in map(parse, ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", *SKEW))}
+# the trim verification: the five process corners and the temperature extremes of ss and ff
+VERIFY = ("tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v60", "ff_n40C_1v95", "ff_100C_1v95",
+          "sf_025C_1v80", "fs_025C_1v80")
 
 
 def get(name: str) -> Corner:
-    try:
+    """A corner by short name (tt, ss, ff, sf, fs) or full name (ss_n40C_1v28)."""
+    if name in CORNERS:
         return CORNERS[name]
-    except KeyError:
-        raise ValueError(f"no corner {name!r}; corners: {', '.join(CORNERS)}") from None
+    try:
+        return parse(name)
+    except ValueError:
+        raise ValueError(f"no corner {name!r}; short names: {', '.join(CORNERS)}; or a full name "
+                         f"such as {ALL[0]} (all: {', '.join(ALL)})") from None
+
+
+def expand(names) -> list[Corner]:
+    """Corner arguments with `all` (every corner) and `kit` (the kit's sixteen) expanded."""
+    out = []
+    for n in names:
+        out += [get(c) for c in {"all": ALL, "kit": KIT}.get(n, (n,))]
+    return list(dict.fromkeys(out))

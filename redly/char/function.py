@@ -144,31 +144,3 @@ def stated_check(spec, netlist: Path, corner: C.Corner, work: Path) -> tuple[lis
         return probs, what
     what = f"I(VPWR) = {leak:.3g} A at {vdd} V"
     return ([] if abs(leak) < NO_LEAK else [f"{what}: a leakage path (limit {NO_LEAK:g} A)"]), what
-
-
-def run(nets: dict, models: dict, corner_names, work: Path, names=None, jobs: int = 2) -> list[tuple]:
-    """Rows (cell, corner, ok, detail)."""
-    from concurrent.futures import ThreadPoolExecutor
-    jobs_ = []
-    for cn in corner_names:
-        corner = C.get(cn)
-        for n in names or L.names():
-            jobs_.append((L.lookup(n), corner))
-
-    def one(job):
-        spec, corner = job
-        if spec.kind == "latch":
-            from . import latch
-            probs, what = latch.function_check(spec, nets[spec.name], models[spec.name], corner, Path(work))
-        elif spec.kind == "pulse":
-            from . import pulse
-            probs, what = pulse.function_check(spec, nets[spec.name], models[spec.name], corner, Path(work))
-        elif spec.kind == "logic":
-            probs = logic_check(spec, nets[spec.name], models[spec.name], corner, Path(work))
-            what = f"{len(vectors(spec))} vectors agree with the Verilog model, full swing"
-        else:
-            probs, what = stated_check(spec, nets[spec.name], corner, Path(work))
-        return spec.name, corner.name, not probs, "; ".join(probs) if probs else what
-
-    with ThreadPoolExecutor(jobs) as ex:
-        return list(ex.map(one, jobs_))

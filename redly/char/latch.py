@@ -91,7 +91,7 @@ def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
         for edge in ("rise", "fall"):
             for di, sd in enumerate(CONSTRAINT_SLEWS):
                 for pi, sp in enumerate(CONSTRAINT_SLEWS):
-                    constraint_step(deck, kind, edge, sd, sp, loads[2])
+                    constraint_step(deck, kind, edge, sd, sp, loads[2], first=(di, pi) == (0, 0))
                     plan.append(("con", kind, edge, di, pi))
     # 4. minimum pulse width: the narrowest pulse that writes a new value, both ways
     for edge in ("rise", "fall"):
@@ -151,9 +151,21 @@ def dq_step(deck: LoopDeck, spec, s: float, c: float):
     deck.step(p, f"tran {t2 + w}", ms, ["dr", "df", "sr", "sf", "er", "ef", "qd"])
 
 
-def constraint_step(deck: LoopDeck, kind: str, edge: str, sd: float, sp: float, load: float):
+# The setup/hold search: bisection on [lo, hi] ns (captured or held at hi, not at
+# lo).  The first point of a table searches the whole window; each next one
+# starts from a window of +-WARM around the point before it, which halves
+# down to the same resolution in fewer transients, and falls back to the
+# whole window if the answer was not inside.
+WINDOW_NS = (-0.5, 0.6)
+WARM = 0.064
+WARM_HALVINGS = 7               # 128 ps / 128, the resolution of BISECT on the whole window
+
+
+def constraint_step(deck: LoopDeck, kind: str, edge: str, sd: float, sp: float, load: float,
+                    first: bool = True):
     """Bisect the setup (D arrives before P closes) or hold (D leaves after P
-    closes) time of a rising or falling D, to the 50 % points."""
+    closes) time of a rising or falling D, to the 50 % points.  `first`:
+    the first point of its table (else the search starts near the last one)."""
     vdd = deck.vdd
     v = 1 if edge == "rise" else 0
     t_open, t_close = 1.2, 1.8          # ns: the measured pulse
@@ -165,7 +177,8 @@ def constraint_step(deck: LoopDeck, kind: str, edge: str, sd: float, sp: float, 
     # a first pulse writes it); setup: D goes to v at t_close - x and must be
     # captured; hold: D goes to v at t_close + x and must not be
     base["d0"] = float(1 - v)
-    lo, hi, ref, tgt = -0.5, 0.6, t_close, "td0"
+    lo, hi = WINDOW_NS
+    ref, tgt = t_close, "td0"
     sign = -1.0 if kind == "setup" else 1.0
     if kind == "setup":
         # captured: Q ends within 10 % of the new value
@@ -175,13 +188,25 @@ def constraint_step(deck: LoopDeck, kind: str, edge: str, sd: float, sp: float, 
         # held: Q never leaves the stored rail by more than 10 % after the pulse
         probe = (f"meas tran qe {'MAX' if v else 'MIN'} v(q) FROM={t_close + 0.2}n TO={t_end}n")
         ok = f"qe < {(1 - CAPTURE) * vdd}" if v else f"qe > {CAPTURE * vdd}"
-    lines = [f"let lo = {lo}", f"let hi = {hi}", "let k = 0", f"while k < {BISECT}",
-             "let mid = (lo + hi) / 2", f"let tt = ({ref} + {sign} * mid) * 1e-9",
-             f"alterparam {tgt} = $&tt"]
+    g = f"g_{kind}_{edge}"
+    if first:
+        lines = [f"let lo = {lo}", f"let hi = {hi}", f"let n = {BISECT}", "let tries = 1"]
+    else:
+        lines = [f"let lo = {g} - {WARM}", f"let hi = {g} + {WARM}", f"let n = {WARM_HALVINGS}", "let tries = 0"]
+    lines += ["let lo0 = lo", "let hi0 = hi", "let again = 1", "while again > 0",
+              "let k = 0", "while k < n",
+              "let mid = (lo + hi) / 2", f"let tt = ({ref} + {sign} * mid) * 1e-9",
+              f"alterparam {tgt} = $&tt"]
     lines += [f"alterparam {k} = {val:.6g}" for k, val in base.items()]
     lines += ["reset", f"tran 10p {t_end}n 0 20p", probe,
               f"if {ok}", "let hi = mid", "else", "let lo = mid", "end", "destroy all", "let k = k + 1", "end",
-              "let res = hi"]
+              # an end of the window never moved: the answer may lie outside it
+              "let again = 0",
+              "if tries < 1", "if lo = lo0", "let again = 1", "end", "if hi = hi0", "let again = 1", "end", "end",
+              "if again > 0", f"let lo = {lo}", f"let hi = {hi}", f"let n = {BISECT}", "let lo0 = lo",
+              "let hi0 = hi", "let tries = 1", "end",
+              "end",
+              "let res = hi", f"let {g} = hi"]
     deck.step({}, "none", lines, ["res"])
 
 
@@ -273,7 +298,7 @@ SEQUENCE = [(1, 1), (0, 0), (0, 1), (1, 0), (1, 1), (1, 1), (0, 0), (1, 0), (0, 
 
 def function_check(spec, netlist: Path, model: Path, corner: C.Corner, work: Path):
     """Problems found, and what was checked."""
-    from . import function as F
+    from . import function as F  # noqa
     from .. import kit
     P = F.PERIOD[corner.model]
     vdd = corner.vdd

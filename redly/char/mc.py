@@ -78,7 +78,7 @@ def summary(w: list[float]) -> tuple:
 def run(out: Path, report: Path, corner_names=("tt", "ss"), runs: int = RUNS) -> bool:
     from concurrent.futures import ThreadPoolExecutor
     from .run import ours
-    from ..build import publish
+    from ..files import publish
     out = Path(out)
     specs = [L.SPECS[n] for n in L.names() if L.SPECS[n].kind == "pulse"]
     nets = ours(out, [s.name for s in specs] + [LATCH])

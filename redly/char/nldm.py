@@ -82,11 +82,86 @@ def edge_step(deck: LoopDeck, spec, pin, out, sense, side, slew, load, w) -> lis
     return keys
 
 
+# --- the characterisation bench: the five slews of a table row in one transient ----------
+#
+# A step holds one arc at one load: the switching input rises and falls once
+# per slew, one slew after the other, each pair of edges in a window long
+# enough for the output to settle (settle_ns) before the next begins.  One
+# reset and one operating point serve five table points; the resim check
+# holds the tables against the single-edge bench above.
+N_SEQ = len(SLEWS)
+
+
+def seq_circuit(deck: LoopDeck, cell: str, spec) -> None:
+    """The cell on its own supply; every input a PWL source of N_SEQ pulses
+    from {p}_a to {p}_b (shared times tr{k}/tf{k} and ramps sl{k}), a load
+    capacitor on every output; all set per step by parameters."""
+    conns = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0"}
+    far = {}
+    for k in range(N_SEQ):
+        far.update({f"sl{k}": 1e-11, f"tr{k}": 1e-6 * (2 * k + 1), f"tf{k}": 1e-6 * (2 * k + 2)})
+    for p in spec.inputs:
+        conns[p] = f"i_{p}"
+        deck.params[f"{p}_a"] = 0.0
+        deck.params[f"{p}_b"] = 0.0
+        pts = [f"0 {{{p}_a}}"]
+        for k in range(N_SEQ):
+            pts += [f"{{tr{k}-sl{k}/1.2}} {{{p}_a}}", f"{{tr{k}+sl{k}/1.2}} {{{p}_b}}",
+                    f"{{tf{k}-sl{k}/1.2}} {{{p}_b}}", f"{{tf{k}+sl{k}/1.2}} {{{p}_a}}"]
+        deck.line(f"V{p} i_{p} 0 PWL(" + " ".join(pts) + ")")
+    for o in spec.outputs:
+        conns[o] = f"o_{o}"
+        deck.params[f"cl_{o}"] = 1e-15
+        deck.line(f"C{o} o_{o} 0 {{cl_{o}}}")
+    for p in deck.ports(cell):
+        conns.setdefault(p, f"nc_{p}")
+    deck.dut(cell, conns)
+    deck.line(f"Vvp vp 0 {deck.vdd}")
+    deck.params.update(far)
+    deck.seq_far = far
+
+
+def edge_seq(deck: LoopDeck, spec, pin, out, sense, side, load, drive: int) -> list[str]:
+    """One step: `pin` pulses once per slew of SLEWS, in turn; both output
+    edges of each measured.  Keys: d/s/e/q, edge 1 or 2, `_` slew index."""
+    vdd = deck.vdd
+    params = dict(deck.seq_far)
+    for p in spec.inputs:
+        lvl = vdd * side.get(p, 0)
+        params[f"{p}_a"], params[f"{p}_b"] = (0.0, vdd) if p == pin else (lvl, lvl)
+    for o in spec.outputs:
+        params[f"cl_{o}"] = load * 1e-12 if o == out else 1e-15
+    h, lo, hi = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+    first = "fall" if sense == "negative_unate" else "rise"
+    second = "rise" if first == "fall" else "fall"
+    ms, keys = [], []
+    t = T1
+    # the step bound of the shortest single-edge run (T1 + both edges) of the old bench
+    shortest = T1 + 2 * min(settle_ns(sl, load, drive, vdd) for sl in SLEWS)
+    for si, slew in enumerate(SLEWS):
+        w = settle_ns(slew, load, drive, vdd)
+        params.update({f"sl{si}": slew * 1e-9, f"tr{si}": t * 1e-9, f"tf{si}": (t + w) * 1e-9})
+        for k, (edge, tin, a, b) in enumerate(((first, "RISE", t, t + w), (second, "FALL", t + w, t + 2 * w)), 1):
+            d = "RISE" if edge == "rise" else "FALL"
+            x, y = (lo, hi) if edge == "rise" else (hi, lo)
+            td = f"TD={a - slew:.6g}n"
+            win = f"FROM={a - slew:.6g}n TO={b - slew:.6g}n"
+            ms += [f"meas tran d{k}_{si} TRIG v(i_{pin}) VAL={h} {tin}=1 {td} TARG v(o_{out}) VAL={h} {d}=1 {td}",
+                   f"meas tran s{k}_{si} TRIG v(o_{out}) VAL={x} {d}=1 {td} TARG v(o_{out}) VAL={y} {d}=1 {td}",
+                   f"meas tran e{k}_{si} INTEG i(vvp) {win}",
+                   f"meas tran q{k}_{si} INTEG i(V{pin}) {win}"]
+            keys += [f"{m}{k}_{si}" for m in "dseq"]
+        # the next pulse's first window opens one of its slews before its ramp: after this one's last
+        t += 2 * w + (SLEWS[si + 1] if si + 1 < len(SLEWS) else 0.0)
+    deck.step(params, f"tran {t} {shortest}", ms, keys)
+    return keys
+
+
 def cap_step(deck: LoopDeck, spec, pin: str):
     """A pin without timing arcs (a trim pin): ramp it alone, others low, and
     take its capacitance from the charge it draws."""
     vdd, slew, w = deck.vdd, SLEWS[2], 2.0
-    params = {"slew": slew * 1e-9, "t2": (T1 + w) * 1e-9}
+    params = {**deck.seq_far, "sl0": slew * 1e-9, "tr0": T1 * 1e-9, "tf0": (T1 + w) * 1e-9}
     for p in spec.inputs:
         params[f"{p}_a"], params[f"{p}_b"] = (0.0, vdd) if p == pin else (0.0, 0.0)
     for o in spec.outputs:
@@ -103,47 +178,17 @@ def leak_step(deck: LoopDeck, spec, state: dict):
     deck.step(params, "op", ["let lk = i(vvp)"], ["lk"])
 
 
-def characterize(specs, netlists: dict, corner: Corner, work: Path, jobs: int = 2,
-                 seconds: dict | None = None) -> dict:
-    """Characterise the cells at one corner, one ngspice session per cell,
-    `jobs` at a time; return their data (JSON-able).  `seconds`, if given,
-    receives each cell's session time (one core each)."""
-    import time
-    from concurrent.futures import ThreadPoolExecutor
-    specs = list(specs)
-    def one(s):
-        t0 = time.time()
-        if s.kind == "latch":
-            from . import latch
-            r = {s.name: latch.characterize(s, netlists[s.name], corner, Path(work))}
-        elif s.kind == "pulse":
-            from . import pulse
-            r = {s.name: pulse.characterize(s, netlists[s.name], corner, Path(work))}
-        else:
-            r = _cell(s, netlists[s.name], corner, Path(work))
-        if seconds is not None:
-            seconds[s.name] = time.time() - t0
-        return r
-
-    # the longest sessions first, so the two workers finish together
-    order = sorted(specs, key=lambda s: -(len(list(logic.arcs(s))) + 40 * (s.kind in ("latch", "pulse"))))
-    with ThreadPoolExecutor(jobs) as ex:
-        parts = list(ex.map(one, order))
-    return {k: v for part in parts for k, v in part.items()}
-
-
-def _cell(spec, netlist, corner: Corner, work: Path) -> dict:
+def characterize(spec, netlist, corner: Corner, work: Path) -> dict:
+    """A combinational cell at one corner, in one ngspice session; its data (JSON-able)."""
     deck = LoopDeck(corner, f"redly NLDM characterisation of {spec.name}")
     deck.netlist(spec.name, netlist)
-    test_circuit(deck, spec.name, spec)
+    seq_circuit(deck, spec.name, spec)
     loads = loads_for(spec)
     plan = []
     for ai, (pin, out, sense, side) in enumerate(logic.arcs(spec)):
-        for si, slew in enumerate(SLEWS):
-            for li, load in enumerate(loads):
-                edge_step(deck, spec, pin, out, sense, side, slew, load,
-                          settle_ns(slew, load, spec.drive, corner.vdd))
-                plan.append(("edge", ai, si, li))
+        for li, load in enumerate(loads):
+            edge_seq(deck, spec, pin, out, sense, side, load, spec.drive)
+            plan.append(("edge", ai, li))
     timed = {a[0] for a in logic.arcs(spec)}
     for pin in spec.inputs:
         if pin not in timed:
@@ -153,7 +198,7 @@ def _cell(spec, netlist, corner: Corner, work: Path) -> dict:
         leak_step(deck, spec, st)
         plan.append(("leak", st))
     res = deck.run(work / corner.name / f"{spec.name}.sp")
-    return {spec.name: collect(spec, plan, res, corner)}
+    return collect(spec, plan, res, corner)
 
 
 def collect(spec, plan, res, corner) -> dict:
@@ -170,17 +215,18 @@ def collect(spec, plan, res, corner) -> dict:
         for (kind, *key), r in zip(plan, res):
             if kind != "edge" or key[0] != ai:
                 continue
-            _, si, li = key
-            for k, edge in ((1, first), (2, "rise" if first == "fall" else "fall")):
-                e = -r[f"e{k}"] * vdd
-                if edge == "rise":
-                    e -= loads[li] * 1e-12 * vdd * vdd
-                t[f"cell_{edge}"][si][li] = r[f"d{k}"] * 1e9
-                t[f"{edge}_transition"][si][li] = r[f"s{k}"] * 1e9
-                t[f"{edge}_power"][si][li] = e * 1e12          # pJ
-                if li == 0 and 1 <= si <= 3:
-                    # input charge over its own edge, smallest load, middle slews
-                    caps["rise" if k == 1 else "fall"].append(abs(r[f"q{k}"]) / vdd * 1e12)
+            _, li = key
+            for si in range(n):
+                for k, edge in ((1, first), (2, "rise" if first == "fall" else "fall")):
+                    e = -r[f"e{k}_{si}"] * vdd
+                    if edge == "rise":
+                        e -= loads[li] * 1e-12 * vdd * vdd
+                    t[f"cell_{edge}"][si][li] = r[f"d{k}_{si}"] * 1e9
+                    t[f"{edge}_transition"][si][li] = r[f"s{k}_{si}"] * 1e9
+                    t[f"{edge}_power"][si][li] = e * 1e12          # pJ
+                    if li == 0 and 1 <= si <= 3:
+                        # input charge over its own edge, smallest load, middle slews
+                        caps["rise" if k == 1 else "fall"].append(abs(r[f"q{k}_{si}"]) / vdd * 1e12)
         w, sdf = logic.when(side)
         cd["arcs"].append({"pin": pin, "out": out, "sense": sense, "when": w, "sdf_cond": sdf, **t})
         pc = cd["pin_cap"].setdefault(pin, {"rise": [], "fall": []})

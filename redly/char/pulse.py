@@ -94,24 +94,84 @@ def tables_of(out: str, r: dict) -> dict:
     return {"cell_fall": opening, "cell_rise": closing, "fall_transition": s1, "rise_transition": s2}
 
 
+# --- the characterisation bench: the five slews of a table row in one transient ----------
+# As in nldm: CLK pulses once per slew, one after the other, each rise and fall
+# in a window of its own; the single-edge bench above serves the resim check.
+def seq_circuit(deck: LoopDeck, spec) -> list[str]:
+    bits = [p for p in spec.inputs if p.startswith("T")]
+    vdd = deck.vdd
+    deck.params.update(clp=1e-15, clpn=1e-15, **{f"b{k}": 0.0 for k in range(len(bits))})
+    conns = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0", "CLK": "clk", "P": "p", "PN": "pn"}
+    conns.update({b: f"t{k}" for k, b in enumerate(bits)})
+    deck.dut(spec.name, conns)
+    deck.line(f"Vvp vp 0 {vdd}")
+    for k in range(len(bits)):
+        deck.line(f"VT{k} t{k} 0 {{b{k}*{vdd}}}")
+    # ck0: CLK's level before the first pulse (1 holds it high for the leakage)
+    deck.params["ck0"] = 0.0
+    pts = [f"0 {{ck0*{vdd}}}"]
+    for k in range(len(SLEWS)):
+        deck.params.update({f"sl{k}": 1e-11, f"tr{k}": 1e-6 * (2 * k + 1), f"tf{k}": 1e-6 * (2 * k + 2)})
+        pts += [f"{{tr{k}-sl{k}/1.2}} {{ck0*{vdd}}}" if k == 0 else f"{{tr{k}-sl{k}/1.2}} 0", f"{{tr{k}+sl{k}/1.2}} {vdd}",
+                f"{{tf{k}-sl{k}/1.2}} {vdd}", f"{{tf{k}+sl{k}/1.2}} 0"]
+    deck.line("VCLK clk 0 PWL(" + " ".join(pts) + ")")
+    deck.line("CP p 0 {clp}")
+    deck.line("CPN pn 0 {clpn}")
+    return bits
+
+
+def edge_seq(deck: LoopDeck, spec, code: int, out: str, c: float) -> tuple:
+    """One table row: CLK pulses once per slew with `out` loaded by c pF and the
+    other output by its nominal load; the measures of edge_step per slew,
+    suffixed _<slew index>.  Returns the two loads."""
+    vdd, h = deck.vdd, deck.vdd / 2
+    nom = nominal(spec)
+    bits = [p for p in spec.inputs if p.startswith("T")]
+    p = {f"b{k}": float((code >> k) & 1) for k in range(len(bits))}
+    p.update(ck0=0.0, clp=(c * 1e-12 if out == "P" else nom["P"]), clpn=(c * 1e-12 if out == "PN" else nom["PN"]))
+    net, first = ("p", "RISE") if out == "P" else ("pn", "FALL")
+    second = "FALL" if first == "RISE" else "RISE"
+    lo, hi = 0.2 * vdd, 0.8 * vdd
+    ms, keys, t = [], [], T1
+    for si, s in enumerate(SLEWS):
+        p.update({f"sl{si}": s * 1e-9, f"tr{si}": t * 1e-9, f"tf{si}": (t + WINDOW) * 1e-9})
+        end = t + 2 * WINDOW
+        td = f"TD={t - s:.6g}n"
+        ms += [f"meas tran d1_{si} TRIG v(clk) VAL={h} RISE=1 {td} TARG v({net}) VAL={h} {first}=1 {td}",
+               f"meas tran d2_{si} TRIG v(clk) VAL={h} RISE=1 {td} TARG v({net}) VAL={h} {second}=1 {td}",
+               f"meas tran s1_{si} TRIG v({net}) VAL={lo if first == 'RISE' else hi} {first}=1 {td} "
+               f"TARG v({net}) VAL={hi if first == 'RISE' else lo} {first}=1 {td}",
+               f"meas tran s2_{si} TRIG v({net}) VAL={lo if second == 'RISE' else hi} {second}=1 {td} "
+               f"TARG v({net}) VAL={hi if second == 'RISE' else lo} {second}=1 {td}",
+               f"meas tran er_{si} INTEG i(vvp) FROM={t - s:.6g}n TO={t + WINDOW - s:.6g}n",
+               f"meas tran ef_{si} INTEG i(vvp) FROM={t + WINDOW - s:.6g}n TO={end - s:.6g}n",
+               f"meas tran qc_{si} INTEG i(vclk) FROM={t - s:.6g}n TO={t + WINDOW - s:.6g}n"]
+        keys += [f"{k}_{si}" for k in ("d1", "d2", "s1", "s2", "er", "ef", "qc")]
+        t = end + (SLEWS[si + 1] if si + 1 < len(SLEWS) else 0.0)
+    deck.step(p, f"tran {t} {T1 + 2 * WINDOW}", ms, keys)
+    return p["clp"], p["clpn"]
+
+
 def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
     deck = LoopDeck(corner, f"redly pulse generator characterisation of {spec.name}")
     deck.netlist(spec.name, netlist)
-    bits = test_circuit(deck, spec)
+    bits = seq_circuit(deck, spec)
     nom = nominal(spec)
     loads = loads_for(spec)
     plan = []
     for code in range(2 ** len(bits)):
         for out in ("P", "PN"):
-            for si, s in enumerate(SLEWS):
-                for li, c in enumerate(loads):
-                    clp, clpn = edge_step(deck, spec, code, out, s, c)
-                    plan.append((code, out, si, li, clp, clpn))
+            for li, c in enumerate(loads):
+                clp, clpn = edge_seq(deck, spec, code, out, c)
+                plan.append((code, out, li, clp, clpn))
     for st in logic.states(spec.inputs):
         p = {f"b{k}": float(st[b]) for k, b in enumerate(bits)}
         lvl = st["CLK"]
-        p.update(tc0=(0.1e-9 if lvl else 1e-6), tc1=2e-6, clp=nom["P"], clpn=nom["PN"])
-        deck.step(p, "tran 3", ["meas tran lk AVG i(vvp) FROM=2.5n TO=3n"], ["lk"])
+        # the operating point with CLK held at its level: the settled state (a
+        # transient's tail was still settling through the long-channel delay chain)
+        p.update({f"{x}{k}": 1e-6 * (2 * k + 1 + (x == "tf")) for k in range(len(SLEWS)) for x in ("tr", "tf")})
+        p.update({"ck0": float(lvl), "clp": nom["P"], "clpn": nom["PN"]})
+        deck.step(p, "op", ["let lk = i(vvp)"], ["lk"])
         plan.append(("leak", st))
     res = deck.run(Path(work) / corner.name / f"{spec.name}.sp")
     return collect(spec, plan, res, corner, loads)
@@ -128,19 +188,21 @@ def collect(spec, plan, res, corner, loads) -> dict:
             w, _ = logic.when(key[1])
             leak.append({"when": w, "value": leakage_nw(r["lk"], vdd)})
             continue
-        code, out, si, li, clp, clpn = key
+        code, out, li, clp, clpn = key
         t = tabs.setdefault((code, out), {k: [[0.0] * m for _ in range(n)] for k in
                                           ("cell_rise", "cell_fall", "rise_transition", "fall_transition")})
-        for table, v in tables_of(out, r).items():
-            t[table][si][li] = v
-        if li == 0 and out == "P":
-            e_r = -r["er"] * vdd - (clp + clpn) * vdd * vdd
-            e_f = -r["ef"] * vdd
-            cp = clk_power.setdefault(code, {"rise_power": [0.0] * n, "fall_power": [0.0] * n})
-            cp["rise_power"][si] = e_r * 1e12
-            cp["fall_power"][si] = e_f * 1e12
-            if 1 <= si <= 3:
-                caps.append(abs(r["qc"]) / vdd * 1e12)
+        for si in range(n):
+            rs = {k: r[f"{k}_{si}"] for k in ("d1", "d2", "s1", "s2", "er", "ef", "qc")}
+            for table, v in tables_of(out, rs).items():
+                t[table][si][li] = v
+            if li == 0 and out == "P":
+                e_r = -rs["er"] * vdd - (clp + clpn) * vdd * vdd
+                e_f = -rs["ef"] * vdd
+                cp = clk_power.setdefault(code, {"rise_power": [0.0] * n, "fall_power": [0.0] * n})
+                cp["rise_power"][si] = e_r * 1e12
+                cp["fall_power"][si] = e_f * 1e12
+                if 1 <= si <= 3:
+                    caps.append(abs(rs["qc"]) / vdd * 1e12)
     for (code, out), t in sorted(tabs.items()):
         side = {b: (code >> k) & 1 for k, b in enumerate(bits)}
         w, sdf = logic.when(side)
@@ -161,7 +223,7 @@ def function_check(spec, netlist: Path, model: Path, corner: C.Corner, work: Pat
     must agree on the number of P pulses (P high, PN low) after the rising
     edge and after the falling edge, and on P and PN between pulses.  The
     circuit's pulse must be full swing; its timing is the corner's own."""
-    from . import function as F
+    from . import function as F  # noqa
     from .. import kit
     vdd = corner.vdd
     bits = [p for p in spec.inputs if p.startswith("T")]

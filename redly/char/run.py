@@ -7,14 +7,9 @@ from pathlib import Path
 
 from .. import kit, template as T
 from .. import library as L
-from . import corners as C, nldm, pex
+from ..files import LIBDIR, liberty_path, write_text  # noqa: F401
+from . import corners as C, latch, nldm, pex, pulse
 
-ROOT = Path(__file__).resolve().parents[2]
-LIBDIR = ROOT / "lib"
-
-
-def liberty_path(corner: C.Corner, libdir: Path = LIBDIR) -> Path:
-    return Path(libdir) / f"{T.LIB}__{corner.name}.lib"
 
 
 def ours(out: Path, names=None) -> dict[str, Path]:
@@ -24,32 +19,60 @@ def ours(out: Path, names=None) -> dict[str, Path]:
     return pex.extract(gds, names or L.names(), Path(out) / "char" / "pex")
 
 
-def run(out: Path, corner_names=("tt", "ss", "ff"), libdir: Path = LIBDIR, jobs: int = 2,
+def characterize_cell(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
+    """One cell at one corner, in one ngspice session, by its kind's bench."""
+    bench = {"latch": latch, "pulse": pulse}.get(spec.kind, nldm)
+    return bench.characterize(spec, netlist, corner, Path(work))
+
+
+def cost(spec) -> int:
+    """A rough session length, so that the longest start first and the workers finish together."""
+    from .. import logic
+    return len(list(logic.arcs(spec))) + 40 * (spec.kind in ("latch", "pulse"))
+
+
+def run(out: Path, corner_names=("all",), libdir: Path = LIBDIR, jobs: int = 2,
         report: Path | None = None) -> list[Path]:
+    """Every cell at every corner: one ngspice session per cell and corner, `jobs`
+    at a time over all corners at once (longest first), each corner's Liberty
+    written as soon as its last cell is done.  Progress on stderr."""
+    from concurrent.futures import ThreadPoolExecutor, as_completed
     from ..views import liberty
     out = Path(out)
+    corners = C.expand(corner_names)
     t0 = time.time()
     print("[char] Magic parasitic extraction", file=sys.stderr, flush=True)
     nets = ours(out)
     t_pex = time.time() - t0
-    seconds = {}
     specs = [L.lookup(n) for n in L.names()]
     cells = [L.build(n) for n in L.names()]
+    todo = sorted(((c, s) for c in corners for s in specs), key=lambda cs: -cost(cs[1]))
+    print(f"[char] {len(specs)} cells x {len(corners)} corners = {len(todo)} sessions, {jobs} at a time",
+          file=sys.stderr, flush=True)
+    seconds = {c.name: {} for c in corners}
+    data = {c.name: {} for c in corners}
     written = []
-    for cn in corner_names:
-        corner = C.get(cn)
-        print(f"[char] {corner.name}: {len(specs)} cells, {jobs} ngspice sessions at a time",
-              file=sys.stderr, flush=True)
-        seconds[corner.name] = {}
-        data = nldm.characterize(specs, nets, corner, out / "char", jobs=jobs, seconds=seconds[corner.name])
-        nldm.save(data, out / "char" / f"{corner.name}.json")
-        path = liberty_path(corner, libdir)
-        from ..build import write_text
-        write_text(path, liberty.text(corner, cells, data))
-        written.append(path)
-        print(f"[char] wrote {path} ({time.time() - t0:.0f} s)", file=sys.stderr, flush=True)
+
+    def one(corner, spec):
+        t = time.time()
+        d = characterize_cell(spec, nets[spec.name], corner, out / "char")
+        return corner, spec, d, time.time() - t
+
+    with ThreadPoolExecutor(jobs) as ex:
+        futures = [ex.submit(one, c, s) for c, s in todo]
+        for k, f in enumerate(as_completed(futures), 1):
+            corner, spec, d, dt = f.result()
+            data[corner.name][spec.name] = d
+            seconds[corner.name][spec.name] = dt
+            print(f"[char] {k}/{len(todo)} {corner.name} {spec.name.split('__')[1]} ({dt:.1f} s); "
+                  f"{len(todo) - k} left, {time.time() - t0:.0f} s so far", file=sys.stderr, flush=True)
+            if len(data[corner.name]) == len(specs):
+                nldm.save(data[corner.name], out / "char" / f"{corner.name}.json")
+                path = liberty_path(corner, libdir)
+                write_text(path, liberty.text(corner, cells, data[corner.name]))
+                written.append(path)
+                print(f"[char] wrote {path}", file=sys.stderr, flush=True)
     if report:
-        from ..build import write_text
         write_text(report, timing_report(seconds, t_pex, time.time() - t0, jobs))
     return written
 

@@ -285,7 +285,7 @@ def metrics(d: list[float]) -> dict:
 def latch_mpw(corner: C.Corner, latch: str = LATCH) -> float:
     """The latch's min_pulse_width_high (ns) in our Liberty for the corner."""
     import re
-    from .run import liberty_path
+    from ..files import liberty_path
     path = liberty_path(corner)
     if not path.exists():
         raise FileNotFoundError(f"{path} is missing: the trim authority needs the latch's minimum "

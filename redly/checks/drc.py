@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import kit, template as T
-from ..build import publish
+from ..files import publish
 from . import arrays
 
 MAGIC_COUNT = r"""

@@ -6,7 +6,7 @@ import re
 from pathlib import Path
 
 from .. import kit, template as T
-from ..build import publish
+from ..files import publish
 
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 

@@ -9,7 +9,7 @@ import re
 from pathlib import Path
 
 from .. import kit
-from ..build import publish
+from ..files import publish
 
 # LEF layer -> (GDS layer holding the shapes, GDS layer of the label text)
 LAYERS = {"li1": ((67, 20), (67, 5)), "met1": ((68, 20), (68, 5)),

@@ -1,6 +1,6 @@
 """`make pnr`: the block redly_pipeline through OpenROAD-flow-scripts on our
 platform (flow/platform/redly_sc7), then the checks a tape-out would make on
-the routed result: OpenSTA at tt and ss with the pulsed latches timed against
+the routed result: OpenSTA at tt, ss and ff with the pulsed latches timed against
 their pulse, the router's DRC count, Magic drc(full) and the kit's KLayout
 deck on the merged GDS, and netgen LVS of the extracted merged layout against
 the routed netlist over our hand-written cell CDL."""
@@ -15,9 +15,9 @@ from collections import Counter
 from pathlib import Path
 
 from .. import kit, template as T
-from ..build import publish
+from ..files import publish
 from ..char import corners as C
-from ..char.run import liberty_path
+from ..files import liberty_path
 from . import drc, lvs
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -62,7 +62,7 @@ def sta(results: Path, work: Path) -> dict:
     the closing edge of P, with time borrowing)."""
     res = {}
     work.mkdir(parents=True, exist_ok=True)
-    for cn in ("tt", "ss"):
+    for cn in ("tt", "ss", "ff"):
         corner = C.get(cn)
         tcl = work / f"sta_{cn}.tcl"
         tcl.write_text(
@@ -136,7 +136,7 @@ def run(out: Path, report: Path | None = None) -> bool:
     t_flow = time.time() - t0
     info = metrics(results, work)
     m = info["metrics"]
-    _say("OpenSTA at tt and ss")
+    _say("OpenSTA at tt, ss and ff")
     timing = sta(results, work / "sta")
     n_route = router_drc(results, info["reports"])
     _say("Magic drc(full) and the kit's KLayout deck on the merged GDS")

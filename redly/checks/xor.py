@@ -8,7 +8,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import kit
-from ..build import publish
+from ..files import publish
 
 LAYERS = {"diff": (65, 20), "poly": (66, 20), "met1": (68, 20)}
 

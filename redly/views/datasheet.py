@@ -48,7 +48,7 @@ def text(cv, extra: str = "") -> str:
 
 
 def write(cv, d: Path, picture: bool = True, extra: str = ""):
-    from ..build import write_text
+    from ..files import write_text
     d = Path(d)
     write_text(d / f"{cv.name}.md", text(cv, extra))
     if picture:
@@ -60,7 +60,7 @@ def characterised() -> dict[str, str]:
     """Per cell, the datasheet's table of characterised figures from the
     committed Liberty files (tt and ss), or nothing before characterisation."""
     from ..char.corners import get
-    from ..char.run import liberty_path
+    from ..files import liberty_path
     from . import liberty
     sums = {}
     for c in ("tt", "ss"):

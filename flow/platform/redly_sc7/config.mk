@@ -12,6 +12,11 @@ export PDK_ROOT ?= /opt/pdk
 export TECH_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 export SC_LEF = $(REDLY_BUILD)/lib/redly_sc7.lef
 export LIB_FILES = $(REDLY_ROOT)/lib/redly_sc7__tt_025C_1v80.lib $(ADDITIONAL_LIBS)
+# the signoff corners: OpenROAD times and repairs at each (read_liberty.tcl defines them)
+export CORNERS ?= tt ss ff
+export TT_LIB_FILES = $(REDLY_ROOT)/lib/redly_sc7__tt_025C_1v80.lib $(ADDITIONAL_LIBS)
+export SS_LIB_FILES = $(REDLY_ROOT)/lib/redly_sc7__ss_100C_1v60.lib $(ADDITIONAL_LIBS)
+export FF_LIB_FILES = $(REDLY_ROOT)/lib/redly_sc7__ff_n40C_1v95.lib $(ADDITIONAL_LIBS)
 export GDS_FILES = $(REDLY_BUILD)/lib/redly_sc7.gds $(ADDITIONAL_GDS)
 export CDL_FILE = $(REDLY_BUILD)/lib/redly_sc7.cdl
 

@@ -24,13 +24,13 @@ LVS against a hand-written netlist, and written in every view.
 | `make pins` | every LEF pin rectangle on its drawn, labelled shape; SIZE equal to the boundary; `reports/pins.txt` |
 | `make xor` | KLayout XOR of diff, poly and met1 of every cell against every sky130_fd_sc_hd cell; none equal; `reports/xor.txt` |
 | `make regen` | full re-characterisation into `build/regen`; the committed `lib/*.lib` and LEF must equal it byte for byte |
-| `make pnr` | the block `redly_pipeline` through OpenROAD-flow-scripts on `flow/platform/redly_sc7`: OpenSTA at tt and ss, router DRC, Magic and KLayout DRC and netgen LVS of the merged GDS; `reports/pnr.md` |
+| `make pnr` | the block `redly_pipeline` through OpenROAD-flow-scripts on `flow/platform/redly_sc7`: OpenSTA at tt, ss and ff, router DRC, Magic and KLayout DRC and netgen LVS of the merged GDS; `reports/pnr.md` |
 | `make func` | ngspice on the extracted netlists against the Verilog models (Icarus), tt and ss; `reports/function.txt` |
 | `make sta` | OpenSTA reads every Liberty file without a warning and times a chain of cells; `reports/sta.txt` |
 | `make resim` | one arc per cell re-simulated against the committed tt Liberty (limit 10 %); `reports/resim.txt` |
-| `make verify` | the trim verification: every code of every trim cell, one ngspice session per corner (tt, ss, ff), and the trim authority (pulse width over the latch's minimum pulse width per code); `reports/verify.md` |
+| `make verify` | the trim verification: every code of every trim cell, one ngspice session per corner (tt, ss, ff, sf, fs and the -40 C / 100 C extremes of ss and ff), and the trim authority (pulse width over the latch's minimum pulse width per code); `reports/verify.md` |
 | `make mc` | mismatch Monte Carlo of the pulse width, 100 runs per code at tt and ss; `reports/mc.md` |
-| `make char` | characterisation: extraction, ngspice at tt, ss and ff, `lib/*.lib` and its time (`reports/char.md`), then `make compare` |
+| `make char` | characterisation: extraction, ngspice at every corner (the kit's sixteen, sf, fs), `lib/*.lib` and its time (`reports/char.md`), then `make compare` |
 | `make compare` | `reports/compare.md` and `compare_delay.png`: every cell beside its sky130_fd_sc_hd peer |
 | `make area` | `reports/area.md`: cell areas beside sky130_fd_sc_hd |
 | `make targets` | the figures not yet met: each measured from the report its row names (`targets.toml`), printed and rendered to `TARGETS.md`; a met figure moves to its Met section with the date |
@@ -187,14 +187,35 @@ edge and the results lie within 2 % of a run bounded to 5 ps steps.  The
 maximum step is 20 ps, or 1/300 of a long transient, whose quiet tail then
 costs no more than a short one.
 
-- Corners (kit model sections of `libs.tech/combined/sky130.lib.spice`):
-  `tt_025C_1v80`, `ss_100C_1v60`, `ff_n40C_1v95`; one Liberty file each,
-  `lib/redly_sc7__<corner>.lib` (committed).
+- Corners: the sixteen sky130_fd_sc_hd ships Liberty for (ff_100C_1v65 ...
+  tt_100C_1v80, read from the kit's `lib/` names) and the n/p skew corners
+  `sf_025C_1v80` and `fs_025C_1v80`, which no kit Liberty covers but the trim
+  and pulse cells depend on: eighteen files `lib/redly_sc7__<corner>.lib`
+  (committed), each from the kit model section of
+  `libs.tech/combined/sky130.lib.spice` the name gives, its temperature and
+  supply.  `redly char --corners tt ss_n40C_1v28 ...` (short or full names,
+  `kit`, `all`) characterises some.
+- Models: each bench reads the section it needs with every include followed
+  and only the devices our netlists use kept (`kit.spice_models`, written
+  into the run folder): the same model text, read in a tenth of a second
+  instead of three, which was most of a small cell's session.  The Liberty
+  files it gives are byte-identical to those from the whole library.
 - NLDM tables 5 x 5: input transition 0.01–1.5 ns (20–80 %), load
   0.0005–0.2 pF times the drive (pulse generators: 0.1–1.2 times the
-  ten-latch load they are sized for); delays 50–50 %.  Each point is one
-  transient of the cell with an ideal ramp and an ideal load, all points of a
-  cell in one ngspice session (`alterparam` + `reset`), two sessions at a time.
+  ten-latch load they are sized for); delays 50–50 %.  A table row (one arc,
+  one load) is one transient: the input pulses once per slew, one after the
+  other, each edge in a window long enough for the output to settle, with
+  the step bound of the shortest single-edge run; one ngspice session per
+  cell and corner (`alterparam` + `reset` between rows), `--jobs` at a time
+  over all corners at once, longest first, with progress on stderr.  The
+  one-arc re-simulation (`make resim`) holds the tables against a bench with
+  one edge per transient.  `redly agree OLD NEW` sets every number of two
+  Liberty files side by side, for a change of method.
+- Latch setup and hold: bisection in ngspice to about 1 ps; the first point
+  of a table searches the whole window, the next start within 64 ps of the
+  one before and fall back to the whole window if the answer is outside.
+- Time: `reports/char.md` (wall time, cores, core-seconds per cell-corner
+  by family), written by `make char`.
 - Pin capacitance from the input charge; internal energy per transition
   (supply energy less C·V² of the load on a rising output); leakage per
   input state with `when` (a supply current below ngspice's resolution,
