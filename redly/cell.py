@@ -20,6 +20,7 @@ class CellSpec:
     params: dict = field(default_factory=dict)
     alias: str = ""             # a damaged copy's own name (checks only)
     notes: str = ""             # the datasheet's word on why the cell is built as it is
+    clocks: tuple = ()          # inputs that are clocks (LEF USE CLOCK, Liberty clock : true)
 
     @property
     def name(self) -> str:

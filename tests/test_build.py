@@ -74,7 +74,7 @@ def test_every_signal_pin_in_the_lef_holds_a_grid_landing():
     seen = 0
     for macro, body in re.findall(r"^MACRO (\S+)\n(.*?)^END \1", text, re.M | re.S):
         for pin, pbody in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1", body, re.M | re.S):
-            if "USE SIGNAL" not in pbody:
+            if "USE SIGNAL" not in pbody and "USE CLOCK" not in pbody:
                 continue
             rects = [Rect(*map(float, r)) for r in
                      re.findall(r"RECT ([\d.-]+) ([\d.-]+) ([\d.-]+) ([\d.-]+)", pbody)]

@@ -86,3 +86,58 @@ def test_moved_lef_pin_caught_by_the_pin_check(tmp_path):
     probs = pins.check(bad, gds, [cell])[cell]
     print("moved pin:", probs)
     assert any(p.startswith("pin A:") for p in probs)
+
+
+def _built_lef():
+    from pathlib import Path
+    out = Path(__file__).resolve().parents[1] / "build" / "lib"
+    assert (out / "redly_sc7.gds").exists(), "needs the built library: make lib"
+    return out / "redly_sc7.lef", out / "redly_sc7.gds"
+
+
+def test_deleted_met1_obs_caught_by_the_pin_check(tmp_path):
+    """A copy of the built LEF whose plat_1 lost its met1 OBS (the internal
+    hops a router would then short) must be refused."""
+    import re
+    from redly.checks import pins
+    lef, gds = _built_lef()
+    cell = L.lookup("plat_1").name
+    assert pins.check(lef, gds, [cell]) == {cell: []}
+    text = lef.read_text()
+    start = text.index(f"MACRO {cell}\n")
+    obs = text.index("  OBS\n", start)
+    end = text.index("  END\n", obs)
+    body = text[obs:end]
+    m1 = body.index("    LAYER met1 ;\n")
+    assert re.search(r"RECT", body[m1:])
+    bad = tmp_path / "no_obs.lef"
+    bad.write_text(text[:obs] + body[:m1] + text[end:])
+    probs = pins.check(bad, gds, [cell])[cell]
+    print("deleted met1 OBS:", probs)
+    assert any(p.startswith("drawn met1 neither pin nor OBS") for p in probs)
+
+
+def test_off_grid_pin_caught_on_the_built_lef(tmp_path):
+    """The pin grid is checked on the LEF the build writes: inv_1's pin A cut
+    back 60 nm on the left loses its via landing and is refused."""
+    import re
+    from redly.checks import pins
+    from redly.draw import Rect, landing
+    lef, gds = _built_lef()
+    cell = L.lookup("inv_1").name
+    text = lef.read_text()
+    start = text.index(f"MACRO {cell}\n")
+    pin_a = text.index("PIN A", start)
+    end = text.index("END A", pin_a)
+    out, pos = [], pin_a
+    for m in re.compile(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;").finditer(text, pin_a, end):
+        l, b, r, t = (float(v) for v in m.groups())
+        if landing(Rect(l, b, r, t)):
+            out.append(text[pos:m.start()] + f"RECT {l + 0.06:.3f} {b:.3f} {r:.3f} {t:.3f} ;")
+            pos = m.end()
+    assert out, "inv_1 pin A has no landing to cut"
+    bad = tmp_path / "off_grid.lef"
+    bad.write_text(text[:pin_a] + "".join(out) + text[pos:])
+    probs = pins.check(bad, gds, [cell])[cell]
+    print("cut landing:", probs)
+    assert "pin A: no li1 landing on the pin grid" in probs

@@ -2,7 +2,9 @@
 macro of the library LEF, its SIZE is the cell's boundary in the GDS, and
 every PIN rectangle lies wholly on the drawn layer, on a shape that carries
 that pin's label and no other pin's; every label in the layout has its pin
-in the LEF."""
+in the LEF; the pins and the OBS together cover the drawn li1 and met1 and
+no more; every signal and clock pin states its antenna area and holds a
+landing on the pin grid."""
 from __future__ import annotations
 
 import re
@@ -18,28 +20,40 @@ BOUNDARY = (235, 4)
 
 
 def parse_lef(path: Path) -> dict:
-    """{macro: {"size": (w, h), "pins": {pin: [(layer, (l, b, r, t))]}}}, OBS left out."""
-    macros, cur, pin, layer = {}, None, None, None
+    """{macro: {"size": (w, h), "pins": {pin: [(layer, (l, b, r, t))]}, "use": {pin: USE},
+    "antenna": {pin: bool}, "obs": [(layer, (l, b, r, t))]}}."""
+    macros, cur, pin, layer, in_obs, pname = {}, None, None, None, False, None
     for raw in Path(path).read_text().splitlines():
         f = raw.split()
         if not f:
             continue
         if f[0] == "MACRO":
-            cur = macros.setdefault(f[1], {"size": None, "pins": {}})
+            cur = macros.setdefault(f[1], {"size": None, "pins": {}, "use": {}, "antenna": {}, "obs": []})
+            in_obs = False
         elif cur is None:
             continue
         elif f[0] == "SIZE":
             cur["size"] = (float(f[1]), float(f[3]))
         elif f[0] == "PIN":
+            pname = f[1]
             pin = cur["pins"].setdefault(f[1], [])
+            cur["antenna"][pname] = False
+        elif f[0] == "USE" and pin is not None:
+            cur["use"][pname] = f[1]
+        elif f[0] in ("ANTENNAGATEAREA", "ANTENNADIFFAREA") and pin is not None:
+            cur["antenna"][pname] = True
         elif f[0] == "OBS":
-            pin = None
+            pin, in_obs = None, True
         elif f[0] == "LAYER":
             layer = f[1]
         elif f[0] == "RECT" and pin is not None:
             pin.append((layer, tuple(float(v) for v in f[1:5])))
+        elif f[0] == "RECT" and in_obs:
+            cur["obs"].append((layer, tuple(float(v) for v in f[1:5])))
         elif f[0] == "END" and len(f) > 1 and cur is not None and f[1] in cur["pins"]:
             pin = None
+        elif f[0] == "END" and len(f) == 1 and in_obs:
+            in_obs = False
     return macros
 
 
@@ -97,7 +111,42 @@ def check(lef: Path, gds: Path, names: list[str] | None = None) -> dict[str, lis
             for s, _ in labs:
                 if s not in m["pins"]:
                     probs.append(f"label {s} on {lef_layer} has no LEF pin")
+        probs += _obs_and_pins(m, shapes, dbu)
     return out
+
+
+def _region(rects, layer, dbu):
+    import klayout.db as kdb
+    reg = kdb.Region()
+    for ly, (l, b, r, t) in rects:
+        if ly == layer:
+            reg.insert(kdb.Box(round(l / dbu), round(b / dbu), round(r / dbu), round(t / dbu)))
+    return reg.merged()
+
+
+def _obs_and_pins(m: dict, shapes: dict, dbu: float) -> list[str]:
+    """The router's view is complete and honest: drawn li1/met1 is pin or OBS,
+    OBS is drawn; signal and clock pins carry antenna data and a grid landing."""
+    from ..draw import Rect, landing
+    probs = []
+    for layer in ("li1", "met1"):
+        pins = _region([pr for rects in m["pins"].values() for pr in rects], layer, dbu)
+        obs = _region(m["obs"], layer, dbu)
+        bare = shapes[layer] - pins - obs
+        if not bare.is_empty():
+            b = bare.bbox()
+            probs.append(f"drawn {layer} neither pin nor OBS ({bare.count()} pieces, first near "
+                         f"{b.left * dbu:.3f} {b.bottom * dbu:.3f})")
+        if not (obs - shapes[layer]).is_empty():
+            probs.append(f"OBS on {layer} where nothing is drawn")
+    for pin, use in m["use"].items():
+        if use not in ("SIGNAL", "CLOCK"):
+            continue
+        if not m["antenna"].get(pin):
+            probs.append(f"pin {pin}: no ANTENNAGATEAREA or ANTENNADIFFAREA")
+        if not any(landing(Rect(*r)) for ly, r in m["pins"][pin] if ly == "li1"):
+            probs.append(f"pin {pin}: no li1 landing on the pin grid")
+    return probs
 
 
 def run(names: list[str], out: Path, report: Path | None = None, lef: Path | None = None,

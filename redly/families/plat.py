@@ -122,7 +122,7 @@ def draw(spec: CellSpec):
 
 def specs():
     for d in (1, 2):
-        yield CellSpec("plat", d, draw, function={"Q": "D"}, inputs=("D", "P", "PN"), outputs=("Q",),
+        yield CellSpec("plat", d, draw, function={"Q": "D"}, inputs=("D", "P", "PN"), outputs=("Q",), clocks=("P", "PN"),
                        kind="latch",
                        description=f"Pulsed latch (tri-state inverter with static keeper), drive {d}: "
                                    "transparent while P is high (PN its complement)",

@@ -114,7 +114,7 @@ NOTES = (
 def specs():
     for d, (lc, m, mn, wire, ul) in SIZES.items():
         yield CellSpec("pulsegen", d, draw, function={"P": "CLK", "PN": "~CLK"},
-                       inputs=("CLK", "T0", "T1"), outputs=("P", "PN"), kind="pulse",
+                       inputs=("CLK", "T0", "T1"), outputs=("P", "PN"), kind="pulse", clocks=("CLK",),
                        description=f"Pulse generator, 2-bit width trim T1..T0, drive {d}: sized for ten "
                                    f"pulsed latches plus {wire * 1e15:.0f} fF of wire on each of P and PN",
                        params=dict(lc=lc, fingers=m, fingers_pn=mn, wire=wire, unit_l=ul), notes=NOTES)

@@ -35,12 +35,15 @@ def macro(cv) -> str:
         p = cv.pins[name]
         out.append(f"  PIN {name}")
         if p.use == "SIGNAL":
-            if p.direction == "INPUT" and name in cv.gate_area:
+            # a trim pin carries the source and drain of its capacitor units, an
+            # output may drive gates of its own cell: each pin states what it has
+            if name in cv.gate_area:
                 out.append(f"    ANTENNAGATEAREA {cv.gate_area[name]:.4f} ;")
-            if p.direction == "OUTPUT" and name in cv.diff_area:
+            if name in cv.diff_area:
                 out.append(f"    ANTENNADIFFAREA {cv.diff_area[name]:.4f} ;")
         out.append(f"    DIRECTION {p.direction} ;")
-        out.append(f"    USE {p.use} ;")
+        # clock inputs of sequential cells as the kit marks them (dlxtp GATE, dfxtp CLK)
+        out.append(f"    USE {'CLOCK' if name in spec.clocks else p.use} ;")
         if name in ("VPWR", "VGND"):
             out.append("    SHAPE ABUTMENT ;")
         out.append("    PORT")
