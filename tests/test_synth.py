@@ -1,0 +1,45 @@
+"""Synthesis onto redly cells with the platform's own files: RTL latches map
+onto the pulsed latch through the LATCH_MAP_FILE, with PN the complement of
+P made by an inverter cell."""
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIB = ROOT / "lib" / "redly_sc7__tt_025C_1v80.lib"
+MAP = ROOT / "flow" / "platform" / "redly_sc7" / "cells_latch.v"
+RTL = ROOT / "tests" / "cases" / "synth" / "latches.v"
+
+
+def synth(tmp_path, latch_map: Path | None, expect_ok: bool = True) -> str:
+    out = tmp_path / "netlist.v"
+    steps = [f"read_liberty -lib {LIB}", f"read_verilog {RTL}", "synth -top latches"]
+    if latch_map:
+        steps.append(f"techmap -map {latch_map}")
+    steps += [f"dfflibmap -liberty {LIB}", "opt", f"abc -liberty {LIB}", "opt_clean -purge",
+              f"stat -liberty {LIB}", f"write_verilog -noattr {out}"]
+    p = subprocess.run(["yosys", "-q", "-p", "; ".join(steps)], cwd=tmp_path, capture_output=True, text=True,
+                       env={"PATH": "/usr/local/bin:/usr/bin:/bin", "TMPDIR": "/tmp", "TERM": "xterm"})
+    if not expect_ok:
+        assert p.returncode != 0
+        return p.stderr
+    assert p.returncode == 0, p.stderr[-2000:]
+    return out.read_text()
+
+
+def test_rtl_latches_map_onto_plat_with_an_inverted_pn(tmp_path):
+    net = synth(tmp_path, MAP)
+    plats = re.findall(r"redly_sc7__plat_1 \S+ \((.*?)\);", net, re.S)
+    assert len(plats) == 5
+    assert "$_DLATCH" not in net and "\\$_NOT_" not in net
+    invs = {m.group(2): m.group(1) for m in
+            re.finditer(r"redly_sc7__inv_\d+ \S+ \(\s*\.A\(([^)]+)\),\s*\.Y\(([^)]+)\)", net)}
+    for conns in plats:
+        c = dict(re.findall(r"\.(\w+)\(([^)]+)\)", conns))
+        # PN is an inverter's output whose input is P, or P is the inverted PN
+        assert invs.get(c["PN"].strip()) == c["P"].strip() or invs.get(c["P"].strip()) == c["PN"].strip(), c
+
+
+def test_without_the_map_dfflibmap_refuses_the_latches(tmp_path):
+    err = synth(tmp_path, None, expect_ok=False)
+    assert "D latches are not supported" in err

@@ -9,6 +9,15 @@ then everything stands under Unreleased.
 ## [Unreleased]
 
 ### Added
+- Liberty at every corner sky130_fd_sc_hd ships (sixteen, named as the kit's)
+  and at the skew corners sf_025C_1v80 and fs_025C_1v80; the trim verification
+  at tt, ss, ff, sf, fs and the -40 C / 100 C extremes of ss and ff; the ORFS
+  platform's corners tt, ss, ff and the block's STA at all three.
+- `redly agree OLD NEW`: every number of two Liberty files side by side.
+- LEF: antenna data on every signal pin (trim pins, generator outputs),
+  `USE CLOCK` on the clock inputs (pulsegen CLK, plat P and PN); the pin check
+  compares pins and OBS with the drawn li1/met1 and checks antenna data and
+  the pin grid on the built LEF.
 - The figures list: `targets.toml`, rendered to `TARGETS.md` by `make targets`
   from the reports (area, verify, compare, char); printed by every CI run;
   `make release` refuses while it holds a row.  `VERSION` and this file.
@@ -19,6 +28,18 @@ then everything stands under Unreleased.
   width over the latch's minimum pulse width per code).
 - `reports/area.md`: the pulsed pair and the latch per bit beside dfxtp_1 and
   dlxtp_1.
+
+### Changed
+- Characterisation: the kit's model section pruned to our devices (same
+  text, byte-identical results, 3 s less per session); the five slews of a
+  table row in one transient; latch setup/hold searches start near the point
+  before; one pool over every cell and corner, with progress.  Pulse
+  generator leakage from the operating point (the transient's tail was still
+  settling).
+- No import circles: `redly/files.py` holds the writers and `liberty_path`,
+  `DesignError` lives with the template numbers.
+
+### Earlier work (before this file)
 - The first release's cells: inv 1/2/4/8, buf 2/4, tiehi/tielo, tap_2,
   fill 1/2/4, decap 4/8, dlytrim1..3 in drives 1/2/4, pulsegen 2/4, plat 1/2,
   every view, Liberty at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 from
