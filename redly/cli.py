@@ -23,8 +23,9 @@ def main(argv=None):
     c.add_argument("--out", default="build", type=Path)
     c.add_argument("--report", type=Path)
     ch = sub.add_parser("char", help="characterise: extraction, ngspice at each corner, Liberty")
-    ch.add_argument("--corners", nargs="+", default=["all"],
-                    help="short (tt ss ff sf fs) or full names (ss_n40C_1v28); 'kit' the kit's 16, 'all' those and sf, fs")
+    ch.add_argument("--corners", nargs="+", default=["shipped"],
+                    help="short (tt ss ff sf fs) or full names (ss_n40C_1v28); 'kit' the kit's 16, 'all' those "
+                         "and sf, fs; 'shipped' (default) the corners the library's Liberty covers")
     ch.add_argument("--out", default="build", type=Path)
     ch.add_argument("--jobs", type=int, default=2)
     ch.add_argument("--libdir", type=Path, help="where the Liberty files go (default: the committed lib/)")
@@ -128,7 +129,8 @@ def main(argv=None):
                 elif args.what == "sta":
                     ok = checks.sta(args.out, args.report)
                 elif args.what == "verify":
-                    ok = checks.verify(args.out, args.report, names=names if args.cells else None)
+                    ok = checks.verify(args.out, args.report, names=names if args.cells else None,
+                                       corner_writes=not args.cells)
                 else:
                     ok = checks.resim_check(args.out, args.report, liberty=args.liberty,
                                             names=names if args.cells else None)

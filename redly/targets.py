@@ -99,6 +99,20 @@ def trim_authority(reports, lib, limit):
     return Measure(text, len(miss) <= limit)
 
 
+def latch_writes(reports, lib, limit):
+    text = _section(_report(reports, "verify.md", "make verify"), "## Latch writes at every kit corner",
+                    "reports/verify.md")
+    rows = [[c.strip() for c in l.strip().strip("|").split("|")] for l in text.splitlines()
+            if l.startswith("| plat")]
+    if not rows:
+        raise ReportError("reports/verify.md has no latch write rows: run `make verify`")
+    corners = {r[1] for r in rows}
+    fails = sorted({r[1] for r in rows if r[4] != "yes"})
+    text = (f"works at {len(corners) - len(fails)} of {len(corners)} kit corners; not at "
+            + ", ".join(fails)) if fails else f"works at all {len(corners)} kit corners"
+    return Measure(text, len(fails) <= limit and len(corners) >= len(kit_corners()))
+
+
 def pair_hold(reports, lib, limit):
     text = _section(_report(reports, "compare.md", "make compare"), "### tt_025C_1v80", "reports/compare.md")
     # until the pair report holds a row per code, code 0 is the narrowest pulse there is
@@ -127,7 +141,9 @@ def corners(reports, lib, limit):
         if line.startswith("|") and len(cells) > 1:
             verified.add(cells[1].split("_")[0])
     skew = [c for c in ("sf", "fs") if c not in verified]
-    text = f"{len(ours)} of {len(kit)} kit corners" + (f"; {', '.join(skew)} not verified" if skew else "")
+    missing = [c for c in kit if c not in ours]
+    text = f"{len(ours)} of {len(kit)} kit corners" + (f" (none at {', '.join(missing)})" if missing else "") + \
+        (f"; {', '.join(skew)} not verified" if skew else "")
     return Measure(text, len(kit) - len(ours) + len(skew) <= limit)
 
 
@@ -147,7 +163,8 @@ def char_time(reports, lib, limit):
     return Measure(f"{mins:.1f} min for {n_corners} corners", mins <= limit and n_corners >= total)
 
 
-READERS = {f.__name__: f for f in (pair_area, latch_area, trim_authority, pair_hold, tie_area, corners, char_time)}
+READERS = {f.__name__: f for f in (pair_area, latch_area, trim_authority, latch_writes, pair_hold, tie_area,
+                                   corners, char_time)}
 
 
 def load(path: Path = DATA) -> list[dict]:

@@ -31,6 +31,33 @@ def test_halved_delay_is_caught(tmp_path):
     assert errs["cell_fall"] < resim.TOLERANCE
 
 
+def test_exchanged_code_arcs_are_caught(tmp_path):
+    """A copy of the tt Liberty with the when/sdf_cond of codes 1 and 2 of
+    dlytrim2_1 exchanged: every delay is a real one, only misfiled; the
+    per-code checks must refuse it (monotonic tables, every code re-simulated)."""
+    cell = L.lookup("dlytrim2_1").name
+    text = TT.read_text()
+    i = text.index(f"cell ({cell})")
+    j = text.index("  cell (", i + 10)
+    body = text[i:j]
+    swaps = (('when : "T0&!T1";', 'when : "@1";'), ('when : "!T0&T1";', 'when : "T0&!T1";'),
+             ('when : "@1";', 'when : "!T0&T1";'),
+             ("sdf_cond : \"T0==1'b1 && T1==1'b0\";", 'sdf_cond : "@1";'),
+             ("sdf_cond : \"T0==1'b0 && T1==1'b1\";", "sdf_cond : \"T0==1'b1 && T1==1'b0\";"),
+             ('sdf_cond : "@1";', "sdf_cond : \"T0==1'b0 && T1==1'b1\";"))
+    for a, b in swaps:
+        assert a in body, a
+        body = body.replace(a, b)
+    bad = tmp_path / "swapped.lib"
+    bad.write_text(text[:i] + body + text[j:])
+    assert resim.monotonic(TT, [cell]) == []
+    probs = resim.monotonic(bad, [cell])
+    print("swapped codes:", probs[:3])
+    assert probs
+    assert not checks.resim_check(OUT, liberty=bad, names=[cell])
+    assert checks.resim_check(OUT, liberty=TT, names=[cell])
+
+
 def test_function_check_fails_against_the_wrong_model(tmp_path):
     inv, buf = L.lookup("inv_1"), L.lookup("buf_2")
     nets = run.ours(OUT, [inv.name])

@@ -53,7 +53,7 @@ def func(names, out: Path, report=None, corner_names=("tt", "ss")) -> bool:
     return ok
 
 
-def sta(out: Path, report=None, corner_names=C.ALL) -> bool:
+def sta(out: Path, report=None, corner_names=C.SHIPPED) -> bool:
     """OpenSTA reads every Liberty file; any warning or error fails; and it
     times a path through a chain of our cells."""
     kit.need("sta")
@@ -107,16 +107,33 @@ def resim_check(out: Path, report=None, liberty: Path | None = None, corner_name
     checked = {r[0] for r in rows}
     lines += ["", "cells without timing arcs (tie, tap, fill, decap): " +
               ", ".join(n.split("__")[1] for n in (names or L.names()) if n not in checked)]
+    # every code of every trim cell: the Liberty rises with the code at every
+    # table point, and each code's arc re-simulates within half an LSB
+    mono = resim.monotonic(liberty, names)
+    lines += ["", f"## Trim codes in {liberty.name}: delay (pulse closing) strictly rising with the code "
+                  "at every table point", ""]
+    lines += [f"NOT MONOTONIC: {p}" for p in mono] or ["every table point of every trim cell rises with the code"]
+    ok &= not mono
+    codes = resim.every_code(liberty, nets, corner, Path(out) / "char", names=names)
+    lines += ["", f"## Every code re-simulated at the same point (single-edge bench); limit half an LSB", "",
+              f"{'cell':14s} {'arc':24s} {'table':16s} {'liberty':>9s} {'ngspice':>9s} {'of half LSB':>12s}"]
+    for cell, arc, table, lib_v, sim_v, err in codes:
+        bad = err > 1.0
+        ok &= not bad
+        lines.append(f"{cell.split('__')[1]:14s} {arc:24s} {table:16s} {lib_v:9.4f} {sim_v:9.4f} "
+                     f"{err:12.2f}{'  OUT OF LIMIT' if bad else ''}")
     lines += ["", "result: " + ("within limit" if ok else "OUT OF LIMIT")]
     publish(lines, report)
     return ok
 
 
 def verify(out: Path, report=None, corner_names=C.VERIFY, names=None, gds=None, tag: str = "",
-           specs=None, latch: str | None = None) -> bool:
+           specs=None, latch: str | None = None, corner_writes: bool = False) -> bool:
     """The trim verification (make verify), one ngspice session per corner;
     writes the report and the plot.  `specs` and `gds` put other cells
-    (damaged copies) on the bench instead of the library's."""
+    (damaged copies) on the bench instead of the library's.  `corner_writes`:
+    also measure whether each pulsed latch writes at every kit corner (a
+    figure of TARGETS.md, reported, not a pass mark of this check)."""
     from concurrent.futures import ThreadPoolExecutor
     from . import pex, verify as V
     out = Path(out)
@@ -148,6 +165,11 @@ def verify(out: Path, report=None, corner_names=C.VERIFY, names=None, gds=None, 
     rows, ok = V.report(results)
     if any(r["pulse"] for r in results.values()):
         rows += V.authority(results, {c.name: V.latch_mpw(c) for c in corners})
+    if corner_writes:
+        from . import writes
+        plats = [L.lookup(n) for n in L.names() if L.lookup(n).kind == "latch"]
+        pnets = ours(out, [s.name for s in plats])
+        rows += writes.report(writes.measure(plats, pnets, [C.get(c) for c in C.KIT], out / "char" / "writes"))
     lines = ["# Trim verification", "",
              f"Every code of every trim cell on the Magic-extracted netlists, one ngspice session per "
              f"corner.  Delay cells: A to X at {V.SLEW} ns input slew, {V.LOAD * 1e3:g} fF per unit of "

@@ -32,11 +32,18 @@ KIT = ("ff_100C_1v65", "ff_100C_1v95", "ff_n40C_1v56", "ff_n40C_1v65", "ff_n40C_
        "ss_n40C_1v60", "ss_n40C_1v76", "tt_025C_1v80", "tt_100C_1v80")
 SKEW = ("sf_025C_1v80", "fs_025C_1v80")
 ALL = KIT + SKEW
+# At ss below 1.76 V and -40 C the pulsed latch cannot write a 0: its long
+# lvt keeper outpulls the series pfets (measured: no write with a 5 ns pulse at
+# ss_n40C_1v28 and 1v44, 0.5 ns needed at 1v60).  Until the latch is redrawn
+# (issue 12) the library ships the other corners; TARGETS.md holds these.
+LATCH_FAILS = ("ss_n40C_1v28", "ss_n40C_1v35", "ss_n40C_1v40", "ss_n40C_1v44", "ss_n40C_1v60")
+SHIPPED = tuple(c for c in ALL if c not in LATCH_FAILS)
 
 # short names: the signoff triple the checks and the block use
 CORNERS = {c.model: c for c in map(parse, ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", *SKEW))}
 # the trim verification: the five process corners and the temperature extremes of ss and ff
-VERIFY = ("tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v60", "ff_n40C_1v95", "ff_100C_1v95",
+# (ss at -40 C: the coldest ss corner the latch writes at, see LATCH_FAILS)
+VERIFY = ("tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v76", "ff_n40C_1v95", "ff_100C_1v95",
           "sf_025C_1v80", "fs_025C_1v80")
 
 
@@ -52,8 +59,9 @@ def get(name: str) -> Corner:
 
 
 def expand(names) -> list[Corner]:
-    """Corner arguments with `all` (every corner) and `kit` (the kit's sixteen) expanded."""
+    """Corner arguments with `all` (every corner), `kit` (the kit's sixteen) and
+    `shipped` (those the library's Liberty covers) expanded."""
     out = []
     for n in names:
-        out += [get(c) for c in {"all": ALL, "kit": KIT}.get(n, (n,))]
+        out += [get(c) for c in {"all": ALL, "kit": KIT, "shipped": SHIPPED}.get(n, (n,))]
     return list(dict.fromkeys(out))

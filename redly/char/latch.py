@@ -210,21 +210,26 @@ def constraint_step(deck: LoopDeck, kind: str, edge: str, sd: float, sp: float, 
     deck.step({}, "none", lines, ["res"])
 
 
-def width_step(deck: LoopDeck, edge: str, sp: float, load: float):
-    """Bisect the narrowest P pulse (50 % to 50 %) that writes !stored."""
+def width_step(deck: LoopDeck, edge: str, sp: float, load: float, store: float = 0.4, hi: float = 0.6):
+    """Bisect the narrowest P pulse (50 % to 50 %) that writes !stored, in
+    (0, hi] ns; a first pulse `store` ns wide writes the stored value."""
     vdd = deck.vdd
     v = 1 if edge == "rise" else 0
-    t_open = 1.2
+    t_open = 0.8 + store
+    t_end = t_open + hi + 1.4
     base = {"sp": sp * 1e-9, "sd": 0.05e-9, "cl": load * 1e-12, "d0": float(1 - v),
-            "tp0": 0.2e-9, "tp1": 0.6e-9, "tp2": t_open * 1e-9, **_far(2 * NP, "tp", 4),
-            "td0": 0.9e-9, **_far(ND, "td", 1)}
+            "tp0": 0.2e-9, "tp1": (0.2 + store) * 1e-9, "tp2": t_open * 1e-9, **_far(2 * NP, "tp", 4),
+            "td0": (0.5 + store) * 1e-9, **_far(ND, "td", 1)}
     ok = f"qe > {CAPTURE * vdd}" if v else f"qe < {(1 - CAPTURE) * vdd}"
-    lines = ["let lo = 0.005", "let hi = 0.6", "let k = 0", f"while k < {BISECT}",
+    # the first pulse must have stored !v, or a pulse that "writes" v proves nothing
+    stored = f"qs < {(1 - CAPTURE) * vdd}" if v else f"qs > {CAPTURE * vdd}"
+    lines = ["let lo = 0.005", f"let hi = {hi}", "let k = 0", f"while k < {BISECT}",
              "let mid = (lo + hi) / 2", f"let tt = ({t_open} + mid) * 1e-9", "alterparam tp3 = $&tt"]
     lines += [f"alterparam {k} = {val:.6g}" for k, val in base.items()]
-    lines += ["reset", "tran 10p 3.2n 0 20p", "meas tran qe FIND v(q) AT=3.15n",
-              f"if {ok}", "let hi = mid", "else", "let lo = mid", "end", "destroy all", "let k = k + 1", "end",
-              "let res = hi"]
+    lines += ["reset", f"tran 10p {t_end:.4g}n 0 20p", f"meas tran qe FIND v(q) AT={t_end - 0.05:.4g}n",
+              f"meas tran qs FIND v(q) AT={t_open - 0.05:.4g}n",
+              f"if {stored}", f"if {ok}", "let hi = mid", "else", "let lo = mid", "end", "else", "let lo = mid", "end",
+              "destroy all", "let k = k + 1", "end", "let res = hi"]
     deck.step({}, "none", lines, ["res"])
 
 

@@ -2,6 +2,7 @@
 entry: the committed Liberty must still be what the cells do."""
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -113,3 +114,98 @@ def halve(liberty: Path, out: Path, cell: str, table: str = "cell_rise") -> Path
     tab["values"] = [EscapedString(", ".join(f"{v:.6g}" for v in row)) for row in vals]
     Path(out).write_text(str(lib))
     return Path(out)
+
+
+# --- every code of a trim cell ---------------------------------------------------------
+def code_of(when: str) -> int:
+    """The trim code a `when` names (T0&!T1 -> 1); other inputs ignored."""
+    return sum(1 << int(t[1:]) for t in when.replace(" ", "").split("&") if re.fullmatch(r"T\d+", t))
+
+
+def _trim_tables(spec, g) -> dict:
+    """{(out, table): {code: timing group}} of a trim cell's per-code arcs, for the
+    tables that carry the trim: both edges of a delay cell, the closing edge of
+    a pulse (P falls, PN rises)."""
+    tables = {"dlytrim": (("X", "cell_rise"), ("X", "cell_fall")),
+              "pulsegen": (("P", "cell_fall"), ("PN", "cell_rise"))}
+    fam = next((f for f in tables if spec.family.startswith(f)), None)
+    out = {}
+    if fam is None:
+        return out
+    for pin in g.get_groups("pin"):
+        for t in pin.get_groups("timing"):
+            if not t["when"]:
+                continue
+            for o, table in tables[fam]:
+                if pin.args[0] == o and t.get_groups(table):
+                    out.setdefault((o, table), {})[code_of(t["when"].value)] = t
+    return out
+
+
+def monotonic(liberty: Path, names=None) -> list[str]:
+    """Problems: a trim cell whose delay (or pulse closing time) does not rise
+    strictly with the code at some table point."""
+    lib = read(liberty)
+    probs = []
+    for g in lib.get_groups("cell"):
+        n = g.args[0]
+        if names and n not in names or n not in L.SPECS:
+            continue
+        for (o, table), by_code in _trim_tables(L.lookup(n), g).items():
+            codes = sorted(by_code)
+            vals = [by_code[c].get_groups(table)[0].get_array("values") for c in codes]
+            for i in range(len(vals[0])):
+                for j in range(len(vals[0][i])):
+                    seq = [float(v[i][j]) for v in vals]
+                    if any(b <= a for a, b in zip(seq, seq[1:])):
+                        probs.append(f"{n.split('__')[1]} {o} {table}[{i}][{j}] by code: "
+                                     + " / ".join(f"{x:.4f}" for x in seq))
+    return probs
+
+
+def every_code(liberty: Path, nets: dict, corner: C.Corner, work: Path, names=None) -> list[tuple]:
+    """Each code of each trim cell re-simulated at POINT on the single-edge
+    bench: rows (cell, arc, table, liberty, simulated, error / half an LSB)."""
+    from . import pulse
+    lib = read(liberty)
+    rows = []
+    for g in lib.get_groups("cell"):
+        n = g.args[0]
+        if names and n not in names or n not in L.SPECS:
+            continue
+        spec = L.lookup(n)
+        tabs = _trim_tables(spec, g)
+        if not tabs:
+            continue
+        si, li = POINT
+        deck = LoopDeck(corner, f"redly every-code re-simulation of {n}")
+        deck.netlist(n, nets[n])
+        bits = [p for p in spec.inputs if p.startswith("T")]
+        codes = sorted(next(iter(tabs.values())))
+        any_t = next(iter(next(iter(tabs.values())).values()))
+        s, c = _index(any_t, 1)[si], _index(any_t, 2)[li]
+        if spec.family.startswith("pulsegen"):
+            pulse.test_circuit(deck, spec)
+            for code in codes:
+                pulse.edge_step(deck, spec, code, "P", s, c)
+        else:
+            nldm.test_circuit(deck, n, spec)
+            arc = next(a for a in logic.arcs(spec) if a[0] == "A")
+            for code in codes:
+                side = {b: (code >> k) & 1 for k, b in enumerate(bits)}
+                nldm.edge_step(deck, spec, "A", arc[1], arc[2], side, s, c,
+                               nldm.settle_ns(s, c, spec.drive, corner.vdd))
+        res = deck.run(Path(work) / "resim" / corner.name / f"codes_{n}.sp")
+        for (o, table), by_code in tabs.items():
+            seq = [float(by_code[k].get_groups(table)[0].get_array("values")[si][li]) for k in codes]
+            half = (seq[-1] - seq[0]) / (len(seq) - 1) / 2
+            for k, r in zip(codes, res):
+                if spec.family.startswith("pulsegen"):
+                    got = pulse.tables_of("P", r)["cell_fall"] if o == "P" else None
+                    if got is None:
+                        continue
+                else:
+                    got = (r["d1"] if table == "cell_rise" else r["d2"]) * 1e9
+                rows.append((n, f"A->{o} code {k}" if o == "X" else f"CLK->{o} code {k}", table, seq[k],
+                             got, abs(got - seq[k]) / half if half > 0 else float("inf")))
+    return rows

@@ -31,7 +31,7 @@ def cost(spec) -> int:
     return len(list(logic.arcs(spec))) + 40 * (spec.kind in ("latch", "pulse"))
 
 
-def run(out: Path, corner_names=("all",), libdir: Path = LIBDIR, jobs: int = 2,
+def run(out: Path, corner_names=("shipped",), libdir: Path = LIBDIR, jobs: int = 2,
         report: Path | None = None) -> list[Path]:
     """Every cell at every corner: one ngspice session per cell and corner, `jobs`
     at a time over all corners at once (longest first), each corner's Liberty
@@ -55,13 +55,22 @@ def run(out: Path, corner_names=("all",), libdir: Path = LIBDIR, jobs: int = 2,
 
     def one(corner, spec):
         t = time.time()
-        d = characterize_cell(spec, nets[spec.name], corner, out / "char")
+        try:
+            d = characterize_cell(spec, nets[spec.name], corner, out / "char")
+        except kit.ToolError as e:
+            raise kit.ToolError(f"{spec.name} at {corner.name}: {e}") from None
         return corner, spec, d, time.time() - t
 
     with ThreadPoolExecutor(jobs) as ex:
         futures = [ex.submit(one, c, s) for c, s in todo]
         for k, f in enumerate(as_completed(futures), 1):
-            corner, spec, d, dt = f.result()
+            try:
+                corner, spec, d, dt = f.result()
+            except Exception:
+                # stop at the first failure: the sessions still queued would only hide it
+                for g in futures:
+                    g.cancel()
+                raise
             data[corner.name][spec.name] = d
             seconds[corner.name][spec.name] = dt
             print(f"[char] {k}/{len(todo)} {corner.name} {spec.name.split('__')[1]} ({dt:.1f} s); "

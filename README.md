@@ -20,17 +20,17 @@ LVS against a hand-written netlist, and written in every view.
 | `make drc` | Magic `drc(full)` and KLayout `sky130A_mr.drc` on every cell between two taps and on the abutment array; writes `reports/drc.txt` |
 | `make lvs` | Magic extraction + netgen against `tests/cases/*.cdl`; writes `reports/lvs.txt` |
 | `make unit` | pytest: refusal of bad requests, byte stability, committed LEF, pin grid |
-| `make damage` | damaged copies, each caught by its check: li1 spacing cut (both DRC decks), removed contact, swapped inputs and cut inner node (LVS), swapped inputs (function), moved LEF pin (pin check), halved Liberty delay (re-simulation), swapped trim bits (monotonicity), cut keeper (hold window), a kit cell's shapes (XOR) |
+| `make damage` | damaged copies, each caught by its check: li1 spacing cut (both DRC decks), removed contact, swapped inputs and cut inner node (LVS), swapped inputs (function), moved LEF pin, deleted met1 OBS, cut pin landing (pin check), halved Liberty delay and exchanged trim-code arcs (re-simulation), swapped trim bits (monotonicity), cut keeper (hold window), a kit cell's shapes (XOR) |
 | `make pins` | every LEF pin rectangle on its drawn, labelled shape; SIZE equal to the boundary; `reports/pins.txt` |
 | `make xor` | KLayout XOR of diff, poly and met1 of every cell against every sky130_fd_sc_hd cell; none equal; `reports/xor.txt` |
 | `make regen` | full re-characterisation into `build/regen`; the committed `lib/*.lib` and LEF must equal it byte for byte |
 | `make pnr` | the block `redly_pipeline` through OpenROAD-flow-scripts on `flow/platform/redly_sc7`: OpenSTA at tt, ss and ff, router DRC, Magic and KLayout DRC and netgen LVS of the merged GDS; `reports/pnr.md` |
 | `make func` | ngspice on the extracted netlists against the Verilog models (Icarus), tt and ss; `reports/function.txt` |
 | `make sta` | OpenSTA reads every Liberty file without a warning and times a chain of cells; `reports/sta.txt` |
-| `make resim` | one arc per cell re-simulated against the committed tt Liberty (limit 10 %); `reports/resim.txt` |
+| `make resim` | one arc per cell re-simulated against the committed tt Liberty (limit 10 %); every code of every trim cell re-simulated within half an LSB, and its Liberty delays rising strictly with the code at every table point; `reports/resim.txt` |
 | `make verify` | the trim verification: every code of every trim cell, one ngspice session per corner (tt, ss, ff, sf, fs and the -40 C / 100 C extremes of ss and ff), and the trim authority (pulse width over the latch's minimum pulse width per code); `reports/verify.md` |
 | `make mc` | mismatch Monte Carlo of the pulse width, 100 runs per code at tt and ss; `reports/mc.md` |
-| `make char` | characterisation: extraction, ngspice at every corner (the kit's sixteen, sf, fs), `lib/*.lib` and its time (`reports/char.md`), then `make compare` |
+| `make char` | characterisation: extraction, ngspice at every shipped corner (the kit's corners at which every cell works, sf, fs), `lib/*.lib` and its time (`reports/char.md`), then `make compare` |
 | `make compare` | `reports/compare.md` and `compare_delay.png`: every cell beside its sky130_fd_sc_hd peer |
 | `make area` | `reports/area.md`: cell areas beside sky130_fd_sc_hd |
 | `make targets` | the figures not yet met: each measured from the report its row names (`targets.toml`), printed and rendered to `TARGETS.md`; a met figure moves to its Met section with the date |
@@ -187,14 +187,18 @@ edge and the results lie within 2 % of a run bounded to 5 ps steps.  The
 maximum step is 20 ps, or 1/300 of a long transient, whose quiet tail then
 costs no more than a short one.
 
-- Corners: the sixteen sky130_fd_sc_hd ships Liberty for (ff_100C_1v65 ...
-  tt_100C_1v80, read from the kit's `lib/` names) and the n/p skew corners
-  `sf_025C_1v80` and `fs_025C_1v80`, which no kit Liberty covers but the trim
-  and pulse cells depend on: eighteen files `lib/redly_sc7__<corner>.lib`
-  (committed), each from the kit model section of
+- Corners: those of the sixteen sky130_fd_sc_hd ships Liberty for (ff_100C_1v65
+  ... tt_100C_1v80, named as the kit's) at which every cell works, and the n/p
+  skew corners `sf_025C_1v80` and `fs_025C_1v80`, which no kit Liberty covers
+  but the trim and pulse cells depend on: one file each,
+  `lib/redly_sc7__<corner>.lib` (committed), from the kit model section of
   `libs.tech/combined/sky130.lib.spice` the name gives, its temperature and
-  supply.  `redly char --corners tt ss_n40C_1v28 ...` (short or full names,
-  `kit`, `all`) characterises some.
+  supply.  Not shipped: ss at -40 C below 1.76 V (ss_n40C_1v28 ... 1v60),
+  where plat_1 cannot write a 0 (its long lvt keeper outpulls the series
+  pfets: no write with a 5 ns pulse at 1.28 and 1.44 V); they stand in
+  `TARGETS.md` until the latch is redrawn.  `redly char --corners tt
+  ss_n40C_1v76 ...` (short or full names, `kit`, `all`, `shipped`)
+  characterises some.
 - Models: each bench reads the section it needs with every include followed
   and only the devices our netlists use kept (`kit.spice_models`, written
   into the run folder): the same model text, read in a tenth of a second
