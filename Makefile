@@ -5,7 +5,7 @@ PY     := $(VENV)/bin/python
 REDLY  := $(VENV)/bin/redly
 OUT    ?= build
 
-.PHONY: all lib test drc lvs func sta resim verify char compare mc pnr xor pins unit damage regen area targets release update clean
+.PHONY: all lib test drc lvs func sta resim verify char compare mc pnr xor pins unit damage regen area targets release liberty update clean
 
 all: lib
 
@@ -58,6 +58,10 @@ verify: lib
 char: lib
 	$(REDLY) char --out $(OUT) --report reports/char.md
 	$(REDLY) compare --out $(OUT) > /dev/null
+
+# the Liberty files again from the data make char saved, after a change of the writer alone
+liberty: $(VENV)/.installed
+	$(REDLY) char --out $(OUT) --rewrite
 
 # mismatch Monte Carlo of the pulse width (100 runs per code, tt and ss)
 mc: lib

@@ -30,6 +30,8 @@ def main(argv=None):
     ch.add_argument("--jobs", type=int, default=2)
     ch.add_argument("--libdir", type=Path, help="where the Liberty files go (default: the committed lib/)")
     ch.add_argument("--report", type=Path, help="where the time report goes")
+    ch.add_argument("--rewrite", action="store_true",
+                    help="write the Liberty files again from the saved data, without simulating")
     cp = sub.add_parser("compare", help="our cells beside sky130_fd_sc_hd on one bench")
     cp.add_argument("--corners", nargs="+", default=["tt", "ss"])
     cp.add_argument("--out", default="build", type=Path)
@@ -74,7 +76,11 @@ def main(argv=None):
             except ValueError as e:
                 raise DesignError(str(e)) from None
             kw = {"libdir": args.libdir} if args.libdir else {}
-            char_run.run(args.out, args.corners, jobs=args.jobs, report=args.report, **kw)
+            if args.rewrite:
+                for p in char_run.rewrite(args.out, args.corners, **kw):
+                    print(f"[char] rewrote {p}", file=sys.stderr)
+            else:
+                char_run.run(args.out, args.corners, jobs=args.jobs, report=args.report, **kw)
         elif args.cmd == "mc":
             from .char import mc as mc_
             sys.exit(0 if mc_.run(args.out, args.report, runs=args.runs) else 1)

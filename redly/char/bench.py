@@ -14,7 +14,12 @@ NUM = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 # default): an output into a few fF moves less charge than that, so its edge was
 # taken in 20 ps steps and a 22 ps transition read as 30 ps.  At 1e-18 C the
 # step control follows those edges (measured within 2 % of a 5 ps step bound).
-OPTIONS = ".option method=gear chgtol=1e-18"
+# KLU factors the matrix of an extracted cell (hundreds of RC nodes) in about
+# two thirds of Sparse's time; bypass skips re-evaluating a device whose
+# terminal voltages have not moved.  Together a fifth less time for the trim
+# and pulse cells, and the tables as close to a run bounded to 2 ps steps as
+# without them (reports/char.md).
+OPTIONS = ".option method=gear chgtol=1e-18 klu bypass=1"
 
 
 # ngspice's absolute current tolerance (abstol, its default): a supply current
@@ -32,7 +37,11 @@ def leakage_nw(supply_current_a: float, vdd: float) -> float:
 def max_step_ps(tstop_ns: float) -> float:
     """The longest step of a transient: 20 ps, or 1/300 of a long run, whose
     quiet tail then costs no more than a short one (step control still
-    shortens the steps through every edge)."""
+    shortens the steps through every edge).  The bound is an accuracy
+    device too: a slow output edge is taken in steps as long as the bound
+    allows, and its 20/80 % crossings are interpolated between them; at
+    100 ps an inverter's 0.5 ns transitions read up to 27 ps off a run
+    bounded to 2 ps, at 20 ps within 4 ps."""
     return max(20.0, tstop_ns * 1e3 / 300)
 
 

@@ -20,7 +20,7 @@ from pathlib import Path
 from .. import kit, library as L, template as T
 from ..reports import hd_sizes
 from . import corners as C
-from .bench import LoopDeck, pwl_source
+from .bench import LoopDeck, max_step_ps, pwl_source
 
 HD = "sky130_fd_sc_hd__"
 PG, LT = f"{T.LIB}__pulsegen_2", f"{T.LIB}__plat_1"
@@ -107,7 +107,7 @@ def run_corner(corner: C.Corner, nets: dict, work: Path) -> dict:
                          "let mid = (lo + hi) / 2", f"let tt = ({t_ref} {sign} mid) * 1e-9", "alterparam td0 = $&tt"]
                 lines += [f"alterparam {k} = {val:.6g}" for k, val in {**pre, **edges("td", [], K), "d0": float(1 - v)}.items()
                           if k != "td0"]
-                lines += ["reset", "tran 10p 5.5n 0 20p", f"meas tran qend FIND v({q}) AT=5.4n",
+                lines += ["reset", f"tran 10p 5.5n 0 {max_step_ps(5.5):.3g}p", f"meas tran qend FIND v({q}) AT=5.4n",
                           f"if {ok}", "let hi = mid", "else", "let lo = mid", "end", "destroy all",
                           "let k = k + 1", "end", f"let s_{q}_{what}_{v} = hi"]
                 d.step({}, "none", lines, [f"s_{q}_{what}_{v}"])

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from .. import logic
 from . import corners as C
-from .bench import LoopDeck, leakage_nw, pwl_source
+from .bench import LoopDeck, leakage_nw, max_step_ps, pwl_source
 from .nldm import SLEWS, LOADS_X1, settle_ns
 
 # P: up to three pulses (a0..a2 open, b0..b2 close), D: up to three changes (c0..c2)
@@ -91,7 +91,7 @@ def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
         for edge in ("rise", "fall"):
             for di, sd in enumerate(CONSTRAINT_SLEWS):
                 for pi, sp in enumerate(CONSTRAINT_SLEWS):
-                    constraint_step(deck, kind, edge, sd, sp, loads[2], first=(di, pi) == (0, 0))
+                    constraint_step(deck, kind, edge, sd, sp, loads[2], di, pi)
                     plan.append(("con", kind, edge, di, pi))
     # 4. minimum pulse width: the narrowest pulse that writes a new value, both ways
     for edge in ("rise", "fall"):
@@ -152,20 +152,43 @@ def dq_step(deck: LoopDeck, spec, s: float, c: float):
 
 
 # The setup/hold search: bisection on [lo, hi] ns (captured or held at hi, not at
-# lo).  The first point of a table searches the whole window; each next one
-# starts from a window of +-WARM around the point before it, which halves
-# down to the same resolution in fewer transients, and falls back to the
-# whole window if the answer was not inside.
+# lo).  The first setup point of a table searches the whole window; the next
+# ones start from a window of +-WARM around a prediction from the points
+# before (the point beside it, moved as its neighbours moved), and a hold
+# point from +-HOLD_WARM around minus the setup of the same point (the latch
+# captures or keeps over a few ps only: setup + hold is 4-8 ps).  Each
+# halves down to the resolution of the whole-window search in fewer
+# transients.  An answer outside the window is looked for in a window four
+# times as wide on that side, then in the whole window.
 WINDOW_NS = (-0.5, 0.6)
-WARM = 0.064
-WARM_HALVINGS = 7               # 128 ps / 128, the resolution of BISECT on the whole window
+WARM, WARM_HALVINGS = 0.032, 6            # 64 ps / 64
+HOLD_WARM, HOLD_HALVINGS = 0.016, 5       # 32 ps / 32
+
+
+def _var(kind: str, edge: str, di: int, pi: int) -> str:
+    return f"g_{kind}_{edge}_{di}_{pi}"
+
+
+def predictor(kind: str, edge: str, di: int, pi: int) -> str | None:
+    """An ngspice expression for the expected result of table point (di, pi)
+    from the points already searched, or None for the first point."""
+    if kind == "hold":
+        return f"-{_var('setup', edge, di, pi)}"
+    g = lambda i, j: _var(kind, edge, i, j)
+    if di and pi:
+        return f"{g(di, pi - 1)} + {g(di - 1, pi)} - {g(di - 1, pi - 1)}"
+    if pi:
+        return g(0, pi - 1) + (f" + {g(0, pi - 1)} - {g(0, pi - 2)}" if pi > 1 else "")
+    if di:
+        return g(di - 1, 0) + (f" + {g(di - 1, 0)} - {g(di - 2, 0)}" if di > 1 else "")
+    return None
 
 
 def constraint_step(deck: LoopDeck, kind: str, edge: str, sd: float, sp: float, load: float,
-                    first: bool = True):
+                    di: int = 0, pi: int = 0):
     """Bisect the setup (D arrives before P closes) or hold (D leaves after P
-    closes) time of a rising or falling D, to the 50 % points.  `first`:
-    the first point of its table (else the search starts near the last one)."""
+    closes) time of a rising or falling D, to the 50 % points, for the
+    table point (di, pi) of D slew sd and P slew sp."""
     vdd = deck.vdd
     v = 1 if edge == "rise" else 0
     t_open, t_close = 1.2, 1.8          # ns: the measured pulse
@@ -176,7 +199,6 @@ def constraint_step(deck: LoopDeck, kind: str, edge: str, sd: float, sp: float, 
     # the stored value before the measured edge of D is !v (D starts there and
     # a first pulse writes it); setup: D goes to v at t_close - x and must be
     # captured; hold: D goes to v at t_close + x and must not be
-    base["d0"] = float(1 - v)
     lo, hi = WINDOW_NS
     ref, tgt = t_close, "td0"
     sign = -1.0 if kind == "setup" else 1.0
@@ -188,25 +210,41 @@ def constraint_step(deck: LoopDeck, kind: str, edge: str, sd: float, sp: float, 
         # held: Q never leaves the stored rail by more than 10 % after the pulse
         probe = (f"meas tran qe {'MAX' if v else 'MIN'} v(q) FROM={t_close + 0.2}n TO={t_end}n")
         ok = f"qe < {(1 - CAPTURE) * vdd}" if v else f"qe > {CAPTURE * vdd}"
-    g = f"g_{kind}_{edge}"
-    if first:
-        lines = [f"let lo = {lo}", f"let hi = {hi}", f"let n = {BISECT}", "let tries = 1"]
+    guess = predictor(kind, edge, di, pi)
+    if guess is None:
+        lines = [f"let lo = {lo}", f"let hi = {hi}", f"let n = {BISECT}", "let tries = 2"]
     else:
-        lines = [f"let lo = {g} - {WARM}", f"let hi = {g} + {WARM}", f"let n = {WARM_HALVINGS}", "let tries = 0"]
+        w, n = (HOLD_WARM, HOLD_HALVINGS) if kind == "hold" else (WARM, WARM_HALVINGS)
+        lines = [f"let guess = {guess}", f"let lo = guess - {w}", f"let hi = guess + {w}", f"let n = {n}",
+                 "let tries = 0"]
+    # tries: 0 the first window, 1 the wider one, 2 the whole window
     lines += ["let lo0 = lo", "let hi0 = hi", "let again = 1", "while again > 0",
               "let k = 0", "while k < n",
               "let mid = (lo + hi) / 2", f"let tt = ({ref} + {sign} * mid) * 1e-9",
               f"alterparam {tgt} = $&tt"]
     lines += [f"alterparam {k} = {val:.6g}" for k, val in base.items()]
-    lines += ["reset", f"tran 10p {t_end}n 0 20p", probe,
+    lines += ["reset", f"tran 10p {t_end}n 0 {max_step_ps(t_end):.3g}p", probe,
               f"if {ok}", "let hi = mid", "else", "let lo = mid", "end", "destroy all", "let k = k + 1", "end",
-              # an end of the window never moved: the answer may lie outside it
+              # an end of the window never moved: the answer may lie beyond it
+              "let below = 0", "let above = 0",
+              "if lo = lo0", "let below = 1", "end", "if hi = hi0", "let above = 1", "end",
               "let again = 0",
-              "if tries < 1", "if lo = lo0", "let again = 1", "end", "if hi = hi0", "let again = 1", "end", "end",
-              "if again > 0", f"let lo = {lo}", f"let hi = {hi}", f"let n = {BISECT}", "let lo0 = lo",
-              "let hi0 = hi", "let tries = 1", "end",
+              "if tries < 2", "if below + above > 0", "let again = 1", "end", "end",
+              "if again > 0",
+              "if tries = 0",
+              # four windows wide beyond the stuck end, inside the whole window
+              "let w = hi0 - lo0",
+              "if below > 0", "let hi = lo0 + w / 2", "let lo = lo0 - 4 * w", "end",
+              "if above > 0", "let lo = hi0 - w / 2", "let hi = hi0 + 4 * w", "end",
+              f"if lo < {lo}", f"let lo = {lo}", "end", f"if hi > {hi}", f"let hi = {hi}", "end",
+              "let n = 8",
+              "else",
+              f"let lo = {lo}", f"let hi = {hi}", f"let n = {BISECT}",
               "end",
-              "let res = hi", f"let {g} = hi"]
+              "let lo0 = lo", "let hi0 = hi", "let tries = tries + 1",
+              "end",
+              "end",
+              "let res = hi", f"let {_var(kind, edge, di, pi)} = hi"]
     deck.step({}, "none", lines, ["res"])
 
 
@@ -226,7 +264,7 @@ def width_step(deck: LoopDeck, edge: str, sp: float, load: float, store: float =
     lines = ["let lo = 0.005", f"let hi = {hi}", "let k = 0", f"while k < {BISECT}",
              "let mid = (lo + hi) / 2", f"let tt = ({t_open} + mid) * 1e-9", "alterparam tp3 = $&tt"]
     lines += [f"alterparam {k} = {val:.6g}" for k, val in base.items()]
-    lines += ["reset", f"tran 10p {t_end:.4g}n 0 20p", f"meas tran qe FIND v(q) AT={t_end - 0.05:.4g}n",
+    lines += ["reset", f"tran 10p {t_end:.4g}n 0 {max_step_ps(t_end):.3g}p", f"meas tran qe FIND v(q) AT={t_end - 0.05:.4g}n",
               f"meas tran qs FIND v(q) AT={t_open - 0.05:.4g}n",
               f"if {stored}", f"if {ok}", "let hi = mid", "else", "let lo = mid", "end", "else", "let lo = mid", "end",
               "destroy all", "let k = k + 1", "end", "let res = hi"]

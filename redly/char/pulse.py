@@ -4,11 +4,14 @@ function check against its Verilog model.
 Both P edges follow the rising CLK edge, so the arcs CLK -> P and CLK -> PN
 are rising_edge arcs: P's cell_rise is the opening (CLK rise to P rise), its
 cell_fall the closing (CLK rise to P fall); PN the other way round.  One arc
-per code, selected by `when` on T0, T1.  Each table sweeps the load of its
-own output; the other output carries its nominal load (ten latch inputs plus
-the stated wire).  Clock power sits on the CLK pin: the energy of the rising
-edge (less the charge of both outputs, which the switching power of their
-nets accounts for) and of the falling edge, per code.
+per code, selected by `when` on T0, T1.  Both outputs drive the same latches
+(every latch takes P and PN), so a generator with k latches has both nets at
+about k tenths of their nominal load (ten latch inputs plus the stated wire):
+a table point loads both outputs with the same fraction of their nominal
+load, and P's table is indexed by P's load, PN's by PN's.  Clock power sits
+on the CLK pin: the energy of the rising edge (less the charge of both
+outputs, which the switching power of their nets accounts for) and of the
+falling edge, per code.
 """
 from __future__ import annotations
 
@@ -35,8 +38,9 @@ def nominal(spec) -> dict:
     return {"P": N_LATCHES * LATCH_P_CAP + w, "PN": N_LATCHES * LATCH_PN_CAP + w}
 
 
-def loads_for(spec) -> tuple:
-    return tuple(round(f * nominal(spec)["P"] * 1e12, 6) for f in LOAD_FRACTIONS)
+def loads_for(spec, out: str = "P") -> tuple:
+    """The load axis (pF) of `out`'s tables: fractions of its nominal load."""
+    return tuple(round(f * nominal(spec)[out] * 1e12, 6) for f in LOAD_FRACTIONS)
 
 
 def test_circuit(deck: LoopDeck, spec) -> list[str]:
@@ -59,15 +63,16 @@ def test_circuit(deck: LoopDeck, spec) -> list[str]:
 
 def edge_step(deck: LoopDeck, spec, code: int, out: str, s: float, c: float) -> tuple:
     """One table point: CLK rises at T1 (slew s ns) with `out` loaded by c pF and
-    the other output by its nominal load; the opening and closing edges of
-    `out`, their transitions and the energies.  Returns the plan key."""
+    the other output by the same fraction of its nominal load, as in the
+    tables; the opening and closing edges of `out`, their transitions and the
+    energies.  Returns the two loads."""
     vdd, h = deck.vdd, deck.vdd / 2
     nom = nominal(spec)
+    fraction = c * 1e-12 / nom[out]
     bits = [p for p in spec.inputs if p.startswith("T")]
     p = {f"b{k}": float((code >> k) & 1) for k in range(len(bits))}
     p.update(slew=s * 1e-9, tc0=T1 * 1e-9, tc1=(T1 + WINDOW) * 1e-9,
-             clp=(c * 1e-12 if out == "P" else nom["P"]),
-             clpn=(c * 1e-12 if out == "PN" else nom["PN"]))
+             clp=fraction * nom["P"], clpn=fraction * nom["PN"])
     net, first = ("p", "RISE") if out == "P" else ("pn", "FALL")
     second = "FALL" if first == "RISE" else "RISE"
     lo, hi = 0.2 * vdd, 0.8 * vdd
@@ -120,33 +125,43 @@ def seq_circuit(deck: LoopDeck, spec) -> list[str]:
     return bits
 
 
-def edge_seq(deck: LoopDeck, spec, code: int, out: str, c: float) -> tuple:
-    """One table row: CLK pulses once per slew with `out` loaded by c pF and the
-    other output by its nominal load; the measures of edge_step per slew,
-    suffixed _<slew index>.  Returns the two loads."""
-    vdd, h = deck.vdd, deck.vdd / 2
+def _edge_measures(vdd: float, net: str, first: str, si: int, t: float, s: float) -> tuple[list, list]:
+    """Both edges of `net` after the rising CLK edge at t (ns, slew s):
+    delays from CLK, 20-80 % transitions; keys suffixed _<net>_<slew index>."""
+    h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    second = "FALL" if first == "RISE" else "RISE"
+    td = f"TD={t - s:.6g}n"
+    k = f"{net}_{si}"
+    ms = [f"meas tran d1_{k} TRIG v(clk) VAL={h} RISE=1 {td} TARG v({net}) VAL={h} {first}=1 {td}",
+          f"meas tran d2_{k} TRIG v(clk) VAL={h} RISE=1 {td} TARG v({net}) VAL={h} {second}=1 {td}",
+          f"meas tran s1_{k} TRIG v({net}) VAL={lo if first == 'RISE' else hi} {first}=1 {td} "
+          f"TARG v({net}) VAL={hi if first == 'RISE' else lo} {first}=1 {td}",
+          f"meas tran s2_{k} TRIG v({net}) VAL={lo if second == 'RISE' else hi} {second}=1 {td} "
+          f"TARG v({net}) VAL={hi if second == 'RISE' else lo} {second}=1 {td}"]
+    return ms, [f"{m}_{k}" for m in ("d1", "d2", "s1", "s2")]
+
+
+def edge_seq(deck: LoopDeck, spec, code: int, fraction: float) -> tuple:
+    """One table row: CLK pulses once per slew with P and PN each loaded by
+    `fraction` of its nominal load; both edges of both outputs per slew,
+    and the supply energy and CLK charge.  Returns the two loads (F)."""
+    vdd = deck.vdd
     nom = nominal(spec)
     bits = [p for p in spec.inputs if p.startswith("T")]
     p = {f"b{k}": float((code >> k) & 1) for k in range(len(bits))}
-    p.update(ck0=0.0, clp=(c * 1e-12 if out == "P" else nom["P"]), clpn=(c * 1e-12 if out == "PN" else nom["PN"]))
-    net, first = ("p", "RISE") if out == "P" else ("pn", "FALL")
-    second = "FALL" if first == "RISE" else "RISE"
-    lo, hi = 0.2 * vdd, 0.8 * vdd
+    p.update(ck0=0.0, clp=fraction * nom["P"], clpn=fraction * nom["PN"])
     ms, keys, t = [], [], T1
     for si, s in enumerate(SLEWS):
         p.update({f"sl{si}": s * 1e-9, f"tr{si}": t * 1e-9, f"tf{si}": (t + WINDOW) * 1e-9})
         end = t + 2 * WINDOW
-        td = f"TD={t - s:.6g}n"
-        ms += [f"meas tran d1_{si} TRIG v(clk) VAL={h} RISE=1 {td} TARG v({net}) VAL={h} {first}=1 {td}",
-               f"meas tran d2_{si} TRIG v(clk) VAL={h} RISE=1 {td} TARG v({net}) VAL={h} {second}=1 {td}",
-               f"meas tran s1_{si} TRIG v({net}) VAL={lo if first == 'RISE' else hi} {first}=1 {td} "
-               f"TARG v({net}) VAL={hi if first == 'RISE' else lo} {first}=1 {td}",
-               f"meas tran s2_{si} TRIG v({net}) VAL={lo if second == 'RISE' else hi} {second}=1 {td} "
-               f"TARG v({net}) VAL={hi if second == 'RISE' else lo} {second}=1 {td}",
-               f"meas tran er_{si} INTEG i(vvp) FROM={t - s:.6g}n TO={t + WINDOW - s:.6g}n",
+        for net, first in (("p", "RISE"), ("pn", "FALL")):
+            m, k = _edge_measures(vdd, net, first, si, t, s)
+            ms += m
+            keys += k
+        ms += [f"meas tran er_{si} INTEG i(vvp) FROM={t - s:.6g}n TO={t + WINDOW - s:.6g}n",
                f"meas tran ef_{si} INTEG i(vvp) FROM={t + WINDOW - s:.6g}n TO={end - s:.6g}n",
                f"meas tran qc_{si} INTEG i(vclk) FROM={t - s:.6g}n TO={t + WINDOW - s:.6g}n"]
-        keys += [f"{k}_{si}" for k in ("d1", "d2", "s1", "s2", "er", "ef", "qc")]
+        keys += [f"{k}_{si}" for k in ("er", "ef", "qc")]
         t = end + (SLEWS[si + 1] if si + 1 < len(SLEWS) else 0.0)
     deck.step(p, f"tran {t} {T1 + 2 * WINDOW}", ms, keys)
     return p["clp"], p["clpn"]
@@ -157,13 +172,11 @@ def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
     deck.netlist(spec.name, netlist)
     bits = seq_circuit(deck, spec)
     nom = nominal(spec)
-    loads = loads_for(spec)
     plan = []
     for code in range(2 ** len(bits)):
-        for out in ("P", "PN"):
-            for li, c in enumerate(loads):
-                clp, clpn = edge_seq(deck, spec, code, out, c)
-                plan.append((code, out, li, clp, clpn))
+        for li, f in enumerate(LOAD_FRACTIONS):
+            clp, clpn = edge_seq(deck, spec, code, f)
+            plan.append((code, li, clp, clpn))
     for st in logic.states(spec.inputs):
         p = {f"b{k}": float(st[b]) for k, b in enumerate(bits)}
         lvl = st["CLK"]
@@ -174,13 +187,13 @@ def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
         deck.step(p, "op", ["let lk = i(vvp)"], ["lk"])
         plan.append(("leak", st))
     res = deck.run(Path(work) / corner.name / f"{spec.name}.sp")
-    return collect(spec, plan, res, corner, loads)
+    return collect(spec, plan, res, corner)
 
 
-def collect(spec, plan, res, corner, loads) -> dict:
+def collect(spec, plan, res, corner) -> dict:
     vdd = corner.vdd
     bits = [p for p in spec.inputs if p.startswith("T")]
-    n, m = len(SLEWS), len(loads)
+    n, m = len(SLEWS), len(LOAD_FRACTIONS)
     arcs, clk_power, caps, leak = [], {}, [], []
     tabs = {}
     for key, r in zip(plan, res):
@@ -188,21 +201,23 @@ def collect(spec, plan, res, corner, loads) -> dict:
             w, _ = logic.when(key[1])
             leak.append({"when": w, "value": leakage_nw(r["lk"], vdd)})
             continue
-        code, out, li, clp, clpn = key
-        t = tabs.setdefault((code, out), {k: [[0.0] * m for _ in range(n)] for k in
-                                          ("cell_rise", "cell_fall", "rise_transition", "fall_transition")})
-        for si in range(n):
-            rs = {k: r[f"{k}_{si}"] for k in ("d1", "d2", "s1", "s2", "er", "ef", "qc")}
-            for table, v in tables_of(out, rs).items():
-                t[table][si][li] = v
-            if li == 0 and out == "P":
-                e_r = -rs["er"] * vdd - (clp + clpn) * vdd * vdd
-                e_f = -rs["ef"] * vdd
+        code, li, clp, clpn = key
+        for out, net in (("P", "p"), ("PN", "pn")):
+            t = tabs.setdefault((code, out), {k: [[0.0] * m for _ in range(n)] for k in
+                                              ("cell_rise", "cell_fall", "rise_transition", "fall_transition")})
+            for si in range(n):
+                rs = {k: r[f"{k}_{net}_{si}"] for k in ("d1", "d2", "s1", "s2")}
+                for table, v in tables_of(out, rs).items():
+                    t[table][si][li] = v
+        if li == 0:
+            for si in range(n):
+                e_r = -r[f"er_{si}"] * vdd - (clp + clpn) * vdd * vdd
+                e_f = -r[f"ef_{si}"] * vdd
                 cp = clk_power.setdefault(code, {"rise_power": [0.0] * n, "fall_power": [0.0] * n})
                 cp["rise_power"][si] = e_r * 1e12
                 cp["fall_power"][si] = e_f * 1e12
                 if 1 <= si <= 3:
-                    caps.append(abs(rs["qc"]) / vdd * 1e12)
+                    caps.append(abs(r[f"qc_{si}"]) / vdd * 1e12)
     for (code, out), t in sorted(tabs.items()):
         side = {b: (code >> k) & 1 for k, b in enumerate(bits)}
         w, sdf = logic.when(side)
@@ -211,7 +226,8 @@ def collect(spec, plan, res, corner, loads) -> dict:
     for code, cp in sorted(clk_power.items()):
         w, _ = logic.when({b: (code >> k) & 1 for k, b in enumerate(bits)})
         clk.append({"when": w, **cp})
-    return {"kind": "pulse", "slews": list(SLEWS), "loads": list(loads), "arcs": arcs,
+    return {"kind": "pulse", "slews": list(SLEWS), "loads": list(loads_for(spec, "P")),
+            "out_loads": {o: list(loads_for(spec, o)) for o in ("P", "PN")}, "arcs": arcs,
             "clk_power": clk, "leakage": leak,
             "pin_cap": {"CLK": {"rise": sum(caps) / len(caps), "fall": sum(caps) / len(caps)}},
             "nominal": {k: v * 1e12 for k, v in nominal(spec).items()}}

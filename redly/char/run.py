@@ -86,6 +86,28 @@ def run(out: Path, corner_names=("shipped",), libdir: Path = LIBDIR, jobs: int =
     return written
 
 
+def rewrite(out: Path, corner_names=("shipped",), libdir: Path = LIBDIR) -> list[Path]:
+    """The Liberty files again from the data the last characterisation saved
+    (build/char/<corner>.json), without simulating: for a change of the
+    writer alone.  `make regen` still re-simulates everything."""
+    import json
+    from ..views import liberty
+    cells = [L.build(n) for n in L.names()]
+    written = []
+    for corner in C.expand(corner_names):
+        saved = Path(out) / "char" / f"{corner.name}.json"
+        if not saved.exists():
+            raise kit.ToolError(f"{saved} is missing: run 'make char' first")
+        data = json.loads(saved.read_text())
+        missing = [n for n in L.names() if n not in data]
+        if missing:
+            raise kit.ToolError(f"{saved} has no data for {missing[:3]}: run 'make char' again")
+        path = liberty_path(corner, libdir)
+        write_text(path, liberty.text(corner, cells, data))
+        written.append(path)
+    return written
+
+
 def timing_report(seconds: dict, t_pex: float, wall: float, jobs: int) -> str:
     """Where characterisation time goes: the wall time of the whole run on the
     cores it had, and the core-seconds of one cell at one corner by cell kind."""

@@ -27,7 +27,7 @@ from pathlib import Path
 
 from .. import library as L, template as T
 from . import corners as C
-from .bench import LoopDeck, pwl_source
+from .bench import LoopDeck, max_step_ps, pwl_source
 
 SLEW = 0.05          # ns, 20-80 %
 LOAD = 0.01          # pF per unit of drive on a delay cell
@@ -193,7 +193,7 @@ class Bench:
                 lines.append(f"let st{j} = (hi{j} - lo{j}) / {n + 1}")
                 for i in range(n):
                     lines += [f"let tt = ({t_clk} + lo{j} + {i + 1} * st{j}) * 1e-9", f"alterparam td{j}_{i}_0 = $&tt"]
-            lines += ["reset", f"tran 10p {t_clk + 2.2}n 0 20p"]
+            lines += ["reset", f"tran 10p {t_clk + 2.2}n 0 {max_step_ps(t_clk + 2.2):.3g}p"]
             for j in js:
                 # nlo/nhi: the new window; run: every earlier arrival was captured
                 lines += [f"let nlo = lo{j}", f"let nhi = hi{j}", "let run = 1"]

@@ -252,8 +252,10 @@ def latch_cell(cv, d: dict | None, corner: Corner) -> Group:
 def pulse_cell(cv, d: dict | None, corner: Corner) -> Group:
     """A pulse generator: both edges of P (and of PN) follow the rising edge
     of CLK, so each output has a rising_edge arc from CLK per width code:
-    P's cell_rise opens the pulse, its cell_fall closes it.  Clock power on
-    CLK per code; trim pins are inputs with capacitance and no arcs."""
+    P's cell_rise opens the pulse, its cell_fall closes it.  Each output's
+    tables are on its own load axis (both outputs loaded by the same
+    fraction of their nominal loads).  Clock power on CLK per code; trim
+    pins are inputs with capacitance and no arcs."""
     g = _head(cv, d)
     ck = _in_pin("CLK", d)
     ck.attributes.insert(1, Attribute("clock", "true"))
@@ -273,8 +275,9 @@ def pulse_cell(cv, d: dict | None, corner: Corner) -> Group:
     for o in cv.spec.outputs:
         pin = Group("pin", [o])
         pin.attributes += [Attribute("direction", "output")]
+        loads = d["out_loads"][o] if d else None
         if d:
-            pin.attributes.append(Attribute("max_capacitance", num(max(d["loads"]))))
+            pin.attributes.append(Attribute("max_capacitance", num(max(loads))))
         pin.attributes += [Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]
         for arc in (d or {}).get("arcs", []):
             if arc["out"] != o:
@@ -285,7 +288,7 @@ def pulse_cell(cv, d: dict | None, corner: Corner) -> Group:
             if arc["when"]:
                 tg.attributes += [Attribute("when", _q(arc["when"])), Attribute("sdf_cond", _q(arc["sdf_cond"]))]
             for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                tg.groups.append(table(k, "delay_template", d["slews"], d["loads"], arc[k]))
+                tg.groups.append(table(k, "delay_template", d["slews"], loads, arc[k]))
             pin.groups.append(tg)
         g.groups.append(pin)
     return g

@@ -31,6 +31,7 @@ LVS against a hand-written netlist, and written in every view.
 | `make verify` | the trim verification: every code of every trim cell, one ngspice session per corner (tt, ss, ff, sf, fs and the -40 C / 100 C extremes of ss and ff), and the trim authority (pulse width over the latch's minimum pulse width per code); `reports/verify.md` |
 | `make mc` | mismatch Monte Carlo of the pulse width, 100 runs per code at tt and ss; `reports/mc.md` |
 | `make char` | characterisation: extraction, ngspice at every shipped corner (the kit's corners at which every cell works, sf, fs), `lib/*.lib` and its time (`reports/char.md`), then `make compare` |
+| `make liberty` | the Liberty files again from the data `make char` saved (`build/char/<corner>.json`), without simulating, after a change of the writer alone |
 | `make compare` | `reports/compare.md` and `compare_delay.png`: every cell beside its sky130_fd_sc_hd peer |
 | `make area` | `reports/area.md`: cell areas beside sky130_fd_sc_hd |
 | `make targets` | the figures not yet met: each measured from the report its row names (`targets.toml`), printed and rendered to `TARGETS.md`; a met figure moves to its Met section with the date |
