@@ -5,7 +5,7 @@ PY     := $(VENV)/bin/python
 REDLY  := $(VENV)/bin/redly
 OUT    ?= build
 
-.PHONY: all lib test drc lvs func sta resim verify char compare mc pnr xor pins unit damage regen area targets release liberty update clean
+.PHONY: all lib test drc lvs func sta pair resim verify char compare mc pnr xor pins unit damage regen area targets release liberty update clean
 
 all: lib
 
@@ -45,6 +45,10 @@ func: lib
 sta: $(VENV)/.installed
 	$(REDLY) check sta --out $(OUT) --report reports/sta.txt
 
+# pulsegen_2 and ten plat_1 in OpenSTA (the committed Liberty) against ngspice, tt ss ff, every code
+pair: lib
+	$(REDLY) check pair --out $(OUT) --report reports/pair.md
+
 # one arc per cell re-simulated against the committed tt Liberty
 resim: lib
 	$(REDLY) check resim --out $(OUT) --report reports/resim.txt
@@ -75,7 +79,7 @@ compare: lib
 	$(REDLY) compare --out $(OUT) > /dev/null
 
 unit: $(VENV)/.installed
-	$(PY) -m pytest -q tests/test_build.py tests/test_targets.py tests/test_models.py tests/test_shape.py tests/test_synth.py
+	$(PY) -m pytest -q tests/test_build.py tests/test_targets.py tests/test_models.py tests/test_shape.py tests/test_synth.py tests/test_sdf.py
 
 # damaged copies, each caught by the check a user would expect to catch it
 damage: lib

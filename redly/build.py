@@ -46,7 +46,7 @@ def build(names, out: Path, pictures: bool = True) -> list:
         d.mkdir(parents=True, exist_ok=True)
         gds.write([cv], d / f"{cv.name}.gds")
         write_text(d / f"{cv.name}.lef", lef.single(cv))
-        write_text(d / f"{cv.name}.v", netlist.verilog(cv, tim.get(cv.name, {}).get("arcs")))
+        write_text(d / f"{cv.name}.v", netlist.verilog(cv, **netlist.timing_args(tim.get(cv.name, {}))))
         write_text(d / f"{cv.name}.cdl", netlist.cdl(cv))
     progress(n - 1, n, "library: gds lef v cdl, Magic .mag")
     lib = out / "lib"

@@ -21,6 +21,7 @@ class CellSpec:
     alias: str = ""             # a damaged copy's own name (checks only)
     notes: str = ""             # the datasheet's word on why the cell is built as it is
     clocks: tuple = ()          # inputs that are clocks (LEF USE CLOCK, Liberty clock : true)
+    behaviour: str = ""         # the datasheet's word on what a sequential or pulse cell does
 
     @property
     def name(self) -> str:

@@ -19,6 +19,7 @@ STAGES = [
     ("pnr", "OpenROAD block: STA tt/ss/ff, router DRC, merged-GDS DRC (Magic, KLayout) and LVS"),
     ("verify", "trim verification at tt, ss, ff, sf, fs and the ss/ff temperature extremes: monotonic codes, code-0 capture, setup < 0, 20-cycle hold, trim authority"),
     ("func", "ngspice on extracted netlists vs Verilog models (Icarus), tt and ss"),
+    ("pair", "pulse generator and ten latches: OpenSTA from the Liberty against ngspice, tt ss ff, every code"),
     ("damage", "damaged copies caught by their checks"),
     ("drc", "Magic drc(full) + KLayout sky130A_mr.drc, cells between taps and abutment array"),
     ("lvs", "netgen LVS of every cell vs its hand-written CDL"),

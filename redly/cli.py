@@ -17,7 +17,7 @@ def main(argv=None):
     d = sub.add_parser("datasheet", help="print a cell's datasheet (Markdown)")
     d.add_argument("cell")
     c = sub.add_parser("check", help="run a check: drc, lvs")
-    c.add_argument("what", choices=["drc", "lvs", "func", "sta", "resim", "verify", "xor", "pins"])
+    c.add_argument("what", choices=["drc", "lvs", "func", "sta", "resim", "verify", "xor", "pins", "pair"])
     c.add_argument("--liberty", type=Path, help="resim: the Liberty file to hold the cells against")
     c.add_argument("cells", nargs="*")
     c.add_argument("--out", default="build", type=Path)
@@ -134,6 +134,8 @@ def main(argv=None):
                     ok = checks.func(names, args.out, args.report)
                 elif args.what == "sta":
                     ok = checks.sta(args.out, args.report)
+                elif args.what == "pair":
+                    ok = checks.pair(args.out, args.report)
                 elif args.what == "verify":
                     ok = checks.verify(args.out, args.report, names=names if args.cells else None,
                                        corner_writes=not args.cells)

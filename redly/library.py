@@ -15,6 +15,7 @@ def _all_specs():
     yield from tie.specs()
     yield from physical.specs()
     yield from physical.decap_specs()
+    yield from physical.diode_specs()
     yield from dlytrim.specs()
     yield from plat.specs()
     yield from pulsegen.specs()

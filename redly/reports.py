@@ -12,7 +12,7 @@ HD_PEER = {
     "inv_1": "inv_1", "inv_2": "inv_2", "inv_4": "inv_4", "inv_8": "inv_8",
     "buf_2": "buf_2", "buf_4": "buf_4", "tiehi_1": "conb_1", "tielo_1": "conb_1",
     "tap_2": "tapvpwrvgnd_1", "fill_1": "fill_1", "fill_2": "fill_2", "fill_4": "fill_4",
-    "decap_4": "decap_4", "decap_8": "decap_8",
+    "decap_4": "decap_4", "decap_8": "decap_8", "diode_2": "diode_2",
 }
 
 

@@ -163,8 +163,35 @@ def char_time(reports, lib, limit):
     return Measure(f"{mins:.1f} min for {n_corners} corners", mins <= limit and n_corners >= total)
 
 
+def pair_optimism(reports, lib, limit):
+    text = _report(reports, "pair.md", "make pair")
+    m = re.search(r"^- worst optimism with the clock propagated: (-?[\d.]+) ps", text, re.M)
+    if not m:
+        raise ReportError("reports/pair.md has no optimism line: run `make pair`")
+    v = float(m.group(1))
+    return Measure(f"{v:.1f} ps", v <= limit)
+
+
+def pair_slacks(reports, lib, limit):
+    text = _report(reports, "pair.md", "make pair")
+    m = re.search(r"^- worst slack difference: (-?[\d.]+) %", text, re.M)
+    if not m:
+        raise ReportError("reports/pair.md has no slack line: run `make pair`")
+    v = float(m.group(1))
+    return Measure(f"{v:.1f} %", v <= limit)
+
+
+def ideal_clock(reports, lib, limit):
+    text = _report(reports, "pair.md", "make pair")
+    m = re.search(r"^- worst optimism with an ideal clock: (-?[\d.]+) ps", text, re.M)
+    if not m:
+        raise ReportError("reports/pair.md has no ideal-clock line: run `make pair`")
+    v = float(m.group(1))
+    return Measure(f"{v:.0f} ps optimistic (a pulse of no width)", v <= limit)
+
+
 READERS = {f.__name__: f for f in (pair_area, latch_area, trim_authority, latch_writes, pair_hold, tie_area,
-                                   corners, char_time)}
+                                   corners, char_time, ideal_clock, pair_optimism, pair_slacks)}
 
 
 def load(path: Path = DATA) -> list[dict]:

@@ -43,3 +43,31 @@ def test_rtl_latches_map_onto_plat_with_an_inverted_pn(tmp_path):
 def test_without_the_map_dfflibmap_refuses_the_latches(tmp_path):
     err = synth(tmp_path, None, expect_ok=False)
     assert "D latches are not supported" in err
+
+
+def _tool(cmd: list, cwd: Path) -> subprocess.CompletedProcess:
+    return subprocess.run(cmd, cwd=cwd, capture_output=True, text=True,
+                          env={"PATH": "/usr/local/bin:/usr/bin:/bin", "TMPDIR": "/tmp", "TERM": "xterm"})
+
+
+def test_every_liberty_file_reads_in_yosys_as_cells(tmp_path):
+    """read_liberty without -lib builds every cell's function (the pulse
+    generator's as the one-shot flop it is), not only blackboxes."""
+    for lib in sorted((ROOT / "lib").glob("*.lib")):
+        p = _tool(["yosys", "-q", "-p", f"read_liberty {lib}"], tmp_path)
+        assert p.returncode == 0, f"{lib.name}: {p.stderr[-1500:]}"
+
+
+def test_library_verilog_reads_in_yosys_and_lints_clean_in_verilator(tmp_path):
+    """The built library Verilog (make lib) reads in Yosys, and every cell
+    lints without a warning in Verilator; the only pragmas are the kit's
+    kind (SPECIFYIGN around specify blocks, LATCH around a latch)."""
+    lib = ROOT / "build" / "lib" / "redly_sc7.v"
+    assert lib.exists(), "needs the built library: make lib"
+    p = _tool(["yosys", "-q", "-p", f"read_verilog {lib}"], tmp_path)
+    assert p.returncode == 0, p.stderr[-1500:]
+    text = lib.read_text()
+    assert set(re.findall(r"lint_off (\w+)", text)) <= {"SPECIFYIGN", "LATCH"}
+    for module in re.findall(r"^module (\w+)", text, re.M):
+        p = _tool(["verilator", "--lint-only", "--top-module", module, str(lib)], tmp_path)
+        assert p.returncode == 0 and "%Warning" not in p.stderr, f"{module}: {p.stderr[-1500:]}"

@@ -172,3 +172,16 @@ def test_a_planted_skip_fails_the_session(tmp_path, body):
                        cwd=tmp_path, capture_output=True, text=True)
     assert p.returncode != 0, p.stdout
     assert "may not be skipped or xfailed" in p.stdout
+
+
+def test_pair_optimism_reads_the_right_way():
+    """A Liberty that lets the input arrive later (setup) or change earlier
+    (hold) than ngspice is optimistic; the other way round pessimistic."""
+    from redly.char import pairsta
+    late_setup = {"check": "setup", "sta": 0.30, "spice": 0.28, "ideal": 0.0}
+    early_hold = {"check": "hold", "sta": 0.30, "spice": 0.33, "ideal": 0.0}
+    safe_hold = {"check": "hold", "sta": 0.31, "spice": 0.30, "ideal": 0.0}
+    assert pairsta.optimism(late_setup) == pytest.approx(0.02)
+    assert pairsta.optimism(early_hold) == pytest.approx(0.03)
+    assert pairsta.optimism(safe_hold) == pytest.approx(-0.01)
+    assert not pairsta.judge(late_setup)[2] and not pairsta.judge(early_hold)[2] and pairsta.judge(safe_hold)[2]

@@ -88,6 +88,16 @@ def sta(out: Path, report=None, corner_names=C.SHIPPED) -> bool:
     return ok
 
 
+def pair(out: Path, report=None) -> bool:
+    """A pulse generator and ten latches timed by OpenSTA from the Liberty and
+    simulated in ngspice.  How far they agree is a figure (TARGETS.md); the
+    check fails when a boundary cannot be measured (a ToolError)."""
+    from . import pairsta
+    lines, _ = pairsta.report(pairsta.run(Path(out)))
+    publish(lines, report)
+    return True
+
+
 def resim_check(out: Path, report=None, liberty: Path | None = None, corner_name: str = "tt",
                 names=None) -> bool:
     corner = C.get(corner_name)

@@ -32,10 +32,11 @@ KIT = ("ff_100C_1v65", "ff_100C_1v95", "ff_n40C_1v56", "ff_n40C_1v65", "ff_n40C_
        "ss_n40C_1v60", "ss_n40C_1v76", "tt_025C_1v80", "tt_100C_1v80")
 SKEW = ("sf_025C_1v80", "fs_025C_1v80")
 ALL = KIT + SKEW
-# At ss below 1.76 V and -40 C the pulsed latch cannot write a 0: its long
-# lvt keeper outpulls the series pfets (measured: no write with a 5 ns pulse at
-# ss_n40C_1v28 and 1v44, 0.5 ns needed at 1v60).  Until the latch is redrawn
-# (issue 12) the library ships the other corners; TARGETS.md holds these.
+# At ss below 1.76 V and -40 C the pulsed latch writes a 0 only slowly: its
+# long keeper fights the series pfets (with L 2.0 keepers 0.54 ns at 1v44 and
+# 2.4 ns at 1v28; with L 1.0 no write within 5 ns below 1v60).  Until the
+# latch is redrawn (issue 12) the library ships the other corners, and
+# TARGETS.md holds these with the widths `make verify` measures.
 LATCH_FAILS = ("ss_n40C_1v28", "ss_n40C_1v35", "ss_n40C_1v40", "ss_n40C_1v44", "ss_n40C_1v60")
 SHIPPED = tuple(c for c in ALL if c not in LATCH_FAILS)
 

@@ -22,6 +22,9 @@ EDGE = 0.05                                     # ns
 LOAD = 5e-15                                    # F on every output
 SWING = 0.10                                    # fraction of VDD
 TIE_LOAD = 10e3                                 # ohm to the other rail
+DIODE_BIAS = 0.9        # V forward
+DIODE_FORWARD = 1e-6     # A: the junction conducting at DIODE_BIAS forward
+DIODE_REVERSE = 1e-9     # A: its leakage reverse biased at VDD (pA at 100 C)
 NO_LEAK = 1e-12                                 # A: "no leakage path"
 
 
@@ -109,15 +112,28 @@ def logic_check(spec, netlist: Path, model: Path, corner: C.Corner, work: Path) 
 
 
 def stated_check(spec, netlist: Path, corner: C.Corner, work: Path) -> tuple[list[str], str]:
-    """Tie, decap, fill and tap cells: (problems, what was measured)."""
+    """Tie, decap, fill, tap and diode cells: (problems, what was measured)."""
     deck = LoopDeck(corner, f"redly stated test of {spec.name}")
     deck.netlist(spec.name, netlist)
     vdd = corner.vdd
     conns = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0"}
     for o in spec.outputs:
         conns[o] = f"o_{o}"
+    if spec.kind == "diode":
+        conns[spec.inputs[0]] = "dio"
     deck.dut(spec.name, conns)
     deck.line(f"Vvp vp 0 DC {vdd} AC 1")
+    if spec.kind == "diode":
+        # reverse biased at VDD it draws next to nothing; DIODE_BIAS below VGND it conducts
+        deck.params["vd"] = vdd
+        deck.line("Vd dio 0 {vd}")
+        deck.step({"vd": vdd}, "op", ["let ir = i(vd)"], ["ir"])
+        deck.step({"vd": -DIODE_BIAS}, "op", ["let iff = i(vd)"], ["iff"])
+        rev, fwd = (r[k] for r, k in zip(deck.run(work / corner.name / f"stated_{spec.name}.sp"), ("ir", "iff")))
+        what = f"reverse {abs(rev):.3g} A at {vdd} V, forward {fwd:.3g} A at -{DIODE_BIAS} V"
+        probs = [] if abs(rev) < DIODE_REVERSE and fwd > DIODE_FORWARD else [
+            f"{what}: not a diode (limits {DIODE_REVERSE:g} A reverse, {DIODE_FORWARD:g} A forward)"]
+        return probs, what
     if spec.kind == "tie":
         o = spec.outputs[0]
         other = "0" if spec.family == "tiehi" else "vp"

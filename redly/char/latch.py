@@ -1,49 +1,77 @@
 """The pulsed latch on the bench: function against its Verilog model, and its
-Liberty data (transparent D->Q, opening P->Q, setup and hold to the closing
-edge of P, minimum pulse width, pin capacitance, leakage).
+Liberty data.
 
-One test circuit: the latch, PN the ideal complement of P (a controlled
-source), a load on Q.  D and P are piecewise-linear sources whose corners
-are parameters; each step of a session sets them, and searches (setup, hold,
-pulse width) bisect inside ngspice, so a whole table is one session.
+The latch writes through two paths that open and close on different pins:
+a 1 through the nfets gated by P (D high pulls the storage node low, Q
+rises), a 0 through the pfets gated by PN (Q falls).  In the pair, PN is P
+inverted by the generator's last stage, so its edges come later than P's.
+The Liberty says so: Q rises from P's rising edge and falls from PN's
+falling edge; D rising is constrained to P's closing (falling) edge, D
+falling to PN's closing (rising) edge.  STA then takes each from the edge
+the generator really delivers at its load, whatever the skew between them.
+
+Two test circuits, one session.  The first drives P and PN from ideal
+ramps (PN's edges SKEW after P's): the transparent D -> Q arc, the
+minimum pulse widths and the leakage.  In the second a pulse generator
+(pulsegen_2 at its widest code) drives P and PN, loaded as by its ten latches: the
+opening arcs and the setup and hold times are taken with the edges, the
+P-PN skew and the edge shapes the latch really gets.  (With ideal ramps,
+whose turn-off point sits where a ramp puts it and not where a gate's
+slower tail does, the hold times came out 10-40 ps optimistic against the
+generator-driven pair.)  The opening arcs are tabled against the edge
+rates the generator gives at loads of 0.1 to 1.2 of its ten-latch load;
+setup and hold are taken at the heaviest of those (the slowest edges it is
+allowed to drive), so they are one-dimensional in D's transition.  The
+searches bisect inside ngspice (search.py), so a whole table is one
+session.
 """
 from __future__ import annotations
 
 from pathlib import Path
 
-from .. import logic
-from . import corners as C
+from .. import logic, template as T
+from . import corners as C, pulse, search
 from .bench import LoopDeck, leakage_nw, max_step_ps, pwl_source
 from .nldm import SLEWS, LOADS_X1, settle_ns
 
-# P: up to three pulses (a0..a2 open, b0..b2 close), D: up to three changes (c0..c2)
+# P: up to three pulses, D: up to three changes
 NP, ND = 3, 3
 FAR = 1e-6                      # a corner put out of the way (s)
-CONSTRAINT_SLEWS = (0.04, 0.15, 0.6)      # ns, D and P transitions of the setup/hold tables
-BISECT = 10                     # halvings: 1.1 ns window / 1024, about 1 ps
+SKEW = 0.05                     # ns: PN's edges after P's, the generator's PN inverter
+# P and PN come from a pulse generator, whose outputs stay well under this
+# (pin max_transition); D may be any net, as slow as the delay tables go
+CLOCK_MAX_TRANSITION = 0.5
+D_SLEWS = (SLEWS[0], 0.3, SLEWS[-1])                            # constraint tables: D's transition
+DRIVER = f"{T.LIB}__pulsegen_2"      # the generator that drives P and PN in the second circuit,
+# at its widest pulse: the edges are the same at every code, and the narrowest
+# pulse at ff into a heavily loaded Q falls short of the minimum pulse width
+# (that is the minimum pulse width check's business, not the arcs')
+DRIVER_SLEW = 0.05                   # ns: its CLK
+CONSTRAINT_FRACTION = 1.2            # of its ten-latch load: the slowest edges it may drive
+RESOLUTION = 0.001              # ns: setup, hold and pulse width found to 1 ps
 CAPTURE = 0.9                   # Q within 10 % of the rail counts as captured
 
 
 def circuit(deck: LoopDeck, cell: str):
-    deck.params.update(sd=0.05e-9, sp=0.05e-9, d0=0.0, cl=LOADS_X1[2] * 1e-12)
+    deck.params.update(sd=0.05e-9, sp=0.05e-9, d0=0.0, p0=0.0, sk=SKEW * 1e-9, cl=LOADS_X1[2] * 1e-12)
     conns = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0", "D": "d", "P": "p", "PN": "pn", "Q": "q"}
     for p in deck.ports(cell):
         conns.setdefault(p, f"nc_{p}")
     deck.dut(cell, conns)
     deck.line(f"Vvp vp 0 {deck.vdd}")
-    # P: 2*NP edges from low; D: ND edges from {d0}
-    pwl_source(deck, "P", "p", 2 * NP, "tp", "sp", "0")
+    # P: 2*NP edges from {p0} (1: the latch starts open); PN the same edges
+    # SKEW later, inverted; D: ND edges from {d0}
+    pwl_source(deck, "P", "p", 2 * NP, "tp", "sp", "p0")
+    vdd = deck.vdd
+    pts, cur = [("0", f"{{(1-p0)*{vdd}}}")], f"(1-p0)*{vdd}"
+    for k in range(2 * NP):
+        nxt = f"({vdd}-{cur})"
+        pts += [(f"{{tp{k}+sk-sp/1.2}}", f"{{{cur}}}"), (f"{{tp{k}+sk+sp/1.2}}", f"{{{nxt}}}")]
+        cur = nxt
+    deck.line("VPN pn 0 PWL(" + " ".join(f"{a} {b}" for a, b in pts) + ")")
     pwl_source(deck, "D", "d", ND, "td", "sd", "d0")
-    deck.line(f"EPN pn 0 vp p 1")
     deck.line("CQ q 0 {cl}")
-
-
-def times(**kw) -> dict:
-    """Parameters in seconds from ns keyword values; unused corners stay far."""
-    out = {}
-    for k, v in kw.items():
-        out[k] = v * 1e-9 if k.startswith(("tp", "td", "sd", "sp")) else v
-    return out
+    deck.storage = f"xdut.{storage_node(deck.includes[cell], cell)}"
 
 
 def _far(n: int, prefix: str, used: int) -> dict:
@@ -55,7 +83,10 @@ def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
     deck = LoopDeck(corner, f"redly latch characterisation of {spec.name}")
     deck.netlist(spec.name, netlist)
     circuit(deck, spec.name)
-    vdd = corner.vdd
+    gen = LoopDeck(corner, f"redly latch characterisation of {spec.name}, driven by {DRIVER}")
+    gen.netlist(spec.name, netlist)
+    gen.netlist(DRIVER, Path(netlist).with_name(f"{DRIVER}.spice"))
+    gen_circuit(gen, spec.name)
     loads = tuple(round(c * spec.drive, 6) for c in LOADS_X1)
     plan = []
     # 1. transparent D -> Q
@@ -63,41 +94,14 @@ def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
         for li, c in enumerate(loads):
             dq_step(deck, spec, s, c)
             plan.append(("dq", si, li))
-    # 2. opening edge P -> Q: store 0 (pulse with D low), D rises, P opens: Q rises;
-    #    P closes, D falls, P opens again: Q falls
-    for si, s in enumerate(SLEWS):
-        for li, c in enumerate(loads):
-            w = settle_ns(s, c, spec.drive, vdd)
-            # P's edges are ramps centred on their times (half-width r): each ramp
-            # ends before the next one starts, and the storing pulse reaches the rail
-            r = s / 1.2
-            tpa = 0.3 + r
-            tpb = tpa + 2 * r + 0.4
-            tda = tpb + 2 * r + 0.3 + w / 4
-            t1 = tda + 0.5
-            t2 = t1 + w
-            t3 = t2 + r + 0.4          # D falls once P has closed
-            p = {"sp": s * 1e-9, "sd": 0.05e-9, "cl": c * 1e-12, "d0": 0.0,
-                 "tp0": tpa * 1e-9, "tp1": tpb * 1e-9, "tp2": t1 * 1e-9, "tp3": t2 * 1e-9,
-                 "tp4": (t3 + 0.5 + r) * 1e-9, "tp5": (t3 + 0.5 + r + w) * 1e-9,
-                 "td0": tda * 1e-9, "td1": t3 * 1e-9, **_far(ND, "td", 2)}
-            ms = q_edge_measures(vdd, "v(p) VAL={h} RISE=2", "v(p) VAL={h} RISE=3",
-                                 t1 - r, t3 + 0.5, (t1 - s, t2 - s), (t3 + 0.5 - s, t3 + 0.5 + w - s),
-                                 "qp", "i(vp)")
-            deck.step(p, f"tran {t3 + 0.5 + 2 * w}", ms, ["dr", "df", "sr", "sf", "er", "ef", "qp"])
-            plan.append(("pq", si, li))
-    # 3. setup and hold to the closing edge of P, bisected in ngspice
-    for kind in ("setup", "hold"):
-        for edge in ("rise", "fall"):
-            for di, sd in enumerate(CONSTRAINT_SLEWS):
-                for pi, sp in enumerate(CONSTRAINT_SLEWS):
-                    constraint_step(deck, kind, edge, sd, sp, loads[2], di, pi)
-                    plan.append(("con", kind, edge, di, pi))
-    # 4. minimum pulse width: the narrowest pulse that writes a new value, both ways
+    # 2. minimum pulse width: the narrowest pulse that writes a 1 (P high), a 0 (PN low)
     for edge in ("rise", "fall"):
-        width_step(deck, edge, 0.05, loads[2])
+        width_step(deck, edge, 0.05, loads[2], settle=settle_ns(0.05, loads[2], spec.drive, corner.vdd))
         plan.append(("mpw", edge))
-    # 5. leakage: each (D, P) state, and each stored value while closed
+    # 3. the capacitance of P and PN, each ramping on its own
+    clock_cap_step(deck)
+    plan += [("clock_cap",), ("skip",)]
+    # 4. leakage: each (D, P) state with each stored value
     for d in (0, 1):
         for stored in (0, 1):
             for popen in (0, 1):
@@ -105,26 +109,95 @@ def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
                     continue
                 leak_step(deck, d, stored, popen)
                 plan.append(("leak", d, popen, stored))
-    res = deck.run(Path(work) / corner.name / f"{spec.name}.sp")
+    # 5. opening edges from the generator: P -> Q rising (a 1 written), PN -> Q falling (a 0)
+    for fi, f in enumerate(pulse.LOAD_FRACTIONS):
+        for li, c in enumerate(loads):
+            open_step(gen, spec, f, c)
+            plan.append(("open", fi, li))
+    # 6. setup and hold of D rising to P's closing edge, of D falling to PN's
+    calibrate_step(gen, spec)
+    plan.append(("cal",))
+    for kind in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            for di, sd in enumerate(D_SLEWS):
+                constraint_step(gen, kind, edge, sd, loads[0], di)
+                plan.append(("con", kind, edge, di))
+    res = deck.run(Path(work) / corner.name / f"{spec.name}.sp", then=[gen])
     return collect(spec, plan, res, corner, loads)
 
 
+def gen_circuit(deck: LoopDeck, cell: str):
+    """The latch on P and PN from the generator (widest code), each net loaded by
+    capacitors for the rest of its latches and wire; CLK a ramp source; the
+    latch on a supply of its own."""
+    vdd = deck.vdd
+    deck.params.update(sd=0.05e-9, d0=0.0, cl=LOADS_X1[2] * 1e-12, cpx=1e-15, cnx=1e-15,
+                       sc=DRIVER_SLEW * 1e-9, icq=0.0)
+    deck.line(f"Vvp vp 0 {vdd}")
+    deck.line(f"Vvg vg 0 {vdd}")
+    deck.dut(DRIVER, {"VPWR": "vg", "VPB": "vg", "VGND": "0", "VNB": "0", "CLK": "clk", "T0": "vg", "T1": "vg",
+                      "P": "p", "PN": "pn"}, name="XG")
+    pwl_source(deck, "CLK", "clk", 6, "tc", "sc", "0")
+    deck.line("CPX p 0 {cpx}")
+    deck.line("CNX pn 0 {cnx}")
+    conns = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0", "D": "d", "P": "p", "PN": "pn", "Q": "q"}
+    for p in deck.ports(cell):
+        conns.setdefault(p, f"nc_{p}")
+    deck.dut(cell, conns)
+    pwl_source(deck, "D", "d", ND, "td", "sd", "d0")
+    deck.line("CQ q 0 {cl}")
+    # the stored value at the operating point, on the storage node (the latch
+    # is closed there, and would otherwise settle either way): no storing
+    # pulse, whose edges cost the generator's whole delay chain twice
+    deck.storage = f"xdut.{storage_node(deck.includes[cell], cell)}"
+    deck.line(f".ic v({deck.storage})={{(1-icq)*{vdd}}}")
+
+
+def storage_node(netlist: Path, cell: str) -> str:
+    """The extracted name of the storage node: the gate of the output
+    inverter, whose devices have a terminal on Q."""
+    import re
+    text = Path(netlist).read_text()
+    body = text[text.index(f".subckt {cell}"):]
+    for line in body.splitlines():
+        f = line.split()
+        if f and f[0].startswith("X") and len(f) > 5 and f[5].startswith("sky130"):
+            d, g, s_ = f[1], f[2], f[3]
+            if any(re.fullmatch(r"Q(\.c\d+)?", n) for n in (d, s_)):
+                return g
+    raise ValueError(f"{netlist}: no device of {cell} drives Q")
+
+
+def _net_loads(fraction: float) -> dict:
+    """The capacitors beside the latch on P and PN: `fraction` of the
+    generator's ten-latch load, less this latch's own pins."""
+    nom = pulse.nominal(L_SPEC())
+    return {"cpx": max(1e-16, fraction * nom["P"] - pulse.LATCH_P_CAP),
+            "cnx": max(1e-16, fraction * nom["PN"] - pulse.LATCH_PN_CAP)}
+
+
+def L_SPEC():
+    from .. import library as L
+    return L.SPECS[DRIVER]
+
+
 def q_edge_measures(vdd: float, trig_rise: str, trig_fall: str, after_rise: float, after_fall: float,
-                    e_rise: tuple, e_fall: tuple, charge: str, current: str) -> list[str]:
+                    e_rise: tuple, e_fall: tuple, charges: dict) -> list[str]:
     """The measures of one Q-rising and one Q-falling arc: delay from its
     trigger ({h} stands for VDD/2), 20-80 % transitions, supply energy over
-    each window and the input charge `charge` of `current`.  Each Q edge is
-    looked for only after its input edge (`after_*`, ns): the operating point
-    may leave Q in either state."""
+    each window and the input charge of each `charges` {key: (current,
+    window)}.  Each Q edge is looked for only after its input edge
+    (`after_*`, ns): the operating point may leave Q in either state."""
     h = vdd / 2
     a, b = f"TD={after_rise:.4g}n", f"TD={after_fall:.4g}n"
-    return [f"meas tran dr TRIG {trig_rise.format(h=h)} TARG v(q) VAL={h} {a} RISE=1",
-            f"meas tran df TRIG {trig_fall.format(h=h)} TARG v(q) VAL={h} {b} FALL=1",
-            f"meas tran sr TRIG v(q) VAL={0.2 * vdd} {a} RISE=1 TARG v(q) VAL={0.8 * vdd} {a} RISE=1",
-            f"meas tran sf TRIG v(q) VAL={0.8 * vdd} {b} FALL=1 TARG v(q) VAL={0.2 * vdd} {b} FALL=1",
-            f"meas tran er INTEG i(vvp) FROM={e_rise[0]:.4g}n TO={e_rise[1]:.4g}n",
-            f"meas tran ef INTEG i(vvp) FROM={e_fall[0]:.4g}n TO={e_fall[1]:.4g}n",
-            f"meas tran {charge} INTEG {current} FROM={e_rise[0]:.4g}n TO={e_rise[1]:.4g}n"]
+    out = [f"meas tran dr TRIG {trig_rise.format(h=h)} TARG v(q) VAL={h} {a} RISE=1",
+           f"meas tran df TRIG {trig_fall.format(h=h)} TARG v(q) VAL={h} {b} FALL=1",
+           f"meas tran sr TRIG v(q) VAL={0.2 * vdd} {a} RISE=1 TARG v(q) VAL={0.8 * vdd} {a} RISE=1",
+           f"meas tran sf TRIG v(q) VAL={0.8 * vdd} {b} FALL=1 TARG v(q) VAL={0.2 * vdd} {b} FALL=1",
+           f"meas tran er INTEG i(vvp) FROM={e_rise[0]:.4g}n TO={e_rise[1]:.4g}n",
+           f"meas tran ef INTEG i(vvp) FROM={e_fall[0]:.4g}n TO={e_fall[1]:.4g}n"]
+    out += [f"meas tran {k} INTEG {cur} FROM={w[0]:.4g}n TO={w[1]:.4g}n" for k, (cur, w) in charges.items()]
+    return out
 
 
 def tables_of(r: dict) -> dict:
@@ -134,201 +207,277 @@ def tables_of(r: dict) -> dict:
 
 
 def dq_step(deck: LoopDeck, spec, s: float, c: float):
-    """One table point of the transparent D -> Q arc: P high from 0.2 ns on;
-    D (slew s ns) rises at T1 and falls at T1 + w, Q loaded by c pF."""
+    """One table point of the transparent D -> Q arc: the latch open from the
+    start; D (slew s ns) rises at T1 and falls at T1 + w, Q loaded by c pF."""
     vdd = deck.vdd
     w = settle_ns(s, c, spec.drive, vdd)
-    # the opened latch first settles Q low from whatever state the
-    # operating point left it in: a whole settling time before D moves
+    # the open latch first settles Q low from whatever state the operating
+    # point left it in: a whole settling time before D moves
     t1 = 0.6 + w
     t2 = t1 + w
-    p = {"sp": 0.05e-9, "sd": s * 1e-9, "cl": c * 1e-12, "d0": 0.0, "tp0": 0.2e-9,
-         **_far(2 * NP, "tp", 1), "td0": t1 * 1e-9, "td1": t2 * 1e-9, **_far(ND, "td", 2)}
-    # every output edge is looked for after the input edge that makes it (TD):
-    # the state the operating point leaves Q in is the corner's, not ours
+    p = {"sp": 0.05e-9, "sd": s * 1e-9, "cl": c * 1e-12, "d0": 0.0, "p0": 1.0,
+         **_far(2 * NP, "tp", 0), "td0": t1 * 1e-9, "td1": t2 * 1e-9, **_far(ND, "td", 2)}
     ms = q_edge_measures(vdd, "v(d) VAL={h} RISE=1", "v(d) VAL={h} FALL=1",
-                         t1 - s / 1.2, t2 - s / 1.2, (t1 - s, t2 - s), (t2 - s, t2 + w - s), "qd", "i(vd)")
+                         t1 - s / 1.2, t2 - s / 1.2, (t1 - s, t2 - s), (t2 - s, t2 + w - s),
+                         {"qd": ("i(vd)", (t1 - s, t2 - s))})
     deck.step(p, f"tran {t2 + w}", ms, ["dr", "df", "sr", "sf", "er", "ef", "qd"])
 
 
-# The setup/hold search: bisection on [lo, hi] ns (captured or held at hi, not at
-# lo).  The first setup point of a table searches the whole window; the next
-# ones start from a window of +-WARM around a prediction from the points
-# before (the point beside it, moved as its neighbours moved), and a hold
-# point from +-HOLD_WARM around minus the setup of the same point (the latch
-# captures or keeps over a few ps only: setup + hold is 4-8 ps).  Each
-# halves down to the resolution of the whole-window search in fewer
-# transients.  An answer outside the window is looked for in a window four
-# times as wide on that side, then in the whole window.
-WINDOW_NS = (-0.5, 0.6)
-WARM, WARM_HALVINGS = 0.032, 6            # 64 ps / 64
+def open_step(deck: LoopDeck, spec, fraction: float, c: float):
+    """One point of the opening arcs: the generator's load at `fraction` of
+    its ten latches, Q loaded by c pF.  The latch starts holding 0 with D
+    high; the first pulse opens: Q rises after P rises; D falls; the second
+    opens: Q falls after PN falls.  The slew of P's and PN's opening edges
+    at the latch, and the energy of the latch's own supply over each."""
+    vdd = deck.vdd
+    w = settle_ns(0.05, c, spec.drive, vdd)
+    pw = CLOSE_MAX                           # CLK high, and low: longer than any pulse and its reset
+    t1 = 0.5
+    td = t1 + pw                             # D falls once the first pulse has closed
+    t2 = max(t1 + 2 * pw, t1 + w + 0.5)      # and Q has settled
+    t_end = t2 + max(pw, w) + 0.3
+    p = {"sd": 0.05e-9, "cl": c * 1e-12, "d0": 1.0, "icq": 0.0, **_net_loads(fraction),
+         "tc0": t1 * 1e-9, "tc1": (t1 + pw) * 1e-9, "tc2": t2 * 1e-9, **_far(6, "tc", 3),
+         "td0": td * 1e-9, **_far(ND, "td", 1)}
+    h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    ms = q_edge_measures(vdd, "v(p) VAL={h} RISE=1", "v(pn) VAL={h} FALL=2",
+                         t1, t2, (t1 - 0.05, t1 + pw - 0.05), (t2 - 0.05, t_end), {})
+    ms += [f"meas tran kp TRIG v(p) VAL={lo} RISE=1 TARG v(p) VAL={hi} RISE=1",
+           f"meas tran kn TRIG v(pn) VAL={hi} FALL=2 TARG v(pn) VAL={lo} FALL=2"]
+    deck.step(p, f"tran {t_end}", ms, ["dr", "df", "sr", "sf", "er", "ef", "kp", "kn"])
+
+
+def _clock_times(t_clk: float) -> dict:
+    """One rising CLK edge at t_clk (ns); CLK stays high to the end."""
+    return {"tc0": t_clk * 1e-9, **_far(6, "tc", 1)}
+
+
+T_CAL = 0.5          # ns: the CLK edge of the calibration step
+
+
+def calibrate_step(deck: LoopDeck, spec):
+    """When P and PN close after the CLK edge (50 % points) at the load the
+    constraints are taken at, and their edge rates there: the references
+    of the setup and hold searches, kept in the variables cal_p and cal_n."""
+    vdd = deck.vdd
+    h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    p = {"sd": 0.05e-9, "d0": 0.0, "icq": 0.0, **_net_loads(CONSTRAINT_FRACTION), **_clock_times(T_CAL),
+         **_far(ND, "td", 0)}
+    ms = [f"meas tran tpc TRIG v(clk) VAL={h} RISE=1 TARG v(p) VAL={h} FALL=1",
+          f"meas tran tnc TRIG v(clk) VAL={h} RISE=1 TARG v(pn) VAL={h} RISE=1",
+          f"meas tran kpc TRIG v(p) VAL={hi} FALL=1 TARG v(p) VAL={lo} FALL=1",
+          f"meas tran knc TRIG v(pn) VAL={lo} RISE=1 TARG v(pn) VAL={hi} RISE=1",
+          "set cal_p = \"$&tpc\"", "set cal_n = \"$&tnc\""]
+    deck.step(p, f"tran {T_CAL + CLOSE_MAX + 0.5}", ms, ["tpc", "tnc", "kpc", "knc"])
+
+
+# Setup and hold: the first point of a table searches the whole window the
+# bench allows; the next ones start from +-WARM around the point before, and
+# a hold point from +-HOLD_WARM around minus the setup of the same point
+# (the latch captures or keeps over a few ps only).
+WARM, WARM_HALVINGS = 0.064, 7            # 128 ps / 128
 HOLD_WARM, HOLD_HALVINGS = 0.016, 5       # 32 ps / 32
 
 
-def _var(kind: str, edge: str, di: int, pi: int) -> str:
-    return f"g_{kind}_{edge}_{di}_{pi}"
+def _var(kind: str, edge: str, di: int) -> str:
+    return f"g_{kind}_{edge}_{di}"
 
 
-def predictor(kind: str, edge: str, di: int, pi: int) -> str | None:
-    """An ngspice expression for the expected result of table point (di, pi)
-    from the points already searched, or None for the first point."""
+def predictor(kind: str, edge: str, di: int) -> str | None:
+    """An ngspice expression for the expected result of table point di from
+    the points already searched, or None for the first point."""
     if kind == "hold":
-        return f"-{_var('setup', edge, di, pi)}"
-    g = lambda i, j: _var(kind, edge, i, j)
-    if di and pi:
-        return f"{g(di, pi - 1)} + {g(di - 1, pi)} - {g(di - 1, pi - 1)}"
-    if pi:
-        return g(0, pi - 1) + (f" + {g(0, pi - 1)} - {g(0, pi - 2)}" if pi > 1 else "")
-    if di:
-        return g(di - 1, 0) + (f" + {g(di - 1, 0)} - {g(di - 2, 0)}" if di > 1 else "")
-    return None
+        return f"-{_var('setup', edge, di)}"
+    return _var(kind, edge, di - 1) if di else None
 
 
-def constraint_step(deck: LoopDeck, kind: str, edge: str, sd: float, sp: float, load: float,
-                    di: int = 0, pi: int = 0):
-    """Bisect the setup (D arrives before P closes) or hold (D leaves after P
-    closes) time of a rising or falling D, to the 50 % points, for the
-    table point (di, pi) of D slew sd and P slew sp."""
+def span(sd: float) -> float:
+    """The largest |setup| or |hold| (ns) the constraint bench can place for
+    a D ramp of sd: a slow D edge moves the constraint by up to its own length."""
+    return 0.8 + 1.7 * sd / 1.2
+
+
+CLOSE_MAX = 1.5      # ns: no pulse at any corner closes later after its CLK edge
+
+
+def constraint_step(deck: LoopDeck, kind: str, edge: str, sd: float, load: float, di: int = 0):
+    """Search the setup (D arrives before the closing edge) or hold (D moves
+    after it) time of a rising D to P's closing edge, or of a falling D to
+    PN's, at D slew sd (ns), the generator driving P and PN.  The latch
+    starts holding the old value (operating point); the pulse must capture
+    the new one (setup) or keep it out (hold)."""
     vdd = deck.vdd
     v = 1 if edge == "rise" else 0
-    t_open, t_close = 1.2, 1.8          # ns: the measured pulse
-    t_end = 3.2
-    base = {"sp": sp * 1e-9, "sd": sd * 1e-9, "cl": load * 1e-12, "d0": float(1 - v),
-            "tp0": 0.2e-9, "tp1": 0.6e-9, "tp2": t_open * 1e-9, "tp3": t_close * 1e-9,
-            **_far(2 * NP, "tp", 4), **_far(ND, "td", 1)}
-    # the stored value before the measured edge of D is !v (D starts there and
-    # a first pulse writes it); setup: D goes to v at t_close - x and must be
-    # captured; hold: D goes to v at t_close + x and must not be
-    lo, hi = WINDOW_NS
-    ref, tgt = t_close, "td0"
-    sign = -1.0 if kind == "setup" else 1.0
+    rd, x = sd / 1.2, span(sd)
+    t_clk = 0.3 + x + rd                   # D's earliest ramp after the start
+    t_end = t_clk + CLOSE_MAX + x + rd + 1.0
+    base = {"sd": sd * 1e-9, "cl": load * 1e-12, "d0": float(1 - v), "icq": float(1 - v),
+            **_net_loads(CONSTRAINT_FRACTION),
+            **_clock_times(t_clk), **_far(ND, "td", 1)}
+    cal = "$cal_p" if v else "$cal_n"
+    sign = "-" if kind == "setup" else "+"
     if kind == "setup":
         # captured: Q ends within 10 % of the new value
-        probe = f"meas tran qe FIND v(q) AT={t_end - 0.05}n"
+        probe_m = f"meas tran qe FIND v(q) AT={t_end - 0.05:.4g}n"
         ok = f"qe > {CAPTURE * vdd}" if v else f"qe < {(1 - CAPTURE) * vdd}"
     else:
-        # held: Q never leaves the stored rail by more than 10 % after the pulse
-        probe = (f"meas tran qe {'MAX' if v else 'MIN'} v(q) FROM={t_close + 0.2}n TO={t_end}n")
+        # kept: Q never leaves the stored rail by more than 10 % once the pulse has opened
+        probe_m = f"meas tran qe {'MAX' if v else 'MIN'} v(q) FROM={t_clk:.4g}n TO={t_end:.4g}n"
         ok = f"qe < {(1 - CAPTURE) * vdd}" if v else f"qe > {CAPTURE * vdd}"
-    guess = predictor(kind, edge, di, pi)
+    probe = [f"let tt = {t_clk:.6g}e-9 + {cal} {sign} mid * 1e-9", "alterparam td0 = $&tt"]
+    probe += [f"alterparam {k} = {val:.6g}" for k, val in base.items()]
+    probe += ["reset", f"tran 10p {t_end:.4g}n 0 {max_step_ps(t_end):.3g}p", probe_m]
+    guess = predictor(kind, edge, di)
     if guess is None:
-        lines = [f"let lo = {lo}", f"let hi = {hi}", f"let n = {BISECT}", "let tries = 2"]
+        lo, hi, n = f"{-x:.6g}", f"{x:.6g}", _halvings(2 * x)
     else:
         w, n = (HOLD_WARM, HOLD_HALVINGS) if kind == "hold" else (WARM, WARM_HALVINGS)
-        lines = [f"let guess = {guess}", f"let lo = guess - {w}", f"let hi = guess + {w}", f"let n = {n}",
-                 "let tries = 0"]
-    # tries: 0 the first window, 1 the wider one, 2 the whole window
-    lines += ["let lo0 = lo", "let hi0 = hi", "let again = 1", "while again > 0",
-              "let k = 0", "while k < n",
-              "let mid = (lo + hi) / 2", f"let tt = ({ref} + {sign} * mid) * 1e-9",
-              f"alterparam {tgt} = $&tt"]
-    lines += [f"alterparam {k} = {val:.6g}" for k, val in base.items()]
-    lines += ["reset", f"tran 10p {t_end}n 0 {max_step_ps(t_end):.3g}p", probe,
-              f"if {ok}", "let hi = mid", "else", "let lo = mid", "end", "destroy all", "let k = k + 1", "end",
-              # an end of the window never moved: the answer may lie beyond it
-              "let below = 0", "let above = 0",
-              "if lo = lo0", "let below = 1", "end", "if hi = hi0", "let above = 1", "end",
-              "let again = 0",
-              "if tries < 2", "if below + above > 0", "let again = 1", "end", "end",
-              "if again > 0",
-              "if tries = 0",
-              # four windows wide beyond the stuck end, inside the whole window
-              "let w = hi0 - lo0",
-              "if below > 0", "let hi = lo0 + w / 2", "let lo = lo0 - 4 * w", "end",
-              "if above > 0", "let lo = hi0 - w / 2", "let hi = hi0 + 4 * w", "end",
-              f"if lo < {lo}", f"let lo = {lo}", "end", f"if hi > {hi}", f"let hi = {hi}", "end",
-              "let n = 8",
-              "else",
-              f"let lo = {lo}", f"let hi = {hi}", f"let n = {BISECT}",
-              "end",
-              "let lo0 = lo", "let hi0 = hi", "let tries = tries + 1",
-              "end",
-              "end",
-              "let res = hi", f"let {_var(kind, edge, di, pi)} = hi"]
-    deck.step({}, "none", lines, ["res"])
+        lo, hi = f"({guess}) - {w}", f"({guess}) + {w}"
+    name = _var(kind, edge, di)
+    lines = search.lines(name, lo, hi, n, probe, ok, (-x, x))
+    lines += [f"let res = {name}", f"let bound = bound_{name}"]
+    deck.step({}, "none", lines, ["res", "bound"])
 
 
-def width_step(deck: LoopDeck, edge: str, sp: float, load: float, store: float = 0.4, hi: float = 0.6):
-    """Bisect the narrowest P pulse (50 % to 50 %) that writes !stored, in
-    (0, hi] ns; a first pulse `store` ns wide writes the stored value."""
+def _halvings(width: float) -> int:
+    n = 0
+    while width / 2 ** n > RESOLUTION:
+        n += 1
+    return n
+
+
+def width_step(deck: LoopDeck, edge: str, sp: float, load: float, store: float = 0.4, hi: float = 1.5,
+               settle: float = 0.0):
+    """Search the narrowest pulse (50 % to 50 %) that writes !stored: P high
+    writes a 1 (edge "rise"), PN low a 0 ("fall"), in (0, hi] ns after a
+    first pulse `store` ns wide has written the stored value.  Written is
+    read on the storage node (X = !Q), once Q has had `settle` ns to
+    follow: while Q slews, the output inverter's overlap couples X away
+    from the rail the (weak) keeper holds it at."""
     vdd = deck.vdd
+    x = f"v({deck.storage})"
     v = 1 if edge == "rise" else 0
-    t_open = 0.8 + store
-    t_end = t_open + hi + 1.4
-    base = {"sp": sp * 1e-9, "sd": 0.05e-9, "cl": load * 1e-12, "d0": float(1 - v),
-            "tp0": 0.2e-9, "tp1": (0.2 + store) * 1e-9, "tp2": t_open * 1e-9, **_far(2 * NP, "tp", 4),
-            "td0": (0.5 + store) * 1e-9, **_far(ND, "td", 1)}
-    ok = f"qe > {CAPTURE * vdd}" if v else f"qe < {(1 - CAPTURE) * vdd}"
-    # the first pulse must have stored !v, or a pulse that "writes" v proves nothing
-    stored = f"qs < {(1 - CAPTURE) * vdd}" if v else f"qs > {CAPTURE * vdd}"
-    lines = ["let lo = 0.005", f"let hi = {hi}", "let k = 0", f"while k < {BISECT}",
-             "let mid = (lo + hi) / 2", f"let tt = ({t_open} + mid) * 1e-9", "alterparam tp3 = $&tt"]
-    lines += [f"alterparam {k} = {val:.6g}" for k, val in base.items()]
-    lines += ["reset", f"tran 10p {t_end:.4g}n 0 {max_step_ps(t_end):.3g}p", f"meas tran qe FIND v(q) AT={t_end - 0.05:.4g}n",
-              f"meas tran qs FIND v(q) AT={t_open - 0.05:.4g}n",
-              f"if {stored}", f"if {ok}", "let hi = mid", "else", "let lo = mid", "end", "else", "let lo = mid", "end",
-              "destroy all", "let k = k + 1", "end", "let res = hi"]
-    deck.step({}, "none", lines, ["res"])
+    r = sp / 1.2
+    t_store = 0.2 + r
+    t_open = t_store + store + SKEW + 2 * r + 0.5 + settle
+    t_end = t_open + hi + SKEW + 1.4 + settle
+    base = {"sp": sp * 1e-9, "sd": 0.05e-9, "cl": load * 1e-12, "d0": float(1 - v), "p0": 0.0,
+            "tp0": t_store * 1e-9, "tp1": (t_store + store) * 1e-9, "tp2": t_open * 1e-9,
+            **_far(2 * NP, "tp", 4), "td0": (t_store + store + SKEW + r + 0.2) * 1e-9, **_far(ND, "td", 1)}
+    # Q = v written means X = !v; the first pulse must have stored Q = !v (X = v),
+    # or a pulse that "writes" v proves nothing
+    ok = f"qe < {(1 - CAPTURE) * vdd}" if v else f"qe > {CAPTURE * vdd}"
+    stored = f"qs > {CAPTURE * vdd}" if v else f"qs < {(1 - CAPTURE) * vdd}"
+    probe = [f"let tt = ({t_open:.6g} + mid) * 1e-9", "alterparam tp3 = $&tt"]
+    probe += [f"alterparam {k} = {val:.6g}" for k, val in base.items()]
+    probe += ["reset", f"tran 10p {t_end:.4g}n 0 {max_step_ps(t_end):.3g}p",
+              f"meas tran qe FIND {x} AT={t_end - 0.05:.4g}n",
+              f"meas tran qs FIND {x} AT={t_open - 0.05:.4g}n",
+              # a pulse that did not store the old value counts as too narrow
+              f"let good = 0", f"if {stored}", f"if {ok}", "let good = 1", "end", "end"]
+    name = f"mpw_{edge}"
+    lines = search.lines(name, "0.005", f"{hi:.6g}", _halvings(hi), probe, "good > 0", (0.002, hi))
+    lines += [f"let res = {name}", f"let bound = bound_{name}"]
+    deck.step({}, "none", lines, ["res", "bound"])
+
+
+def clock_cap_step(deck: LoopDeck):
+    """P rises and, a nanosecond later, PN falls over a stored 0 with D low:
+    neither writes anything new, so each pin's charge over its own ramp is
+    its capacitance."""
+    t0, sk, s = 1.0, 1.0, 0.05
+    p = {"sp": s * 1e-9, "sd": 0.05e-9, "d0": 0.0, "p0": 1.0, "sk": sk * 1e-9, "tp0": 0.2e-9,
+         "tp1": t0 * 1e-9, **_far(2 * NP, "tp", 2), **_far(ND, "td", 0)}
+    ms = [f"meas tran qp INTEG i(vp) FROM={t0 - s:.4g}n TO={t0 + 0.5:.4g}n",
+          f"meas tran qn INTEG i(vpn) FROM={t0 + sk - s:.4g}n TO={t0 + sk + 0.5:.4g}n"]
+    deck.step(p, f"tran {t0 + sk + 1.0}", ms, ["qp", "qn"])
+    # the skew back to the generator's for any step after this one
+    deck.step({"sk": SKEW * 1e-9}, "op", [], [])
 
 
 def leak_step(deck: LoopDeck, d: int, stored: int, popen: int):
-    """Average supply current in a quiet window after setting the state."""
-    p = {"sp": 0.05e-9, "sd": 0.05e-9, "d0": float(stored), "tp0": 0.2e-9, "tp1": 0.6e-9}
+    """Average supply current in a quiet window long after setting the state:
+    the long keeper settles for a few ns after a write."""
+    p = {"sp": 0.05e-9, "sd": 0.05e-9, "d0": float(stored), "p0": 1.0, "tp0": 0.2e-9}
     if popen:
-        p.update({"tp2": 1.0e-9, **_far(2 * NP, "tp", 3)})
+        p.update({"tp1": 1.0e-9, **_far(2 * NP, "tp", 2)})
     else:
-        p.update(_far(2 * NP, "tp", 2))
+        p.update(_far(2 * NP, "tp", 1))
     if d != stored:
         p.update({"td0": 0.8e-9, **_far(ND, "td", 1)})
     else:
         p.update(_far(ND, "td", 0))
-    deck.step(p, "tran 3", ["meas tran lk AVG i(vvp) FROM=2.5n TO=3n"], ["lk"])
+    deck.step(p, "tran 10", ["meas tran lk AVG i(vvp) FROM=8n TO=10n"], ["lk"])
+
+
+class SearchBound(RuntimeError):
+    pass
 
 
 def collect(spec, plan, res, corner, loads) -> dict:
     vdd = corner.vdd
-    n, m = len(SLEWS), len(loads)
+    m = len(loads)
 
-    def table():
+    def table(n):
         return [[0.0] * m for _ in range(n)]
 
-    dq = {k: table() for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
-    pq = {k: table() for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
-    con = {(k, e): [[0.0] * 3 for _ in range(3)] for k in ("setup", "hold") for e in ("rise", "fall")}
-    caps = {"D": [], "P": []}
-    mpw, leaks = {}, []
+    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+    nf = len(pulse.LOAD_FRACTIONS)
+    dq = {k: table(len(SLEWS)) for k in names}
+    op = {k: table(nf) for k in names}
+    con = {(k, e): [0.0] * len(D_SLEWS) for k in ("setup", "hold") for e in ("rise", "fall")}
+    caps = {"D": [], "P": [], "PN": []}
+    mpw, leaks, bounds = {}, [], []
+    opening = {"P": [[] for _ in range(nf)], "PN": [[] for _ in range(nf)]}
+    cal = {}
     for (kind, *key), r in zip(plan, res):
-        if kind in ("dq", "pq"):
+        if kind in ("dq", "open"):
             si, li = key
-            tab = dq if kind == "dq" else pq
+            tab = dq if kind == "dq" else op
             c = loads[li] * 1e-12
             for name, v in tables_of(r).items():
                 tab[name][si][li] = v
             tab["rise_power"][si][li] = (-r["er"] * vdd - c * vdd * vdd) * 1e12
             tab["fall_power"][si][li] = -r["ef"] * vdd * 1e12
-            if li == 0 and 1 <= si <= 3:
-                caps["D" if kind == "dq" else "P"].append(abs(r["qd" if kind == "dq" else "qp"]) / vdd * 1e12)
-        elif kind == "con":
-            k, e, di, pi = key
-            sign = 1.0
-            con[(k, e)][di][pi] = r["res"] * sign
-        elif kind == "mpw":
-            mpw[key[0]] = r["res"]
+            if kind == "dq":
+                if li == 0 and 0.05 <= SLEWS[si] <= 0.6:
+                    caps["D"].append(abs(r["qd"]) / vdd * 1e12)
+            else:
+                opening["P"][si].append(r["kp"] * 1e9)
+                opening["PN"][si].append(r["kn"] * 1e9)
+        elif kind == "clock_cap":
+            caps["P"].append(abs(r["qp"]) / vdd * 1e12)
+            caps["PN"].append(abs(r["qn"]) / vdd * 1e12)
+        elif kind == "cal":
+            cal = {"P": r["kpc"] * 1e9, "PN": r["knc"] * 1e9, "p_close": r["tpc"] * 1e9, "pn_close": r["tnc"] * 1e9}
+        elif kind in ("con", "mpw"):
+            if r["bound"]:
+                bounds.append(" ".join(map(str, (kind, *key))))
+            if kind == "con":
+                k, e, di = key
+                con[(k, e)][di] = r["res"]
+            else:
+                mpw[key[0]] = r["res"]
         elif kind == "leak":
             d, popen, stored = key
-            leaks.append((d, popen, leakage_nw(r["lk"], vdd)))
+            leaks.append((d, popen, stored, leakage_nw(r["lk"], vdd)))
+    if bounds:
+        raise SearchBound(f"{spec.name} at {corner.name}: a search ended on its window's end, not on a "
+                          f"measurement ({', '.join(bounds[:4])}); widen the bench (latch.span)")
     leakage = []
-    for d in (0, 1):
-        for popen in (0, 1):
-            vals = [x for dd, pp, x in leaks if dd == d and pp == popen]
-            w, _ = logic.when({"D": d, "P": popen})
-            leakage.append({"when": w, "value": sum(vals) / len(vals)})
+    for d, popen, stored, x in leaks:
+        w, _ = logic.when({"D": d, "P": popen, "Q": stored})
+        leakage.append({"when": w, "value": x})
+    # the opening arcs' transition axis: the edge rate of P (PN) at the latch, the
+    # mean over the Q loads of each generator load (it barely moves with Q's load)
+    axis = {o: [sum(v) / len(v) for v in opening[o]] for o in opening}
     return {"kind": "latch", "slews": list(SLEWS), "loads": list(loads),
-            "constraint_slews": list(CONSTRAINT_SLEWS),
-            "dq": dq, "pq": pq,
+            "open_slews": axis, "d_slews": list(D_SLEWS), "constraint_clock_slews": cal,
+            "clock_max_transition": CLOCK_MAX_TRANSITION, "driver": DRIVER,
+            "dq": dq, "open": op,
             "setup": {"rise": con[("setup", "rise")], "fall": con[("setup", "fall")]},
             "hold": {"rise": con[("hold", "rise")], "fall": con[("hold", "fall")]},
-            "min_pulse_width": max(mpw.values()),
+            "min_pulse_width": {"P": mpw["rise"], "PN": mpw["fall"]},
             "pin_cap": {p: {"rise": sum(v) / len(v), "fall": sum(v) / len(v)} for p, v in caps.items()},
             "leakage": leakage}
 

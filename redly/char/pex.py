@@ -41,7 +41,7 @@ def extract(gds: Path, cells: list[str], outdir: Path, tag: str = "pex") -> dict
         if not raw.exists():
             raise kit.ToolError(f"Magic wrote no parasitic netlist for {c}; see {work}")
         done = work / f"{c}.canonical"
-        done.write_text(canonical(raw.read_text()))
+        done.write_text(canonical(diodes_in_model_units(raw.read_text())))
         paths[c] = outdir / f"{c}.spice"
         os.replace(done, paths[c])
         shutil.rmtree(work)
@@ -163,6 +163,24 @@ def canonical(text: str) -> str:
         out.append(f"{kind}{count[kind]} {ms} {rest}")
     out += [".ends", ""]
     return "\n".join(out)
+
+
+def diodes_in_model_units(text: str) -> str:
+    """Magic writes a junction diode's area and perimeter divided by the
+    scale squared and by the scale (3.38e+11 for 0.338 um^2, with the kit's
+    scale of 1e-6), as if ngspice scaled them back as it scales a MOSFET's
+    W and L; it does not, and the kit's diode subcircuit takes um^2 and um.
+    Here they are written in those units (measured: 0.437 A of reverse
+    current at 1.6 V as Magic writes it, 6 pA in um^2)."""
+    import re
+    out = []
+    for line in text.splitlines():
+        f = line.split()
+        if f and f[0].upper().startswith("X") and any(w.startswith("sky130_fd_pr__diode_") for w in f):
+            line = re.sub(r"\barea=([\d.eE+-]+)", lambda m: f"area={float(m.group(1)) * 1e-12:.6g}", line)
+            line = re.sub(r"\bperim=([\d.eE+-]+)", lambda m: f"perim={float(m.group(1)) * 1e-6:.6g}", line)
+        out.append(line)
+    return "\n".join(out) + "\n"
 
 
 def poly_resistors_as_r(text: str) -> str:

@@ -17,9 +17,9 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from .. import logic
-from . import corners as C
-from .bench import LoopDeck, leakage_nw, pwl_source
+from .. import kit, logic
+from . import corners as C, search
+from .bench import LoopDeck, leakage_nw, max_step_ps, pwl_source
 from .nldm import SLEWS
 
 # The load axis is the stated load (ten latches plus wire) scaled: up to 10% over
@@ -27,10 +27,12 @@ from .nldm import SLEWS
 # 80% of VDD (measured: 44 fF fails, 32 fF passes), and a table must not
 # promise a pulse the cell does not make.  max_capacitance follows.
 LOAD_FRACTIONS = (0.1, 0.3, 0.6, 1.0, 1.2)
-LATCH_P_CAP, LATCH_PN_CAP = 1.0e-15, 2.3e-15        # F per plat_1 input, from its Liberty (tt)
+# F per plat_1 input: its P and PN pin capacitance at tt (0.99 and 3.57 fF),
+# rounded up; PN carries the latch's pfet gates
+LATCH_P_CAP, LATCH_PN_CAP = 1.0e-15, 3.6e-15
 N_LATCHES = 10
 T1 = 0.5
-WINDOW = 3.0
+WINDOW = 2.0           # ns after each CLK edge: the widest pulse closes, and the chain resets, within it
 
 
 def nominal(spec) -> dict:
@@ -111,7 +113,13 @@ def seq_circuit(deck: LoopDeck, spec) -> list[str]:
     deck.dut(spec.name, conns)
     deck.line(f"Vvp vp 0 {vdd}")
     for k in range(len(bits)):
-        deck.line(f"VT{k} t{k} 0 {{b{k}*{vdd}}}")
+        # the trim pin at its code's level; it toggles at tt<k> and back at tu<k>
+        # (far away but in the pin-capacitance steps)
+        deck.params.update({f"tt{k}": 1e-6, f"tu{k}": 2e-6})
+        lv, nv = f"{{b{k}*{vdd}}}", f"{{(1-b{k})*{vdd}}}"
+        r = f"{SLEWS[2] / 1.2}n"
+        deck.line(f"VT{k} t{k} 0 PWL(0 {lv} {{tt{k}-{r}}} {lv} {{tt{k}+{r}}} {nv} "
+                  f"{{tu{k}-{r}}} {nv} {{tu{k}+{r}}} {lv})")
     # ck0: CLK's level before the first pulse (1 holds it high for the leakage)
     deck.params["ck0"] = 0.0
     pts = [f"0 {{ck0*{vdd}}}"]
@@ -186,8 +194,98 @@ def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
         p.update({"ck0": float(lvl), "clp": nom["P"], "clpn": nom["PN"]})
         deck.step(p, "op", ["let lk = i(vvp)"], ["lk"])
         plan.append(("leak", st))
+    top = 2 ** len(bits) - 1
+    for level in ("low", "high"):
+        min_clock_step(deck, spec, top, level)
+        plan.append(("min_clock", level))
+    for k in range(len(bits)):
+        trim_cap_step(deck, spec, k)
+        plan.append(("trim_cap", bits[k]))
     res = deck.run(Path(work) / corner.name / f"{spec.name}.sp")
     return collect(spec, plan, res, corner)
+
+
+def _clock(deck: LoopDeck, edges: list[float], slew: float) -> dict:
+    """CLK parameters: pulses at the (rise, fall) pairs of `edges` (ns), the
+    other pulses of the source far away."""
+    p = {"ck0": 0.0}
+    for k in range(len(SLEWS)):
+        a, b = edges[k] if k < len(edges) else (1e3 * (2 * k + 1), 1e3 * (2 * k + 2))
+        p.update({f"sl{k}": slew * 1e-9, f"tr{k}": a * 1e-9, f"tf{k}": b * 1e-9})
+    return p
+
+
+# the shortest CLK low and high times that still give the full pulse, within
+# MIN_CLOCK_SHORT of the width after long ones, found to MIN_CLOCK_RES
+MIN_CLOCK_SHORT = 0.02
+MIN_CLOCK_RES = 0.005
+LONG = 2.0              # ns: a high or low time the widest pulse and the chain's reset fit in
+
+
+def min_clock_step(deck: LoopDeck, spec, code: int, level: str):
+    """Search the shortest CLK low time before a rising edge (the delay
+    chain must reset) or CLK high time (a falling CLK cuts the pulse short)
+    after which the pulse is still within MIN_CLOCK_SHORT of its width after
+    long ones, at the top code: its chain carries the most trim load and
+    makes the widest pulse, so it needs the longest of both."""
+
+    vdd, h, s = deck.vdd, deck.vdd / 2, SLEWS[1]
+    nom = nominal(spec)
+    bits = [p for p in spec.inputs if p.startswith("T")]
+    base = {f"b{k}": float((code >> k) & 1) for k in range(len(bits))}
+    base.update(clp=nom["P"], clpn=nom["PN"])
+    t1 = T1
+    if level == "low":
+        # a long pulse, then CLK low for x, then the measured pulse
+        edges = lambda x: [(t1, t1 + LONG), (t1 + LONG + x, t1 + 2 * LONG + x)]
+        ref, meas_k = 1, 2
+    else:
+        # the measured pulse with CLK high for x, then a long one after a long low
+        edges = lambda x: [(t1, t1 + x), (t1 + x + LONG, t1 + x + 2 * LONG)]
+        ref, meas_k = 2, 1
+    t_end = t1 + 3 * LONG + 1.0
+    sets = [f"alterparam {k} = {v:.6g}" for k, v in {**base, **_clock(deck, edges(1.0), s)}.items()
+            if k not in ("tr1", "tf1", "tf0")]
+    if level == "low":
+        moving = ["let tt = (mid + {:.6g}) * 1e-9".format(t1 + LONG), "alterparam tr1 = $&tt",
+                  "let tt = (mid + {:.6g}) * 1e-9".format(t1 + 2 * LONG), "alterparam tf1 = $&tt",
+                  f"alterparam tf0 = {(t1 + LONG) * 1e-9:.6g}"]
+        window = f"FROM={t1 + LONG:.6g}n"
+    else:
+        moving = ["let tt = (mid + {:.6g}) * 1e-9".format(t1), "alterparam tf0 = $&tt",
+                  "let tt = (mid + {:.6g}) * 1e-9".format(t1 + LONG), "alterparam tr1 = $&tt",
+                  "let tt = (mid + {:.6g}) * 1e-9".format(t1 + 2 * LONG), "alterparam tf1 = $&tt"]
+        window = f"FROM={t1:.6g}n"
+    probe = sets + moving + ["reset", f"tran 10p {t_end:.4g}n 0 {max_step_ps(t_end):.3g}p",
+                             f"meas tran w{ref} TRIG v(p) VAL={h} RISE={ref} TARG v(p) VAL={h} FALL={ref}",
+                             f"meas tran pk MAX v(p) {window} TO={t_end:.4g}n",
+                             "let good = 0",
+                             f"if pk > {0.9 * vdd}",
+                             f"meas tran w{meas_k} TRIG v(p) VAL={h} RISE={meas_k} TARG v(p) VAL={h} FALL={meas_k}",
+                             f"if w{meas_k} > {1 - MIN_CLOCK_SHORT} * w{ref}", "let good = 1", "end",
+                             "end"]
+    name = f"clk_{level}"
+    n = 0
+    while LONG / 2 ** n > MIN_CLOCK_RES:
+        n += 1
+    lines = search.lines(name, "0.02", f"{LONG}", n, probe, "good > 0", (0.01, LONG))
+    lines += [f"let res = {name}", f"let bound = bound_{name}"]
+    deck.step({}, "none", lines, ["res", "bound"])
+
+
+def trim_cap_step(deck: LoopDeck, spec, k: int):
+    """A trim pin's capacitance: the pin ramps up and down alone, CLK low, the
+    others low; the charge it draws over each ramp."""
+    bits = [p for p in spec.inputs if p.startswith("T")]
+    s, w = SLEWS[2], 2.0
+    p = {f"b{j}": 0.0 for j in range(len(bits))}
+    p.update(_clock(deck, [], SLEWS[2]))
+    for j in range(len(bits)):
+        p.update({f"tt{j}": 1e-6, f"tu{j}": 2e-6})
+    p.update({f"tt{k}": T1 * 1e-9, f"tu{k}": (T1 + w) * 1e-9})
+    ms = [f"meas tran q1 INTEG i(VT{k}) FROM={T1 - s:.4g}n TO={T1 + w - s:.4g}n",
+          f"meas tran q2 INTEG i(VT{k}) FROM={T1 + w - s:.4g}n TO={T1 + 2 * w - s:.4g}n"]
+    deck.step(p, f"tran {T1 + 2 * w}", ms, ["q1", "q2"])
 
 
 def collect(spec, plan, res, corner) -> dict:
@@ -195,11 +293,20 @@ def collect(spec, plan, res, corner) -> dict:
     bits = [p for p in spec.inputs if p.startswith("T")]
     n, m = len(SLEWS), len(LOAD_FRACTIONS)
     arcs, clk_power, caps, leak = [], {}, [], []
-    tabs = {}
+    tabs, min_clock, pin_cap = {}, {}, {}
     for key, r in zip(plan, res):
         if key[0] == "leak":
             w, _ = logic.when(key[1])
             leak.append({"when": w, "value": leakage_nw(r["lk"], vdd)})
+            continue
+        if key[0] == "min_clock":
+            if r["bound"]:
+                raise kit.ToolError(f"{spec.name} at {corner.name}: the CLK {key[1]} time search ended on "
+                                    f"its window's end ({r['res']:.3f} ns), not on a measurement")
+            min_clock[key[1]] = r["res"]
+            continue
+        if key[0] == "trim_cap":
+            pin_cap[key[1]] = {"rise": abs(r["q1"]) / vdd * 1e12, "fall": abs(r["q2"]) / vdd * 1e12}
             continue
         code, li, clp, clpn = key
         for out, net in (("P", "p"), ("PN", "pn")):
@@ -228,8 +335,8 @@ def collect(spec, plan, res, corner) -> dict:
         clk.append({"when": w, **cp})
     return {"kind": "pulse", "slews": list(SLEWS), "loads": list(loads_for(spec, "P")),
             "out_loads": {o: list(loads_for(spec, o)) for o in ("P", "PN")}, "arcs": arcs,
-            "clk_power": clk, "leakage": leak,
-            "pin_cap": {"CLK": {"rise": sum(caps) / len(caps), "fall": sum(caps) / len(caps)}},
+            "clk_power": clk, "leakage": leak, "min_clock": min_clock,
+            "pin_cap": {"CLK": {"rise": sum(caps) / len(caps), "fall": sum(caps) / len(caps)}, **pin_cap},
             "nominal": {k: v * 1e12 for k, v in nominal(spec).items()}}
 
 

@@ -27,15 +27,27 @@ def first_arc(cell_group):
     return None, None
 
 
-def timing_of(cell_group, pin: str, related: str, when: str | None = None):
-    """The timing group of `pin` related to `related` (and with this `when`)."""
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def timing_of(cell_group, pin: str, related: str, when: str | None = None) -> dict | None:
+    """The delay tables of `pin` related to `related` (and with this `when`),
+    {table name: table group}: an arc may spread its edges over several
+    timing groups (a pulse's opening and closing arcs)."""
+    out = {}
     for p in cell_group.get_groups("pin"):
         if p.args[0] != pin:
             continue
         for t in p.get_groups("timing"):
             if t["related_pin"].value == related and (when is None or (t["when"].value if t["when"] else "") == when):
-                return t
-    return None
+                out.update({k: t.get_groups(k)[0] for k in TABLES if t.get_groups(k)})
+                out.setdefault("when", t["when"].value if t["when"] else "")
+    return out or None
+
+
+def _tables(t) -> dict:
+    """{table name: table group} of a timing group or of timing_of's merge."""
+    return t if isinstance(t, dict) else {k: t.get_groups(k)[0] for k in TABLES if t.get_groups(k)}
 
 
 def plan_cell(spec, g, net: Path, corner: C.Corner):
@@ -52,7 +64,7 @@ def plan_cell(spec, g, net: Path, corner: C.Corner):
         si, li = POINT
         pulse.test_circuit(deck, spec)
         pulse.edge_step(deck, spec, 0, "P", _index(t, 1)[si], _index(t, 2)[li])
-        return "CLK->P when " + t["when"].value, t, deck, lambda r: pulse.tables_of("P", r)
+        return "CLK->P when " + t["when"], t, deck, lambda r: pulse.tables_of("P", r)
     if spec.kind == "latch":
         # the transparent D -> Q arc
         t = timing_of(g, "Q", "D")
@@ -80,7 +92,8 @@ def plan_cell(spec, g, net: Path, corner: C.Corner):
 
 
 def _index(t, k: int) -> list[float]:
-    return [float(x) for x in t.get_groups("cell_rise")[0][f"index_{k}"][0].value.split(",")]
+    tab = next(iter(_tables(t).values()))
+    return [float(x) for x in tab[f"index_{k}"][0].value.split(",")]
 
 
 def run(liberty: Path, nets: dict, corner: C.Corner, work: Path, names=None) -> list[tuple]:
@@ -95,8 +108,10 @@ def run(liberty: Path, nets: dict, corner: C.Corner, work: Path, names=None) -> 
             continue
         label, t, deck, got_of = planned
         got = got_of(deck.run(Path(work) / "resim" / corner.name / f"{n}.sp")[0])
-        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            v = t.get_groups(table)[0].get_array("values")[POINT]
+        for table, tab in _tables(t).items():
+            if table not in TABLES:
+                continue
+            v = tab.get_array("values")[POINT]
             err = abs(got[table] - v) / max(abs(v), 1e-6)
             rows.append((n, label, table, float(v), got[table], err))
     return rows

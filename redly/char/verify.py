@@ -38,11 +38,11 @@ N_LATCHES = 10
 HOLD_CYCLES = 20
 HOLD_PERIOD = 2.0    # ns per D toggle in the hold window
 CAPTURE = 0.9        # within 10 % of the rail
-SWEEP_ROUNDS = 3
+SWEEP_ROUNDS = 2         # each round narrows the 1.2 ns window 11-fold: 10 ps, enough to show setup is negative (make pair measures the pair to 2 ps)
 # trim authority: a code whose pulse is this many times the latch's own minimum
 # pulse width captures with margin yet keeps the hold it costs small
 BAND = (1.25, 1.5)
-PAIR = f"{T.LIB}__pulsegen_2"      # the generator a plat_1 group is clocked by     # setup search: each round narrows the window 11-fold (1.2 ns -> 0.9 ps)
+PAIR = f"{T.LIB}__pulsegen_2"      # the generator a plat_1 group is clocked by
 
 
 def trim_specs(names=None):
@@ -283,7 +283,8 @@ def metrics(d: list[float]) -> dict:
 
 
 def latch_mpw(corner: C.Corner, latch: str = LATCH) -> float:
-    """The latch's min_pulse_width_high (ns) in our Liberty for the corner."""
+    """The latch's minimum pulse width (ns) in our Liberty for the corner: the
+    longer of P high (to write a 1) and PN low (to write a 0)."""
     import re
     from ..files import liberty_path
     path = liberty_path(corner)
@@ -292,15 +293,18 @@ def latch_mpw(corner: C.Corner, latch: str = LATCH) -> float:
                                 f"pulse width at {corner.name} (make char)")
     text = path.read_text()
     cell = text[text.index(f"cell ({latch})"):]
-    m = re.search(r"min_pulse_width_high : ([\d.]+);", cell)
-    return float(m.group(1))
+    cell = cell[:cell.index("\n  cell (") if "\n  cell (" in cell else len(cell)]
+    found = [float(x) for x in re.findall(r"min_pulse_width_(?:high|low) : ([\d.]+);", cell)]
+    if not found:
+        raise ValueError(f"{path} gives {latch} no minimum pulse width")
+    return max(found)
 
 
 def authority(results: dict, mpw: dict) -> list[str]:
     """Per corner and code of each generator: width over the latch's minimum
     pulse width, and the narrowest code inside BAND."""
     lines = ["", f"## Trim authority: codes whose pulse is {BAND[0]}x to {BAND[1]}x the latch's minimum pulse width", "",
-             "The latch's minimum pulse width is `min_pulse_width_high` of plat_1 in our Liberty at that corner.", "",
+             "The latch's minimum pulse width is the longer of plat_1's `min_pulse_width_high` on P (writing a 1) and `min_pulse_width_low` on PN (writing a 0) in our Liberty at that corner.", "",
              "| cell | corner | plat_1 min pulse width (ps) | width / min pulse width by code | in-band code |",
              "|---|---|---|---|---|"]
     for cname, r in results.items():

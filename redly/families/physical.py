@@ -1,4 +1,4 @@
-"""Physical cells: tap (well and substrate ties), fill."""
+"""Physical cells: tap (well and substrate ties), fill, decap, the antenna diode."""
 from .. import template as T
 from ..cell import CellSpec
 from ..draw import Canvas
@@ -120,3 +120,41 @@ def decap_specs():
         yield CellSpec("decap", d, draw_decap, kind="decap",
                        description=f"Decoupling capacitor, {d} sites",
                        params=DECAP_STATED[d])
+
+
+# --- antenna diode -------------------------------------------------------------
+# An n+ diffusion in the p-well under areaid.diode (Magic extracts it as
+# sky130_fd_pr__diode_pw2nd_05v5), as wide as two sites allow, contacted
+# down the middle; its li1 climbs to a pad on the input track.  The router
+# ties a long gate net to it, which then discharges through the junction.
+DIODE_SITES = 2
+
+
+def draw_diode(spec: CellSpec) -> Canvas:
+    from ..draw import C
+    cv = Canvas(spec.name, DIODE_SITES)
+    cv.furniture(logic=False, implants=True, lvtn=False)
+    W = cv.width
+    x0, x1 = T.DIFF_EDGE_X, W - T.DIFF_EDGE_X
+    y0, y1 = T.NDIFF_BOT, T.NDIFF_TOP
+    cv.rect("difftap", x0, y0, x1, y1, "DIODE")
+    cv.kit("diode", x0, y0, x1, y1)
+    col = C("DIODE")
+    col.x = T.snap(W / 2)
+    cv._contact_column(col, "n", y0, y1)
+    # the pad: from the contacts up to the input track, across to the grid
+    px = T.pin_x(1)
+    pad = cv.li("DIODE", col.x - T.CT / 2, col.li.b, px + T.CT / 2, T.INPUT_TRACK_Y + T.CT / 2 + T.LI_CT_ENC1)
+    cv.pin("DIODE", "INPUT", pad)
+    cv.diff_area["DIODE"] = round((x1 - x0) * (y1 - y0), 4)
+    cv.diode = (round((x1 - x0) * (y1 - y0), 4), round(2 * ((x1 - x0) + (y1 - y0)), 4))
+    return cv
+
+
+def diode_specs():
+    yield CellSpec("diode", DIODE_SITES, draw_diode, inputs=("DIODE",), kind="diode",
+                   description="Antenna diode: an n+ to p-well junction on DIODE, for the router to "
+                               "tie to a long gate net",
+                   notes="The junction is the whole n+ diffusion two sites allow; it is reverse biased "
+                         "between 0 and VDD and conducts only when its net is charged below VGND "
+                         "(or, in processing, when the net collects antenna charge).")

@@ -22,7 +22,8 @@ from . import trimchain as tc
 W_TS_N, W_TS_P = 0.52, 0.79        # tri-state stacks (the pfet stack is two fingers: at ss a
                                    # single one loses too long to the keeper when writing a 0)
 W_N, W_P = 0.52, 0.79              # forward and output inverters
-W_FB, L_FB = 0.42, 1.0                  # the weak feedback inverter (long channels)
+W_FB, L_FB = 0.42, 2.0             # the weak feedback inverter (long channels: at -40 C and ss
+                                   # the pfet stack writes a 0 over it; at L 1.0 it did not below 1.76 V)
 HOP_X = T.pin_y(4)                 # met1 track of X (1.53; none on the 1.19 input track)
 HOP_PN = T.pin_y(2)                # met1 track joining the two PN gates (0.85)
 ROOM = tc.PAD_ROOM
@@ -124,6 +125,10 @@ def specs():
     for d in (1, 2):
         yield CellSpec("plat", d, draw, function={"Q": "D"}, inputs=("D", "P", "PN"), outputs=("Q",), clocks=("P", "PN"),
                        kind="latch",
-                       description=f"Pulsed latch (tri-state inverter with static keeper), drive {d}: "
-                                   "transparent while P is high (PN its complement)",
+                       description=f"Pulsed latch (tri-state inverter with static keeper), drive {d}",
+                       behaviour="a pulsed latch: while P is high D = 1 is written (Q rises), while PN is low "
+                                 "D = 0 is written (Q falls); P and PN come from a pulse generator, so Q takes D "
+                                 "at each pulse and holds it between pulses.  D rising must settle before P "
+                                 "closes (falls), D falling before PN closes (rises): setup and hold are to "
+                                 "those edges.",
                        params=dict())

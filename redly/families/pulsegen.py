@@ -117,4 +117,8 @@ def specs():
                        inputs=("CLK", "T0", "T1"), outputs=("P", "PN"), kind="pulse", clocks=("CLK",),
                        description=f"Pulse generator, 2-bit width trim T1..T0, drive {d}: sized for ten "
                                    f"pulsed latches plus {wire * 1e15:.0f} fF of wire on each of P and PN",
-                       params=dict(lc=lc, fingers=m, fingers_pn=mn, wire=wire, unit_l=ul), notes=NOTES)
+                       params=dict(lc=lc, fingers=m, fingers_pn=mn, wire=wire, unit_l=ul), notes=NOTES,
+                       behaviour="after each rising CLK edge, one pulse: P high and PN low for the width the "
+                                 "code T1..T0 sets (widths rise with the code); nothing on the falling edge.  "
+                                 "CLK must stay high and low at least its minimum pulse widths, or the pulse "
+                                 "is cut short or missed.")

@@ -20,7 +20,9 @@ def text(cv, extra: str = "") -> str:
     spec = cv.spec
     area = cv.width * T.HEIGHT
     lines = [f"# {cv.name}", "", spec.description + ".", ""]
-    if spec.function:
+    if spec.behaviour:
+        lines += ["Function: " + spec.behaviour, ""]
+    elif spec.function:
         lines += ["Function: " + ", ".join(f"`{o} = {e}`" for o, e in spec.function.items()), ""]
     lines += [f"![layout]({cv.name}.png)", "",
               "| size | |", "|---|---|",
@@ -63,7 +65,7 @@ def characterised() -> dict[str, str]:
     from ..files import liberty_path
     from . import liberty
     sums = {}
-    for c in ("tt", "ss"):
+    for c in ("tt", "ss", "ff"):
         p = liberty_path(get(c))
         if p.exists():
             sums[get(c).name] = liberty.summary(p)
@@ -71,24 +73,43 @@ def characterised() -> dict[str, str]:
         return {}
     out = {}
     for cell in next(iter(sums.values())):
-        lines = ["Characterised (Liberty, from ngspice on the extracted layout):", "",
-                 "| corner | input cap (fF) | leakage (nW) | arc | delay rise / fall (ns) | transition rise / fall (ns) |",
-                 "|---|---|---|---|---|---|"]
+        lines = ["Characterised (Liberty, from ngspice on the extracted layout; figures at the "
+                 "middle-slow table point: slew and load as given):", "",
+                 "| corner | input cap (fF) | max cap (fF) | leakage (nW) |", "|---|---|---|---|"]
         for corner, s in sums.items():
             d = s.get(cell)
             if d is None:
                 continue
             caps = ", ".join(f"{p} {c * 1e3:.2f}" for p, c in d["caps"].items()) or "-"
+            mc = ", ".join(f"{p} {c * 1e3:.1f}" for p, c in d["max_cap"].items()) or "-"
             leak = f"{float(d['leakage']):.4f}" if d["leakage"] is not None else "-"
-            arcs = d["arcs"] or [None]
-            for a in arcs:
-                if a is None:
-                    lines.append(f"| {corner} | {caps} | {leak} | - | - | - |")
-                    continue
+            lines.append(f"| {corner} | {caps} | {mc} | {leak} |")
+        arcs = [(corner, a) for corner, s in sums.items() for a in s.get(cell, {}).get("arcs", [])]
+        if arcs:
+            lines += ["", "| corner | arc | delay rise / fall (ns) | transition rise / fall (ns) |",
+                      "|---|---|---|---|"]
+            f = lambda a, k: f"{a[k]:.4f}" if k in a else "-"
+            for corner, a in arcs:
                 name = f"{a['from']}->{a['to']}" + (f" when {a['when']}" if a["when"] else "")
-                lines.append(f"| {corner} | {caps} | {leak} | {name} (slew {a['slew']} ns, load {a['load'] * 1e3:g} fF) | "
-                             f"{a['cell_rise']:.4f} / {a['cell_fall']:.4f} | "
-                             f"{a['rise_transition']:.4f} / {a['fall_transition']:.4f} |")
+                lines.append(f"| {corner} | {name} (slew {a['slew']} ns, load {a['load'] * 1e3:g} fF) | "
+                             f"{f(a, 'cell_rise')} / {f(a, 'cell_fall')} | "
+                             f"{f(a, 'rise_transition')} / {f(a, 'fall_transition')} |")
+        checks = [(corner, c) for corner, s in sums.items() for c in s.get(cell, {}).get("checks", [])]
+        mpw = [(corner, k, v) for corner, s in sums.items() for k, v in s.get(cell, {}).get("mpw", {}).items()]
+        if checks or mpw:
+            lines += ["", "| corner | constraint | value (ns) |", "|---|---|---|"]
+            lines += [f"| {corner} | {c['kind'].replace('_', ' ')}: D {c['edge']} to {c['related']} | {c['value']:.4f} |"
+                      for corner, c in checks]
+            lines += [f"| {corner} | minimum pulse width: {pin} {lvl} | {v:.4f} |" for corner, (pin, lvl), v in mpw]
+        energy = [(corner, e) for corner, s in sums.items() for e in s.get(cell, {}).get("energy", [])]
+        if energy:
+            lines += ["", "| corner | switching energy (pJ) | rise / fall |", "|---|---|---|"]
+            for corner, e in energy:
+                name = f"{e['related']}->{e['pin']}" if e["related"] != e["pin"] else e["pin"]
+                name += f" when {e['when']}" if e["when"] else ""
+                r, fl = e.get("rise_power"), e.get("fall_power")
+                lines.append(f"| {corner} | {name} | {r if r is None else f'{r:.4f}'} / "
+                             f"{fl if fl is None else f'{fl:.4f}'} |")
         coded = _codes(sums, cell)
         if coded:
             lines += ["", "Trim (from the per-code arcs above; delay cells: mean of rise and fall; pulse "
@@ -111,7 +132,7 @@ def _codes(sums: dict, cell: str) -> list[str]:
         by_code = {}
         for a in arcs:
             code = sum(1 << int(t.lstrip("!")[1:]) for t in a["when"].split("&") if not t.startswith("!"))
-            if a["type"] == "rising_edge":
+            if a["from"] == "CLK":
                 if a["to"] == "P":
                     by_code[code] = a["cell_fall"] - a["cell_rise"]
                 continue

@@ -13,6 +13,7 @@ from ..pdk import gds_layers
 KIT = {
     "npc": (95, 20),
     "tap": (65, 44),
+    "diode": (81, 23),      # areaid.diode: the diffusion under it is a diode
     "boundary": (235, 4),   # prBoundary: the cell outline placers and checks use
 }
 PIN = {   # layer -> (pin shape, label text)

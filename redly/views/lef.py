@@ -10,7 +10,7 @@ from .. import template as T
 
 LAYER = {"li": "li1", "m1": "met1", "nwell": "nwell", "pwell": "pwell"}
 CLASS = {"logic": "CORE", "latch": "CORE", "pulse": "CORE", "tie": "CORE TIEHIGH", "tap": "CORE WELLTAP",
-         "fill": "CORE SPACER", "decap": "CORE SPACER"}
+         "fill": "CORE SPACER", "decap": "CORE SPACER", "diode": "CORE ANTENNACELL"}
 
 
 def _r(r) -> str:

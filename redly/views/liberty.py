@@ -12,7 +12,9 @@ from ..char.corners import Corner
 
 KIND_ATTRS = {"tap": {"dont_touch": "true", "dont_use": "true"},
               "fill": {"dont_touch": "true", "dont_use": "true"},
-              "decap": {"dont_touch": "true", "dont_use": "true"}}
+              "decap": {"dont_touch": "true", "dont_use": "true"},
+              # the router places it where a net needs it (LEF CLASS CORE ANTENNACELL); synthesis may not
+              "diode": {"dont_use": "true"}}
 
 
 def num(v: float) -> str:
@@ -27,6 +29,12 @@ def table(name: str, template: str, slews, loads, values) -> Group:
     g = Group(name, [template])
     g.attributes += [Attribute("index_1", [_row(slews)]), Attribute("index_2", [_row(loads)]),
                      Attribute("values", [_row(r) for r in values])]
+    return g
+
+
+def table1(name: str, template: str, index, values) -> Group:
+    g = Group(name, [template])
+    g.attributes += [Attribute("index_1", [_row(index)]), Attribute("values", [_row(values)])]
     return g
 
 
@@ -82,11 +90,10 @@ def library(corner: Corner, cells: list, data: dict) -> Group:
         g.attributes += [Attribute("variable_1", var1), Attribute("variable_2", var2),
                          Attribute("index_1", [_row(SLEWS)]), Attribute("index_2", [_row(LOADS_X1)])]
         lib.groups.append(g)
-    from ..char.latch import CONSTRAINT_SLEWS
+    from ..char.latch import D_SLEWS
     g = Group("lu_table_template", ["constraint_template"])
     g.attributes += [Attribute("variable_1", "constrained_pin_transition"),
-                     Attribute("variable_2", "related_pin_transition"),
-                     Attribute("index_1", [_row(CONSTRAINT_SLEWS)]), Attribute("index_2", [_row(CONSTRAINT_SLEWS)])]
+                     Attribute("index_1", [_row(D_SLEWS)])]
     lib.groups.append(g)
     for cv in cells:
         d = data.get(cv.name)
@@ -130,6 +137,8 @@ def cell(cv, d: dict | None, corner: Corner) -> Group:
             pa += [Attribute("capacitance", num((c["rise"] + c["fall"]) / 2)),
                    Attribute("rise_capacitance", num(c["rise"])),
                    Attribute("fall_capacitance", num(c["fall"]))]
+        if d and d.get("slews"):
+            pa.append(Attribute("max_transition", num(d["slews"][-1])))
         pa += [Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]
         g.groups.append(pin)
     for o in spec.outputs:
@@ -137,8 +146,10 @@ def cell(cv, d: dict | None, corner: Corner) -> Group:
         pa = pin.attributes
         pa += [Attribute("direction", "output"),
                Attribute("function", _q(logic.liberty(logic.parse(spec.function[o]))))]
-        if d and d.get("arcs"):
-            pa.append(Attribute("max_capacitance", num(max(d["loads"]))))
+        mine = [a for a in (d or {}).get("arcs", []) if a["out"] == o]
+        if mine:
+            pa += [Attribute("max_capacitance", num(max(d["loads"]))),
+                   Attribute("max_transition", num(_max_transition(mine)))]
         pa += [Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]
         for arc in (d or {}).get("arcs", []):
             if arc["out"] != o:
@@ -212,53 +223,103 @@ def _arc(related: str, sense: str, kind: str, d: dict, tab: dict) -> list:
     return [tg, ip]
 
 
+def _max_transition(tabs: list[dict]) -> float:
+    """The slowest output transition of a pin's tables (its max_transition, as the kit gives it)."""
+    return max(v for t in tabs for k in ("rise_transition", "fall_transition") if k in t
+               for row in t[k] for v in row)
+
+
 def latch_cell(cv, d: dict | None, corner: Corner) -> Group:
-    """A latch transparent while P is high: latch group, setup and hold of D
-    to the falling (closing) edge of P, a minimum high pulse width on P, the
-    transparent D -> Q arc and the opening P -> Q arc.  PN is P's complement
-    and carries no arc of its own."""
+    """A latch transparent while P is high and PN low.  A 1 is written
+    through P and a 0 through PN: Q rises from P's rising edge and falls
+    from PN's falling edge; D rising is constrained to P's closing (falling)
+    edge, D falling to PN's closing (rising) edge.  Minimum pulse widths:
+    P high to write a 1, PN low to write a 0.  The opening arcs are tabled
+    against the edge rates a pulse generator gives P and PN; setup and hold
+    were taken with its slowest (latch.py), so they vary with D's transition
+    only."""
     g = _head(cv, d)
     lt = Group("latch", ["IQ", "IQN"])
     lt.attributes += [Attribute("enable", _q("P")), Attribute("data_in", _q("D"))]
     g.groups.append(lt)
     dpin = _in_pin("D", d)
     if d:
-        cs = d["constraint_slews"]
-        for kind in ("setup", "hold"):
-            tg = Group("timing", [])
-            tg.attributes += [Attribute("related_pin", _q("P")), Attribute("timing_type", f"{kind}_falling")]
-            for edge in ("rise", "fall"):
-                tg.groups.append(table(f"{edge}_constraint", "constraint_template", cs, cs, d[kind][edge]))
-            dpin.groups.append(tg)
+        dpin.attributes.insert(-2, Attribute("max_transition", num(d["slews"][-1])))
+        for clk, edge, kinds in (("P", "rise", ("setup_falling", "hold_falling")),
+                                 ("PN", "fall", ("setup_rising", "hold_rising"))):
+            for kind in kinds:
+                tg = Group("timing", [])
+                tg.attributes += [Attribute("related_pin", _q(clk)), Attribute("timing_type", kind)]
+                tg.groups.append(table1(f"{edge}_constraint", "constraint_template", d["d_slews"],
+                                        d[kind.split("_")[0]][edge]))
+                dpin.groups.append(tg)
     g.groups.append(dpin)
-    ppin = _in_pin("P", d)
-    ppin.attributes.insert(1, Attribute("clock", "true"))
-    if d:
-        ppin.attributes.append(Attribute("min_pulse_width_high", num(d["min_pulse_width"])))
-    g.groups.append(ppin)
-    g.groups.append(_in_pin("PN", d))
+    for clk, level in (("P", "high"), ("PN", "low")):
+        pin = _in_pin(clk, d)
+        pin.attributes.insert(1, Attribute("clock", "true"))
+        if d:
+            pin.attributes.insert(-2, Attribute("max_transition", num(d["clock_max_transition"])))
+            pin.attributes.append(Attribute(f"min_pulse_width_{level}", num(d["min_pulse_width"][clk])))
+        g.groups.append(pin)
     q = Group("pin", [cv.spec.outputs[0]])
     q.attributes += [Attribute("direction", "output"), Attribute("function", _q("IQ"))]
     if d:
-        q.attributes.append(Attribute("max_capacitance", num(max(d["loads"]))))
+        q.attributes += [Attribute("max_capacitance", num(max(d["loads"]))),
+                         Attribute("max_transition", num(_max_transition([d["dq"], d["open"]])))]
     q.attributes += [Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]
     if d:
         q.groups += _arc("D", "positive_unate", "combinational", d, d["dq"])
-        q.groups += _arc("P", "non_unate", "rising_edge", d, d["pq"])
+        for clk, kind, edge in (("P", "rising_edge", "rise"), ("PN", "falling_edge", "fall")):
+            tg = Group("timing", [])
+            tg.attributes += [Attribute("related_pin", _q(clk)), Attribute("timing_type", kind)]
+            slews = d["open_slews"][clk]
+            for k in (f"cell_{edge}", f"{edge}_transition"):
+                tg.groups.append(table(k, "delay_template", slews, d["loads"], d["open"][k]))
+            q.groups.append(tg)
+            ip = Group("internal_power", [])
+            ip.attributes.append(Attribute("related_pin", _q(clk)))
+            ip.groups.append(table(f"{edge}_power", "energy_template", slews, d["loads"],
+                                   d["open"][f"{edge}_power"]))
+            q.groups.append(ip)
     g.groups.append(q)
     return g
 
 
+# a pulse on P opens after the rising CLK edge and closes after the same edge:
+# OpenSTA carries a clock through combinational arcs only, and takes a pulse
+# clock's closing edge from the clock edge that opened it, so each output has
+# one arc per edge, both from CLK's rising edge (combinational_rise and
+# _fall keep CLK's falling edge from making a second pulse)
+PULSE = {"P": ("rise_triggered_high_pulse", "IQ",
+               (("positive_unate", "combinational_rise", "rise"), ("negative_unate", "combinational_fall", "fall"))),
+         "PN": ("rise_triggered_low_pulse", "IQN",
+                (("negative_unate", "combinational_fall", "fall"), ("positive_unate", "combinational_rise", "rise")))}
+
+
 def pulse_cell(cv, d: dict | None, corner: Corner) -> Group:
-    """A pulse generator: both edges of P (and of PN) follow the rising edge
-    of CLK, so each output has a rising_edge arc from CLK per width code:
-    P's cell_rise opens the pulse, its cell_fall closes it.  Each output's
-    tables are on its own load axis (both outputs loaded by the same
-    fraction of their nominal loads).  Clock power on CLK per code; trim
-    pins are inputs with capacitance and no arcs."""
+    """A pulse generator: after each rising CLK edge, P pulses high (PN low)
+    for the width the trim code sets.  Each output is a pulse clock
+    (pulse_clock) with, per width code, an arc for its opening edge and one
+    for its closing edge, both from CLK's rising edge.  Its tables are on
+    its own load axis (both outputs loaded by the same fraction of their
+    nominal loads).  CLK carries the clock power per code and the shortest
+    high and low times that still give the full pulse; trim pins are inputs
+    with capacitance and no arcs.  Its function is the textbook one-shot, a
+    flop set by the rising CLK and cleared by its own output (P = IQ): a
+    combinational function of CLK would let OpenSTA, whenever the trim pins
+    are constant (tied), take the arc senses from the function and drop the
+    closing arcs."""
     g = _head(cv, d)
+    ff = Group("ff", ["IQ", "IQN"])
+    ff.attributes += [Attribute("clocked_on", _q("CLK")), Attribute("next_state", _q("1")),
+                      Attribute("clear", _q("IQ"))]
+    g.groups.append(ff)
     ck = _in_pin("CLK", d)
     ck.attributes.insert(1, Attribute("clock", "true"))
+    if d:
+        ck.attributes.insert(-2, Attribute("max_transition", num(d["slews"][-1])))
+        ck.attributes += [Attribute("min_pulse_width_high", num(d["min_clock"]["high"])),
+                          Attribute("min_pulse_width_low", num(d["min_clock"]["low"]))]
     for cp in (d or {}).get("clk_power", []):
         ip = Group("internal_power", [])
         if cp["when"]:
@@ -271,25 +332,31 @@ def pulse_cell(cv, d: dict | None, corner: Corner) -> Group:
     g.groups.append(ck)
     for p in cv.spec.inputs:
         if p != "CLK":
-            g.groups.append(_in_pin(p, d))
+            tp = _in_pin(p, d)
+            if d:
+                tp.attributes.insert(-2, Attribute("max_transition", num(d["slews"][-1])))
+            g.groups.append(tp)
     for o in cv.spec.outputs:
+        sense, function, arcs = PULSE[o]
         pin = Group("pin", [o])
-        pin.attributes += [Attribute("direction", "output")]
+        pin.attributes += [Attribute("direction", "output"), Attribute("function", _q(function)),
+                           Attribute("pulse_clock", sense)]
         loads = d["out_loads"][o] if d else None
+        mine = [a for a in (d or {}).get("arcs", []) if a["out"] == o]
         if d:
-            pin.attributes.append(Attribute("max_capacitance", num(max(loads))))
+            pin.attributes += [Attribute("max_capacitance", num(max(loads))),
+                               Attribute("max_transition", num(_max_transition(mine)))]
         pin.attributes += [Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]
-        for arc in (d or {}).get("arcs", []):
-            if arc["out"] != o:
-                continue
-            tg = Group("timing", [])
-            tg.attributes += [Attribute("related_pin", _q("CLK")), Attribute("timing_sense", "non_unate"),
-                              Attribute("timing_type", "rising_edge")]
-            if arc["when"]:
-                tg.attributes += [Attribute("when", _q(arc["when"])), Attribute("sdf_cond", _q(arc["sdf_cond"]))]
-            for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                tg.groups.append(table(k, "delay_template", d["slews"], loads, arc[k]))
-            pin.groups.append(tg)
+        for arc in mine:
+            for tsense, kind, edge in arcs:
+                tg = Group("timing", [])
+                tg.attributes += [Attribute("related_pin", _q("CLK")), Attribute("timing_sense", tsense),
+                                  Attribute("timing_type", kind)]
+                if arc["when"]:
+                    tg.attributes += [Attribute("when", _q(arc["when"])), Attribute("sdf_cond", _q(arc["sdf_cond"]))]
+                for k in (f"cell_{edge}", f"{edge}_transition"):
+                    tg.groups.append(table(k, "delay_template", d["slews"], loads, arc[k]))
+                pin.groups.append(tg)
         g.groups.append(pin)
     return g
 
@@ -304,28 +371,59 @@ REF_POINT = (2, 2)      # (slew, load) index quoted in Verilog specify blocks an
 
 def summary(path) -> dict:
     """Per cell, from a written Liberty file: pin capacitances (pF), leakage
-    (nW) and each arc's delays and transitions (ns) at REF_POINT."""
+    (nW), each arc's delays and transitions (ns) at REF_POINT, and the
+    constraints (setup, hold, minimum pulse widths) there.  An arc whose
+    edges are spread over several timing groups (a pulse's opening and
+    closing) is one entry with the tables it has."""
     from pathlib import Path
     from liberty.parser import parse_liberty
     lib = parse_liberty(Path(path).read_text())
     out = {}
     for c in lib.get_groups("cell"):
-        d = {"caps": {}, "arcs": [], "leakage": c["cell_leakage_power"]}
+        d = {"caps": {}, "arcs": [], "leakage": c["cell_leakage_power"], "checks": [], "mpw": {},
+             "max_cap": {}, "energy": []}
+        arcs = {}
         for pin in c.get_groups("pin"):
+            name = pin.args[0]
             if pin["capacitance"] is not None:
-                d["caps"][pin.args[0]] = float(pin["capacitance"])
+                d["caps"][name] = float(pin["capacitance"])
+            if pin["max_capacitance"] is not None:
+                d["max_cap"][name] = float(pin["max_capacitance"])
+            for ip in pin.get_groups("internal_power"):
+                e = {"pin": name, "related": ip["related_pin"].value if ip["related_pin"] else name,
+                     "when": ip["when"].value if ip["when"] else ""}
+                for k in ("rise_power", "fall_power"):
+                    for tab in ip.get_groups(k):
+                        e[k] = _at(tab)
+                d["energy"].append(e)
+            for lvl in ("high", "low"):
+                if pin[f"min_pulse_width_{lvl}"] is not None:
+                    d["mpw"][(name, lvl)] = float(pin[f"min_pulse_width_{lvl}"])
             for t in pin.get_groups("timing"):
-                if not t.get_groups("cell_rise"):
-                    continue          # a setup or hold constraint
-                arc = {"from": t["related_pin"].value, "to": pin.args[0],
-                       "type": str(t["timing_type"]),
-                       "when": t["when"].value if t["when"] else "",
-                       "sdf_cond": t["sdf_cond"].value if t["sdf_cond"] else ""}
+                kind = str(t["timing_type"]) if t["timing_type"] else "combinational"
+                if kind.startswith(("setup", "hold")):
+                    for edge in ("rise", "fall"):
+                        for tab in t.get_groups(f"{edge}_constraint"):
+                            d["checks"].append({"kind": kind, "pin": name, "related": t["related_pin"].value,
+                                                "edge": edge, "value": _at(tab)})
+                    continue
+                when = t["when"].value if t["when"] else ""
+                key = (t["related_pin"].value, name, when)
+                arc = arcs.setdefault(key, {"from": key[0], "to": name, "type": kind, "when": when,
+                                            "sdf_cond": t["sdf_cond"].value if t["sdf_cond"] else ""})
                 for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                    tab = t.get_groups(k)[0]
-                    arc[k] = float(tab.get_array("values")[REF_POINT])
-                    arc["slew"] = float(tab["index_1"][0].value.split(",")[REF_POINT[0]])
-                    arc["load"] = float(tab["index_2"][0].value.split(",")[REF_POINT[1]])
-                d["arcs"].append(arc)
+                    for tab in t.get_groups(k):
+                        arc[k] = _at(tab)
+                        arc["slew"] = float(tab["index_1"][0].value.split(",")[REF_POINT[0]])
+                        arc["load"] = float(tab["index_2"][0].value.split(",")[REF_POINT[1]])
+        d["arcs"] = list(arcs.values())
         out[c.args[0]] = d
     return out
+
+
+def _at(tab) -> float:
+    """A table's value at REF_POINT (the middle of a 3 x 3 constraint table)."""
+    vals = tab.get_array("values")
+    i = min(REF_POINT[0], vals.shape[0] - 1)
+    j = min(REF_POINT[1], vals.shape[1] - 1) if vals.ndim > 1 else None
+    return float(vals[i, j] if j is not None else vals[i])

@@ -30,6 +30,11 @@ def cdl(cv) -> str:
     out = [f".SUBCKT {cv.name} {' '.join(ports(cv))}"]
     for name, model, d, g, s, b, w, l in _devices(cv):
         out.append(f"X{name} {d} {g} {s} {b} {model} w={w:.3f} l={l:.3f}")
+    if getattr(cv, "diode", None):
+        area, pj = cv.diode
+        # area and perimeter in the units Magic writes and the kit's subcircuit takes (scale 1e-6)
+        out.append(f"X0 VNB {cv.spec.inputs[0]} sky130_fd_pr__diode_pw2nd_05v5 area={area * 1e12:g} "
+                   f"perim={pj * 1e6:g}")
     out.append(f".ENDS {cv.name}")
     return "\n".join(out) + "\n"
 
@@ -38,7 +43,7 @@ def cdl_library(cvs) -> str:
     return "* redly_sc7 netlists (CDL)\n\n" + "\n".join(cdl(cv) for cv in cvs)
 
 
-def verilog(cv, arcs: list | None = None) -> str:
+def verilog(cv, arcs: list | None = None, checks: list | None = None, mpw: dict | None = None) -> str:
     """Behavioural model with a specify block.  `arcs` are the cell's
     characterised arcs (views.liberty.summary) whose delays (ns) the paths
     carry, conditional ones under their sdf_cond; without them the paths
@@ -63,7 +68,7 @@ def verilog(cv, arcs: list | None = None) -> str:
         out.append(f"    inout  {p};")
     out.append("`endif")
     if spec.kind == "latch":
-        out += _latch_body(spec, arcs)
+        out += _latch_body(spec, arcs, checks, mpw)
     elif spec.kind == "pulse":
         out += _pulse_body(spec, arcs)
     else:
@@ -71,7 +76,7 @@ def verilog(cv, arcs: list | None = None) -> str:
             out.append(f"    assign {o} = {expr};")
         paths = [(i, o) for o in spec.outputs for i in spec.inputs]
         if paths:
-            out.append("    specify")
+            out += ["    /* verilator lint_off SPECIFYIGN */", "    specify"]
             if arcs:
                 for a in arcs:
                     cond = f"if ({a['sdf_cond']}) " if a["sdf_cond"] else ""
@@ -80,65 +85,104 @@ def verilog(cv, arcs: list | None = None) -> str:
             else:
                 for i, o in paths:
                     out.append(f"        ({i} => {o}) = (0.0, 0.0);")
-            out.append("    endspecify")
+            out += ["    endspecify", "    /* verilator lint_on SPECIFYIGN */"]
     out.append("endmodule")
     out.append("`endcelldefine")
     return "\n".join(out) + "\n"
 
 
-def _delay(arcs, frm, to, kind=None):
+def _delay(arcs, frm, to):
     for a in arcs or []:
-        if a["from"] == frm and a["to"] == to and (kind is None or a.get("type") == kind):
+        if a["from"] == frm and a["to"] == to:
             return a
     return None
 
 
-def _latch_body(spec, arcs) -> list[str]:
-    """A latch transparent while P is high (PN is its complement and
-    carries no function of its own)."""
+def _check(checks, kind, related, edge) -> float:
+    for c in checks or []:
+        if c["kind"] == kind and c["related"] == related and c["edge"] == edge:
+            return c["value"]
+    return 0.0
+
+
+def _latch_body(spec, arcs, checks=None, mpw=None) -> list[str]:
+    """A latch that writes a 1 while P is high and a 0 while PN is low (the
+    two paths of the cell); an open path with an unknown D, or an unknown
+    enable where it could write, gives X, and so does a timing-check
+    violation (notifier).  Paths and checks carry the tt Liberty values; an
+    SDF annotates others.  Icarus 13 ignores timing checks (it says so at
+    compile time); simulators that run them report the violation."""
     q = spec.outputs[0]
-    out = ["    reg state;",
-           "    always @(D or P) if (P) state <= D;",
+    mpw = mpw or {}
+    out = ["    reg state, notifier, seen;",
+           "    /* verilator lint_off LATCH */",
+           "    always @(D or P or PN or notifier) begin",
+           "        if (notifier !== seen) begin seen = notifier; state = 1'bx; end",
+           "        else if (D === 1'b1) begin",
+           "            if (P === 1'b1) state = 1'b1;",
+           "            else if (P !== 1'b0 && state !== 1'b1) state = 1'bx;",
+           "        end else if (D === 1'b0) begin",
+           "            if (PN === 1'b0) state = 1'b0;",
+           "            else if (PN !== 1'b1 && state !== 1'b0) state = 1'bx;",
+           "        end else if (P !== 1'b0 || PN !== 1'b1) state = 1'bx;",
+           "    end",
+           "    /* verilator lint_on LATCH */",
            f"    assign {q} = state;",
+           "    /* verilator lint_off SPECIFYIGN */",
            "    specify"]
-    dq, pq = _delay(arcs, "D", q), _delay(arcs, "P", q)
+    dq, pq, nq = _delay(arcs, "D", q), _delay(arcs, "P", q), _delay(arcs, "PN", q)
     r, f = (dq["cell_rise"], dq["cell_fall"]) if dq else (0.0, 0.0)
     out.append(f"        (D => {q}) = ({r:.4f}, {f:.4f});")
-    r, f = (pq["cell_rise"], pq["cell_fall"]) if pq else (0.0, 0.0)
-    out.append(f"        (posedge P => ({q} +: D)) = ({r:.4f}, {f:.4f});")
-    out.append("    endspecify")
+    r = pq["cell_rise"] if pq else 0.0
+    out.append(f"        (posedge P => ({q} +: D)) = ({r:.4f}, {r:.4f});")
+    f = nq["cell_fall"] if nq else 0.0
+    out.append(f"        (negedge PN => ({q} +: D)) = ({f:.4f}, {f:.4f});")
+    out.append(f"        $setuphold (negedge P, posedge D, {_check(checks, 'setup_falling', 'P', 'rise'):.4f}, "
+               f"{_check(checks, 'hold_falling', 'P', 'rise'):.4f}, notifier);")
+    out.append(f"        $setuphold (posedge PN, negedge D, {_check(checks, 'setup_rising', 'PN', 'fall'):.4f}, "
+               f"{_check(checks, 'hold_rising', 'PN', 'fall'):.4f}, notifier);")
+    out.append(f"        $width (posedge P, {mpw.get(('P', 'high'), 0.0):.4f}, 0, notifier);")
+    out.append(f"        $width (negedge PN, {mpw.get(('PN', 'low'), 0.0):.4f}, 0, notifier);")
+    out += ["    endspecify", "    /* verilator lint_on SPECIFYIGN */"]
     return out
 
 
 def _pulse_body(spec, arcs) -> list[str]:
-    """A one-shot: on each rising CLK edge P goes high and PN low, each with
-    its own opening and closing time for the code (ns, from the Liberty)."""
+    """A one-shot: after each rising CLK edge P pulses high and PN low.  The
+    pulse opens on CLK and closes once the output has opened; the module
+    paths, one per width code, place both edges after the CLK edge (an SDF
+    from another corner moves them), and an unknown trim code gives X."""
     bits = [p for p in spec.inputs if p.startswith("T")]
-    timing = {}
-    for a in arcs or []:
-        if a["when"]:
-            code = sum(1 << int(t[1:]) for t in a["when"].split("&") if not t.startswith("!"))
-            # P: opens on its rise, closes on its fall; PN the other way round
-            o, c = (a["cell_rise"], a["cell_fall"]) if a["to"] == "P" else (a["cell_fall"], a["cell_rise"])
-            timing.setdefault(code, {})[a["to"]] = (o, c - o)
-    out = ["    reg p, pn;", "    real po, pw, no, nw;", "    initial begin p = 1'b0; pn = 1'b1; end",
-           "    always @(posedge CLK) begin",
-           f"        case ({{{', '.join(reversed(bits))}}})"]
-    for code in range(2 ** len(bits)):
-        (po, pw), (no, nw) = timing.get(code, {}).get("P", (0.0, 0.1)), timing.get(code, {}).get("PN", (0.0, 0.1))
-        out.append(f"            {len(bits)}'d{code}: begin po = {po:.4f}; pw = {pw:.4f}; "
-                   f"no = {no:.4f}; nw = {nw:.4f}; end")
-    out += ["            default: begin po = 0.0; pw = 0.1; no = 0.0; nw = 0.1; end", "        endcase",
-            "        fork",
-            "            begin #(po) p = 1'b1; #(pw) p = 1'b0; end",
-            "            begin #(no) pn = 1'b0; #(nw) pn = 1'b1; end",
-            "        join",
-            "    end",
-            "    assign P = p;", "    assign PN = pn;"]
+    out = ["    reg p = 1'b0, pn = 1'b1;",
+           "    wire known = ^{" + ", ".join(reversed(bits)) + "} !== 1'bx;",
+           "    always @(posedge CLK or posedge P)",
+           "        if (P === 1'b1) p <= 1'b0;",
+           "        else if (CLK === 1'b1) p <= 1'b1;",
+           "    always @(posedge CLK or negedge PN)",
+           "        if (PN === 1'b0) pn <= 1'b1;",
+           "        else if (CLK === 1'b1) pn <= 1'b0;",
+           "    assign P = known ? p : 1'bx;",
+           "    assign PN = known ? pn : 1'bx;",
+           "    /* verilator lint_off SPECIFYIGN */",
+           "    specify"]
+    for a in sorted(arcs or [], key=lambda a: (a["to"], a["when"])):
+        if not a["sdf_cond"]:
+            continue
+        rise, fall = a.get("cell_rise", 0.0), a.get("cell_fall", 0.0)
+        pol = "1'b1" if a["to"] == "P" else "1'b0"
+        out.append(f"        if ({a['sdf_cond']}) (posedge CLK => ({a['to']} +: {pol})) = ({rise:.4f}, {fall:.4f});")
+    if not arcs:
+        out += ["        (posedge CLK => (P +: 1'b1)) = (0.0, 0.0);", "        (posedge CLK => (PN +: 1'b0)) = (0.0, 0.0);"]
+    out += ["    endspecify", "    /* verilator lint_on SPECIFYIGN */"]
     return out
 
 
 def verilog_library(cvs, timing: dict | None = None) -> str:
     head = ("// redly_sc7 behavioural models; path delays in ns from the tt Liberty\n"
             "`timescale 1ns/1ps\n\n")
-    return head + "\n".join(verilog(cv, (timing or {}).get(cv.name, {}).get("arcs")) for cv in cvs)
+    t = timing or {}
+    return head + "\n".join(verilog(cv, **timing_args(t.get(cv.name, {}))) for cv in cvs)
+
+
+def timing_args(d: dict) -> dict:
+    return {"arcs": d.get("arcs"), "checks": d.get("checks"), "mpw": d.get("mpw")}

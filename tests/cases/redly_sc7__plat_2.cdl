@@ -12,8 +12,8 @@ XN1 X D b VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
 XN2 b P VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
 XN3 Y X VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
 XP3 Y X VPWR VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
-XN4 X Y VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0
-XP4 X Y VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=1.0
+XN4 X Y VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.0
+XP4 X Y VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=2.0
 XN5 Q X VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.04 l=0.15
 XP5 Q X VPWR VPB sky130_fd_pr__pfet_01v8 w=1.58 l=0.15
 .ENDS

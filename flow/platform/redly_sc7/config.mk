@@ -23,7 +23,7 @@ export CDL_FILE = $(REDLY_BUILD)/lib/redly_sc7.cdl
 # only inverters and buffers for synthesis; the special cells are instantiated by hand
 export DONT_USE_CELLS += redly_sc7__tiehi_1 redly_sc7__tielo_1 redly_sc7__tap_2 \
     redly_sc7__fill_1 redly_sc7__fill_2 redly_sc7__fill_4 redly_sc7__decap_4 redly_sc7__decap_8 \
-    redly_sc7__dlytrim* redly_sc7__pulsegen* redly_sc7__plat*
+    redly_sc7__dlytrim* redly_sc7__pulsegen* redly_sc7__plat* redly_sc7__diode_2
 export FILL_CELLS ?= redly_sc7__fill_1 redly_sc7__fill_2 redly_sc7__fill_4
 # RTL latches become pulsed latches with an inverter on PN (dfflibmap cannot use them)
 export LATCH_MAP_FILE = $(PLATFORM_DIR)/cells_latch.v

@@ -9,6 +9,24 @@ then everything stands under Unreleased.
 ## [Unreleased]
 
 ### Added
+- `diode_2`: an antenna diode (n+ to p-well under areaid.diode), LEF
+  `CLASS CORE ANTENNACELL` for the router's antenna repair, with every view,
+  its LVS reference and a stated check (reverse leakage, forward conduction).
+- `make pair`: pulsegen_2 and ten plat_1 timed by OpenSTA from the Liberty
+  against ngspice on the extracted cells, tt ss ff, every code, both data
+  values.
+- Liberty: the pulse generator's P and PN as pulse clocks (`pulse_clock`)
+  with an opening and a closing arc per code from CLK's rising edge, its
+  function a self-clearing flop (Yosys reads it); CLK's minimum high and
+  low times; trim pins' capacitance; `max_transition` on every pin and
+  `max_capacitance` on every output.  The latch: Q rises from P and falls
+  from PN, D rising constrained to P's closing edge and D falling to PN's,
+  minimum pulse widths on both, PN's capacitance, leakage per stored value.
+- Verilog: the pulse generator's edges on module paths per code (an SDF
+  moves them; an unknown trim pin gives an unknown pulse), the latch's
+  `$setuphold` and `$width` with a notifier; every model reads in Yosys and
+  lints clean in Verilator; `redly.views.sdf` makes OpenSTA's SDF usable by
+  Icarus (which annotates no `COND` entry); tests of both.
 - Liberty at every corner sky130_fd_sc_hd ships (sixteen, named as the kit's)
   and at the skew corners sf_025C_1v80 and fs_025C_1v80; the trim verification
   at tt, ss, ff, sf, fs and the -40 C / 100 C extremes of ss and ff; the ORFS
@@ -30,6 +48,20 @@ then everything stands under Unreleased.
   dlxtp_1.
 
 ### Changed
+- The latch's opening arcs, setup and hold are characterised with the pulse
+  generator driving P and PN (its real edges and P-PN skew; with ideal ramps
+  the hold was 10-40 ps optimistic); setup and hold tables cover D's
+  transition from 0.01 to 1.5 ns.  A search that ends on its window is
+  refused.
+- The latch's keeper channels are 2.0 um long (were 1.0): at ss and -40 C
+  the pfets could not write a 0 over it below 1.76 V.
+- The pulse generator's two outputs are loaded together in characterisation
+  (a latch loads both) and PN's nominal load is the latches' real 3.6 fF
+  each; its `max_capacitance` covers it.
+- Every bench: KLU and device bypass (a fifth less time for the trim and
+  pulse cells at equal accuracy against a 2 ps step bound).
+- Magic's diode area and perimeter written in the units ngspice and the
+  kit's models take.
 - Characterisation: the kit's model section pruned to our devices (same
   text, byte-identical results, 3 s less per session); the five slews of a
   table row in one transient; latch setup/hold searches start near the point

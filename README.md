@@ -19,7 +19,7 @@ LVS against a hand-written netlist, and written in every view.
 | `make test` | every check below as its own stage, two at a time, with a summary table of each stage, its result and its time, and `N passed, M failed` |
 | `make drc` | Magic `drc(full)` and KLayout `sky130A_mr.drc` on every cell between two taps and on the abutment array; writes `reports/drc.txt` |
 | `make lvs` | Magic extraction + netgen against `tests/cases/*.cdl`; writes `reports/lvs.txt` |
-| `make unit` | pytest: refusal of bad requests, byte stability, committed LEF, pin grid |
+| `make unit` | pytest: refusal of bad requests, byte stability, committed LEF, pin grid, Yosys reading every Liberty file and the library Verilog, Verilator lint of every model, an SDF simulation at ss (OpenSTA's SDF moving the pulse edges in Icarus) |
 | `make damage` | damaged copies, each caught by its check: li1 spacing cut (both DRC decks), removed contact, swapped inputs and cut inner node (LVS), swapped inputs (function), moved LEF pin, deleted met1 OBS, cut pin landing (pin check), halved Liberty delay and exchanged trim-code arcs (re-simulation), swapped trim bits (monotonicity), cut keeper (hold window), a kit cell's shapes (XOR) |
 | `make pins` | every LEF pin rectangle on its drawn, labelled shape; SIZE equal to the boundary; `reports/pins.txt` |
 | `make xor` | KLayout XOR of diff, poly and met1 of every cell against every sky130_fd_sc_hd cell; none equal; `reports/xor.txt` |
@@ -27,6 +27,7 @@ LVS against a hand-written netlist, and written in every view.
 | `make pnr` | the block `redly_pipeline` through OpenROAD-flow-scripts on `flow/platform/redly_sc7`: OpenSTA at tt, ss and ff, router DRC, Magic and KLayout DRC and netgen LVS of the merged GDS; `reports/pnr.md` |
 | `make func` | ngspice on the extracted netlists against the Verilog models (Icarus), tt and ss; `reports/function.txt` |
 | `make sta` | OpenSTA reads every Liberty file without a warning and times a chain of cells; `reports/sta.txt` |
+| `make pair` | a pulse generator and ten latches timed by OpenSTA from the committed Liberty (one clock on CLK, propagated) against ngspice on the extracted cells, tt ss ff, every code, both data values: no setup or hold optimistic by more than 5 ps, slacks within 10 %; `reports/pair.md` |
 | `make resim` | one arc per cell re-simulated against the committed tt Liberty (limit 10 %); every code of every trim cell re-simulated within half an LSB, and its Liberty delays rising strictly with the code at every table point; `reports/resim.txt` |
 | `make verify` | the trim verification: every code of every trim cell, one ngspice session per corner (tt, ss, ff, sf, fs and the -40 C / 100 C extremes of ss and ff), and the trim authority (pulse width over the latch's minimum pulse width per code); `reports/verify.md` |
 | `make mc` | mismatch Monte Carlo of the pulse width, 100 runs per code at tt and ss; `reports/mc.md` |
@@ -103,9 +104,10 @@ GDS, `.mag`, pictures and check outputs stay in `build/`.
 | `redly_sc7__tap_2` | nwell to VPWR, substrate to VGND (two sites) | 2 |
 | `redly_sc7__fill_N` | filler | 1, 2, 4 |
 | `redly_sc7__decap_N` | decoupling capacitor | 4, 8 |
+| `redly_sc7__diode_2` | antenna diode on DIODE (LEF `CLASS CORE ANTENNACELL`: the router's antenna repair places it) | 2 |
 | `redly_sc7__dlytrimB_N` | X = A, delay trimmed by a B-bit code T(B-1)..T0 | B = 1, 2, 3; N = 1, 2, 4 |
 | `redly_sc7__pulsegen_N` | P: a pulse after each rising CLK edge, width trimmed by T1..T0; PN its complement | 2, 4 |
-| `redly_sc7__plat_N` | pulsed latch: Q = D while P is high (PN its complement) | 1, 2 |
+| `redly_sc7__plat_N` | pulsed latch: writes a 1 while P is high, a 0 while PN is low (the generator's pulse) | 1, 2 |
 
 ### The trim cells and the pulsed flip-flop
 
@@ -120,16 +122,48 @@ GDS, `.mag`, pictures and check outputs stay in `build/`.
   P = CLK AND NOT(CLK delayed through two long-channel inverters and a third),
   with the same capacitor banks on the delay for the 2-bit width trim.
   pulsegen_2 is sized for ten latches plus 10 fF of wire on each of P and PN,
-  pulsegen_4 for ten latches plus 25 fF.
+  pulsegen_4 for ten latches plus 25 fF.  A latch loads P with 1.0 fF and
+  PN with 3.6 fF (its pfet gates; measured 0.99 and 3.57 fF at tt), so
+  PN's nominal load is 46 fF for pulsegen_2 and 61 fF for pulsegen_4; the
+  PN inverter, no wider than the 14.7 um the cell may grow to, drives it
+  with slow edges (0.23 ns at the heaviest allowed load at tt), which the
+  latch's Liberty is characterised with.
 - **Pulsed latch** (`plat`, the paper's Fig. 10): a tri-state inverter
   (pfets gated by PN and D, two fingers; nfets by D and P) writes the storage
-  node; a forward inverter and a weak long-channel feedback inverter keep it;
-  Q comes from an inverter of its own.
-- **Liberty**: the latch is a `latch` group (enable P, data D) with setup and
-  hold of D to the falling edge of P, `min_pulse_width_high` on P, the
-  transparent D->Q and the opening P->Q arcs.  Both edges of P follow the
-  rising CLK edge, so CLK->P and CLK->PN are `rising_edge` arcs, one per code
-  (`when` on T0, T1): P's cell_rise opens the pulse, its cell_fall closes it.
+  node; a forward inverter and a weak long-channel feedback inverter (L 2.0:
+  at ss and -40 C the pfet stack could not write a 0 over an L 1.0 keeper
+  below 1.76 V) keep it; Q comes from an inverter of its own.
+- **Liberty of the pair**: a 1 is written through P's nfets and a 0 through
+  PN's pfets, and in the pair PN comes later than P (the generator's last
+  inverter).  So Q rises from P's rising edge (`rising_edge`) and falls from
+  PN's falling edge (`falling_edge`); D rising has setup and hold to P's
+  closing edge, D falling to PN's; P carries `min_pulse_width_high` (a 1),
+  PN `min_pulse_width_low` (a 0).  The generator's P and PN are pulse clocks
+  (`pulse_clock : rise_triggered_high_pulse` / `_low_pulse`) with, per
+  code, an opening and a closing arc from CLK's rising edge
+  (`combinational_rise` / `combinational_fall`, which carry the clock and
+  keep CLK's falling edge from making a second pulse); its function is the
+  textbook one-shot, a flop set by CLK and cleared by its output.  With
+  `create_clock` on CLK and propagated clocks OpenSTA times every latch
+  against the characterised opening and closing edges (`make pair`).  An
+  ideal clock has no network delay by definition, so there the pulse is a
+  point: OpenSTA times a pulse-clock latch like a flop on the trigger edge
+  (TARGETS.md).  CLK carries `min_pulse_width_high` and `_low`: the
+  shortest high and low times that still give the full pulse.
+  A combinational `function` on P would let OpenSTA, whenever the trim
+  pins are constant (tied), take the arcs' senses from it and drop the
+  closing arcs; the one-shot flop has no such sense.
+- **Verilog**: the generator's model opens the pulse on CLK and closes it
+  once its output has opened; one module path per code places both edges
+  after the CLK edge, and an unknown trim pin gives an unknown pulse.  The
+  latch's model writes a 1 while P is high and a 0 while PN is low, with
+  `$setuphold` and `$width` checks and a notifier.  Icarus 13 ignores timing
+  checks (it says so when compiling), and annotates no SDF entry with a
+  `COND`: `redly/views/sdf.py` turns OpenSTA's SDF into one for Icarus (the
+  entries of the code in force, without the condition).  Every model reads
+  in Yosys and lints clean in Verilator (`SPECIFYIGN` and `LATCH` switched
+  off where a specify block or a latch stands, as the kit's models would
+  need).
 - Cells stay under 14.7 um wide: one between two taps keeps every diffusion
   within 15 um of a tie (LU.2/LU.3); two of the widest side by side rely on
   the ties of the rows above and below, as the flow's checkerboard of taps
@@ -155,11 +189,10 @@ them, and a delay cell at code 0 before each input latch: a pulsed latch
 holds until its pulse closes (about 1 ns after clk at ss), so data from a
 stage on the same clock needs that much minimum delay, as between the ranks.  The netlist is the flow's synthesised netlist; the resizer may not
 touch its cells, and the pulse nets are left unbuffered (the generators are
-sized for them).  In the SDC each pulse is a generated clock with both edges
-on the master's rising edge (`-edges {1 1 3}`): with propagated clocks
-OpenSTA takes the opening and closing from the Liberty's CLK->P cell_rise
-and cell_fall, so the latches are timed against the characterised pulse at
-each corner.  The merged GDS is checked by Magic drc(full) and the KLayout
+sized for them).  The SDC has one clock, on clk: the generators' Liberty makes P and PN pulse
+clocks with their opening and closing arcs, so with propagated clocks
+OpenSTA times each latch against its characterised pulse at each corner.
+The merged GDS is checked by Magic drc(full) and the KLayout
 deck, and Magic's extraction is compared by netgen with the routed netlist
 (written by OpenROAD with its power connections) over the hand-written CDL.
 
@@ -186,7 +219,15 @@ charges of an output into a few fF, steps through its edge at the 20 ps
 maximum, and a 22 ps transition read as 30 ps; at 1e-18 the steps follow the
 edge and the results lie within 2 % of a run bounded to 5 ps steps.  The
 maximum step is 20 ps, or 1/300 of a long transient, whose quiet tail then
-costs no more than a short one.
+costs no more than a short one; it also bounds the interpolation of a slow
+edge's 20/80 % crossings (at 100 ps an inverter's 0.5 ns transitions read
+up to 27 ps off a run bounded to 2 ps steps, at 20 ps within 4 ps).  The
+matrix is factored by KLU and a device whose terminals have not moved is
+not evaluated again (`klu bypass=1`): a fifth less time on the trim and
+pulse cells, the tables as close to the 2 ps reference as before.
+Junction diodes: Magic writes their area and perimeter divided by the scale
+squared and by the scale, as ngspice scales a MOSFET's W and L but not a
+diode's; `pex.py` writes them in the um^2 and um the kit's subcircuit takes.
 
 - Corners: those of the sixteen sky130_fd_sc_hd ships Liberty for (ff_100C_1v65
   ... tt_100C_1v80, named as the kit's) at which every cell works, and the n/p
@@ -195,9 +236,9 @@ costs no more than a short one.
   `lib/redly_sc7__<corner>.lib` (committed), from the kit model section of
   `libs.tech/combined/sky130.lib.spice` the name gives, its temperature and
   supply.  Not shipped: ss at -40 C below 1.76 V (ss_n40C_1v28 ... 1v60),
-  where plat_1 cannot write a 0 (its long lvt keeper outpulls the series
-  pfets: no write with a 5 ns pulse at 1.28 and 1.44 V); they stand in
-  `TARGETS.md` until the latch is redrawn.  `redly char --corners tt
+  where plat_1 writes a 0 only with a pulse longer than the generators give
+  there (the L 2.0 keeper lets it write, with 0.54 to 2.4 ns pulses at
+  1.44 to 1.28 V: `make verify`'s corner table); they stand in `TARGETS.md`.  `redly char --corners tt
   ss_n40C_1v76 ...` (short or full names, `kit`, `all`, `shipped`)
   characterises some.
 - Models: each bench reads the section it needs with every include followed
@@ -206,8 +247,14 @@ costs no more than a short one.
   instead of three, which was most of a small cell's session.  The Liberty
   files it gives are byte-identical to those from the whole library.
 - NLDM tables 5 x 5: input transition 0.01–1.5 ns (20–80 %), load
-  0.0005–0.2 pF times the drive (pulse generators: 0.1–1.2 times the
-  ten-latch load they are sized for); delays 50–50 %.  A table row (one arc,
+  0.0005–0.2 pF times the drive; delays 50–50 %.  Pulse generators: both
+  outputs loaded together by 0.1–1.2 times their ten-latch load (every
+  latch takes both P and PN, so a generator with k latches has both nets
+  at about k tenths of it), each output's tables on its own load axis.
+  Every input and output pin has its `max_transition` (inputs the slowest
+  table slew; P and PN of the latch 0.5 ns, a generator's edges being far
+  faster; outputs the slowest transition of their tables) and outputs their
+  `max_capacitance`.  A table row (one arc,
   one load) is one transient: the input pulses once per slew, one after the
   other, each edge in a window long enough for the output to settle, with
   the step bound of the shortest single-edge run; one ngspice session per
@@ -216,15 +263,40 @@ costs no more than a short one.
   one-arc re-simulation (`make resim`) holds the tables against a bench with
   one edge per transient.  `redly agree OLD NEW` sets every number of two
   Liberty files side by side, for a change of method.
-- Latch setup and hold: bisection in ngspice to about 1 ps; the first point
-  of a table searches the whole window, the next start within 64 ps of the
-  one before and fall back to the whole window if the answer is outside.
+- Latch: the transparent D -> Q arc, the minimum pulse widths and the
+  leakage from ideal ramps on P and PN (PN 50 ps after P); the opening arcs,
+  setup and hold with pulsegen_2 at code 0 driving P and PN, loaded as by
+  its ten latches, so that the latch gets the edges, edge shapes and P-PN
+  skew it gets in the pair (with ideal ramps the hold came out 10-40 ps
+  optimistic against the generator-driven pair).  The opening arcs are
+  tabled against the edge rates the generator gives at 0.1-1.2 of its load;
+  setup and hold are taken at the heaviest (its slowest edges), so their
+  tables are one-dimensional, in D's transition (0.01, 0.3, 1.5 ns).  The
+  stored value is set on the storage node at the operating point (`.ic`), so
+  a search transient costs the generator one clock edge, not three.
+- Searches (setup, hold, minimum pulse width, the generator's minimum CLK
+  high and low times) bisect inside ngspice (`char/search.py`) to 1 ps (5
+  ps for CLK): the first point of a table searches the whole window the
+  bench can place, the next start from a prediction (the point before; a
+  hold from minus its setup), and an answer beyond a window is looked for
+  in a window four times as wide on that side.  A result still on a
+  window's end is refused, naming the cell, corner and search.
 - Time: `reports/char.md` (wall time, cores, core-seconds per cell-corner
   by family), written by `make char`.
 - Pin capacitance from the input charge; internal energy per transition
   (supply energy less C·V² of the load on a rising output); leakage per
   input state with `when` (a supply current below ngspice's resolution,
   abstol = 1 pA, is written as 0: the tie, fill and tap cells); `dont_touch`/`dont_use` on tap, fill and decap.
+  Two states of an inverter chain can leak alike to the last digit: in
+  dlytrim1_1 (`!A&!T0` and `A&!T0`, 0.146968 nW at ff) flipping A swaps the
+  off devices between stages of equal size (and the two trim banks, which
+  swing oppositely), so the sums are equal; each state is its own
+  operating point in the characterisation deck.  A buffer's cell_rise is
+  negative at 1.5 ns input transition and the smallest load at ff
+  (buf_2: -0.10 ns): its first stage, an lvt pull-down against a pfet,
+  switches well below VDD/2 on a slow rising input, and the fast second
+  stage has the output past 50 % before the input gets there; the
+  one-edge re-simulation (`make resim`) gives the same.
 - An arc whose timing depends on other inputs (the trim cells) is written
   once per state of those inputs, with `when` and the matching `sdf_cond`;
   the Verilog `specify` block carries the same conditional paths.

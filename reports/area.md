@@ -18,6 +18,7 @@ From the generator and the kit's LEF (sky130_fd_sc_hd.lef); redly_sc7 rows are 2
 | fill_4 | 1.84 x 2.38 | 4.379 | fill_4 | 1.84 x 2.72 | 5.005 | 0.87 |
 | decap_4 | 1.84 x 2.38 | 4.379 | decap_4 | 1.84 x 2.72 | 5.005 | 0.87 |
 | decap_8 | 3.68 x 2.38 | 8.758 | decap_8 | 3.68 x 2.72 | 10.010 | 0.87 |
+| diode_2 | 0.92 x 2.38 | 2.190 | diode_2 | 0.92 x 2.72 | 2.502 | 0.87 |
 | dlytrim1_1 | 6.44 x 2.38 | 15.327 | - | - | - | - |
 | dlytrim1_2 | 6.44 x 2.38 | 15.327 | - | - | - | - |
 | dlytrim1_4 | 7.36 x 2.38 | 17.517 | - | - | - | - |
@@ -27,8 +28,8 @@ From the generator and the kit's LEF (sky130_fd_sc_hd.lef); redly_sc7 rows are 2
 | dlytrim3_1 | 13.80 x 2.38 | 32.844 | - | - | - | - |
 | dlytrim3_2 | 13.80 x 2.38 | 32.844 | - | - | - | - |
 | dlytrim3_4 | 14.72 x 2.38 | 35.034 | - | - | - | - |
-| plat_1 | 8.28 x 2.38 | 19.706 | - | - | - | - |
-| plat_2 | 8.74 x 2.38 | 20.801 | - | - | - | - |
+| plat_1 | 9.20 x 2.38 | 21.896 | - | - | - | - |
+| plat_2 | 9.66 x 2.38 | 22.991 | - | - | - | - |
 | pulsegen_2 | 14.26 x 2.38 | 33.939 | - | - | - | - |
 | pulsegen_4 | 14.72 x 2.38 | 35.034 | - | - | - | - |
 
@@ -38,5 +39,5 @@ tiehi_1 and tielo_1 each stand for one half of conb_1, which gives both constant
 
 | redly_sc7 | area (um^2) | sky130_fd_sc_hd | area (um^2) | ratio |
 |---|---|---|---|---|
-| pulsed pair per bit (plat_1 + pulsegen_2 / 10) | 23.100 | dfxtp_1 | 20.019 | 1.15 |
-| plat_1 | 19.706 | dlxtp_1 | 15.014 | 1.31 |
+| pulsed pair per bit (plat_1 + pulsegen_2 / 10) | 25.290 | dfxtp_1 | 20.019 | 1.26 |
+| plat_1 | 21.896 | dlxtp_1 | 15.014 | 1.46 |

@@ -1,15 +1,16 @@
 # Block redly_pipeline on redly_sc7 (OpenROAD-flow-scripts, make pnr)
 
-- flow (floorplan to final GDS): 104 s; all of make pnr with checks: 154 s
-- die area 2275.77 um^2, core area 1506.44 um^2, utilisation 0.449128
+- flow (floorplan to final GDS): 60 s; all of make pnr with checks: 77 s
+- die area 2328.06 um^2, core area 1523.96 um^2, utilisation 0.45546
 - router DRC violations: 0
 - merged GDS: Magic drc(full) 0 errors, KLayout sky130A_mr.drc 0 errors
 - LVS (Magic extraction vs routed netlist + hand-written cell CDL): Circuits match uniquely.
 
 | corner | worst setup slack (ns) | worst hold slack (ns) | latch paths timed | STA warnings |
 |---|---|---|---|---|
-| tt_025C_1v80 | 2.5897 | 0.3135 | yes | 0 |
-| ss_100C_1v60 | 2.3228 | 0.1943 | yes | 0 |
+| tt_025C_1v80 | 2.5504 | 0.3213 | yes | 0 |
+| ss_100C_1v60 | 2.2504 | 0.1493 | yes | 0 |
+| ff_n40C_1v95 | 2.7049 | 0.2455 | yes | 0 |
 
 | cell | count |
 |---|---|
@@ -27,8 +28,8 @@
 | dlytrim3_2 | 1 |
 | dlytrim3_4 | 1 |
 | fill_1 | 22 |
-| fill_2 | 26 |
-| fill_4 | 168 |
+| fill_2 | 22 |
+| fill_4 | 170 |
 | inv_1 | 2 |
 | inv_2 | 1 |
 | inv_4 | 1 |
@@ -40,7 +41,7 @@
 | tap_2 | 18 |
 | tiehi_1 | 1 |
 | tielo_1 | 1 |
-| total | 277 |
+| total | 275 |
 
 
 result: clean
