@@ -79,7 +79,7 @@ compare: lib
 	$(REDLY) compare --out $(OUT) > /dev/null
 
 unit: $(VENV)/.installed
-	$(PY) -m pytest -q tests/test_build.py tests/test_targets.py tests/test_models.py tests/test_shape.py tests/test_synth.py tests/test_sdf.py
+	$(PY) -m pytest -q tests/test_build.py tests/test_targets.py tests/test_models.py tests/test_shape.py tests/test_synth.py tests/test_sdf.py tests/test_bench.py
 
 # damaged copies, each caught by the check a user would expect to catch it
 damage: lib

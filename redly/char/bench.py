@@ -45,6 +45,33 @@ def max_step_ps(tstop_ns: float) -> float:
     return max(20.0, tstop_ns * 1e3 / 300)
 
 
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+_LITERAL = re.compile(r"(?<![\w.])(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?(?![\w.])", re.I)
+
+
+def spice_value(expr: str, params: dict[str, float]) -> float:
+    """A deck's number or {expression} of parameters, as ngspice reads it."""
+    text = _LITERAL.sub(lambda m: repr(float(m.group(1)) * _SCALE.get((m.group(2) or "").lower(), 1.0)),
+                        expr.strip().strip("{}"))
+    return float(eval(text, {"__builtins__": {}}, {"min": min, "max": max, **params}))
+
+
+def pwl_faults(line: str, params: dict[str, float]) -> str | None:
+    """Why a PWL source line's time points are not strictly increasing under
+    `params`, or None.  ngspice only warns and then draws another waveform
+    (a step where the ramps overlap), so a bench must never pass it one."""
+    m = re.match(r"^(V\S+)\s.*?PWL\((.*)\)\s*$", line, re.I)
+    if not m:
+        return None
+    tokens = re.findall(r"\{[^}]*\}|\S+", m.group(2))
+    times = [spice_value(t, params) for t in tokens[0::2]]
+    for k in range(1, len(times)):
+        if times[k] <= times[k - 1]:
+            return (f"{m.group(1)}: time point {k} ({tokens[2 * k]} = {times[k]:.4g} s) is not after "
+                    f"point {k - 1} ({tokens[2 * k - 2]} = {times[k - 1]:.4g} s)")
+    return None
+
+
 def subckt_ports(netlist: Path, cell: str) -> list[str]:
     text = Path(netlist).read_text()
     m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*?)$", text, re.M | re.I)
@@ -114,7 +141,14 @@ class LoopDeck:
     def control(self, first: int = 0) -> list[str]:
         """The steps as ngspice commands, numbered from `first`."""
         out = []
+        values = dict(self.params)
         for i, (params, analysis, measures, keys) in enumerate(self.steps, first):
+            # alterparam holds until changed: a step runs with all the values set before it
+            values.update(params)
+            for line in self.lines:
+                fault = pwl_faults(line, values)
+                if fault:
+                    raise kit.ToolError(f"{self.title}, step {i}: {fault}")
             out += [f"alterparam {k}={v:.6g}" for k, v in params.items()]
             out.append("reset")
             if analysis.startswith("tran"):
@@ -160,6 +194,11 @@ class LoopDeck:
         deck.write_text(self.text(prelude, chained))
         out = kit.ngspice(deck)
         deck.with_suffix(".log").write_text(out)
+        # the static check in control() cannot see times a search sets inside ngspice
+        overlap = re.search(r"voltage source (\S+) has non-increasing PWL time points", out)
+        if overlap:
+            raise kit.ToolError(f"ngspice: the edges of {overlap.group(1)} overlap in some step of "
+                                f"{deck}; see {deck.with_suffix('.log')}")
         steps = self.steps + [s for d in then for s in d.steps]
         results: list[dict] = [{} for _ in steps]
         for m in re.finditer(r"^@@ (\d+) (.*)$", out, re.M):
@@ -174,19 +213,27 @@ class LoopDeck:
         return results
 
 
-def pwl_source(deck: LoopDeck, name: str, net: str, edges: int, prefix: str, slew: str, level: str):
+def pwl_source(deck: LoopDeck, name: str, net: str, edges: int, prefix: str, slew: str, level: str,
+               offset: str = ""):
     """A PWL source starting at {level} x VDD whose k-th edge, at parameter
-    {prefix}k, toggles it with the ramp {slew} (20-80 %); edge times default
-    to far away, in order."""
+    {prefix}k (plus `offset`, an expression), toggles it with the ramp
+    {slew} (20-80 %); edge times default to far away, in order.  Two edges
+    closer than their ramps meet half way, in a pulse that does not reach
+    the rail (as a slew-limited driver makes it), never in ramps that
+    overlap (ngspice would draw a step)."""
     vdd = deck.vdd
+    r = f"({slew}/1.2)"
+    t = [f"({prefix}{k}{offset})" for k in range(edges)]
     pts = [("0", f"{{{level}*{vdd}}}")]
-    cur = f"{level}*{vdd}"
+    a = f"({level}*{vdd})"
     for k in range(edges):
-        nxt = f"({vdd}-{cur})"
-        t = f"{prefix}{k}"
-        pts += [(f"{{{t}-{slew}/1.2}}", f"{{{cur}}}"), (f"{{{t}+{slew}/1.2}}", f"{{{nxt}}}")]
-        cur = nxt
-        deck.params[t] = 1e-6 * (k + 1)
-    if not level.replace(".", "").isdigit():
-        deck.params.setdefault(level, 0.0)
+        b = f"({vdd}-{a})"
+        start = f"{t[k]}-{r}" if k == 0 else f"max({t[k]}-{r},({t[k - 1]}+{t[k]})/2+1e-13)"
+        end = f"{t[k]}+{r}" if k == edges - 1 else f"min({t[k]}+{r},({t[k]}+{t[k + 1]})/2)"
+        for x in (start, end):
+            pts.append((f"{{{x}}}", f"{{{a}+({b}-{a})*(({x})-({t[k]}-{r}))/(2*{r})}}"))
+        a = b
+        deck.params[f"{prefix}{k}"] = 1e-6 * (k + 1)
+    for ident in re.findall(r"[A-Za-z_]\w*", level):
+        deck.params.setdefault(ident, 0.0)
     deck.line(f"V{name} {net} 0 PWL(" + " ".join(f"{a} {b}" for a, b in pts) + ")")

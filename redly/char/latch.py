@@ -62,13 +62,7 @@ def circuit(deck: LoopDeck, cell: str):
     # P: 2*NP edges from {p0} (1: the latch starts open); PN the same edges
     # SKEW later, inverted; D: ND edges from {d0}
     pwl_source(deck, "P", "p", 2 * NP, "tp", "sp", "p0")
-    vdd = deck.vdd
-    pts, cur = [("0", f"{{(1-p0)*{vdd}}}")], f"(1-p0)*{vdd}"
-    for k in range(2 * NP):
-        nxt = f"({vdd}-{cur})"
-        pts += [(f"{{tp{k}+sk-sp/1.2}}", f"{{{cur}}}"), (f"{{tp{k}+sk+sp/1.2}}", f"{{{nxt}}}")]
-        cur = nxt
-    deck.line("VPN pn 0 PWL(" + " ".join(f"{a} {b}" for a, b in pts) + ")")
+    pwl_source(deck, "PN", "pn", 2 * NP, "tp", "sp", "(1-p0)", offset="+sk")
     pwl_source(deck, "D", "d", ND, "td", "sd", "d0")
     deck.line("CQ q 0 {cl}")
     deck.storage = f"xdut.{storage_node(deck.includes[cell], cell)}"
@@ -233,15 +227,17 @@ def open_step(deck: LoopDeck, spec, fraction: float, c: float):
     w = settle_ns(0.05, c, spec.drive, vdd)
     pw = CLOSE_MAX                           # CLK high, and low: longer than any pulse and its reset
     t1 = 0.5
-    td = t1 + pw                             # D falls once the first pulse has closed
-    t2 = max(t1 + 2 * pw, t1 + w + 0.5)      # and Q has settled
+    # D falls once the first pulse has closed and Q has settled (a heavy Q
+    # load charges for longer than the pulse: its energy belongs to this edge)
+    td = t1 + max(pw, w)
+    t2 = td + pw                             # CLK low for pw, D settled, before the second pulse
     t_end = t2 + max(pw, w) + 0.3
     p = {"sd": 0.05e-9, "cl": c * 1e-12, "d0": 1.0, "icq": 0.0, **_net_loads(fraction),
          "tc0": t1 * 1e-9, "tc1": (t1 + pw) * 1e-9, "tc2": t2 * 1e-9, **_far(6, "tc", 3),
          "td0": td * 1e-9, **_far(ND, "td", 1)}
     h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
     ms = q_edge_measures(vdd, "v(p) VAL={h} RISE=1", "v(pn) VAL={h} FALL=2",
-                         t1, t2, (t1 - 0.05, t1 + pw - 0.05), (t2 - 0.05, t_end), {})
+                         t1, t2, (t1 - 0.05, td - 0.05), (t2 - 0.05, t_end), {})
     ms += [f"meas tran kp TRIG v(p) VAL={lo} RISE=1 TARG v(p) VAL={hi} RISE=1",
            f"meas tran kn TRIG v(pn) VAL={hi} FALL=2 TARG v(pn) VAL={lo} FALL=2"]
     deck.step(p, f"tran {t_end}", ms, ["dr", "df", "sr", "sf", "er", "ef", "kp", "kn"])

@@ -63,6 +63,26 @@ def test_circuit(deck: LoopDeck, spec) -> list[str]:
     return bits
 
 
+def clock_pulse(t: float, s: float) -> tuple[float, float]:
+    """One CLK pulse whose rising edge (slew s, 50 % at t, ns) is followed by
+    WINDOW at full VDD, the falling edge, and WINDOW low: the 50 % time of
+    the falling edge, and the end.  The pulse opens and closes, and the chain
+    resets, on flat CLK levels whatever the slew (a fixed high time let the
+    ramps of a 1.5 ns slew overlap)."""
+    tf = t + WINDOW + s / 0.6
+    return tf, tf + s / 1.2 + WINDOW
+
+
+def energy_measures(t: float, tf: float, end: float, s: float, suffix: str = "") -> list[str]:
+    """Supply energy of the rising CLK edge (from its ramp's start to the
+    falling ramp's start) and of the falling one (to the end), and CLK's charge
+    on its rise."""
+    a, b = t - s / 1.2, tf - s / 1.2
+    return [f"meas tran er{suffix} INTEG i(vvp) FROM={a:.6g}n TO={b:.6g}n",
+            f"meas tran ef{suffix} INTEG i(vvp) FROM={b:.6g}n TO={end:.6g}n",
+            f"meas tran qc{suffix} INTEG i(vclk) FROM={a:.6g}n TO={b:.6g}n"]
+
+
 def edge_step(deck: LoopDeck, spec, code: int, out: str, s: float, c: float) -> tuple:
     """One table point: CLK rises at T1 (slew s ns) with `out` loaded by c pF and
     the other output by the same fraction of its nominal load, as in the
@@ -73,7 +93,8 @@ def edge_step(deck: LoopDeck, spec, code: int, out: str, s: float, c: float) -> 
     fraction = c * 1e-12 / nom[out]
     bits = [p for p in spec.inputs if p.startswith("T")]
     p = {f"b{k}": float((code >> k) & 1) for k in range(len(bits))}
-    p.update(slew=s * 1e-9, tc0=T1 * 1e-9, tc1=(T1 + WINDOW) * 1e-9,
+    tf, end = clock_pulse(T1, s)
+    p.update(slew=s * 1e-9, tc0=T1 * 1e-9, tc1=tf * 1e-9,
              clp=fraction * nom["P"], clpn=fraction * nom["PN"])
     net, first = ("p", "RISE") if out == "P" else ("pn", "FALL")
     second = "FALL" if first == "RISE" else "RISE"
@@ -84,10 +105,8 @@ def edge_step(deck: LoopDeck, spec, code: int, out: str, s: float, c: float) -> 
           f"TARG v({net}) VAL={hi if first == 'RISE' else lo} {first}=1",
           f"meas tran s2 TRIG v({net}) VAL={lo if second == 'RISE' else hi} {second}=1 "
           f"TARG v({net}) VAL={hi if second == 'RISE' else lo} {second}=1",
-          f"meas tran er INTEG i(vvp) FROM={T1 - s:.4g}n TO={T1 + WINDOW - s:.4g}n",
-          f"meas tran ef INTEG i(vvp) FROM={T1 + WINDOW - s:.4g}n TO={T1 + 2 * WINDOW - s:.4g}n",
-          f"meas tran qc INTEG i(vclk) FROM={T1 - s:.4g}n TO={T1 + WINDOW - s:.4g}n"]
-    deck.step(p, f"tran {T1 + 2 * WINDOW}", ms, ["d1", "d2", "s1", "s2", "er", "ef", "qc"])
+          *energy_measures(T1, tf, end, s)]
+    deck.step(p, f"tran {end}", ms, ["d1", "d2", "s1", "s2", "er", "ef", "qc"])
     return p["clp"], p["clpn"]
 
 
@@ -160,17 +179,15 @@ def edge_seq(deck: LoopDeck, spec, code: int, fraction: float) -> tuple:
     p.update(ck0=0.0, clp=fraction * nom["P"], clpn=fraction * nom["PN"])
     ms, keys, t = [], [], T1
     for si, s in enumerate(SLEWS):
-        p.update({f"sl{si}": s * 1e-9, f"tr{si}": t * 1e-9, f"tf{si}": (t + WINDOW) * 1e-9})
-        end = t + 2 * WINDOW
+        tf, end = clock_pulse(t, s)
+        p.update({f"sl{si}": s * 1e-9, f"tr{si}": t * 1e-9, f"tf{si}": tf * 1e-9})
         for net, first in (("p", "RISE"), ("pn", "FALL")):
             m, k = _edge_measures(vdd, net, first, si, t, s)
             ms += m
             keys += k
-        ms += [f"meas tran er_{si} INTEG i(vvp) FROM={t - s:.6g}n TO={t + WINDOW - s:.6g}n",
-               f"meas tran ef_{si} INTEG i(vvp) FROM={t + WINDOW - s:.6g}n TO={end - s:.6g}n",
-               f"meas tran qc_{si} INTEG i(vclk) FROM={t - s:.6g}n TO={t + WINDOW - s:.6g}n"]
+        ms += energy_measures(t, tf, end, s, f"_{si}")
         keys += [f"{k}_{si}" for k in ("er", "ef", "qc")]
-        t = end + (SLEWS[si + 1] if si + 1 < len(SLEWS) else 0.0)
+        t = end + (SLEWS[si + 1] / 1.2 if si + 1 < len(SLEWS) else 0.0)
     deck.step(p, f"tran {t} {T1 + 2 * WINDOW}", ms, keys)
     return p["clp"], p["clpn"]
 
