@@ -19,11 +19,15 @@ P-PN skew and the edge shapes the latch really gets.  (With ideal ramps,
 whose turn-off point sits where a ramp puts it and not where a gate's
 slower tail does, the hold times came out 10-40 ps optimistic against the
 generator-driven pair.)  The opening arcs are tabled against the edge
-rates the generator gives at loads of 0.1 to 1.2 of its ten-latch load;
-setup and hold are taken at the heaviest of those (the slowest edges it is
-allowed to drive), so they are one-dimensional in D's transition.  The
-searches bisect inside ngspice (search.py), so a whole table is one
-session.
+rates the generator gives at loads of 0.1 to 1.2 of its ten-latch load.
+Setup and hold are tabled against D's transition and the closing edge's
+(P's or PN's) at the lightest and the heaviest of those loads: the skew
+between P and PN grows with the load (40 ps at a tenth of it, 190 ps at
+1.2, tt), and a hold taken at one load was up to 70 ps optimistic at
+another; between the two it is linear in the edge rate to a few ps
+(measured at 0.3, 0.6 and 1.0), and the line lies on the pessimistic side.
+The searches bisect inside ngspice (search.py), on the latch alone with the
+generator's recorded P and PN (constraint.py).
 """
 from __future__ import annotations
 
@@ -32,6 +36,8 @@ from pathlib import Path
 from .. import logic, template as T
 from . import corners as C, pulse, search
 from .bench import LoopDeck, leakage_nw, max_step_ps, pwl_source
+from .constraint import (CAPTURE, CLOSE_MAX, CONSTRAINT_FRACTIONS, D_SLEWS, T_CAL, constraint_step, halvings,
+                         read_recording, record_lines, replay_circuit, search_order)
 from .nldm import SLEWS, LOADS_X1, settle_ns
 
 # P: up to three pulses, D: up to three changes
@@ -41,15 +47,11 @@ SKEW = 0.05                     # ns: PN's edges after P's, the generator's PN i
 # P and PN come from a pulse generator, whose outputs stay well under this
 # (pin max_transition); D may be any net, as slow as the delay tables go
 CLOCK_MAX_TRANSITION = 0.5
-D_SLEWS = (SLEWS[0], 0.3, SLEWS[-1])                            # constraint tables: D's transition
 DRIVER = f"{T.LIB}__pulsegen_2"      # the generator that drives P and PN in the second circuit,
 # at its widest pulse: the edges are the same at every code, and the narrowest
 # pulse at ff into a heavily loaded Q falls short of the minimum pulse width
 # (that is the minimum pulse width check's business, not the arcs')
 DRIVER_SLEW = 0.05                   # ns: its CLK
-CONSTRAINT_FRACTION = 1.2            # of its ten-latch load: the slowest edges it may drive
-RESOLUTION = 0.001              # ns: setup, hold and pulse width found to 1 ps
-CAPTURE = 0.9                   # Q within 10 % of the rail counts as captured
 
 
 def circuit(deck: LoopDeck, cell: str):
@@ -92,9 +94,7 @@ def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
     for edge in ("rise", "fall"):
         width_step(deck, edge, 0.05, loads[2], settle=settle_ns(0.05, loads[2], spec.drive, corner.vdd))
         plan.append(("mpw", edge))
-    # 3. the capacitance of P and PN, each ramping on its own
-    clock_cap_step(deck)
-    plan += [("clock_cap",), ("skip",)]
+    # 3. the capacitance of P and PN: their charge on the generator's edges (6. below)
     # 4. leakage: each (D, P) state with each stored value
     for d in (0, 1):
         for stored in (0, 1):
@@ -108,16 +108,32 @@ def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
         for li, c in enumerate(loads):
             open_step(gen, spec, f, c)
             plan.append(("open", fi, li))
-    # 6. setup and hold of D rising to P's closing edge, of D falling to PN's
-    calibrate_step(gen, spec)
-    plan.append(("cal",))
-    for kind in ("setup", "hold"):
-        for edge in ("rise", "fall"):
-            for di, sd in enumerate(D_SLEWS):
-                constraint_step(gen, kind, edge, sd, loads[0], di)
-                plan.append(("con", kind, edge, di))
-    res = deck.run(Path(work) / corner.name / f"{spec.name}.sp", then=[gen])
-    return collect(spec, plan, res, corner, loads)
+    # 6. P and PN from the generator at the lightest and heaviest load, recorded
+    folder = Path(work) / corner.name
+    recordings = [folder / f"{spec.name}_pp{fi}.txt" for fi in range(len(CONSTRAINT_FRACTIONS))]
+    for fi, rec in enumerate(recordings):
+        calibrate_step(gen, spec, fi, rec)
+        plan.append(("cal", fi))
+    res = deck.run(folder / f"{spec.name}.sp", then=[gen])
+    # 7. setup and hold of D rising to P's closing edge, of D falling to PN's,
+    # on the latch alone with those P and PN (a second session: it needs them)
+    close = {(key[0], k): r["tpc" if k == "rise" else "tnc"] * 1e9
+             for (kind, *key), r in zip(plan, res) if kind == "cal" for k in ("rise", "fall")}
+    reps = []
+    for fi, rec in enumerate(recordings):
+        rd = LoopDeck(corner, f"redly latch setup and hold of {spec.name}, P and PN of {DRIVER} "
+                              f"at {CONSTRAINT_FRACTIONS[fi]} of its load")
+        rd.netlist(spec.name, netlist)
+        replay_circuit(rd, spec.name, storage_node(netlist, spec.name), read_recording(rec))
+        reps.append(rd)
+    order = search_order()
+    for fi, kind, edge, di in order:
+        constraint_step(reps[fi], kind, edge, D_SLEWS[di], loads[0], di, fi, close[(fi, edge)])
+    # the searches run in `order`, each load's on its own circuit: the heaviest's first
+    runs = list(dict.fromkeys(fi for fi, *_ in order))
+    res2 = reps[runs[0]].run(folder / f"{spec.name}_setup_hold.sp", then=[reps[fi] for fi in runs[1:]])
+    plan += [("con", kind, edge, di, fi) for fi in runs for f2, kind, edge, di in order if f2 == fi]
+    return collect(spec, plan, res + res2, corner, loads)
 
 
 def gen_circuit(deck: LoopDeck, cell: str):
@@ -134,7 +150,11 @@ def gen_circuit(deck: LoopDeck, cell: str):
     pwl_source(deck, "CLK", "clk", 6, "tc", "sc", "0")
     deck.line("CPX p 0 {cpx}")
     deck.line("CNX pn 0 {cnx}")
-    conns = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0", "D": "d", "P": "p", "PN": "pn", "Q": "q"}
+    # the latch's P and PN pins through 0 V sources: the charge each pin draws
+    # on the generator's own edges (P and PN moving together, as in a block)
+    deck.line("VIP p pl 0")
+    deck.line("VIPN pn pnl 0")
+    conns = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0", "D": "d", "P": "pl", "PN": "pnl", "Q": "q"}
     for p in deck.ports(cell):
         conns.setdefault(p, f"nc_{p}")
     deck.dut(cell, conns)
@@ -248,98 +268,28 @@ def _clock_times(t_clk: float) -> dict:
     return {"tc0": t_clk * 1e-9, **_far(6, "tc", 1)}
 
 
-T_CAL = 0.5          # ns: the CLK edge of the calibration step
-
-
-def calibrate_step(deck: LoopDeck, spec):
-    """When P and PN close after the CLK edge (50 % points) at the load the
-    constraints are taken at, and their edge rates there: the references
-    of the setup and hold searches, kept in the variables cal_p and cal_n."""
+def calibrate_step(deck: LoopDeck, spec, fi: int, record: Path):
+    """When P and PN close after the CLK edge (50 % points) at the generator
+    load CONSTRAINT_FRACTIONS[fi], and their edge rates there: the
+    references of the setup and hold searches; P and PN recorded into
+    `record` for them."""
     vdd = deck.vdd
     h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
-    p = {"sd": 0.05e-9, "d0": 0.0, "icq": 0.0, **_net_loads(CONSTRAINT_FRACTION), **_clock_times(T_CAL),
+    p = {"sd": 0.05e-9, "d0": 0.0, "icq": 0.0, **_net_loads(CONSTRAINT_FRACTIONS[fi]), **_clock_times(T_CAL),
          **_far(ND, "td", 0)}
+    t_end = T_CAL + CLOSE_MAX + 1.0
     ms = [f"meas tran tpc TRIG v(clk) VAL={h} RISE=1 TARG v(p) VAL={h} FALL=1",
           f"meas tran tnc TRIG v(clk) VAL={h} RISE=1 TARG v(pn) VAL={h} RISE=1",
           f"meas tran kpc TRIG v(p) VAL={hi} FALL=1 TARG v(p) VAL={lo} FALL=1",
-          f"meas tran knc TRIG v(pn) VAL={lo} RISE=1 TARG v(pn) VAL={hi} RISE=1",
-          "set cal_p = \"$&tpc\"", "set cal_n = \"$&tnc\""]
-    deck.step(p, f"tran {T_CAL + CLOSE_MAX + 0.5}", ms, ["tpc", "tnc", "kpc", "knc"])
-
-
-# Setup and hold: the first point of a table searches the whole window the
-# bench allows; the next ones start from +-WARM around the point before, and
-# a hold point from +-HOLD_WARM around minus the setup of the same point
-# (the latch captures or keeps over a few ps only).
-WARM, WARM_HALVINGS = 0.064, 7            # 128 ps / 128
-HOLD_WARM, HOLD_HALVINGS = 0.016, 5       # 32 ps / 32
-
-
-def _var(kind: str, edge: str, di: int) -> str:
-    return f"g_{kind}_{edge}_{di}"
-
-
-def predictor(kind: str, edge: str, di: int) -> str | None:
-    """An ngspice expression for the expected result of table point di from
-    the points already searched, or None for the first point."""
-    if kind == "hold":
-        return f"-{_var('setup', edge, di)}"
-    return _var(kind, edge, di - 1) if di else None
-
-
-def span(sd: float) -> float:
-    """The largest |setup| or |hold| (ns) the constraint bench can place for
-    a D ramp of sd: a slow D edge moves the constraint by up to its own length."""
-    return 0.8 + 1.7 * sd / 1.2
-
-
-CLOSE_MAX = 1.5      # ns: no pulse at any corner closes later after its CLK edge
-
-
-def constraint_step(deck: LoopDeck, kind: str, edge: str, sd: float, load: float, di: int = 0):
-    """Search the setup (D arrives before the closing edge) or hold (D moves
-    after it) time of a rising D to P's closing edge, or of a falling D to
-    PN's, at D slew sd (ns), the generator driving P and PN.  The latch
-    starts holding the old value (operating point); the pulse must capture
-    the new one (setup) or keep it out (hold)."""
-    vdd = deck.vdd
-    v = 1 if edge == "rise" else 0
-    rd, x = sd / 1.2, span(sd)
-    t_clk = 0.3 + x + rd                   # D's earliest ramp after the start
-    t_end = t_clk + CLOSE_MAX + x + rd + 1.0
-    base = {"sd": sd * 1e-9, "cl": load * 1e-12, "d0": float(1 - v), "icq": float(1 - v),
-            **_net_loads(CONSTRAINT_FRACTION),
-            **_clock_times(t_clk), **_far(ND, "td", 1)}
-    cal = "$cal_p" if v else "$cal_n"
-    sign = "-" if kind == "setup" else "+"
-    if kind == "setup":
-        # captured: Q ends within 10 % of the new value
-        probe_m = f"meas tran qe FIND v(q) AT={t_end - 0.05:.4g}n"
-        ok = f"qe > {CAPTURE * vdd}" if v else f"qe < {(1 - CAPTURE) * vdd}"
-    else:
-        # kept: Q never leaves the stored rail by more than 10 % once the pulse has opened
-        probe_m = f"meas tran qe {'MAX' if v else 'MIN'} v(q) FROM={t_clk:.4g}n TO={t_end:.4g}n"
-        ok = f"qe < {(1 - CAPTURE) * vdd}" if v else f"qe > {CAPTURE * vdd}"
-    probe = [f"let tt = {t_clk:.6g}e-9 + {cal} {sign} mid * 1e-9", "alterparam td0 = $&tt"]
-    probe += [f"alterparam {k} = {val:.6g}" for k, val in base.items()]
-    probe += ["reset", f"tran 10p {t_end:.4g}n 0 {max_step_ps(t_end):.3g}p", probe_m]
-    guess = predictor(kind, edge, di)
-    if guess is None:
-        lo, hi, n = f"{-x:.6g}", f"{x:.6g}", _halvings(2 * x)
-    else:
-        w, n = (HOLD_WARM, HOLD_HALVINGS) if kind == "hold" else (WARM, WARM_HALVINGS)
-        lo, hi = f"({guess}) - {w}", f"({guess}) + {w}"
-    name = _var(kind, edge, di)
-    lines = search.lines(name, lo, hi, n, probe, ok, (-x, x))
-    lines += [f"let res = {name}", f"let bound = bound_{name}"]
-    deck.step({}, "none", lines, ["res", "bound"])
-
-
-def _halvings(width: float) -> int:
-    n = 0
-    while width / 2 ** n > RESOLUTION:
-        n += 1
-    return n
+          f"meas tran knc TRIG v(pn) VAL={lo} RISE=1 TARG v(pn) VAL={hi} RISE=1"]
+    # each pin's charge over its opening edge (to half way to its closing one) and its closing edge
+    for net, first, second, probe, k in (("p", "RISE", "FALL", "vip", "p"), ("pn", "FALL", "RISE", "vipn", "n")):
+        ms += [f"meas tran t1{k} WHEN v({net})={h} {first}=1", f"meas tran t2{k} WHEN v({net})={h} {second}=1",
+               f"let mid{k} = (t1{k} + t2{k}) / 2",
+               f"meas tran qo{k} INTEG i({probe}) FROM={T_CAL * 1e-9:.6g} TO=$&mid{k}",
+               f"meas tran qc{k} INTEG i({probe}) FROM=$&mid{k} TO={t_end * 1e-9:.6g}"]
+    ms += record_lines(record)
+    deck.step(p, f"tran {t_end}", ms, ["tpc", "tnc", "kpc", "knc", "qop", "qcp", "qon", "qcn"])
 
 
 def width_step(deck: LoopDeck, edge: str, sp: float, load: float, store: float = 0.4, hi: float = 1.5,
@@ -372,23 +322,9 @@ def width_step(deck: LoopDeck, edge: str, sp: float, load: float, store: float =
               # a pulse that did not store the old value counts as too narrow
               f"let good = 0", f"if {stored}", f"if {ok}", "let good = 1", "end", "end"]
     name = f"mpw_{edge}"
-    lines = search.lines(name, "0.005", f"{hi:.6g}", _halvings(hi), probe, "good > 0", (0.002, hi))
+    lines = search.lines(name, "0.005", f"{hi:.6g}", halvings(hi), probe, "good > 0", (0.002, hi))
     lines += [f"let res = {name}", f"let bound = bound_{name}"]
     deck.step({}, "none", lines, ["res", "bound"])
-
-
-def clock_cap_step(deck: LoopDeck):
-    """P rises and, a nanosecond later, PN falls over a stored 0 with D low:
-    neither writes anything new, so each pin's charge over its own ramp is
-    its capacitance."""
-    t0, sk, s = 1.0, 1.0, 0.05
-    p = {"sp": s * 1e-9, "sd": 0.05e-9, "d0": 0.0, "p0": 1.0, "sk": sk * 1e-9, "tp0": 0.2e-9,
-         "tp1": t0 * 1e-9, **_far(2 * NP, "tp", 2), **_far(ND, "td", 0)}
-    ms = [f"meas tran qp INTEG i(vp) FROM={t0 - s:.4g}n TO={t0 + 0.5:.4g}n",
-          f"meas tran qn INTEG i(vpn) FROM={t0 + sk - s:.4g}n TO={t0 + sk + 0.5:.4g}n"]
-    deck.step(p, f"tran {t0 + sk + 1.0}", ms, ["qp", "qn"])
-    # the skew back to the generator's for any step after this one
-    deck.step({"sk": SKEW * 1e-9}, "op", [], [])
 
 
 def leak_step(deck: LoopDeck, d: int, stored: int, popen: int):
@@ -421,11 +357,13 @@ def collect(spec, plan, res, corner, loads) -> dict:
     nf = len(pulse.LOAD_FRACTIONS)
     dq = {k: table(len(SLEWS)) for k in names}
     op = {k: table(nf) for k in names}
-    con = {(k, e): [0.0] * len(D_SLEWS) for k in ("setup", "hold") for e in ("rise", "fall")}
-    caps = {"D": [], "P": [], "PN": []}
+    nc = len(CONSTRAINT_FRACTIONS)
+    con = {(k, e): [[0.0] * nc for _ in D_SLEWS] for k in ("setup", "hold") for e in ("rise", "fall")}
+    caps = {"D": []}
+    pin_cap = {}
     mpw, leaks, bounds = {}, [], []
     opening = {"P": [[] for _ in range(nf)], "PN": [[] for _ in range(nf)]}
-    cal = {}
+    cal = {"P": [0.0] * nc, "PN": [0.0] * nc, "p_close": [0.0] * nc, "pn_close": [0.0] * nc}
     for (kind, *key), r in zip(plan, res):
         if kind in ("dq", "open"):
             si, li = key
@@ -441,25 +379,33 @@ def collect(spec, plan, res, corner, loads) -> dict:
             else:
                 opening["P"][si].append(r["kp"] * 1e9)
                 opening["PN"][si].append(r["kn"] * 1e9)
-        elif kind == "clock_cap":
-            caps["P"].append(abs(r["qp"]) / vdd * 1e12)
-            caps["PN"].append(abs(r["qn"]) / vdd * 1e12)
         elif kind == "cal":
-            cal = {"P": r["kpc"] * 1e9, "PN": r["knc"] * 1e9, "p_close": r["tpc"] * 1e9, "pn_close": r["tnc"] * 1e9}
+            fi = key[0]
+            for k, m_ in (("P", "kpc"), ("PN", "knc"), ("p_close", "tpc"), ("pn_close", "tnc")):
+                cal[k][fi] = r[m_] * 1e9
+            if fi == nc - 1:
+                # at the heaviest load, nearest a generator's ten latches: P rises and
+                # PN falls to open, and the other way round to close
+                pin_cap["P"] = {"rise": abs(r["qop"]) / vdd * 1e12, "fall": abs(r["qcp"]) / vdd * 1e12}
+                pin_cap["PN"] = {"fall": abs(r["qon"]) / vdd * 1e12, "rise": abs(r["qcn"]) / vdd * 1e12}
         elif kind in ("con", "mpw"):
             if r["bound"]:
                 bounds.append(" ".join(map(str, (kind, *key))))
             if kind == "con":
-                k, e, di = key
-                con[(k, e)][di] = r["res"]
+                k, e, di, fi = key
+                con[(k, e)][di][fi] = r["res"]
             else:
                 mpw[key[0]] = r["res"]
         elif kind == "leak":
             d, popen, stored = key
             leaks.append((d, popen, stored, leakage_nw(r["lk"], vdd)))
+    for clk in ("P", "PN"):
+        if any(b <= a for a, b in zip(cal[clk], cal[clk][1:])):
+            raise SearchBound(f"{spec.name} at {corner.name}: {clk}'s closing edge is not slower at a heavier "
+                              f"generator load ({cal[clk]} ns): no constraint table axis")
     if bounds:
         raise SearchBound(f"{spec.name} at {corner.name}: a search ended on its window's end, not on a "
-                          f"measurement ({', '.join(bounds[:4])}); widen the bench (latch.span)")
+                          f"measurement ({', '.join(bounds[:4])}); widen the bench (constraint.span)")
     leakage = []
     for d, popen, stored, x in leaks:
         w, _ = logic.when({"D": d, "P": popen, "Q": stored})
@@ -474,7 +420,8 @@ def collect(spec, plan, res, corner, loads) -> dict:
             "setup": {"rise": con[("setup", "rise")], "fall": con[("setup", "fall")]},
             "hold": {"rise": con[("hold", "rise")], "fall": con[("hold", "fall")]},
             "min_pulse_width": {"P": mpw["rise"], "PN": mpw["fall"]},
-            "pin_cap": {p: {"rise": sum(v) / len(v), "fall": sum(v) / len(v)} for p, v in caps.items()},
+            "pin_cap": {**{p: {"rise": sum(v) / len(v), "fall": sum(v) / len(v)} for p, v in caps.items()},
+                        **pin_cap},
             "leakage": leakage}
 
 

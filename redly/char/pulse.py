@@ -27,8 +27,8 @@ from .nldm import SLEWS
 # 80% of VDD (measured: 44 fF fails, 32 fF passes), and a table must not
 # promise a pulse the cell does not make.  max_capacitance follows.
 LOAD_FRACTIONS = (0.1, 0.3, 0.6, 1.0, 1.2)
-# F per plat_1 input: its P and PN pin capacitance at tt (0.99 and 3.57 fF),
-# rounded up; PN carries the latch's pfet gates
+# F per plat_1 input: its P and PN pin capacitance at tt (0.86 and 3.28 fF, the charge
+# each draws on the generator's edges), rounded up; PN carries the latch's pfet gates
 LATCH_P_CAP, LATCH_PN_CAP = 1.0e-15, 3.6e-15
 N_LATCHES = 10
 T1 = 0.5

@@ -90,10 +90,12 @@ def library(corner: Corner, cells: list, data: dict) -> Group:
         g.attributes += [Attribute("variable_1", var1), Attribute("variable_2", var2),
                          Attribute("index_1", [_row(SLEWS)]), Attribute("index_2", [_row(LOADS_X1)])]
         lib.groups.append(g)
-    from ..char.latch import D_SLEWS
+    from ..char.constraint import D_SLEWS
     g = Group("lu_table_template", ["constraint_template"])
+    # each table gives its own index_2: the edge rates of its closing edge
     g.attributes += [Attribute("variable_1", "constrained_pin_transition"),
-                     Attribute("index_1", [_row(D_SLEWS)])]
+                     Attribute("variable_2", "related_pin_transition"),
+                     Attribute("index_1", [_row(D_SLEWS)]), Attribute("index_2", [_row((0.05, 0.2))])]
     lib.groups.append(g)
     for cv in cells:
         d = data.get(cv.name)
@@ -235,9 +237,8 @@ def latch_cell(cv, d: dict | None, corner: Corner) -> Group:
     from PN's falling edge; D rising is constrained to P's closing (falling)
     edge, D falling to PN's closing (rising) edge.  Minimum pulse widths:
     P high to write a 1, PN low to write a 0.  The opening arcs are tabled
-    against the edge rates a pulse generator gives P and PN; setup and hold
-    were taken with its slowest (latch.py), so they vary with D's transition
-    only."""
+    against the edge rates a pulse generator gives P and PN, setup and hold
+    against D's transition and the closing edge's rate (latch.py)."""
     g = _head(cv, d)
     lt = Group("latch", ["IQ", "IQN"])
     lt.attributes += [Attribute("enable", _q("P")), Attribute("data_in", _q("D"))]
@@ -250,8 +251,8 @@ def latch_cell(cv, d: dict | None, corner: Corner) -> Group:
             for kind in kinds:
                 tg = Group("timing", [])
                 tg.attributes += [Attribute("related_pin", _q(clk)), Attribute("timing_type", kind)]
-                tg.groups.append(table1(f"{edge}_constraint", "constraint_template", d["d_slews"],
-                                        d[kind.split("_")[0]][edge]))
+                tg.groups.append(table(f"{edge}_constraint", "constraint_template", d["d_slews"],
+                                       d["constraint_clock_slews"][clk], d[kind.split("_")[0]][edge]))
                 dpin.groups.append(tg)
     g.groups.append(dpin)
     for clk, level in (("P", "high"), ("PN", "low")):

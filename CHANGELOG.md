@@ -27,8 +27,10 @@ then everything stands under Unreleased.
   `$setuphold` and `$width` with a notifier; every model reads in Yosys and
   lints clean in Verilator; `redly.views.sdf` makes OpenSTA's SDF usable by
   Icarus (which annotates no `COND` entry); tests of both.
-- Liberty at every corner sky130_fd_sc_hd ships (sixteen, named as the kit's)
-  and at the skew corners sf_025C_1v80 and fs_025C_1v80; the trim verification
+- Liberty at eleven of the sixteen corners sky130_fd_sc_hd ships (named as
+  the kit's; the five at ss -40 C and 1.28-1.60 V stay out while the latch
+  cannot write there, a row of `TARGETS.md`) and at the skew corners
+  sf_025C_1v80 and fs_025C_1v80; the trim verification
   at tt, ss, ff, sf, fs and the -40 C / 100 C extremes of ss and ff; the ORFS
   platform's corners tt, ss, ff and the block's STA at all three.
 - `redly agree OLD NEW`: every number of two Liberty files side by side.
@@ -70,6 +72,15 @@ then everything stands under Unreleased.
   settling).
 - No import circles: `redly/files.py` holds the writers and `liberty_path`,
   `DesignError` lives with the template numbers.
+
+### Fixed
+- The pulse generator's characterisation CLK at 1.5 ns slew: its ramps
+  overlapped its 2 ns high time, which ngspice drew as a step, and the
+  supply-energy windows cut its edges short (negative CLK rise energy at
+  ss_100C_1v40).  CLK now stays at VDD for 2 ns between its ramps.  The
+  latch's P -> Q energy window now holds Q's whole edge (its rise_power was
+  negative at 0.07 and 0.2 pF).  Every bench refuses a PWL source whose time
+  points do not rise, and edges closer than their ramps meet in a triangle.
 
 ### Earlier work (before this file)
 - The first release's cells: inv 1/2/4/8, buf 2/4, tiehi/tielo, tap_2,
