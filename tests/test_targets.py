@@ -14,17 +14,35 @@ from redly import targets
 ROOT = Path(__file__).resolve().parents[1]
 
 
+def committed(where: Path) -> Path:
+    """The data, the table, the reports and the Liberty files as committed
+    (HEAD), unpacked into `where`: in CI the other stages rewrite reports/
+    while this one runs, and the committed table answers to the committed
+    reports.  Outside a git checkout, the working tree."""
+    where.mkdir(parents=True, exist_ok=True)
+    names = ["targets.toml", "TARGETS.md", "reports", "lib"]
+    inside = subprocess.run(["git", "rev-parse", "--verify", "-q", "HEAD"], cwd=ROOT, capture_output=True)
+    if inside.returncode == 0:
+        tar = subprocess.run(["git", "archive", "HEAD", *names], cwd=ROOT, capture_output=True, check=True)
+        subprocess.run(["tar", "-x", "-C", str(where)], input=tar.stdout, check=True)
+    else:
+        shutil.copy(targets.DATA, where / "targets.toml")
+        shutil.copy(targets.RENDERED, where / "TARGETS.md")
+        shutil.copytree(ROOT / "reports", where / "reports")
+        shutil.copytree(ROOT / "lib", where / "lib")
+    return where
+
+
 def scratch(tmp_path):
     """A scratch copy of the data, the reports and the Liberty directory."""
-    shutil.copy(targets.DATA, tmp_path / "targets.toml")
-    shutil.copytree(ROOT / "reports", tmp_path / "reports")
-    shutil.copytree(ROOT / "lib", tmp_path / "lib")
+    committed(tmp_path)
     return tmp_path / "targets.toml", tmp_path / "TARGETS.md", tmp_path / "reports", tmp_path / "lib"
 
 
-def test_every_figure_is_read_from_its_report():
-    rows = targets.load()
-    ms = targets.measure(rows, ROOT / "reports", ROOT / "lib")
+def test_every_figure_is_read_from_its_report(tmp_path):
+    c = committed(tmp_path)
+    rows = targets.load(c / "targets.toml")
+    ms = targets.measure(rows, c / "reports", c / "lib")
     assert len(ms) == len(rows) >= 7
     for r, m in zip(rows, ms):
         assert m.text, r["key"]
@@ -32,10 +50,11 @@ def test_every_figure_is_read_from_its_report():
         assert m.text != r["target"]
 
 
-def test_committed_table_is_what_the_data_renders():
-    rows = targets.load()
-    ms = targets.measure(rows, ROOT / "reports", ROOT / "lib")
-    assert targets.RENDERED.read_text() == targets.render(rows, ms)
+def test_committed_table_is_what_the_data_renders(tmp_path):
+    c = committed(tmp_path)
+    rows = targets.load(c / "targets.toml")
+    ms = targets.measure(rows, c / "reports", c / "lib")
+    assert (c / "TARGETS.md").read_text() == targets.render(rows, ms)
 
 
 def test_a_met_figure_moves_out_of_the_list(tmp_path, capsys):
@@ -95,11 +114,12 @@ def test_time_measured_on_other_cores_is_an_error(tmp_path):
         targets.run(data, rendered, reports, lib)
 
 
-def test_release_is_refused_naming_the_rows(capsys):
-    assert targets.release() == 1
+def test_release_is_refused_naming_the_rows(tmp_path, capsys):
+    data, rendered, reports, lib = scratch(tmp_path)
+    assert targets.release(data, reports, lib, ROOT) == 1
     err = capsys.readouterr().err
     assert "refused" in err
-    for r in targets.load():
+    for r in targets.load(data):
         if not r.get("met"):
             assert r["figure"] in err
 

@@ -468,7 +468,8 @@ def function_check(spec, netlist: Path, model: Path, corner: C.Corner, work: Pat
     for i, (d, pulse) in enumerate(SEQUENCE):
         t = i * P
         if d != last:
-            dpts += [(t, vdd * last), (t + e, vdd * d)]
+            # D moves an edge into its period (at 0 the first ramp would start on the first point)
+            dpts += [(t + e, vdd * last), (t + 2 * e, vdd * d)]
             last = d
         if pulse:
             ppts += [(t + 1.0, 0.0), (t + 1.0 + e, vdd), (t + 1.5, vdd), (t + 1.5 + e, 0.0)]

@@ -52,9 +52,13 @@ then everything stands under Unreleased.
 ### Changed
 - The latch's opening arcs, setup and hold are characterised with the pulse
   generator driving P and PN (its real edges and P-PN skew; with ideal ramps
-  the hold was 10-40 ps optimistic); setup and hold tables cover D's
-  transition from 0.01 to 1.5 ns.  A search that ends on its window is
-  refused.
+  the hold was 10-40 ps optimistic); setup and hold tables are indexed by
+  D's transition (0.01 to 1.5 ns) and the closing edge's (the generator at
+  a tenth and at 1.2 of its ten-latch load: the P-PN skew grows with the
+  load, and a hold taken at one load was up to 56 ps optimistic at
+  another), searched on the latch alone with the generator's recorded P
+  and PN.  P's and PN's capacitance is the charge each draws on the
+  generator's edges.  A search that ends on its window is refused.
 - The latch's keeper channels are 2.0 um long (were 1.0): at ss and -40 C
   the pfets could not write a 0 over it below 1.76 V.
 - The pulse generator's two outputs are loaded together in characterisation
@@ -81,6 +85,11 @@ then everything stands under Unreleased.
   latch's P -> Q energy window now holds Q's whole edge (its rise_power was
   negative at 0.07 and 0.2 pF).  Every bench refuses a PWL source whose time
   points do not rise, and edges closer than their ramps meet in a triangle.
+- The searches' bisection: a search that ran out of widenings returned its
+  last, grown and unsearched, window end as a measurement without the bound
+  flag (a latch hold of +2.925 ns, the bench's limit, in a trial at 0.6 of
+  the generator's load).  A window whose probes all agree now has its end
+  tried; the answer is always a point that passed.
 
 ### Earlier work (before this file)
 - The first release's cells: inv 1/2/4/8, buf 2/4, tiehi/tielo, tap_2,

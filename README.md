@@ -264,23 +264,36 @@ diode's; `pex.py` writes them in the um^2 and um the kit's subcircuit takes.
   one edge per transient.  `redly agree OLD NEW` sets every number of two
   Liberty files side by side, for a change of method.
 - Latch: the transparent D -> Q arc, the minimum pulse widths and the
-  leakage from ideal ramps on P and PN (PN 50 ps after P); the opening arcs,
-  setup and hold with pulsegen_2 at code 0 driving P and PN, loaded as by
-  its ten latches, so that the latch gets the edges, edge shapes and P-PN
-  skew it gets in the pair (with ideal ramps the hold came out 10-40 ps
-  optimistic against the generator-driven pair).  The opening arcs are
-  tabled against the edge rates the generator gives at 0.1-1.2 of its load;
-  setup and hold are taken at the heaviest (its slowest edges), so their
-  tables are one-dimensional, in D's transition (0.01, 0.3, 1.5 ns).  The
-  stored value is set on the storage node at the operating point (`.ic`), so
-  a search transient costs the generator one clock edge, not three.
+  leakage from ideal ramps on P and PN (PN 50 ps after P); the opening arcs
+  with pulsegen_2 (widest code) driving P and PN, loaded as by a tenth to
+  1.2 times its ten latches, so that the latch gets the edges, edge shapes
+  and P-PN skew it gets in a block (with ideal ramps the hold came out
+  10-40 ps optimistic against the generator-driven pair).  Setup and hold
+  are tabled against D's transition (0.01, 0.3, 1.5 ns) and the closing
+  edge's (P's for D rising, PN's for D falling) at the lightest and the
+  heaviest of those loads: the P-PN skew grows with the load (40 ps at a
+  tenth, 190 ps at 1.2, tt) and with it the hold to PN (taken at 1.2 alone
+  it was 56 ps optimistic at 0.3); between the two it is linear in the edge
+  rate to a few ps (measured at 0.3, 0.6 and 1.0, on the pessimistic side).
+  The generator's P and PN at those two loads are recorded (with the latch
+  among the load) and every probe of a search replays them into the latch
+  alone: the same numbers within 2 ps at half the time.  P's and PN's pin
+  capacitance is the charge each draws on the generator's edges.  The
+  stored value is set on the storage node at the operating point (`.ic`).
 - Searches (setup, hold, minimum pulse width, the generator's minimum CLK
   high and low times) bisect inside ngspice (`char/search.py`) to 1 ps (5
-  ps for CLK): the first point of a table searches the whole window the
-  bench can place, the next start from a prediction (the point before; a
-  hold from minus its setup), and an answer beyond a window is looked for
-  in a window four times as wide on that side.  A result still on a
-  window's end is refused, naming the cell, corner and search.
+  ps for CLK): the first setup of a table searches the whole window the
+  bench can place, the others start from a prediction (the point before
+  plus the usual step; a hold from minus its setup plus the usual aperture;
+  the light load from the heavy one).  A window whose probes all passed
+  (or all failed) has its end tried, and the search goes on beyond it if
+  need be; the answer is always a point that passed with a failure within
+  the resolution below.  A boundary beyond the bench's limits is refused,
+  naming the cell, corner and search.
+- Benches: every PWL source's time points must rise at every step (checked
+  before ngspice runs, and on its warning): ramps that overlap are drawn by
+  ngspice as a step.  Two edges closer than their ramps meet half way in a
+  pulse that does not reach the rail.
 - Time: `reports/char.md` (wall time, cores, core-seconds per cell-corner
   by family), written by `make char`.
 - Pin capacitance from the input charge; internal energy per transition

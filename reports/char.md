@@ -4,22 +4,23 @@ Made by `make char` (and by `make regen` into its own folder): extraction and ev
 
 - cores: 2
 - jobs: 2
-- corners: 3 (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95)
-- cells: 27
-- extraction: 10 s
-- wall: 629 s (10.5 min)
+- corners: 13 (ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, ss_100C_1v40, ss_100C_1v60, ss_n40C_1v76, tt_025C_1v80, tt_100C_1v80, sf_025C_1v80, fs_025C_1v80)
+- cells: 28
+- extraction: 15 s
+- wall: 1864 s (31.1 min)
 
 | cell family | cell-corners | core-seconds per cell-corner (mean) | max | total core-seconds |
 |---|---:|---:|---:|---:|
-| buf | 6 | 4.8 | 6.3 | 29 |
-| decap | 6 | 3.4 | 4.3 | 21 |
-| dlytrim1 | 9 | 7.5 | 10.5 | 67 |
-| dlytrim2 | 9 | 13.8 | 18.5 | 124 |
-| dlytrim3 | 9 | 36.6 | 43.2 | 329 |
-| fill | 9 | 3.4 | 3.9 | 31 |
-| inv | 12 | 4.6 | 7.1 | 55 |
-| plat | 6 | 37.8 | 44.8 | 227 |
-| pulsegen | 6 | 52.7 | 64.3 | 316 |
-| tap | 3 | 3.3 | 4.0 | 10 |
-| tiehi | 3 | 3.4 | 4.3 | 10 |
-| tielo | 3 | 3.4 | 4.2 | 10 |
+| buf | 26 | 1.3 | 1.7 | 35 |
+| decap | 26 | 0.1 | 0.1 | 3 |
+| diode | 13 | 0.2 | 0.2 | 2 |
+| dlytrim1 | 39 | 4.0 | 5.3 | 156 |
+| dlytrim2 | 39 | 10.0 | 12.9 | 390 |
+| dlytrim3 | 39 | 29.5 | 36.8 | 1150 |
+| fill | 39 | 0.1 | 0.2 | 3 |
+| inv | 52 | 1.0 | 2.1 | 54 |
+| plat | 26 | 46.9 | 52.8 | 1221 |
+| pulsegen | 26 | 25.9 | 28.1 | 674 |
+| tap | 13 | 0.2 | 0.3 | 2 |
+| tiehi | 13 | 0.2 | 0.3 | 3 |
+| tielo | 13 | 0.2 | 0.2 | 2 |
