@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 STAGES = [
     ("regen", "every corner re-characterised: committed Liberty and LEF equal the regenerated ones, byte for byte"),
     ("pnr", "OpenROAD block: STA tt/ss/ff, router DRC, merged-GDS DRC (Magic, KLayout) and LVS"),
-    ("verify", "trim verification at tt, ss, ff, sf, fs and the ss/ff temperature extremes: monotonic codes, code-0 capture, setup < 0, 20-cycle hold, trim authority"),
+    ("verify", "trim verification at tt, ss, ff, sf, fs and the ss/ff temperature extremes: monotonic codes, capture at every code over the band's floor, setup < 0 and 20-cycle hold at the working code, trim authority"),
     ("func", "ngspice on extracted netlists vs Verilog models (Icarus), tt and ss"),
     ("pair", "pulse generator and ten latches: OpenSTA from the Liberty against ngspice, tt ss ff, every code"),
     ("damage", "damaged copies caught by their checks"),

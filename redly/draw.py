@@ -79,6 +79,7 @@ class C:
     lo: Optional[float] = None
     hi: Optional[float] = None
     pre: float = 0.0                 # extra room before this column
+    step: float = 0.0                # where the diffusion width changes, from the centre
     x: float = 0.0
     li: Optional[Rect] = None
 
@@ -326,7 +327,10 @@ class Canvas:
                     wr = st[k + 1].w if k + 1 < len(st) else wl
                     ext = _end_ext(it)
                     self.diff_area[it.net] = self.diff_area.get(it.net, 0.0) + ext * (wl + wr)
-                    for x0, x1, w in ((it.x - ext, it.x, wl), (it.x, it.x + ext, wr)):
+                    # a width step sits mid-contact unless moved off it (poly.7: the
+                    # wider gate's diffusion reaches 0.25 past it)
+                    xs_ = it.x + getattr(it, "step", 0.0)
+                    for x0, x1, w in ((it.x - ext, xs_, wl), (xs_, it.x + ext, wr)):
                         self.rect("difftap", x0, *_diff_y(rowname, w)[:1], x1, _diff_y(rowname, w)[1])
                     y0, y1 = _diff_y(rowname, min(wl, wr))
                     self._contact_column(it, rowname, y0, y1)

@@ -115,10 +115,13 @@ def latch_writes(reports, lib, limit):
 
 def pair_hold(reports, lib, limit):
     text = _section(_report(reports, "compare.md", "make compare"), "### tt_025C_1v80", "reports/compare.md")
-    # until the pair report holds a row per code, code 0 is the narrowest pulse there is
-    cells = _row(text, "pulsegen_2 / 10 + plat_1 (code 0)", "reports/compare.md (tt)")
+    # the pair at its working code at tt: the narrowest code in (or above) the band
+    row = re.search(r"^\| pulsegen_2 / 10 \+ plat_1 \(code (\d)\) \|", text, re.M)
+    if not row:
+        raise ReportError("reports/compare.md (tt) has no row of the pulsed pair: run `make compare`")
+    cells = _row(text, f"pulsegen_2 / 10 + plat_1 (code {row.group(1)})", "reports/compare.md (tt)")
     hold = float(cells[4])
-    return Measure(f"{hold:.0f} ps (code 0)", hold <= limit)
+    return Measure(f"{hold:.0f} ps (code {row.group(1)})", hold <= limit)
 
 
 def kit_corners() -> list[str]:

@@ -58,3 +58,18 @@ def test_edges_closer_than_their_ramps_meet_in_a_triangle(tmp_path):
     assert r["vmax"] == pytest.approx(deck.vdd, rel=1e-3)
     # its 0.5 V crossings where the two ramps put them
     assert r["tfall"] - r["tmax"] == pytest.approx(0.3e-9 + ramp * (1 - 2 * 0.5 / deck.vdd), abs=1e-12)
+
+
+def test_the_working_code_is_the_narrowest_over_the_band_floor():
+    """The code a user sets at a corner: the narrowest pulse at least BAND[0]
+    times the latch's minimum pulse width; the widest when none is.  Below it
+    a code need not capture; at and above it every code must."""
+    from redly.char import verify as V
+    ratio = [1.0, 1.2, 1.3, 1.45]
+    assert V.working_code(ratio) == 2                # 1.3 is the first at or over 1.25
+    assert V.working_code([0.8, 0.9, 1.0, 1.1]) == 3
+    assert V.working_code([1.6, 1.8, 2.0, 2.2]) == 0
+    p = {"ratio": ratio, "work_code": V.working_code(ratio)}
+    assert V.must_capture(p) == [c for c, x in enumerate(ratio) if x >= V.BAND[0]] == [2, 3]
+    # a generator that reaches no code over the floor must still capture at its widest
+    assert V.must_capture({"ratio": [0.8, 0.9, 1.0, 1.1], "work_code": 3}) == [3]

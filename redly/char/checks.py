@@ -174,7 +174,7 @@ def verify(out: Path, report=None, corner_names=C.VERIFY, names=None, gds=None, 
     results = {c.name: r for c, r in zip(corners, res)}
     rows, ok = V.report(results)
     if any(r["pulse"] for r in results.values()):
-        rows += V.authority(results, {c.name: V.latch_mpw(c) for c in corners})
+        rows += V.authority(results)
     if corner_writes:
         from . import writes
         plats = [L.lookup(n) for n in L.names() if L.lookup(n).kind == "latch"]
@@ -185,9 +185,11 @@ def verify(out: Path, report=None, corner_names=C.VERIFY, names=None, gds=None, 
              f"corner.  Delay cells: A to X at {V.SLEW} ns input slew, {V.LOAD * 1e3:g} fF per unit of "
              "drive; pass when the delay rises strictly with the code on both edges.  Pulse generators: "
              "CLK at the same slew, each into ten plat_1 latches plus its stated wire; pass when the width "
-             "rises strictly with the code, the code-0 pulse captures D = 1 and D = 0 in all ten "
-             "latches, the setup time to the rising CLK edge is negative, and the latches hold a 1 and a 0 "
-             f"through {V.HOLD_CYCLES} D toggles without a pulse.  LSB = range / (codes - 1); DNL and INL "
+             "rises strictly with the code, every code whose pulse is at least "
+             f"{V.BAND[0]} times the latch's minimum pulse width captures D = 1 and D = 0 in all ten latches "
+             "(and so does the working code, the narrowest of those: the code a user sets at that corner), "
+             "and at the working code the setup time to the rising CLK edge is negative and the latches "
+             f"hold a 1 and a 0 through {V.HOLD_CYCLES} D toggles without a pulse.  LSB = range / (codes - 1); DNL and INL "
              "in LSB.  Made by `make verify`.", ""] + rows
     lines += ["", f"![by code](verify{tag}.png)", "", "result: " + ("pass" if ok else "FAIL")]
     if report:

@@ -1,7 +1,10 @@
 """The pulsed flip-flop beside the kit's flip-flop and latch, on one bench.
 
 In one test circuit per corner, all extracted by Magic the same way:
-- ours: pulsegen_2 (code 0, the narrowest pulse) driving ten plat_1 latches;
+- ours: pulsegen_2 at its working code at that corner (the narrowest code
+  whose pulse is at least 1.25 times the latch's minimum pulse width, as
+  `make verify` finds it: the code a user sets there) driving ten plat_1
+  latches;
 - sky130_fd_sc_hd__dfxtp_1 on the same CLK and D;
 - plat_1 alone and sky130_fd_sc_hd__dlxtp_1, both enabled by the same ideal
   0.5 ns pulse (P and its complement PN for ours, GATE for the kit's).
@@ -31,10 +34,11 @@ QLOAD = 5e-15
 BISECT = 12
 CYCLES = 10
 PERIOD = 3.0                     # ns per cycle of the energy run
+NG = 6                           # edges of the latches' enable
 PAPER = {"PFF": (128.6, -57.6, 71.0, 13.2), "MSFF": (76.5, 26.93, 103.4, 16.2)}   # Table I: Tcq, Tsu, sum (ps), power (uW)
 
 
-def bench(corner: C.Corner, nets: dict) -> LoopDeck:
+def bench(corner: C.Corner, nets: dict, code: int) -> LoopDeck:
     d = LoopDeck(corner, "redly pulsed flip-flop beside dfxtp_1 and dlxtp_1")
     vdd = corner.vdd
     for n in (PG, LT, FF, DL):
@@ -42,13 +46,14 @@ def bench(corner: C.Corner, nets: dict) -> LoopDeck:
     d.params["slew"] = 0.05e-9
     pwl_source(d, "CK", "ck", 2 * CYCLES + 2, "tk", "slew", "0")
     pwl_source(d, "D", "d", 2 * CYCLES + 2, "td", "slew", "d0")
-    pwl_source(d, "G", "g", 4, "tg", "slew", "0")
+    pwl_source(d, "G", "g", NG, "tg", "slew", "0")
     d.line("EGN gn 0 vg g 1")
     d.line(f"Vvg vg 0 {vdd}")
     for tag in ("a", "b", "c", "e"):
         d.line(f"Vv{tag} v{tag} 0 {vdd}")
-    # a: ours -- pulse generator (code 0) into ten latches
-    d.dut(PG, {"VPWR": "va", "VPB": "va", "VGND": "0", "VNB": "0", "CLK": "ck", "T0": "0", "T1": "0",
+    # a: ours -- pulse generator (at its working code) into ten latches
+    trim = {f"T{k}": ("va" if (code >> k) & 1 else "0") for k in range(2)}
+    d.dut(PG, {"VPWR": "va", "VPB": "va", "VGND": "0", "VNB": "0", "CLK": "ck", **trim,
                "P": "pa", "PN": "pna"}, name="XPG")
     d.line(f"CWP pa 0 {L.SPECS[PG].params['wire']}")
     d.line(f"CWN pna 0 {L.SPECS[PG].params['wire']}")
@@ -74,21 +79,29 @@ def edges(prefix, times, n):
     return out
 
 
+def working_code(corner: C.Corner, nets: dict, work: Path) -> int:
+    """pulsegen_2's working code at the corner, from the trim verification's bench."""
+    from . import verify
+    return verify.session([(PG, L.SPECS[PG])], nets, corner, work, tag="_cmp", full=False)["pulse"][PG]["work_code"]
+
+
 def run_corner(corner: C.Corner, nets: dict, work: Path) -> dict:
-    d = bench(corner, nets)
+    code = working_code(corner, nets, work)
+    d = bench(corner, nets, code)
     vdd, h = corner.vdd, corner.vdd / 2
     K = 2 * CYCLES + 2
-    # 1. Tcq: D rises at 0.3, CLK/enable at 1.0; D falls at 3.0, CLK/enable at 4.0
-    base = {**edges("tk", [1.0, 2.5, 4.0, 5.5], K), **edges("td", [0.3, 3.0], K),
-            **edges("tg", [1.0, 1.0 + GATE_W, 4.0, 4.0 + GATE_W], 4), "d0": 0.0}
+    # 1. Tcq: a first CLK/enable edge at 0.5 stores D = 0 whatever state the
+    # operating point left (a latch starting with Q high has no Q rise to time);
+    # D rises at 1.8, CLK/enable at 2.5; D falls at 4.5, CLK/enable at 5.5
+    base = {**edges("tk", [0.5, 1.5, 2.5, 4.0, 5.5, 7.0], K), **edges("td", [1.8, 4.5], K),
+            **edges("tg", [0.5, 0.5 + GATE_W, 2.5, 2.5 + GATE_W, 5.5, 5.5 + GATE_W], NG), "d0": 0.0}
     ms, keys = [], []
     for q, ref in (("qa0", "ck"), ("qb", "ck"), ("qc", "g"), ("qe", "g")):
-        # TD: Q's first edge after its clock; the operating point may start a
-        # storage node either way, and dlxtp_1's Q then fell before its gate opened
-        ms += [f"meas tran r{q} TRIG v({ref}) VAL={h} TD=0.9n RISE=1 TARG v({q}) VAL={h} TD=0.9n RISE=1",
-               f"meas tran f{q} TRIG v({ref}) VAL={h} TD=3.9n RISE=1 TARG v({q}) VAL={h} TD=3.9n FALL=1"]
+        # TD: Q's first edge after its clock
+        ms += [f"meas tran r{q} TRIG v({ref}) VAL={h} TD=2.4n RISE=1 TARG v({q}) VAL={h} TD=2.4n RISE=1",
+               f"meas tran f{q} TRIG v({ref}) VAL={h} TD=5.4n RISE=1 TARG v({q}) VAL={h} TD=5.4n FALL=1"]
         keys += [f"r{q}", f"f{q}"]
-    d.step(base, "tran 6", ms, keys)
+    d.step(base, "tran 7.5", ms, keys)
     # 2, 3. setup and hold by bisection: store !v at 1.0, capture edge at 3.0 (CLK rise or enable fall)
     searches = []
     for q, kind in (("qa0", "ff"), ("qb", "ff"), ("qc", "latch"), ("qe", "latch")):
@@ -96,10 +109,10 @@ def run_corner(corner: C.Corner, nets: dict, work: Path) -> dict:
             for v in (1, 0):
                 if kind == "ff":
                     t_ref = 3.0
-                    pre = {**edges("tk", [1.0, 2.0, t_ref, 4.5], K), **edges("tg", [], 4)}
+                    pre = {**edges("tk", [1.0, 2.0, t_ref, 4.5], K), **edges("tg", [], NG)}
                 else:
                     t_ref = 3.0                       # enable closes here
-                    pre = {**edges("tk", [], K), **edges("tg", [1.0, 1.0 + GATE_W, t_ref - GATE_W, t_ref], 4)}
+                    pre = {**edges("tk", [], K), **edges("tg", [1.0, 1.0 + GATE_W, t_ref - GATE_W, t_ref], NG)}
                 want = v if what == "setup" else 1 - v
                 ok = f"qend > {0.9 * vdd}" if want else f"qend < {0.1 * vdd}"
                 sign = "-" if what == "setup" else "+"
@@ -119,13 +132,13 @@ def run_corner(corner: C.Corner, nets: dict, work: Path) -> dict:
         t0 = 0.5 + c * PERIOD
         ck += [t0 + 0.5, t0 + 0.5 + PERIOD / 2]
         dt.append(t0)
-    p = {**edges("tk", ck, K), **edges("td", dt, K), **edges("tg", [], 4), "d0": 0.0}
+    p = {**edges("tk", ck, K), **edges("td", dt, K), **edges("tg", [], NG), "d0": 0.0}
     end = 0.5 + CYCLES * PERIOD
     ms = [f"meas tran e{t} INTEG i(vv{t}) FROM=0.5n TO={end}n" for t in ("a", "b")]
     d.step(p, f"tran {end}", ms, [f"ea", f"eb"])
     # the latches: the enable pulse every cycle (only 4 edges in its source: two cycles, scaled)
     p = {**edges("tk", [], K), **edges("td", [0.5, 0.5 + PERIOD], K),
-         **edges("tg", [1.0, 1.0 + GATE_W, 1.0 + PERIOD, 1.0 + PERIOD + GATE_W], 4), "d0": 0.0}
+         **edges("tg", [1.0, 1.0 + GATE_W, 1.0 + PERIOD, 1.0 + PERIOD + GATE_W], NG), "d0": 0.0}
     ms = [f"meas tran e{t} INTEG i(vv{t}) FROM=0.5n TO={0.5 + 2 * PERIOD}n" for t in ("c", "e")]
     d.step(p, f"tran {0.5 + 2 * PERIOD}", ms, ["ec", "ee"])
     res = d.run(Path(work) / "compare" / f"seq_{corner.name}.sp")
@@ -138,6 +151,7 @@ def run_corner(corner: C.Corner, nets: dict, work: Path) -> dict:
     ea, eb = res[1 + len(searches)]["ea"], res[1 + len(searches)]["eb"]
     ec, ee = res[2 + len(searches)]["ec"], res[2 + len(searches)]["ee"]
     out["qa0"]["energy"] = -ea * vdd / N / CYCLES * 1e15
+    out["qa0"]["code"] = code
     out["qb"]["energy"] = -eb * vdd / CYCLES * 1e15
     out["qc"]["energy"] = -ec * vdd / 2 * 1e15
     out["qe"]["energy"] = -ee * vdd / 2 * 1e15
@@ -150,7 +164,7 @@ def section(results: dict) -> list[str]:
     a_pg = L.build(PG).width * T.HEIGHT
     areas = {"qa0": a_lt + a_pg / N, "qb": hd["dfxtp_1"][0] * hd["dfxtp_1"][1],
              "qc": a_lt, "qe": hd["dlxtp_1"][0] * hd["dlxtp_1"][1]}
-    names = {"qa0": "pulsegen_2 / 10 + plat_1 (code 0)", "qb": "sky130_fd_sc_hd__dfxtp_1",
+    names = {"qa0": "pulsegen_2 / 10 + plat_1 (code {code})", "qb": "sky130_fd_sc_hd__dfxtp_1",
              "qc": "plat_1 (0.5 ns enable)", "qe": "sky130_fd_sc_hd__dlxtp_1 (0.5 ns enable)"}
     lines = ["## Pulsed flip-flop and latch beside the kit's", "", __doc__.split("\n\n", 1)[1].strip(), ""]
     for cname, r in results.items():
@@ -159,7 +173,7 @@ def section(results: dict) -> list[str]:
                   "|---|---|---|---|---|---|---|"]
         for q in ("qa0", "qb", "qc", "qe"):
             x = r[q]
-            lines.append(f"| {names[q]} | {x['tcq'] * 1e3:.1f} | {x['setup'] * 1e3:.1f} | "
+            lines.append(f"| {names[q].format(code=x.get('code'))} | {x['tcq'] * 1e3:.1f} | {x['setup'] * 1e3:.1f} | "
                          f"{(x['tcq'] + x['setup']) * 1e3:.1f} | {x['hold'] * 1e3:.1f} | {x['energy']:.1f} | "
                          f"{areas[q]:.2f} |")
         a, b = r["qa0"], r["qb"]

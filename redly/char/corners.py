@@ -32,18 +32,18 @@ KIT = ("ff_100C_1v65", "ff_100C_1v95", "ff_n40C_1v56", "ff_n40C_1v65", "ff_n40C_
        "ss_n40C_1v60", "ss_n40C_1v76", "tt_025C_1v80", "tt_100C_1v80")
 SKEW = ("sf_025C_1v80", "fs_025C_1v80")
 ALL = KIT + SKEW
-# At ss below 1.76 V and -40 C the pulsed latch writes a 0 only slowly: its
-# long keeper fights the series pfets (with L 2.0 keepers 0.54 ns at 1v44 and
-# 2.4 ns at 1v28; with L 1.0 no write within 5 ns below 1v60).  Until the
-# latch is redrawn (issue 12) the library ships the other corners, and
-# TARGETS.md holds these with the widths `make verify` measures.
-LATCH_FAILS = ("ss_n40C_1v28", "ss_n40C_1v35", "ss_n40C_1v40", "ss_n40C_1v44", "ss_n40C_1v60")
-SHIPPED = tuple(c for c in ALL if c not in LATCH_FAILS)
+# At ss below 1.76 V and -40 C the clocked-keeper latch writes (0.55 ns or less
+# at 1v28), but the characterisation benches end short of the slowest answers
+# there (the minimum pulse width search's storing pulse, plat_2's constraint
+# windows, pulsegen_4's CLK low-time window).  Until they are widened (issue
+# 13) the library ships the other corners, and TARGETS.md holds these.
+BENCH_FAILS = ("ss_n40C_1v28", "ss_n40C_1v35", "ss_n40C_1v40", "ss_n40C_1v44", "ss_n40C_1v60")
+SHIPPED = tuple(c for c in ALL if c not in BENCH_FAILS)
 
 # short names: the signoff triple the checks and the block use
 CORNERS = {c.model: c for c in map(parse, ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", *SKEW))}
 # the trim verification: the five process corners and the temperature extremes of ss and ff
-# (ss at -40 C: the coldest ss corner the latch writes at, see LATCH_FAILS)
+# (ss at -40 C: the coldest ss corner the library ships, see BENCH_FAILS)
 VERIFY = ("tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v76", "ff_n40C_1v95", "ff_100C_1v95",
           "sf_025C_1v80", "fs_025C_1v80")
 

@@ -3,9 +3,11 @@ kit's mismatch models (sections tt_mm and ss_mm of the combined library).
 
 Each run draws new device mismatch (ngspice re-reads the circuit, seeded);
 the circuit holds one copy of the pulse generator per code (trim pins tied),
-the code-0 copy feeding ten pulsed latches and the others their nominal
-load.  Per run: the width of each code's pulse and whether the narrowest
-pulse writes D = 1 and then D = 0 into all ten latches.
+the copy at the working code (the narrowest whose pulse is at least 1.25
+times the latch's minimum pulse width at the corner, as `make verify` finds
+it: the code a user sets there) feeding ten pulsed latches and the others
+their nominal load.  Per run: the width of each code's pulse and whether
+the working code's pulse writes D = 1 and then D = 0 into all ten latches.
 """
 from __future__ import annotations
 
@@ -26,7 +28,7 @@ MC_CORNERS = {"tt": C.Corner("tt_025C_1v80_mm", "tt_mm", 25.0, 1.80),
               "ss": C.Corner("ss_100C_1v60_mm", "ss_mm", 100.0, 1.60)}
 
 
-def session(spec, nets: dict, corner: C.Corner, work: Path, runs: int = RUNS) -> dict:
+def session(spec, nets: dict, corner: C.Corner, work: Path, runs: int = RUNS, code: int = 0) -> dict:
     deck = LoopDeck(corner, f"redly mismatch Monte Carlo of {spec.name}")
     vdd, h = corner.vdd, corner.vdd / 2
     deck.netlist(spec.name, nets[spec.name])
@@ -42,13 +44,13 @@ def session(spec, nets: dict, corner: C.Corner, work: Path, runs: int = RUNS) ->
         conns = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0", "CLK": "clk", "P": f"p{c}", "PN": f"pn{c}"}
         conns.update({b: ("vp" if (c >> k) & 1 else "0") for k, b in enumerate(bits)})
         deck.dut(spec.name, conns, name=f"XG{c}")
-        if c == 0:
+        if c == code:
             w = spec.params["wire"]
-            deck.line(f"CWP p0 0 {w}")
-            deck.line(f"CWN pn0 0 {w}")
+            deck.line(f"CWP p{c} 0 {w}")
+            deck.line(f"CWN pn{c} 0 {w}")
             for i in range(N_LATCHES):
                 deck.dut(LATCH, {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0", "D": "d",
-                                 "P": "p0", "PN": "pn0", "Q": f"q{i}"}, name=f"XL{i}")
+                                 "P": f"p{c}", "PN": f"pn{c}", "Q": f"q{i}"}, name=f"XL{i}")
                 deck.line(f"CQ{i} q{i} 0 2f")
         else:
             deck.line(f"CP{c} p{c} 0 {nom['P']}")
@@ -68,7 +70,7 @@ def session(spec, nets: dict, corner: C.Corner, work: Path, runs: int = RUNS) ->
     widths = [[r[f"w{c}"] * 1e9 for r in res] for c in range(codes)]
     captures = [all(r[f"a{i}"] >= CAPTURE * vdd and r[f"z{i}"] <= (1 - CAPTURE) * vdd for i in range(N_LATCHES))
                 for r in res]
-    return {"widths": widths, "captures": captures}
+    return {"widths": widths, "captures": captures, "code": code}
 
 
 def summary(w: list[float]) -> tuple:
@@ -82,24 +84,30 @@ def run(out: Path, report: Path, corner_names=("tt", "ss"), runs: int = RUNS) ->
     out = Path(out)
     specs = [L.SPECS[n] for n in L.names() if L.SPECS[n].kind == "pulse"]
     nets = ours(out, [s.name for s in specs] + [LATCH])
-    jobs = [(s, MC_CORNERS[c]) for s in specs for c in corner_names]
+    from . import verify
+    jobs = [(s, MC_CORNERS[c], c) for s in specs for c in corner_names]
     with ThreadPoolExecutor(2) as ex:
-        res = list(ex.map(lambda j: session(j[0], nets, j[1], out / "char", runs), jobs))
+        codes = list(ex.map(lambda j: verify.session([(j[0].name, j[0])], nets, C.get(j[2]), out / "char",
+                                                     tag="_mc", full=False)["pulse"][j[0].name]["work_code"], jobs))
+        res = list(ex.map(lambda jc: session(jc[0][0], nets, jc[0][1], out / "char", runs, jc[1]), zip(jobs, codes)))
     lines = ["# Pulse width under mismatch", "",
              f"{runs} Monte Carlo runs per cell and corner with the kit's mismatch models (combined library "
-             f"sections tt_mm and ss_mm, seed {SEED}), on the extracted netlists; the code-0 pulse feeds ten "
-             "plat_1 latches plus the stated wire, the other codes their nominal load.  Made by `make mc`.", "",
+             f"sections tt_mm and ss_mm, seed {SEED}), on the extracted netlists; the pulse of the working code "
+             "(the narrowest at least 1.25 times the latch's minimum pulse width at the corner: the code a user "
+             "sets there) feeds ten plat_1 latches plus the stated wire, the other codes their nominal load.  "
+             "Made by `make mc`.", "",
              "| cell | corner | code | mean (ps) | sigma (ps) | min (ps) | max (ps) |", "|---|---|---|---|---|---|---|"]
     ok = True
     caps = []
-    for (spec, corner), r in zip(jobs, res):
+    for (spec, corner, _), r in zip(jobs, res):
         for c, w in enumerate(r["widths"]):
             m, s, lo, hi = summary(w)
             lines.append(f"| {spec.name.split('__')[1]} | {corner.model} | {c} | {m * 1e3:.1f} | {s * 1e3:.2f} | "
                          f"{lo * 1e3:.1f} | {hi * 1e3:.1f} |")
         n_ok = sum(r["captures"])
         ok &= n_ok == len(r["captures"])
-        caps.append(f"- {spec.name.split('__')[1]} at {corner.model}: the narrowest pulse (code 0) wrote 1 and 0 "
+        caps.append(f"- {spec.name.split('__')[1]} at {corner.model}: the working code's pulse (code {r['code']}) "
+                    f"wrote 1 and 0 "
                     f"into all ten latches in {n_ok} of {len(r['captures'])} runs")
     lines += [""] + caps + ["", "result: " + ("every run captures" if ok else "SOME RUNS FAIL TO CAPTURE")]
     publish(lines, report)

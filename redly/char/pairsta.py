@@ -55,8 +55,11 @@ def sta(corner: C.Corner, code: int, work: Path, liberty: Path, ideal: bool = Fa
     """{(check, edge): boundary ns} for latch l0 from OpenSTA, with the clock
     propagated (sign-off) or ideal (as a flow runs before its clock tree)."""
     work.mkdir(parents=True, exist_ok=True)
-    v = verilog(work / "pair.v")
-    tcl = work / f"sta_{corner.name}_{code}{'_ideal' if ideal else ''}.tcl"
+    tag = f"{corner.name}_{code}{'_ideal' if ideal else ''}"
+    # a netlist of its own: the runs of one corner go side by side, and one
+    # rewriting a shared file under another's read_verilog broke it
+    v = verilog(work / f"pair_{tag}.v")
+    tcl = work / f"sta_{tag}.tcl"
     lines = [f"read_liberty {liberty}", f"read_verilog {v}", "link_design pair",
              f"create_clock -name clk -period {PERIOD} [get_ports clk]",
              f"set_input_transition {SLEW} [all_inputs]",
@@ -173,9 +176,19 @@ def run(out: Path, corner_names=CORNERS, codes=range(4)) -> list[dict]:
     import os
     from ..files import liberty_path
     from .run import ours
+    from .. import library as L
+    from . import verify
     nets = ours(Path(out), [GEN, LATCH, INV_A, INV_B])
     work = (Path(out) / "char" / "pair").resolve()
-    jobs = [(C.get(c), code) for c in corner_names for code in codes]
+    # the codes a user may set at each corner: the working code and wider (verify's
+    # rule: at least 1.25x the latch's minimum pulse width); a narrower code is not
+    # meant to capture there, and OpenSTA against ngspice has nothing to compare
+    corners = [C.get(c) for c in corner_names]
+    with ThreadPoolExecutor(len(corners)) as ex:
+        first = dict(zip([c.name for c in corners], ex.map(
+            lambda c: verify.session([(GEN, L.SPECS[GEN])], nets, c, work, tag="_pair", full=False)
+            ["pulse"][GEN]["work_code"], corners)))
+    jobs = [(c, code) for c in corners for code in codes if code >= first[c.name]]
 
     def one(job):
         corner, code = job
@@ -186,7 +199,7 @@ def run(out: Path, corner_names=CORNERS, codes=range(4)) -> list[dict]:
         si = sta(corner, code, work / corner.name, lib, ideal=True)
         p = spice(corner, nets, code, s, work / corner.name)
         return [{"corner": corner.name, "code": code, "check": k[0], "edge": k[1], "sta": s[k], "spice": p[k],
-                 "ideal": si[k]} for k in s]
+                 "ideal": si[k], "first": first[corner.name]} for k in s]
     with ThreadPoolExecutor(min(len(jobs), len(os.sched_getaffinity(0)))) as ex:
         return [row for rows in ex.map(one, jobs) for row in rows]
 
@@ -219,7 +232,10 @@ def report(rows: list[dict]) -> tuple[list[str], bool]:
              f"(or earlier a change) the Liberty allows than ngspice; limit {OPTIMISM_LIMIT * 1e3:.0f} ps; "
              f"slacks within {SLACK_AGREEMENT:.0%}.  The last column is OpenSTA with the clock ideal (as a flow "
              "runs before its clock tree): there the pulse has no width, and its optimism is reported, not "
-             "held to the limit (TARGETS.md).  Made by `make pair`.", "",
+             "held to the limit (TARGETS.md).  At each corner the codes from its working code up are "
+             "compared (the narrowest whose pulse is at least 1.25x the latch's minimum pulse width there, "
+             "as `make verify` finds it: a narrower code is not meant to capture at that corner).  "
+             "Made by `make pair`.", "",
              "| corner | code | check | D | OpenSTA (ps) | ngspice (ps) | optimism (ps) | slack difference | | "
              "ideal clock: optimism (ps) |",
              "|---|---|---|---|---:|---:|---:|---:|---|---:|"]
@@ -230,10 +246,12 @@ def report(rows: list[dict]) -> tuple[list[str], bool]:
         lines.append(f"| {r['corner']} | {r['code']} | {r['check']} | {r['edge']} | {r['sta'] * 1e3:.1f} | "
                      f"{r['spice'] * 1e3:.1f} | {opt * 1e3:+.1f} | {rel:.1%} | {'ok' if good else 'FAIL'} | "
                      f"{optimism(r, 'ideal') * 1e3:+.1f} |")
+    firsts = {r["corner"]: r["first"] for r in rows}
+    lines += ["", "- codes compared: " + ", ".join(f"{c} from code {k}" for c, k in firsts.items())]
     worst = max(optimism(r, "ideal") for r in rows)
     worst_opt = max(judge(r)[0] for r in rows)
     worst_rel = max(judge(r)[1] for r in rows)
-    lines += ["", f"- worst optimism with the clock propagated: {worst_opt * 1e3:.1f} ps",
+    lines += [f"- worst optimism with the clock propagated: {worst_opt * 1e3:.1f} ps",
               f"- worst slack difference: {worst_rel * 100:.1f} %",
               f"- worst optimism with an ideal clock: {worst * 1e3:.0f} ps",
               "", "result: " + ("agree" if ok else "measured; DISAGREES beyond the limits (TARGETS.md)")]

@@ -27,9 +27,10 @@ from .nldm import SLEWS
 # 80% of VDD (measured: 44 fF fails, 32 fF passes), and a table must not
 # promise a pulse the cell does not make.  max_capacitance follows.
 LOAD_FRACTIONS = (0.1, 0.3, 0.6, 1.0, 1.2)
-# F per plat_1 input: its P and PN pin capacitance at tt (0.86 and 3.28 fF, the charge
-# each draws on the generator's edges), rounded up; PN carries the latch's pfet gates
-LATCH_P_CAP, LATCH_PN_CAP = 1.0e-15, 3.6e-15
+# F per plat_1 input: its P and PN pin capacitance at tt (1.51 and 1.82 fF, the charge
+# each draws on the generator's edges), rounded up; each carries a writer gate and a
+# keeper gate
+LATCH_P_CAP, LATCH_PN_CAP = 1.6e-15, 1.9e-15
 N_LATCHES = 10
 T1 = 0.5
 WINDOW = 2.0           # ns after each CLK edge: the widest pulse closes, and the chain resets, within it
@@ -233,7 +234,7 @@ def _clock(deck: LoopDeck, edges: list[float], slew: float) -> dict:
 
 
 # the shortest CLK low and high times that still give the full pulse, within
-# MIN_CLOCK_SHORT of the width after long ones, found to MIN_CLOCK_RES
+# MIN_CLOCK_SHORT of the width and the peak after long ones, found to MIN_CLOCK_RES
 MIN_CLOCK_SHORT = 0.02
 MIN_CLOCK_RES = 0.005
 LONG = 2.0              # ns: a high or low time the widest pulse and the chain's reset fit in
@@ -267,17 +268,23 @@ def min_clock_step(deck: LoopDeck, spec, code: int, level: str):
         moving = ["let tt = (mid + {:.6g}) * 1e-9".format(t1 + LONG), "alterparam tr1 = $&tt",
                   "let tt = (mid + {:.6g}) * 1e-9".format(t1 + 2 * LONG), "alterparam tf1 = $&tt",
                   f"alterparam tf0 = {(t1 + LONG) * 1e-9:.6g}"]
-        window = f"FROM={t1 + LONG:.6g}n"
+        # the reference pulse's peak, and the measured one's
+        peaks = [f"meas tran pkr MAX v(p) FROM={t1:.6g}n TO={t1 + LONG:.6g}n",
+                 f"meas tran pk MAX v(p) FROM={t1 + LONG:.6g}n TO={t_end:.4g}n"]
     else:
         moving = ["let tt = (mid + {:.6g}) * 1e-9".format(t1), "alterparam tf0 = $&tt",
                   "let tt = (mid + {:.6g}) * 1e-9".format(t1 + LONG), "alterparam tr1 = $&tt",
                   "let tt = (mid + {:.6g}) * 1e-9".format(t1 + 2 * LONG), "alterparam tf1 = $&tt"]
-        window = f"FROM={t1:.6g}n"
+        peaks = ["let tw = ({:.6g} + mid + {:.6g}) * 1e-9".format(t1, LONG / 2),
+                 f"meas tran pk MAX v(p) FROM={t1:.6g}n TO=$&tw",
+                 f"meas tran pkr MAX v(p) FROM=$&tw TO={t_end:.4g}n"]
+    # the full pulse: as high and as wide as after long CLK levels (a pulse need
+    # not reach the rail: at ff a narrow one does not, even after long ones)
     probe = sets + moving + ["reset", f"tran 10p {t_end:.4g}n 0 {max_step_ps(t_end):.3g}p",
                              f"meas tran w{ref} TRIG v(p) VAL={h} RISE={ref} TARG v(p) VAL={h} FALL={ref}",
-                             f"meas tran pk MAX v(p) {window} TO={t_end:.4g}n",
+                             *peaks,
                              "let good = 0",
-                             f"if pk > {0.9 * vdd}",
+                             f"if pk > {1 - MIN_CLOCK_SHORT} * pkr",
                              f"meas tran w{meas_k} TRIG v(p) VAL={h} RISE={meas_k} TARG v(p) VAL={h} FALL={meas_k}",
                              f"if w{meas_k} > {1 - MIN_CLOCK_SHORT} * w{ref}", "let good = 1", "end",
                              "end"]

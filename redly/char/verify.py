@@ -9,17 +9,22 @@ stated wire on P and PN.  Steps of the session:
 
 1. each code on every trim pin: delay A -> X (both edges) of the delay cells,
    width and peak of P of the pulse generators;
-2. at code 0, the narrowest pulse: D = 1 captured, then D = 0 captured, in
-   all ten latches;
-3. at code 0, the setup time of pulse generator plus latch referenced to the
-   rising CLK edge, searched in ngspice with ten D arrival times per
-   transient, one per latch (negative: D may come after CLK);
-4. a 20-cycle window in which D toggles and no pulse comes: half of the
-   latches hold a 1, the other half a 0.
+2. at each code: D = 1 captured, then D = 0 captured, in all ten latches;
+3. at the working code (the narrowest whose pulse is at least BAND[0] times
+   the latch's minimum pulse width at that corner, the code a user would
+   set there; the widest if none is), in a second session: the setup time
+   of pulse generator plus latch referenced to the rising CLK edge,
+   searched in ngspice with ten D arrival times per transient, one per
+   latch (negative: D may come after CLK);
+4. at the working code, a 20-cycle window in which D toggles and no pulse
+   comes: half of the latches hold a 1, the other half a 0.
 
 Pass: delays and widths rise strictly with the code (both edges of the
-delay cells), the narrowest pulse captures both values, setup is negative,
-the held values stay within 10 % of their rail.
+delay cells), every code whose pulse is at least BAND[0] times the latch's
+minimum pulse width captures both values, and so does the working code;
+setup is negative and the held values stay within 10 % of their rail.
+The trim is there to set the narrowest pulse that captures with margin at
+each corner, so a code below the band need not capture.
 """
 from __future__ import annotations
 
@@ -66,7 +71,7 @@ class Bench:
         self.delay = [(n, s) for n, s in cells if s.family.startswith("dlytrim")]
         self.pulse = [(n, s) for n, s in cells if s.family.startswith("pulsegen")]
         self.ddeck = self._deck(f"{title}: delay cells", self.delay)
-        self.pdeck = self._deck(f"{title}: pulse generators into latches", self.pulse)
+        self.pdeck = self._deck(f"{title}: pulse generators into latches", self.pulse, shared_trim=False)
         d = self.ddeck
         pwl_source(d, "A", "a", 2, "ta", "slew", "0")
         for i, (name, spec) in enumerate(self.delay):
@@ -76,6 +81,11 @@ class Bench:
             d.dut(name, conns, name=f"XD{i}")
             d.line(f"CL{i} x{i} 0 {LOAD * spec.drive * 1e-12}")
         d = self.pdeck
+        for j, (_, spec) in enumerate(self.pulse):
+            # each generator has trim sources of its own: each is checked at its working code
+            for k in range(bits_of(spec)):
+                d.params[f"b{j}_{k}"] = 0.0
+                d.line(f"VT{j}_{k} t{j}_{k} 0 {{b{j}_{k}*{self.vdd}}}")
         pwl_source(d, "CLK", "clk", 4, "tc", "slew", "0")
         if self.pulse:
             d.netlist(latch, nets[latch])
@@ -83,7 +93,7 @@ class Bench:
             d.netlist(name, nets[name])
             conns = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0", "CLK": "clk",
                      "P": f"p{j}", "PN": f"pn{j}"}
-            conns.update({f"T{k}": f"t{k}" for k in range(bits_of(spec))})
+            conns.update({f"T{k}": f"t{j}_{k}" for k in range(bits_of(spec))})
             d.dut(name, conns, name=f"XP{j}")
             wire = spec.params["wire"]
             d.line(f"CWP{j} p{j} 0 {wire}")
@@ -97,18 +107,27 @@ class Bench:
                               "P": f"p{j}", "PN": f"pn{j}", "Q": f"q{j}_{i}"}, name=f"XL{j}_{i}")
                 d.line(f"CQ{j}_{i} q{j}_{i} 0 2f")
 
-    def _deck(self, title: str, cells: list) -> LoopDeck:
+    def _deck(self, title: str, cells: list, shared_trim: bool = True) -> LoopDeck:
         d = LoopDeck(self.corner, title)
-        bits = max((bits_of(s) for _, s in cells), default=0)
-        d.params.update(slew=SLEW * 1e-9, **{f"b{k}": 0.0 for k in range(bits)})
+        d.params.update(slew=SLEW * 1e-9)
         d.line(f"Vvp vp 0 {self.vdd}")
-        for k in range(bits):
-            d.line(f"VT{k} t{k} 0 {{b{k}*{self.vdd}}}")
+        if shared_trim:
+            for k in range(max((bits_of(s) for _, s in cells), default=0)):
+                d.params[f"b{k}"] = 0.0
+                d.line(f"VT{k} t{k} 0 {{b{k}*{self.vdd}}}")
         return d
 
     @staticmethod
     def code(code: int, bits: int) -> dict:
         return {f"b{k}": float((code >> k) & 1) for k in range(bits)}
+
+    def pcode(self, codes) -> dict:
+        """The trim parameters of the pulse generators: one code for all, or a
+        code per generator (a list in bench order)."""
+        if isinstance(codes, int):
+            codes = [codes] * len(self.pulse)
+        return {f"b{j}_{k}": float((c >> k) & 1) for j, ((_, spec), c) in enumerate(zip(self.pulse, codes))
+                for k in range(bits_of(spec))}
 
     @staticmethod
     def edges(prefix: str, times_ns: list, n: int) -> dict:
@@ -151,15 +170,16 @@ class Bench:
             for j, (name, spec) in enumerate(self.pulse):
                 if code < 2 ** bits_of(spec):
                     ms += [f"meas tran w{j} TRIG v(p{j}) VAL={h} RISE=1 TARG v(p{j}) VAL={h} FALL=1",
+                           f"meas tran v{j} TRIG v(pn{j}) VAL={h} FALL=1 TARG v(pn{j}) VAL={h} RISE=1",
                            f"meas tran o{j} TRIG v(clk) VAL={h} RISE=1 TARG v(p{j}) VAL={h} RISE=1",
                            f"meas tran k{j} MAX v(p{j}) FROM={T1}n TO={T1 + WINDOW}n",
                            f"meas tran n{j} MIN v(pn{j}) FROM={T1}n TO={T1 + WINDOW}n"]
-                    keys += [f"w{j}", f"o{j}", f"k{j}", f"n{j}"]
-            p = {**self.code(code, bits), **self.edges("tc", [T1, T1 + WINDOW], 4), **self.data([]), "d0": 0.0}
+                    keys += [f"w{j}", f"v{j}", f"o{j}", f"k{j}", f"n{j}"]
+            p = {**self.pcode(code), **self.edges("tc", [T1, T1 + WINDOW], 4), **self.data([]), "d0": 0.0}
             self.pdeck.step(p, f"tran {T1 + 2 * WINDOW}", ms, keys)
 
-    def capture_step(self):
-        """Step 2: code 0; D = 1 and a pulse, then D = 0 and a pulse."""
+    def capture_step(self, code: int):
+        """Step 2: one code; D = 1 and a pulse, then D = 0 and a pulse."""
         clk = [1.0, 2.5, 4.0, 5.5]
         data = [0.5, 3.0]                   # D rises, then falls, each before its CLK edge
         ms, keys = [], []
@@ -169,11 +189,11 @@ class Bench:
                     k = f"c{s}_{j}_{i}"
                     ms.append(f"meas tran {k} FIND v(q{j}_{i}) AT={at}n")
                     keys.append(k)
-        p = {**self.code(0, self.pbits()), **self.edges("tc", clk, 4), **self.data(data), "d0": 0.0}
+        p = {**self.pcode(code), **self.edges("tc", clk, 4), **self.data(data), "d0": 0.0}
         self.pdeck.step(p, "tran 6", ms, keys)
 
-    def setup_steps(self):
-        """Step 3: code 0; latest D edge after the rising CLK edge that is still
+    def setup_steps(self, codes: list):
+        """Step 3: each generator at its code; latest D edge after the rising CLK edge that is still
         captured, for D rising and D falling.  Each round gives the ten latches
         of a generator ten D arrival times evenly inside the window [lo, hi]:
         the latest arrival still captured (with every earlier one) becomes lo,
@@ -184,7 +204,7 @@ class Bench:
         n = N_LATCHES
         for v in (1, 0):
             # store !v with a first pulse at 0.5 ns, then D -> v at t_clk + x
-            base = {**self.code(0, self.pbits()), **self.edges("tc", [0.5, 1.5, t_clk, t_clk + 1.0], 4),
+            base = {**self.pcode(codes), **self.edges("tc", [0.5, 1.5, t_clk, t_clk + 1.0], 4),
                     **self.data([]), "d0": float(1 - v)}
             lines = [f"alterparam {k} = {val:.6g}" for k, val in base.items()]
             lines += [f"let lo{j} = -0.4" for j in js] + [f"let hi{j} = 0.8" for j in js]
@@ -207,12 +227,12 @@ class Bench:
             lines += [f"let s{j}_{v} = -lo{j}" for j in js]
             self.pdeck.step({}, "none", lines, [f"s{j}_{v}" for j in js])
 
-    def hold_step(self):
-        """Step 4: a pulse stores 1 in the first half of the latches and 0 in the
+    def hold_step(self, codes: list):
+        """Step 4: each generator at its code; a pulse stores 1 in the first half of the latches and 0 in the
         other half; then D toggles HOLD_CYCLES times and no pulse comes."""
         toggles = [3.0 + HOLD_PERIOD * (c + 1) / 2 for c in range(2 * HOLD_CYCLES)]
         half = N_LATCHES // 2
-        p = {**self.code(0, self.pbits()), **self.edges("tc", [1.0, 2.5], 4),
+        p = {**self.pcode(codes), **self.edges("tc", [1.0, 2.5], 4),
              **self.data([0.5] + toggles, range(half)), **self.data(toggles, range(half, N_LATCHES)),
              "d0": 0.0}
         end = 3.0 + HOLD_PERIOD * HOLD_CYCLES + 1.0
@@ -226,16 +246,24 @@ class Bench:
         self.pdeck.step(p, f"tran {end}", ms, ks)
 
 
-def session(cells: list, nets: dict, corner: C.Corner, work: Path, tag: str = "", latch: str = LATCH) -> dict:
-    """Run the whole verification at one corner; returns the measured figures."""
+def working_code(ratio: list) -> int:
+    """The code a user would set: the narrowest whose pulse is at least
+    BAND[0] times the latch's minimum pulse width; the widest if none is."""
+    return next((c for c, x in enumerate(ratio) if x >= BAND[0]), len(ratio) - 1)
+
+
+def session(cells: list, nets: dict, corner: C.Corner, work: Path, tag: str = "", latch: str = LATCH,
+            full: bool = True) -> dict:
+    """Run the whole verification at one corner; returns the measured figures
+    (without setup and hold unless `full`: the widths, captures and working
+    code alone)."""
     b = Bench(cells, nets, corner, latch=latch)
     if b.delay:
         b.delay_steps()
     if b.pulse:
         b.pulse_steps()
-        b.capture_step()
-        b.setup_steps()
-        b.hold_step()
+        for code in range(2 ** b.pbits()):
+            b.capture_step(code)
     decks = [d for d in (b.ddeck, b.pdeck) if d.steps]
     res = decks[0].run(Path(work) / "verify" / f"verify{tag}_{corner.name}.sp", then=decks[1:])
     dres, pres = res[:len(b.ddeck.steps)], res[len(b.ddeck.steps):]
@@ -244,29 +272,50 @@ def session(cells: list, nets: dict, corner: C.Corner, work: Path, tag: str = ""
         n = 2 ** bits_of(spec)
         out["delay"][name] = {"rise": [dres[c][f"r{i}"] * 1e9 for c in range(n)],
                               "fall": [dres[c][f"f{i}"] * 1e9 for c in range(n)]}
-    if b.pulse:
-        r = 2 ** b.pbits()
-        cap, setups, hold = pres[r], pres[r + 1: r + 3], pres[r + 3]
-        half = N_LATCHES // 2
-        vdd = corner.vdd
-        for j, (name, spec) in enumerate(b.pulse):
-            n = 2 ** bits_of(spec)
-            out["pulse"][name] = {
-                "width": [pres[c][f"w{j}"] * 1e9 for c in range(n)],
-                "open": [pres[c][f"o{j}"] * 1e9 for c in range(n)],
-                "peak": [pres[c][f"k{j}"] / vdd for c in range(n)],
-                "pn_low": [pres[c][f"n{j}"] / vdd for c in range(n)],
-                "capture": all(cap[f"c1_{j}_{i}"] >= CAPTURE * vdd and cap[f"c0_{j}_{i}"] <= (1 - CAPTURE) * vdd
-                               for i in range(N_LATCHES)),
-                "capture_worst": (min(cap[f"c1_{j}_{i}"] for i in range(N_LATCHES)) / vdd,
-                                  max(cap[f"c0_{j}_{i}"] for i in range(N_LATCHES)) / vdd),
-                "setup": max(setups[0][f"s{j}_1"], setups[1][f"s{j}_0"]),
-                "hold": (all(hold[f"h1_{j}_{i}"] >= CAPTURE * vdd for i in range(half))
-                         and all(hold[f"h0_{j}_{i}"] <= (1 - CAPTURE) * vdd for i in range(half, N_LATCHES))),
-                "hold_worst": (min(hold[f"h1_{j}_{i}"] for i in range(half)) / vdd,
-                               max(hold[f"h0_{j}_{i}"] for i in range(half, N_LATCHES)) / vdd),
-            }
+    if not b.pulse:
+        return out
+    r = 2 ** b.pbits()
+    caps = pres[r:2 * r]
+    vdd = corner.vdd
+    mpw = latch_mpw(corner)
+    got = lambda cap, j: (min(cap[f"c1_{j}_{i}"] for i in range(N_LATCHES)) / vdd,
+                          max(cap[f"c0_{j}_{i}"] for i in range(N_LATCHES)) / vdd)
+    for j, (name, spec) in enumerate(b.pulse):
+        n = 2 ** bits_of(spec)
+        width = [pres[c][f"w{j}"] * 1e9 for c in range(n)]
+        width_pn = [pres[c][f"v{j}"] * 1e9 for c in range(n)]
+        ratio = [min(wp / mpw["high"], wn / mpw["low"]) for wp, wn in zip(width, width_pn)]
+        worst = [got(caps[c], j) for c in range(n)]
+        out["pulse"][name] = {
+            "width": width, "width_pn": width_pn, "mpw": mpw, "ratio": ratio, "work_code": working_code(ratio),
+            "open": [pres[c][f"o{j}"] * 1e9 for c in range(n)],
+            "peak": [pres[c][f"k{j}"] / vdd for c in range(n)],
+            "pn_low": [pres[c][f"n{j}"] / vdd for c in range(n)],
+            "capture_by_code": [q1 >= CAPTURE and q0 <= 1 - CAPTURE for q1, q0 in worst],
+            "capture_worst_by_code": worst}
+    if not full:
+        return out
+    # steps 3 and 4, each generator at its working code: a second session
+    b2 = Bench(b.pulse, nets, corner, latch=latch)
+    codes = [out["pulse"][name]["work_code"] for name, _ in b.pulse]
+    b2.setup_steps(codes)
+    b2.hold_step(codes)
+    res2 = b2.pdeck.run(Path(work) / "verify" / f"verify{tag}_{corner.name}_work.sp")
+    setups, hold = res2[:2], res2[2]
+    half = N_LATCHES // 2
+    for j, (name, _) in enumerate(b.pulse):
+        out["pulse"][name].update({
+            "setup": max(setups[0][f"s{j}_1"], setups[1][f"s{j}_0"]),
+            "hold": (all(hold[f"h1_{j}_{i}"] >= CAPTURE * vdd for i in range(half))
+                     and all(hold[f"h0_{j}_{i}"] <= (1 - CAPTURE) * vdd for i in range(half, N_LATCHES))),
+            "hold_worst": (min(hold[f"h1_{j}_{i}"] for i in range(half)) / vdd,
+                           max(hold[f"h0_{j}_{i}"] for i in range(half, N_LATCHES)) / vdd)})
     return out
+
+
+def must_capture(p: dict) -> list[int]:
+    """The codes that must capture: those at or above the band's floor, and the working code."""
+    return sorted({c for c, x in enumerate(p["ratio"]) if x >= BAND[0]} | {p["work_code"]})
 
 
 def metrics(d: list[float]) -> dict:
@@ -282,9 +331,9 @@ def metrics(d: list[float]) -> dict:
             "min_step": min(steps)}
 
 
-def latch_mpw(corner: C.Corner, latch: str = LATCH) -> float:
-    """The latch's minimum pulse width (ns) in our Liberty for the corner: the
-    longer of P high (to write a 1) and PN low (to write a 0)."""
+def latch_mpw(corner: C.Corner, latch: str = LATCH) -> dict:
+    """The latch's minimum pulse widths (ns) in our Liberty for the corner:
+    P high (to write a 1) and PN low (to write a 0)."""
     import re
     from ..files import liberty_path
     path = liberty_path(corner)
@@ -294,25 +343,28 @@ def latch_mpw(corner: C.Corner, latch: str = LATCH) -> float:
     text = path.read_text()
     cell = text[text.index(f"cell ({latch})"):]
     cell = cell[:cell.index("\n  cell (") if "\n  cell (" in cell else len(cell)]
-    found = [float(x) for x in re.findall(r"min_pulse_width_(?:high|low) : ([\d.]+);", cell)]
-    if not found:
-        raise ValueError(f"{path} gives {latch} no minimum pulse width")
-    return max(found)
+    found = {k: [float(x) for x in re.findall(rf"min_pulse_width_{k} : ([\d.]+);", cell)] for k in ("high", "low")}
+    if not (found["high"] and found["low"]):
+        raise ValueError(f"{path} gives {latch} no minimum pulse width on P (high) and PN (low)")
+    return {k: max(v) for k, v in found.items()}
 
 
-def authority(results: dict, mpw: dict) -> list[str]:
-    """Per corner and code of each generator: width over the latch's minimum
+def authority(results: dict) -> list[str]:
+    """Per corner and code of each generator: the pulse over the latch's minimum
     pulse width, and the narrowest code inside BAND."""
     lines = ["", f"## Trim authority: codes whose pulse is {BAND[0]}x to {BAND[1]}x the latch's minimum pulse width", "",
-             "The latch's minimum pulse width is the longer of plat_1's `min_pulse_width_high` on P (writing a 1) and `min_pulse_width_low` on PN (writing a 0) in our Liberty at that corner.", "",
-             "| cell | corner | plat_1 min pulse width (ps) | width / min pulse width by code | in-band code |",
+             "The pulse over the latch's minimum pulse width is the smaller of P's high width over plat_1's "
+             "`min_pulse_width_high` (writing a 1) and PN's low width over its `min_pulse_width_low` (writing "
+             "a 0), both at 50 % into ten latches, the minimum widths from our Liberty at that corner: "
+             "the two checks OpenSTA makes on the latch's pins.", "",
+             "| cell | corner | plat_1 min pulse width, P high / PN low (ps) | pulse / min pulse width by code | in-band code |",
              "|---|---|---|---|---|"]
     for cname, r in results.items():
         for name, p in r["pulse"].items():
-            ratios = [w / mpw[cname] for w in p["width"]]
-            band = [c for c, x in enumerate(ratios) if BAND[0] <= x <= BAND[1]]
-            lines.append(f"| {name.split('__', 1)[1]} | {cname} | {mpw[cname] * 1e3:.0f} | "
-                         f"{' / '.join(f'{x:.2f}' for x in ratios)} | {band[0] if band else 'none'} |")
+            band = [c for c, x in enumerate(p["ratio"]) if BAND[0] <= x <= BAND[1]]
+            lines.append(f"| {name.split('__', 1)[1]} | {cname} | {p['mpw']['high'] * 1e3:.0f} / "
+                         f"{p['mpw']['low'] * 1e3:.0f} | {' / '.join(f'{x:.2f}' for x in p['ratio'])} | "
+                         f"{band[0] if band else 'none'} |")
     return lines
 
 
@@ -331,19 +383,28 @@ def report(results: dict) -> tuple[list[str], bool]:
                              f"{'yes' if m['monotonic'] else 'NO'} |")
     if any(r["pulse"] for r in results.values()):
         lines += ["", "## Pulse generators, each into ten plat_1 latches plus its stated wire", "",
+                  f"Captures: D = 1 then D = 0 written into all ten latches, by code; every code at or above "
+                  f"{BAND[0]}x the latch's minimum pulse width must capture (marked *), and the working code "
+                  f"(the narrowest of those, or the widest if none is: the code a user sets at that corner), at "
+                  f"which setup and the 20-cycle hold are taken.", "",
                   "| cell | corner | width by code (ps) | LSB (ps) | DNL | monotonic | P peak / PN low (code 0, of VDD) "
-                  "| narrowest pulse captures 1 and 0 | setup to CLK (ps) | 20-cycle hold |",
-                  "|---|---|---|---|---|---|---|---|---|---|"]
+                  "| captures 1 and 0, by code | working code | setup to CLK (ps) | 20-cycle hold |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|"]
         for cname, r in results.items():
             for name, p in r["pulse"].items():
                 m = metrics(p["width"])
                 neg = p["setup"] < 0
-                ok &= m["monotonic"] and p["capture"] and neg and p["hold"]
+                need = must_capture(p)
+                cap = all(p["capture_by_code"][c] for c in need)
+                ok &= m["monotonic"] and cap and neg and p["hold"]
+                k = p["work_code"]
+                marks = " / ".join(("yes" if x else ("NO" if c in need else "no")) + ("*" if c in need else "")
+                                   for c, x in enumerate(p["capture_by_code"]))
+                q1, q0 = p["capture_worst_by_code"][k]
                 lines.append(
                     f"| {name.split('__', 1)[1]} | {cname} | {' / '.join(f'{w * 1e3:.0f}' for w in p['width'])} | "
                     f"{m['lsb'] * 1e3:.1f} | {m['dnl']:.3f} | {'yes' if m['monotonic'] else 'NO'} | "
-                    f"{p['peak'][0]:.3f} / {p['pn_low'][0]:.3f} | "
-                    f"{'yes' if p['capture'] else 'NO'} (Q {p['capture_worst'][0]:.3f} / {p['capture_worst'][1]:.3f}) | "
+                    f"{p['peak'][0]:.3f} / {p['pn_low'][0]:.3f} | {marks} | {k} (Q {q1:.3f} / {q0:.3f}) | "
                     f"{p['setup'] * 1e3:.0f} {'(negative)' if neg else '(NOT negative)'} | "
                     f"{'holds' if p['hold'] else 'LOST'} (Q {p['hold_worst'][0]:.3f} / {p['hold_worst'][1]:.3f}) |")
     return lines, ok

@@ -50,8 +50,8 @@ def write(cvs, path: Path, with_lib: bool = True) -> Path:
 
 
 def keeper_cut(name: str = "plat_1"):
-    """The keeper's node cut: the poly contact that carries Y (the forward
-    inverter's output) onto the feedback gate is gone; the feedback gate floats."""
+    """The keeper's input cut: the poly contact that carries Y (the forward
+    inverter's output) onto the clocked keeper's gates is gone; they float."""
     from .. import template as T
     cv = copy(name, "keeper_cut")
     hits = [i for i, (ly, n, r) in enumerate(cv.shapes)

@@ -161,7 +161,10 @@ def hop(cv: Canvas, net: str, xa: float, xb: float, y: float):
     landings (m1.4 0.03 round, m1.5 0.06 at the ends), and the run between at
     minimum width so a neighbouring track keeps m1.2."""
     for x in (xa, xb):
-        cv.rect("mcon", x - T.CT / 2, y - T.CT / 2, x + T.CT / 2, y + T.CT / 2, net)
+        m = cv.rect("mcon", x - T.CT / 2, y - T.CT / 2, x + T.CT / 2, y + T.CT / 2, net)
+        # li1 under the mcon (ct.4) where the column it lands on stops short of it
+        if not any(ly == "li" and n == net and r.contains(m) for ly, n, r in cv.shapes):
+            cv.li(net, m.l, m.b, m.r, m.t)
         cv.rect("m1", x - T.CT / 2 - 0.06, y - T.CT / 2 - 0.03, x + T.CT / 2 + 0.06, y + T.CT / 2 + 0.03, net)
     if xa != xb:
         cv.rect("m1", min(xa, xb), y - T.M1_W / 2, max(xa, xb), y + T.M1_W / 2, net)

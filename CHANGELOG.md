@@ -50,6 +50,31 @@ then everything stands under Unreleased.
   dlxtp_1.
 
 ### Changed
+- plat_1 and plat_2 redrawn with a clocked keeper: the keeper's pfets are
+  gated off by P and its nfets by PN, so the writer never fights it, and a
+  forward inverter of its own feeds it (fed from Q, a slowly loaded Q gave
+  the old value back when the pulse closed).  Twelve minimum-length
+  transistors in one strip per row: plat_1 10.95 um^2 (was 21.9; 0.73x
+  dlxtp_1), plat_2 12.0 um^2; the latch writes at all sixteen kit corners
+  (0.55 ns or less at ss_n40C_1v28, where the long keeper needed 2.4 ns).
+  P and PN each carry a writer gate and a keeper gate (1.5 and 1.8 fF at tt,
+  were 0.9 and 3.4).
+- The trim verification checks capture at every code whose pulse is at
+  least 1.25x the latch's minimum pulse width, and setup and hold at the
+  working code (the narrowest of those: the code a user sets at a corner),
+  each generator on trim sources of its own; below the band a code need
+  not capture.  The pulse over the minimum width is taken pin by pin, as
+  OpenSTA checks it: P's high width over `min_pulse_width_high`, PN's low
+  width over `min_pulse_width_low`, the smaller counting.  The kit
+  comparison, the Monte Carlo and `make pair` use the same code (the pair
+  compares the working code and wider at each corner).
+- The pulse generators' nominal loads follow the new latch (P 1.6 fF and
+  PN 1.9 fF per latch, were 1.0 and 3.6).  The minimum CLK high and low
+  times hold the pulse to its own peak after long CLK levels, not to 0.9
+  of VDD (a narrow pulse at ff need not reach the rail).
+- A met1 hop puts li1 under its mcon where the column it lands on stops
+  short (ct.4, found by KLayout on a trial pulse generator with narrower
+  capacitor units).
 - The latch's opening arcs, setup and hold are characterised with the pulse
   generator driving P and PN (its real edges and P-PN skew; with ideal ramps
   the hold was 10-40 ps optimistic); setup and hold tables are indexed by
@@ -59,8 +84,6 @@ then everything stands under Unreleased.
   another), searched on the latch alone with the generator's recorded P
   and PN.  P's and PN's capacitance is the charge each draws on the
   generator's edges.  A search that ends on its window is refused.
-- The latch's keeper channels are 2.0 um long (were 1.0): at ss and -40 C
-  the pfets could not write a 0 over it below 1.76 V.
 - The pulse generator's two outputs are loaded together in characterisation
   (a latch loads both) and PN's nominal load is the latches' real 3.6 fF
   each; its `max_capacitance` covers it.

@@ -27,10 +27,10 @@ LVS against a hand-written netlist, and written in every view.
 | `make pnr` | the block `redly_pipeline` through OpenROAD-flow-scripts on `flow/platform/redly_sc7`: OpenSTA at tt, ss and ff, router DRC, Magic and KLayout DRC and netgen LVS of the merged GDS; `reports/pnr.md` |
 | `make func` | ngspice on the extracted netlists against the Verilog models (Icarus), tt and ss; `reports/function.txt` |
 | `make sta` | OpenSTA reads every Liberty file without a warning and times a chain of cells; `reports/sta.txt` |
-| `make pair` | a pulse generator and ten latches timed by OpenSTA from the committed Liberty (one clock on CLK, propagated) against ngspice on the extracted cells, tt ss ff, every code, both data values: no setup or hold optimistic by more than 5 ps, slacks within 10 %; `reports/pair.md` |
+| `make pair` | a pulse generator and ten latches timed by OpenSTA from the committed Liberty (one clock on CLK, propagated) against ngspice on the extracted cells, tt ss ff, every code a user may set there (the working code and wider), both data values: no setup or hold optimistic by more than 5 ps, slacks within 10 %; `reports/pair.md` |
 | `make resim` | one arc per cell re-simulated against the committed tt Liberty (limit 10 %); every code of every trim cell re-simulated within half an LSB, and its Liberty delays rising strictly with the code at every table point; `reports/resim.txt` |
-| `make verify` | the trim verification: every code of every trim cell, one ngspice session per corner (tt, ss, ff, sf, fs and the -40 C / 100 C extremes of ss and ff), and the trim authority (pulse width over the latch's minimum pulse width per code); `reports/verify.md` |
-| `make mc` | mismatch Monte Carlo of the pulse width, 100 runs per code at tt and ss; `reports/mc.md` |
+| `make verify` | the trim verification: every code of every trim cell, one ngspice session per corner (tt, ss, ff, sf, fs and the -40 C / 100 C extremes of ss and ff): monotonic codes; capture at every code at least 1.25x the latch's minimum pulse width, and negative setup and a 20-cycle hold at the working code (the narrowest of those: the code a user sets at that corner); the trim authority (per code, the smaller of P's high width over the latch's `min_pulse_width_high` and PN's low width over its `min_pulse_width_low`: the checks OpenSTA makes on the latch's pins); `reports/verify.md` |
+| `make mc` | mismatch Monte Carlo of the pulse width, 100 runs per code at tt and ss, the working code's pulse writing into ten latches; `reports/mc.md` |
 | `make char` | characterisation: extraction, ngspice at every shipped corner (the kit's corners at which every cell works, sf, fs), `lib/*.lib` and its time (`reports/char.md`), then `make compare` |
 | `make liberty` | the Liberty files again from the data `make char` saved (`build/char/<corner>.json`), without simulating, after a change of the writer alone |
 | `make compare` | `reports/compare.md` and `compare_delay.png`: every cell beside its sky130_fd_sc_hd peer |
@@ -122,17 +122,32 @@ GDS, `.mag`, pictures and check outputs stay in `build/`.
   P = CLK AND NOT(CLK delayed through two long-channel inverters and a third),
   with the same capacitor banks on the delay for the 2-bit width trim.
   pulsegen_2 is sized for ten latches plus 10 fF of wire on each of P and PN,
-  pulsegen_4 for ten latches plus 25 fF.  A latch loads P with 1.0 fF and
-  PN with 3.6 fF (its pfet gates; measured 0.99 and 3.57 fF at tt), so
-  PN's nominal load is 46 fF for pulsegen_2 and 61 fF for pulsegen_4; the
-  PN inverter, no wider than the 14.7 um the cell may grow to, drives it
-  with slow edges (0.23 ns at the heaviest allowed load at tt), which the
-  latch's Liberty is characterised with.
-- **Pulsed latch** (`plat`, the paper's Fig. 10): a tri-state inverter
-  (pfets gated by PN and D, two fingers; nfets by D and P) writes the storage
-  node; a forward inverter and a weak long-channel feedback inverter (L 2.0:
-  at ss and -40 C the pfet stack could not write a 0 over an L 1.0 keeper
-  below 1.76 V) keep it; Q comes from an inverter of its own.
+  pulsegen_4 for ten latches plus 25 fF.  A latch loads P with 1.6 fF and
+  PN with 1.9 fF (a writer gate and a keeper gate on each; measured 1.51
+  and 1.82 fF at tt), so the nominal loads are 26 and 29 fF for pulsegen_2,
+  41 and 44 fF for pulsegen_4.  The PN inverter drives PN with slow edges,
+  which the latch's Liberty is characterised with.  The trim only widens
+  the pulse: code 0 is about twice the latch's minimum pulse width at tt
+  and ss (`make verify`'s trim authority table).  A trim that sets the
+  narrowest pulse that captures with margin at each corner needs pulses of
+  1.25 to 1.5 times that width, and such narrow pulses into ten latches
+  and their wire do not swing fully from this cell's drivers: tried with
+  a two-finger NAND and 0.26 um chain channels (every verified corner
+  then had a code in the band), PN's low level at code 0 stayed 0.1-0.15
+  of VDD, the latch's setup to PN then depended on the code, and OpenSTA
+  was up to 98 ps optimistic for the narrowest codes.  Stronger P and PN
+  drivers do not fit the 14.7 um the cell may take (TARGETS.md).
+- **Pulsed latch** (`plat`, the paper's Fig. 10 with a clocked keeper): a
+  tri-state inverter (nfets gated by D and P, pfets by D and PN) writes the
+  storage node X; a forward inverter X -> Y and a clocked inverter Y -> X
+  keep it, the keeper's pfets gated off by P and its nfets by PN, so the
+  half of the writer that is on never fights the keeper.  A write is a gate
+  delay at every corner: the ratioed long-channel keeper of the first
+  release could not write a 0 at ss, -40 C below 1.76 V; this one writes
+  at all sixteen kit corners in 0.55 ns or less.  Q comes from an inverter
+  of its own (fed from Q, the keeper took a slow Q's old value back when
+  the pulse closed).  Twelve transistors in one strip per row: plat_1 is
+  ten sites (10.95 um^2, 0.73 of dlxtp_1), plat_2 eleven.
 - **Liberty of the pair**: a 1 is written through P's nfets and a 0 through
   PN's pfets, and in the pair PN comes later than P (the generator's last
   inverter).  So Q rises from P's rising edge (`rising_edge`) and falls from
@@ -235,10 +250,12 @@ diode's; `pex.py` writes them in the um^2 and um the kit's subcircuit takes.
   but the trim and pulse cells depend on: one file each,
   `lib/redly_sc7__<corner>.lib` (committed), from the kit model section of
   `libs.tech/combined/sky130.lib.spice` the name gives, its temperature and
-  supply.  Not shipped: ss at -40 C below 1.76 V (ss_n40C_1v28 ... 1v60),
-  where plat_1 writes a 0 only with a pulse longer than the generators give
-  there (the L 2.0 keeper lets it write, with 0.54 to 2.4 ns pulses at
-  1.44 to 1.28 V: `make verify`'s corner table); they stand in `TARGETS.md`.  `redly char --corners tt
+  supply.  Not shipped yet: ss at -40 C below 1.76 V (ss_n40C_1v28 ...
+  1v60).  The latch writes there (0.55 ns or less: `make verify`'s corner
+  table), but the characterisation benches do not yet fit those corners:
+  the minimum pulse width search's storing pulse, the constraint windows of
+  plat_2 and pulsegen_4's CLK low-time window end short of the slowest
+  answers; they stand in `TARGETS.md`.  `redly char --corners tt
   ss_n40C_1v76 ...` (short or full names, `kit`, `all`, `shipped`)
   characterises some.
 - Models: each bench reads the section it needs with every include followed
@@ -272,8 +289,8 @@ diode's; `pex.py` writes them in the um^2 and um the kit's subcircuit takes.
   are tabled against D's transition (0.01, 0.3, 1.5 ns) and the closing
   edge's (P's for D rising, PN's for D falling) at the lightest and the
   heaviest of those loads: the P-PN skew grows with the load (40 ps at a
-  tenth, 190 ps at 1.2, tt) and with it the hold to PN (taken at 1.2 alone
-  it was 56 ps optimistic at 0.3); between the two it is linear in the edge
+  tenth, 190 ps at 1.2, tt, with the first release's latch) and with it
+  the hold to PN (taken at 1.2 alone it was 56 ps optimistic at 0.3); between the two it is linear in the edge
   rate to a few ps (measured at 0.3, 0.6 and 1.0, on the pessimistic side).
   The generator's P and PN at those two loads are recorded (with the latch
   among the load) and every probe of a search replays them into the latch

@@ -4,19 +4,19 @@ Rendered by `make targets` from `targets.toml` and the reports the `measured by`
 
 | figure | target | now | measured by | issue |
 |---|---|---|---|---|
-| pulsed pair area per bit (plat_1 + pulsegen_2 / 10) vs sky130_fd_sc_hd__dfxtp_1 | <= 0.75x | 1.26x (25.3 vs 20.0 um^2) | `make area` | #12 |
-| plat_1 area vs sky130_fd_sc_hd__dlxtp_1 | <= 0.85x | 1.46x (21.9 vs 15.0 um^2) | `make area` | #12 |
-| trim authority: at each of tt, ss and ff, some pulsegen_2 code whose pulse (into ten plat_1) is 1.25x to 1.5x the latch's minimum pulse width at that corner | a code in the band at every corner | no code in the band at tt (code 0 1.71x), ss (code 0 2.10x) | `make verify` | #12 |
-| plat_1 and plat_2 write a 1 and a 0 at every corner the kit ships, with a pulse under 1 ns | all 16 kit corners | works at 14 of 16 kit corners; not at ss_n40C_1v28, ss_n40C_1v35 | `make verify` | #12 |
-| pair hold time to CLK at tt, at the code in that band | <= 300 ps | 415 ps (code 0) | `make compare` | #12 |
+| trim authority: at each of tt, ss and ff, some pulsegen_2 code whose pulse (into ten plat_1) is 1.25x to 1.5x the latch's minimum pulse width at that corner | a code in the band at every corner | no code in the band at tt (code 0 1.91x), ss (code 0 2.13x), ff (code 0 1.79x) | `make verify` | #12 |
+| pair hold time to CLK at tt, at the code in that band | <= 300 ps | 372 ps (code 0) | `make compare` | #12 |
 | tiehi_1 and tielo_1 area vs sky130_fd_sc_hd__conb_1 (which gives both) | each <= 1.0x | 2.62x and 1.46x | `make area` | #14 |
 | Liberty corners (every cell working there), and skew corners in the trim verification | the 16 corners sky130_fd_sc_hd ships, plus sf and fs in make verify | 11 of 16 kit corners (none at ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60) | `make char, make verify` | #13 |
-| full re-characterisation of every cell at every corner, 2 cores | <= 20 min | 10.5 min for 3 corners | `make char` | #13 |
-| pulsed latches timed with an ideal clock (as a flow runs before its clock tree): setup and hold no more optimistic than with the clock propagated | <= 5 ps against ngspice | 1095 ps optimistic (a pulse of no width) | `make pair` | #11 |
-| setup and hold of the Liberty against ngspice, pulsegen_2 clocking ten plat_1 (tt ss ff, every code, both data values): how much later an arrival, or earlier a change, OpenSTA allows | <= 5 ps | 24.8 ps | `make pair` | #11 |
+| full re-characterisation of every cell at every corner, 2 cores | <= 20 min | 31.1 min for 13 corners | `make char` | #13 |
+| pulsed latches timed with an ideal clock (as a flow runs before its clock tree): setup and hold no more optimistic than with the clock propagated | <= 5 ps against ngspice | 950 ps optimistic (a pulse of no width) | `make pair` | #11 |
+| setup and hold of the Liberty against ngspice, pulsegen_2 clocking ten plat_1 (tt ss ff, every code, both data values): how much later an arrival, or earlier a change, OpenSTA allows | <= 5 ps | 28.8 ps | `make pair` | #11 |
 
 ## Met
 
 | figure | target | value when met | met on | now | issue |
 |---|---|---|---|---|---|
-| setup and hold slacks of that pair, OpenSTA against ngspice | within 10 % | 7.7 % | 2026-12-16 | 7.7 % | #11 |
+| pulsed pair area per bit (plat_1 + pulsegen_2 / 10) vs sky130_fd_sc_hd__dfxtp_1 | <= 0.75x | 0.72x (14.3 vs 20.0 um^2) | 2026-12-17 | 0.72x (14.3 vs 20.0 um^2) | #12 |
+| plat_1 area vs sky130_fd_sc_hd__dlxtp_1 | <= 0.85x | 0.73x (10.9 vs 15.0 um^2) | 2026-12-17 | 0.73x (10.9 vs 15.0 um^2) | #12 |
+| plat_1 and plat_2 write a 1 and a 0 at every corner the kit ships, with a pulse under 1 ns | all 16 kit corners | works at all 16 kit corners | 2026-12-17 | works at all 16 kit corners | #12 |
+| setup and hold slacks of that pair, OpenSTA against ngspice | within 10 % | 7.7 % | 2026-12-16 | 6.3 % | #11 |

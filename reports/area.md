@@ -28,8 +28,8 @@ From the generator and the kit's LEF (sky130_fd_sc_hd.lef); redly_sc7 rows are 2
 | dlytrim3_1 | 13.80 x 2.38 | 32.844 | - | - | - | - |
 | dlytrim3_2 | 13.80 x 2.38 | 32.844 | - | - | - | - |
 | dlytrim3_4 | 14.72 x 2.38 | 35.034 | - | - | - | - |
-| plat_1 | 9.20 x 2.38 | 21.896 | - | - | - | - |
-| plat_2 | 9.66 x 2.38 | 22.991 | - | - | - | - |
+| plat_1 | 4.60 x 2.38 | 10.948 | - | - | - | - |
+| plat_2 | 5.06 x 2.38 | 12.043 | - | - | - | - |
 | pulsegen_2 | 14.26 x 2.38 | 33.939 | - | - | - | - |
 | pulsegen_4 | 14.72 x 2.38 | 35.034 | - | - | - | - |
 
@@ -39,5 +39,5 @@ tiehi_1 and tielo_1 each stand for one half of conb_1, which gives both constant
 
 | redly_sc7 | area (um^2) | sky130_fd_sc_hd | area (um^2) | ratio |
 |---|---|---|---|---|
-| pulsed pair per bit (plat_1 + pulsegen_2 / 10) | 25.290 | dfxtp_1 | 20.019 | 1.26 |
-| plat_1 | 21.896 | dlxtp_1 | 15.014 | 1.46 |
+| pulsed pair per bit (plat_1 + pulsegen_2 / 10) | 14.342 | dfxtp_1 | 20.019 | 0.72 |
+| plat_1 | 10.948 | dlxtp_1 | 15.014 | 0.73 |

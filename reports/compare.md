@@ -75,7 +75,10 @@ A to X with 20 fF, all trim bits low (code 0) or high (top code); energy per tra
 ## Pulsed flip-flop and latch beside the kit's
 
 In one test circuit per corner, all extracted by Magic the same way:
-- ours: pulsegen_2 (code 0, the narrowest pulse) driving ten plat_1 latches;
+- ours: pulsegen_2 at its working code at that corner (the narrowest code
+  whose pulse is at least 1.25 times the latch's minimum pulse width, as
+  `make verify` finds it: the code a user sets there) driving ten plat_1
+  latches;
 - sky130_fd_sc_hd__dfxtp_1 on the same CLK and D;
 - plat_1 alone and sky130_fd_sc_hd__dlxtp_1, both enabled by the same ideal
   0.5 ns pulse (P and its complement PN for ours, GATE for the kit's).
@@ -91,22 +94,22 @@ the whole group of ten latches and its pulse generator, divided by ten).
 
 | cell | Tcq (ps) | Tsu (ps) | Tcq + Tsu (ps) | hold (ps) | energy per bit per cycle (fJ) | area per bit (um^2) |
 |---|---|---|---|---|---|---|
-| pulsegen_2 / 10 + plat_1 (code 0) | 366.7 | -336.3 | 30.4 | 422.3 | 87.2 | 25.29 |
-| sky130_fd_sc_hd__dfxtp_1 | 343.1 | 107.0 | 450.2 | -45.3 | 87.0 | 20.02 |
-| plat_1 (0.5 ns enable) | 126.1 | 139.5 | 265.6 | -98.8 | 61.0 | 21.90 |
-| sky130_fd_sc_hd__dlxtp_1 (0.5 ns enable) | 332.7 | 193.8 | 526.4 | -26.6 | 71.8 | 15.01 |
+| pulsegen_2 / 10 + plat_1 (code 0) | 416.4 | -355.5 | 61.0 | 371.5 | 52.6 | 14.34 |
+| sky130_fd_sc_hd__dfxtp_1 | 343.1 | 107.0 | 450.1 | -45.7 | 87.0 | 20.02 |
+| plat_1 (0.5 ns enable) | 159.6 | 155.1 | 314.7 | -86.3 | 10.5 | 10.95 |
+| sky130_fd_sc_hd__dlxtp_1 (0.5 ns enable) | 332.9 | 193.8 | 526.6 | -26.6 | 71.8 | 15.01 |
 
-Pulsed flip-flop over dfxtp_1: Tcq + Tsu 0.07x, energy 1.00x, area 1.26x.
+Pulsed flip-flop over dfxtp_1: Tcq + Tsu 0.14x, energy 0.60x, area 0.72x.
 
 ### ss_100C_1v60
 
 | cell | Tcq (ps) | Tsu (ps) | Tcq + Tsu (ps) | hold (ps) | energy per bit per cycle (fJ) | area per bit (um^2) |
 |---|---|---|---|---|---|---|
-| pulsegen_2 / 10 + plat_1 (code 0) | 530.9 | -503.1 | 27.8 | 656.2 | 66.9 | 25.29 |
-| sky130_fd_sc_hd__dfxtp_1 | 555.7 | 183.2 | 738.9 | -93.0 | 69.2 | 20.02 |
-| plat_1 (0.5 ns enable) | 166.0 | 175.4 | 341.4 | -144.9 | 40.7 | 21.90 |
-| sky130_fd_sc_hd__dlxtp_1 (0.5 ns enable) | 544.1 | 307.0 | 851.2 | -65.6 | 50.0 | 15.01 |
+| pulsegen_2 / 10 + plat_1 (code 0) | 619.9 | -536.7 | 83.1 | 574.2 | 42.2 | 14.34 |
+| sky130_fd_sc_hd__dfxtp_1 | 555.6 | 183.6 | 739.2 | -93.0 | 69.2 | 20.02 |
+| plat_1 (0.5 ns enable) | 232.5 | 207.4 | 439.9 | -129.7 | 8.4 | 10.95 |
+| sky130_fd_sc_hd__dlxtp_1 (0.5 ns enable) | 544.1 | 307.4 | 851.5 | -65.2 | 50.0 | 15.01 |
 
-Pulsed flip-flop over dfxtp_1: Tcq + Tsu 0.04x, energy 0.97x, area 1.26x.
+Pulsed flip-flop over dfxtp_1: Tcq + Tsu 0.11x, energy 0.61x, area 0.72x.
 
 The paper's Table I (100 nm BSIM, reported, not a pass mark): pulsed flip-flop Tcq 128.6 ps, Tsu -57.6 ps, Tcq + Tsu 71.0 ps, 13.2 uW; master-slave flip-flop Tcq 76.5 ps, Tsu 26.93 ps, Tcq + Tsu 103.4 ps, 16.2 uW: Tcq + Tsu 0.69x and power 0.81x of the master-slave flop.
