@@ -8,7 +8,7 @@ Rendered by `make targets` from `targets.toml` and the reports the `measured by`
 | pair hold time to CLK at tt, at the code in that band | <= 300 ps | 372 ps (code 0) | `make compare` | #12 |
 | tiehi_1 and tielo_1 area vs sky130_fd_sc_hd__conb_1 (which gives both) | each <= 1.0x | 2.62x and 1.46x | `make area` | #14 |
 | Liberty corners (every cell working there), and skew corners in the trim verification | the 16 corners sky130_fd_sc_hd ships, plus sf and fs in make verify | 11 of 16 kit corners (none at ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60) | `make char, make verify` | #13 |
-| full re-characterisation of every cell at every corner, 2 cores | <= 20 min | 31.1 min for 13 corners | `make char` | #13 |
+| full re-characterisation of every cell at every corner, 2 cores | <= 20 min | 31.7 min for 13 corners | `make char` | #13 |
 | pulsed latches timed with an ideal clock (as a flow runs before its clock tree): setup and hold no more optimistic than with the clock propagated | <= 5 ps against ngspice | 950 ps optimistic (a pulse of no width) | `make pair` | #11 |
 | setup and hold of the Liberty against ngspice, pulsegen_2 clocking ten plat_1 (tt ss ff, every code, both data values): how much later an arrival, or earlier a change, OpenSTA allows | <= 5 ps | 28.8 ps | `make pair` | #11 |
 
