@@ -114,14 +114,26 @@ def latch_writes(reports, lib, limit):
 
 
 def pair_hold(reports, lib, limit):
-    text = _section(_report(reports, "compare.md", "make compare"), "### tt_025C_1v80", "reports/compare.md")
     # the pair at its working code at tt: the narrowest code in (or above) the band
+    cells, code = _pair_row(reports, "tt_025C_1v80")
+    hold = float(cells[4])
+    return Measure(f"{hold:.0f} ps (code {code})", hold <= limit)
+
+
+def _pair_row(reports, corner: str) -> tuple[list[str], str]:
+    """The pulsed pair's row of the kit comparison at a corner, and its code."""
+    text = _section(_report(reports, "compare.md", "make compare"), f"### {corner}", "reports/compare.md")
     row = re.search(r"^\| pulsegen_2 / 10 \+ plat_1 \(code (\d)\) \|", text, re.M)
     if not row:
-        raise ReportError("reports/compare.md (tt) has no row of the pulsed pair: run `make compare`")
-    cells = _row(text, f"pulsegen_2 / 10 + plat_1 (code {row.group(1)})", "reports/compare.md (tt)")
-    hold = float(cells[4])
-    return Measure(f"{hold:.0f} ps (code {row.group(1)})", hold <= limit)
+        raise ReportError(f"reports/compare.md ({corner}) has no row of the pulsed pair: run `make compare`")
+    return _row(text, f"pulsegen_2 / 10 + plat_1 (code {row.group(1)})", f"reports/compare.md ({corner})"), \
+        row.group(1)
+
+
+def pair_speed(reports, lib, limit):
+    """Tcq + Tsu of the pair at tt and ss against the limits [tt, ss] (ps)."""
+    got = [float(_pair_row(reports, c)[0][3]) for c in ("tt_025C_1v80", "ss_100C_1v60")]
+    return Measure(f"{got[0]:.1f} and {got[1]:.1f} ps", all(g <= l for g, l in zip(got, limit)))
 
 
 def kit_corners() -> list[str]:
@@ -193,7 +205,7 @@ def ideal_clock(reports, lib, limit):
     return Measure(f"{v:.0f} ps optimistic (a pulse of no width)", v <= limit)
 
 
-READERS = {f.__name__: f for f in (pair_area, latch_area, trim_authority, latch_writes, pair_hold, tie_area,
+READERS = {f.__name__: f for f in (pair_area, latch_area, trim_authority, latch_writes, pair_hold, pair_speed, tie_area,
                                    corners, char_time, ideal_clock, pair_optimism, pair_slacks)}
 
 

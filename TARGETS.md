@@ -6,6 +6,7 @@ Rendered by `make targets` from `targets.toml` and the reports the `measured by`
 |---|---|---|---|---|
 | trim authority: at each of tt, ss and ff, some pulsegen_2 code whose pulse (into ten plat_1) is 1.25x to 1.5x the latch's minimum pulse width at that corner | a code in the band at every corner | no code in the band at tt (code 0 1.91x), ss (code 0 2.13x), ff (code 0 1.79x) | `make verify` | #12 |
 | pair hold time to CLK at tt, at the code in that band | <= 300 ps | 372 ps (code 0) | `make compare` | #12 |
+| pulsed pair Tcq + Tsu at tt and ss (pulsegen_2 / 10 + plat_1 at its working code), no worse than when the pair issue was filed | <= 75 and 56 ps | 61.0 and 83.1 ps | `make compare` | #12 |
 | tiehi_1 and tielo_1 area vs sky130_fd_sc_hd__conb_1 (which gives both) | each <= 1.0x | 2.62x and 1.46x | `make area` | #14 |
 | Liberty corners (every cell working there), and skew corners in the trim verification | the 16 corners sky130_fd_sc_hd ships, plus sf and fs in make verify | 11 of 16 kit corners (none at ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60) | `make char, make verify` | #13 |
 | full re-characterisation of every cell at every corner, 2 cores | <= 20 min | 31.7 min for 13 corners | `make char` | #13 |
