@@ -59,20 +59,24 @@ refused with a message before anything is written.
 creates `.venv` from `requirements.txt` on a fresh clone (no pip cache), builds
 the library and runs the stages of `redly/ci.py`, two at a time (then `make targets`, which reads their reports), each
 with its log under `build/ci/`.  Measured on a fresh clone with two cores
-(`CI=true taskset -c 0,1 bash .ci/run`, 2026-12-16): 37 min 55 s in all.
+(`CI=true taskset -c 0,1 bash .ci/run`, 2026-12-17): 48 min 22 s in all
+(`make test` 2902 s); with six cores (`taskset -c 2-7`) 33 min 50 s.
 
-| stage | s | | stage | s |
+| stage | s (2 cores) | | stage | s (2 cores) |
 |---|---:|---|---|---:|
-| lib | 13 | | drc | 331 |
-| regen | 1892 | | lvs | 9 |
-| pnr | 161 | | resim | 214 |
-| verify | 898 | | unit | 30 |
-| func | 451 | | pins | 6 |
-| damage | 369 | | xor | 8 |
-| | | | sta | 6 |
+| lib | 10 | | drc | 398 |
+| regen | 2850 | | lvs | 12 |
+| pnr | 146 | | resim | 71 |
+| verify | 908 | | unit | 120 |
+| func | 58 | | pins | 10 |
+| pair | 406 | | xor | 10 |
+| damage | 150 | | sta | 13 |
+| area | 6 | | targets | 4 |
 
-regen (three corners re-characterised from a fresh extraction) is the long
-pole; it runs beside the others, so the wall time is close to its own.
+regen (the thirteen shipped corners re-characterised from a fresh
+extraction; 1901 s alone on two cores, `reports/char.md`) is the long pole;
+the other stages share the second worker and its cores, so the wall time is
+close to regen's own.
 
 ## Figures not yet met, and releases
 
