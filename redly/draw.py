@@ -329,7 +329,7 @@ class Canvas:
                     self.diff_area[it.net] = self.diff_area.get(it.net, 0.0) + ext * (wl + wr)
                     # a width step sits mid-contact unless moved off it (poly.7: the
                     # wider gate's diffusion reaches 0.25 past it)
-                    xs_ = it.x + getattr(it, "step", 0.0)
+                    xs_ = it.x + it.step
                     for x0, x1, w in ((it.x - ext, xs_, wl), (xs_, it.x + ext, wr)):
                         self.rect("difftap", x0, *_diff_y(rowname, w)[:1], x1, _diff_y(rowname, w)[1])
                     y0, y1 = _diff_y(rowname, min(wl, wr))

@@ -79,14 +79,9 @@ def edges(prefix, times, n):
     return out
 
 
-def working_code(corner: C.Corner, nets: dict, work: Path) -> int:
-    """pulsegen_2's working code at the corner, from the trim verification's bench."""
-    from . import verify
-    return verify.session([(PG, L.SPECS[PG])], nets, corner, work, tag="_cmp", full=False)["pulse"][PG]["work_code"]
-
-
 def run_corner(corner: C.Corner, nets: dict, work: Path) -> dict:
-    code = working_code(corner, nets, work)
+    from .verify import code_at
+    code = code_at(PG, nets, corner, work, "_cmp")
     d = bench(corner, nets, code)
     vdd, h = corner.vdd, corner.vdd / 2
     K = 2 * CYCLES + 2

@@ -87,8 +87,7 @@ def run(out: Path, report: Path, corner_names=("tt", "ss"), runs: int = RUNS) ->
     from . import verify
     jobs = [(s, MC_CORNERS[c], c) for s in specs for c in corner_names]
     with ThreadPoolExecutor(2) as ex:
-        codes = list(ex.map(lambda j: verify.session([(j[0].name, j[0])], nets, C.get(j[2]), out / "char",
-                                                     tag="_mc", full=False)["pulse"][j[0].name]["work_code"], jobs))
+        codes = list(ex.map(lambda j: verify.code_at(j[0].name, nets, C.get(j[2]), out / "char", "_mc"), jobs))
         res = list(ex.map(lambda jc: session(jc[0][0], nets, jc[0][1], out / "char", runs, jc[1]), zip(jobs, codes)))
     lines = ["# Pulse width under mismatch", "",
              f"{runs} Monte Carlo runs per cell and corner with the kit's mismatch models (combined library "

@@ -176,7 +176,6 @@ def run(out: Path, corner_names=CORNERS, codes=range(4)) -> list[dict]:
     import os
     from ..files import liberty_path
     from .run import ours
-    from .. import library as L
     from . import verify
     nets = ours(Path(out), [GEN, LATCH, INV_A, INV_B])
     work = (Path(out) / "char" / "pair").resolve()
@@ -185,9 +184,8 @@ def run(out: Path, corner_names=CORNERS, codes=range(4)) -> list[dict]:
     # meant to capture there, and OpenSTA against ngspice has nothing to compare
     corners = [C.get(c) for c in corner_names]
     with ThreadPoolExecutor(len(corners)) as ex:
-        first = dict(zip([c.name for c in corners], ex.map(
-            lambda c: verify.session([(GEN, L.SPECS[GEN])], nets, c, work, tag="_pair", full=False)
-            ["pulse"][GEN]["work_code"], corners)))
+        first = dict(zip([c.name for c in corners],
+                         ex.map(lambda c: verify.code_at(GEN, nets, c, work, "_pair"), corners)))
     jobs = [(c, code) for c in corners for code in codes if code >= first[c.name]]
 
     def one(job):

@@ -313,6 +313,13 @@ def session(cells: list, nets: dict, corner: C.Corner, work: Path, tag: str = ""
     return out
 
 
+def code_at(name: str, nets: dict, corner: C.Corner, work: Path, tag: str) -> int:
+    """A pulse generator's working code at a corner, from this bench's widths
+    (for the checks and reports that use the code a user would set)."""
+    spec = L.SPECS[name]
+    return session([(name, spec)], nets, corner, work, tag=tag, full=False)["pulse"][name]["work_code"]
+
+
 def must_capture(p: dict) -> list[int]:
     """The codes that must capture: those at or above the band's floor, and the working code."""
     return sorted({c for c, x in enumerate(p["ratio"]) if x >= BAND[0]} | {p["work_code"]})
