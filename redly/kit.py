@@ -133,12 +133,34 @@ _MODELS_LOCK = _threading.Lock()
 DEVICE = _re.compile(r"sky130_fd_pr__\w+")
 
 
-def devices_in(netlists) -> set[str]:
-    """The kit devices a set of netlists instantiate."""
-    found = set()
+def devices_in(netlists) -> dict[str, set[tuple[float, float]]]:
+    """The kit devices a set of netlists instantiate, each with the (W, L)
+    pairs (um) of its instances."""
+    found: dict[str, set] = {}
     for n in netlists:
-        found |= set(DEVICE.findall(Path(n).read_text()))
+        for line in Path(n).read_text().splitlines():
+            for dev in DEVICE.findall(line):
+                w = _re.search(r"\bw=([\d.eE+-]+)", line)
+                l = _re.search(r"\bl=([\d.eE+-]+)", line)
+                sizes = found.setdefault(dev, set())
+                if w and l:
+                    sizes.add((float(w.group(1)), float(l.group(1))))
     return found
+
+
+_BIN = {k: _re.compile(rf"\b{k}\s*=\s*([\d.eE+-]+)", _re.I) for k in ("lmin", "lmax", "wmin", "wmax")}
+
+
+def _bin_used(model: str, sizes: set) -> bool:
+    """Does a binned .model card cover any (W, L) of `sizes` (um; the kit's
+    scale is 1u)?  A card without bin limits, or a device whose sizes we do
+    not know, is always kept."""
+    lim = {k: r.search(model) for k, r in _BIN.items()}
+    if not sizes or not all(lim.values()):
+        return True
+    lo_l, hi_l, lo_w, hi_w = (float(lim[k].group(1)) * 1e6 for k in ("lmin", "lmax", "wmin", "wmax"))
+    e = 1e-9
+    return any(lo_l - e <= l <= hi_l + e and lo_w - e <= w <= hi_w + e for w, l in sizes)
 
 
 def _statements(path: Path):
@@ -170,13 +192,16 @@ def _section(section: str) -> list[str]:
     return m.group(1).splitlines()
 
 
-def model_text(section: str, devices: set[str]) -> str:
+def model_text(section: str, devices: dict[str, set]) -> str:
     """The section `section` of the combined library with every include
-    followed and only the device definitions in `devices` kept: every
-    .param, and each .subckt or top-level .model of a device we use.  ngspice
-    spent about 3 s per session reading the whole library, against a tenth
-    of a second for this; what it simulates is the same text."""
-    out, keep, depth = [], True, 0
+    followed and only what our devices use kept: every .param, each .subckt
+    or top-level .model of a device in `devices`, and of a binned device only
+    the bins that hold one of its (W, L) pairs.  ngspice spent about 3 s per
+    session reading the whole library, and a fifth of a second reading all
+    bins of our devices on every `reset`; what it simulates is the same text,
+    since an instance only ever uses the bin its W and L fall in (a size no
+    kept bin covers fails in ngspice, "could not find a valid modelname")."""
+    out, keep, depth, sub = [], True, 0, None
     for line in _section(section):
         m = _re.match(r'\s*\.include\s+"?([^"\s]+)"?', line, _re.I)
         stmts = _statements((SPICE_LIB.parent / m.group(1)).resolve()) if m else [line]
@@ -187,25 +212,29 @@ def model_text(section: str, devices: set[str]) -> str:
             if head.startswith(".subckt"):
                 depth += 1
                 if depth == 1:
-                    keep = st.split()[1] in devices
+                    sub = st.split()[1]
+                    keep = sub in devices
             elif head.startswith(".model") and depth == 0:
                 name = st.split()[1]
                 base = _re.sub(r"(__model)?\.\d+$", "", name)
                 if name.startswith("sky130_fd_pr__") and base not in devices:
                     continue
+            elif head.startswith(".model") and depth == 1 and keep and not _bin_used(st, devices[sub]):
+                continue
             if keep or depth == 0:
                 out.append(st)
             if head.startswith(".ends"):
                 depth -= 1
                 if depth == 0:
                     keep = True
-    return f"* {SPICE_LIB} section {section}, devices {' '.join(sorted(devices))}\n" + "\n".join(out) + "\n"
+    sizes = "; ".join(f"{d} {' '.join(f'{w:g}/{l:g}' for w, l in sorted(s))}" for d, s in sorted(devices.items()))
+    return f"* {SPICE_LIB} section {section}, devices (W/L um) {sizes}\n" + "\n".join(out) + "\n"
 
 
-def spice_models(section: str, devices: set[str], folder: Path) -> Path:
+def spice_models(section: str, devices: dict[str, set], folder: Path) -> Path:
     """A file holding `model_text` in `folder`, written once (kept if equal)."""
     import hashlib
-    key = hashlib.sha1(f"{section} {sorted(devices)}".encode()).hexdigest()[:10]
+    key = hashlib.sha1(f"{section} {sorted((d, sorted(s)) for d, s in devices.items())}".encode()).hexdigest()[:10]
     path = Path(folder) / f"sky130_{section}_{key}.spice"
     with _MODELS_LOCK:
         if not path.exists():

@@ -33,18 +33,31 @@ def simulate(models_line: str, section: str, work: Path) -> str:
 @pytest.mark.parametrize("section", ["tt", "ss", "ff", "sf", "fs"])
 def test_pruned_models_simulate_as_the_whole_library(tmp_path, section):
     devices = kit.devices_in([CASE])
-    assert devices == {"sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__special_nfet_01v8"}
+    assert set(devices) == {"sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__special_nfet_01v8"}
     pruned = kit.spice_models(section, devices, tmp_path)
     whole = simulate(f".lib {kit.SPICE_LIB} {section}", section, tmp_path)
     mine = simulate(f".include {pruned}", section, tmp_path)
     assert mine == whole
-    # and it is a small part of the library: the FET models alone are four times its size
+    # and it is a small part of the library: the FET models alone are over fifteen times its size
     fets = (kit.SPICE_LIB.parent / "continuous" / "models_fet.spice").read_text().count("\n")
-    assert pruned.read_text().count("\n") < fets / 3
+    assert pruned.read_text().count("\n") < fets / 15
 
 
 def test_a_device_left_out_fails_loudly(tmp_path):
-    pruned = kit.spice_models("tt", {"sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"}, tmp_path)
+    devices = kit.devices_in([CASE])
+    del devices["sky130_fd_pr__special_nfet_01v8"]
+    pruned = kit.spice_models("tt", devices, tmp_path)
+    with pytest.raises(kit.ToolError):
+        simulate(f".include {pruned}", "tt", tmp_path)
+
+
+def test_a_size_no_kept_bin_covers_fails_loudly(tmp_path):
+    """Only the bins of the sizes in the netlists are kept: a netlist whose
+    pfet is of another length than the ones the models were pruned for
+    finds no bin, and ngspice stops, rather than simulating another bin."""
+    devices = kit.devices_in([CASE])
+    devices["sky130_fd_pr__pfet_01v8"] = {(w, 8.0) for w, _ in devices["sky130_fd_pr__pfet_01v8"]}
+    pruned = kit.spice_models("tt", devices, tmp_path)
     with pytest.raises(kit.ToolError):
         simulate(f".include {pruned}", "tt", tmp_path)
 
