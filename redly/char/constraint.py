@@ -25,6 +25,7 @@ RESOLUTION = 0.001                        # ns: setup, hold and pulse width foun
 CAPTURE = 0.9                             # Q within 10 % of the rail counts as captured
 T_CAL = 0.5                               # ns: the CLK edge of the recording
 CLOSE_MAX = 1.5                           # ns: no pulse at any corner closes later after its CLK edge
+RECORDING = T_CAL + CLOSE_MAX + 1.0       # ns: a recording's length
 FAR = 1e-6                                # s: an edge put out of the way
 ND = 3                                    # D's edges in the source
 # a replayed waveform keeps every point it needs to stay within this of the recording (V)
@@ -125,14 +126,20 @@ def read_recording(path: Path) -> dict[str, tuple[list[float], list[float]]]:
     return out
 
 
-def replay_circuit(deck: LoopDeck, cell: str, storage: str, wave: dict):
-    """The latch alone, P and PN the recorded waveforms shifted by {tw} (the
-    recording's CLK edge at T_CAL lands at tw + T_CAL), D a ramp source."""
+def replay_circuit(deck: LoopDeck, cell: str, storage: str, wave: dict, pulses: int = 1):
+    """The latch alone, P and PN the recorded waveforms played `pulses`
+    times, shifted by {tw}, {tw1} ... (the recording's CLK edge at T_CAL
+    lands at tw + T_CAL; a later one starts at least a recording after the
+    one before, and far away unless a step sets it), D a ramp source."""
     vdd = deck.vdd
+    shifts = ["tw"] + [f"tw{j}" for j in range(1, pulses)]
     deck.params.update(sd=0.05e-9, d0=0.0, cl=1e-15, icq=0.0, tw=1e-9)
+    deck.params.update({s: FAR * (j + 1) for j, s in enumerate(shifts[1:])})
     deck.line(f"Vvp vp 0 {vdd}")
     for net, (ts, vs) in wave.items():
-        pts = [f"0 {vs[0]:.6g}"] + [f"{{tw+{t:.6g}}} {v:.6g}" for t, v in zip(ts, vs) if t > 0]
+        pts = [f"0 {vs[0]:.6g}"]
+        for j, s in enumerate(shifts):
+            pts += [f"{{{s}+{t:.6g}}} {v:.6g}" for t, v in zip(ts, vs) if t > 0 or j > 0]
         deck.line(f"V{net.upper()} {net} 0 PWL(" + " ".join(pts) + ")")
     conns = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0", "D": "d", "P": "p", "PN": "pn", "Q": "q"}
     for p in deck.ports(cell):
@@ -158,7 +165,9 @@ def constraint_step(deck: LoopDeck, kind: str, edge: str, sd: float, load: float
     t_clk = 0.3 + x + rd                   # D's earliest ramp after the start
     t_end = t_clk + CLOSE_MAX + x + rd + 1.0
     base = {"sd": sd * 1e-9, "cl": load * 1e-12, "d0": float(1 - v), "icq": float(1 - v),
-            "tw": (t_clk - T_CAL) * 1e-9, **{f"td{k}": FAR * (k + 1) for k in range(1, ND)}}
+            "tw": (t_clk - T_CAL) * 1e-9, **{f"td{k}": FAR * (k + 1) for k in range(1, ND)},
+            # a second replayed pulse (replay_circuit) out of the way again
+            **{k: FAR * (j + 2) for j, k in enumerate(sorted(p for p in deck.params if re.fullmatch(r"tw\d+", p)))}}
     sign = "-" if kind == "setup" else "+"
     if kind == "setup":
         # captured: Q ends within 10 % of the new value

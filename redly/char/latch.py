@@ -10,24 +10,26 @@ falling edge; D rising is constrained to P's closing (falling) edge, D
 falling to PN's closing (rising) edge.  STA then takes each from the edge
 the generator really delivers at its load, whatever the skew between them.
 
-Two test circuits, one session.  The first drives P and PN from ideal
-ramps (PN's edges SKEW after P's): the transparent D -> Q arc, the
-minimum pulse widths and the leakage.  In the second a pulse generator
-(pulsegen_2 at its widest code) drives P and PN, loaded as by its ten latches: the
-opening arcs and the setup and hold times are taken with the edges, the
-P-PN skew and the edge shapes the latch really gets.  (With ideal ramps,
-whose turn-off point sits where a ramp puts it and not where a gate's
-slower tail does, the hold times came out 10-40 ps optimistic against the
-generator-driven pair.)  The opening arcs are tabled against the edge
-rates the generator gives at loads of 0.1 to 1.2 of its ten-latch load.
-Setup and hold are tabled against D's transition and the closing edge's
-(P's or PN's) at the lightest and the heaviest of those loads: the skew
-between P and PN grows with the load (40 ps at a tenth of it, 190 ps at
-1.2, tt), and a hold taken at one load was up to 70 ps optimistic at
-another; between the two it is linear in the edge rate to a few ps
-(measured at 0.3, 0.6 and 1.0), and the line lies on the pessimistic side.
-The searches bisect inside ngspice (search.py), on the latch alone with the
-generator's recorded P and PN (constraint.py).
+Two sessions.  In the first, one test circuit drives P and PN from ideal
+ramps (PN's edges SKEW after P's): the transparent D -> Q arc, the minimum
+pulse widths and the leakage; in a second a pulse generator (pulsegen_2 at
+its widest code) drives P and PN, loaded as by 0.1 to 1.2 of its ten
+latches with this latch among them, and P and PN are recorded at the
+latch's pins at each load.  The second session replays each recording into
+the latch alone: the opening arcs (tabled against the edge rates the
+generator gives at those loads) and the setup and hold searches get the
+edges, the P-PN skew and the edge shapes the latch really gets, without
+re-simulating the generator's delay chain for every point.  (With ideal
+ramps, whose turn-off point sits where a ramp puts it and not where a
+gate's slower tail does, the hold times came out 10-40 ps optimistic
+against the generator-driven pair; the replayed opening arcs agree with
+the generator-driven ones within 2 %.)  Setup and hold are tabled against
+D's transition and the closing edge's (P's or PN's) at the lightest and the
+heaviest load: the skew between P and PN grows with the load (40 ps at a
+tenth of it, 190 ps at 1.2, tt), and a hold taken at one load was up to
+70 ps optimistic at another; between the two it is linear in the edge rate
+to a few ps (measured at 0.3, 0.6 and 1.0), and the line lies on the
+pessimistic side.  The searches bisect inside ngspice (search.py).
 """
 from __future__ import annotations
 
@@ -36,8 +38,8 @@ from pathlib import Path
 from .. import logic, template as T
 from . import corners as C, pulse, search
 from .bench import LoopDeck, leakage_nw, max_step_ps, pwl_source
-from .constraint import (CAPTURE, CLOSE_MAX, CONSTRAINT_FRACTIONS, D_SLEWS, T_CAL, constraint_step, halvings,
-                         read_recording, record_lines, replay_circuit, search_order)
+from .constraint import (CAPTURE, CLOSE_MAX, CONSTRAINT_FRACTIONS, D_SLEWS, RECORDING, T_CAL, constraint_step,
+                         halvings, read_recording, record_lines, replay_circuit, search_order)
 from .nldm import SLEWS, LOADS_X1, settle_ns
 
 # P: up to three pulses, D: up to three changes
@@ -52,6 +54,8 @@ DRIVER = f"{T.LIB}__pulsegen_2"      # the generator that drives P and PN in the
 # pulse at ff into a heavily loaded Q falls short of the minimum pulse width
 # (that is the minimum pulse width check's business, not the arcs')
 DRIVER_SLEW = 0.05                   # ns: its CLK
+# the recordings (one per generator load fraction) the constraint fractions replay
+CONSTRAINT_AT = tuple(pulse.LOAD_FRACTIONS.index(f) for f in CONSTRAINT_FRACTIONS)
 
 
 def circuit(deck: LoopDeck, cell: str):
@@ -103,36 +107,42 @@ def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
                     continue
                 leak_step(deck, d, stored, popen)
                 plan.append(("leak", d, popen, stored))
-    # 5. opening edges from the generator: P -> Q rising (a 1 written), PN -> Q falling (a 0)
-    for fi, f in enumerate(pulse.LOAD_FRACTIONS):
-        for li, c in enumerate(loads):
-            open_step(gen, spec, f, c)
-            plan.append(("open", fi, li))
-    # 6. P and PN from the generator at the lightest and heaviest load, recorded
+    # 5. P and PN from the generator at every load fraction (the latch among the load),
+    # recorded: the opening arcs and the setup and hold searches replay them (6., 7.)
     folder = Path(work) / corner.name
-    recordings = [folder / f"{spec.name}_pp{fi}.txt" for fi in range(len(CONSTRAINT_FRACTIONS))]
+    recordings = [folder / f"{spec.name}_pp{fi}.txt" for fi in range(len(pulse.LOAD_FRACTIONS))]
     for fi, rec in enumerate(recordings):
-        calibrate_step(gen, spec, fi, rec)
+        calibrate_step(gen, spec, pulse.LOAD_FRACTIONS[fi], rec)
         plan.append(("cal", fi))
     res = deck.run(folder / f"{spec.name}.sp", then=[gen])
-    # 7. setup and hold of D rising to P's closing edge, of D falling to PN's,
-    # on the latch alone with those P and PN (a second session: it needs them)
+    # the latch alone on each recording (a second session: it needs them)
     close = {(key[0], k): r["tpc" if k == "rise" else "tnc"] * 1e9
              for (kind, *key), r in zip(plan, res) if kind == "cal" for k in ("rise", "fall")}
     reps = []
     for fi, rec in enumerate(recordings):
-        rd = LoopDeck(corner, f"redly latch setup and hold of {spec.name}, P and PN of {DRIVER} "
-                              f"at {CONSTRAINT_FRACTIONS[fi]} of its load")
+        rd = LoopDeck(corner, f"redly latch of {spec.name} on P and PN of {DRIVER} at "
+                              f"{pulse.LOAD_FRACTIONS[fi]} of its load")
         rd.netlist(spec.name, netlist)
-        replay_circuit(rd, spec.name, storage_node(netlist, spec.name), read_recording(rec))
+        replay_circuit(rd, spec.name, storage_node(netlist, spec.name), read_recording(rec), pulses=2)
         reps.append(rd)
+    # 6. opening edges: P -> Q rising (a 1 written), PN -> Q falling (a 0)
+    plan2 = []
+    for fi in range(len(pulse.LOAD_FRACTIONS)):
+        for li, c in enumerate(loads):
+            open_step(reps[fi], spec, c)
+            plan2.append(("open", fi, li))
+    # 7. setup and hold of D rising to P's closing edge, of D falling to PN's, at the
+    # lightest and the heaviest generator load, the heaviest's first
     order = search_order()
-    for fi, kind, edge, di in order:
-        constraint_step(reps[fi], kind, edge, D_SLEWS[di], loads[0], di, fi, close[(fi, edge)])
-    # the searches run in `order`, each load's on its own circuit: the heaviest's first
-    runs = list(dict.fromkeys(fi for fi, *_ in order))
-    res2 = reps[runs[0]].run(folder / f"{spec.name}_setup_hold.sp", then=[reps[fi] for fi in runs[1:]])
-    plan += [("con", kind, edge, di, fi) for fi in runs for f2, kind, edge, di in order if f2 == fi]
+    for cfi, kind, edge, di in order:
+        fi = CONSTRAINT_AT[cfi]
+        constraint_step(reps[fi], kind, edge, D_SLEWS[di], loads[0], di, cfi, close[(fi, edge)])
+    runs = list(dict.fromkeys(CONSTRAINT_AT[cfi] for cfi, *_ in order))
+    runs = [fi for fi in range(len(reps)) if fi not in runs] + runs
+    res2 = reps[runs[0]].run(folder / f"{spec.name}_replay.sp", then=[reps[fi] for fi in runs[1:]])
+    for fi in runs:
+        plan += [s for s in plan2 if s[1] == fi]
+        plan += [("con", kind, edge, di, cfi) for cfi, kind, edge, di in order if CONSTRAINT_AT[cfi] == fi]
     return collect(spec, plan, res + res2, corner, loads)
 
 
@@ -237,25 +247,25 @@ def dq_step(deck: LoopDeck, spec, s: float, c: float):
     deck.step(p, f"tran {t2 + w}", ms, ["dr", "df", "sr", "sf", "er", "ef", "qd"])
 
 
-def open_step(deck: LoopDeck, spec, fraction: float, c: float):
-    """One point of the opening arcs: the generator's load at `fraction` of
-    its ten latches, Q loaded by c pF.  The latch starts holding 0 with D
-    high; the first pulse opens: Q rises after P rises; D falls; the second
-    opens: Q falls after PN falls.  The slew of P's and PN's opening edges
-    at the latch, and the energy of the latch's own supply over each."""
+def open_step(deck: LoopDeck, spec, c: float):
+    """One point of the opening arcs on a replay circuit (the generator's P
+    and PN at one load fraction), Q loaded by c pF.  The latch starts
+    holding 0 with D high; the first pulse opens: Q rises after P rises; D
+    falls; the second opens: Q falls after PN falls.  The slew of P's and
+    PN's opening edges at the latch, and the energy of the latch's own
+    supply over each."""
     vdd = deck.vdd
     w = settle_ns(0.05, c, spec.drive, vdd)
-    pw = CLOSE_MAX                           # CLK high, and low: longer than any pulse and its reset
-    t1 = 0.5
+    t1 = 0.5                                 # the first pulse's CLK edge in the recording
     # D falls once the first pulse has closed and Q has settled (a heavy Q
     # load charges for longer than the pulse: its energy belongs to this edge)
-    td = t1 + max(pw, w)
-    t2 = td + pw                             # CLK low for pw, D settled, before the second pulse
-    t_end = t2 + max(pw, w) + 0.3
-    p = {"sd": 0.05e-9, "cl": c * 1e-12, "d0": 1.0, "icq": 0.0, **_net_loads(fraction),
-         "tc0": t1 * 1e-9, "tc1": (t1 + pw) * 1e-9, "tc2": t2 * 1e-9, **_far(6, "tc", 3),
-         "td0": td * 1e-9, **_far(ND, "td", 1)}
-    h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    td = t1 + max(CLOSE_MAX, w)
+    # the second pulse's CLK edge: D settled, and the first recording played out
+    t2 = max(td + CLOSE_MAX, t1 + RECORDING + 0.1)
+    t_end = t2 + max(CLOSE_MAX, w) + 0.3
+    p = {"sd": 0.05e-9, "cl": c * 1e-12, "d0": 1.0, "icq": 0.0,
+         "tw": (t1 - T_CAL) * 1e-9, "tw1": (t2 - T_CAL) * 1e-9, "td0": td * 1e-9, **_far(ND, "td", 1)}
+    lo, hi = 0.2 * vdd, 0.8 * vdd
     ms = q_edge_measures(vdd, "v(p) VAL={h} RISE=1", "v(pn) VAL={h} FALL=2",
                          t1, t2, (t1 - 0.05, td - 0.05), (t2 - 0.05, t_end), {})
     ms += [f"meas tran kp TRIG v(p) VAL={lo} RISE=1 TARG v(p) VAL={hi} RISE=1",
@@ -268,16 +278,17 @@ def _clock_times(t_clk: float) -> dict:
     return {"tc0": t_clk * 1e-9, **_far(6, "tc", 1)}
 
 
-def calibrate_step(deck: LoopDeck, spec, fi: int, record: Path):
-    """When P and PN close after the CLK edge (50 % points) at the generator
-    load CONSTRAINT_FRACTIONS[fi], and their edge rates there: the
-    references of the setup and hold searches; P and PN recorded into
-    `record` for them."""
+def calibrate_step(deck: LoopDeck, spec, fraction: float, record: Path):
+    """P and PN at the latch with the generator loaded by `fraction` of its
+    ten latches, recorded into `record` for the replay circuits: when they
+    close after the CLK edge (50 % points) and their edge rates there, the
+    references of the setup and hold searches, and the charge each pin
+    draws."""
     vdd = deck.vdd
     h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
-    p = {"sd": 0.05e-9, "d0": 0.0, "icq": 0.0, **_net_loads(CONSTRAINT_FRACTIONS[fi]), **_clock_times(T_CAL),
+    p = {"sd": 0.05e-9, "d0": 0.0, "icq": 0.0, **_net_loads(fraction), **_clock_times(T_CAL),
          **_far(ND, "td", 0)}
-    t_end = T_CAL + CLOSE_MAX + 1.0
+    t_end = RECORDING
     ms = [f"meas tran tpc TRIG v(clk) VAL={h} RISE=1 TARG v(p) VAL={h} FALL=1",
           f"meas tran tnc TRIG v(clk) VAL={h} RISE=1 TARG v(pn) VAL={h} RISE=1",
           f"meas tran kpc TRIG v(p) VAL={hi} FALL=1 TARG v(p) VAL={lo} FALL=1",
@@ -380,7 +391,9 @@ def collect(spec, plan, res, corner, loads) -> dict:
                 opening["P"][si].append(r["kp"] * 1e9)
                 opening["PN"][si].append(r["kn"] * 1e9)
         elif kind == "cal":
-            fi = key[0]
+            if key[0] not in CONSTRAINT_AT:
+                continue
+            fi = CONSTRAINT_AT.index(key[0])
             for k, m_ in (("P", "kpc"), ("PN", "knc"), ("p_close", "tpc"), ("pn_close", "tnc")):
                 cal[k][fi] = r[m_] * 1e9
             if fi == nc - 1:

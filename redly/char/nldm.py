@@ -13,6 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import logic
+from ..kit import ToolError
 from .bench import LoopDeck, leakage_nw
 from .corners import Corner
 
@@ -29,8 +30,27 @@ def loads_for(spec) -> tuple[float, ...]:
 
 
 def settle_ns(slew: float, load_pf: float, drive: int, vdd: float) -> float:
-    """Time after an input edge by which the output has surely settled."""
+    """Time after an input edge by which the output has surely settled: the
+    first release's generous window (at 0.2 pF on drive 1, 24 ns at tt).
+    The single-edge benches still use it, and the characterisation bench
+    takes its step bound from it (edge_seq)."""
     return 1.5 + slew / 0.6 + 120.0 * load_pf / max(1, drive) * (1.8 / vdd) ** 2
+
+
+SETTLED = 0.002      # of VDD: an output this close to its rail has settled
+
+
+def window_ns(spec, slew: float, load_pf: float, vdd: float) -> float:
+    """The characterisation bench's window for one edge, from one slew
+    before its 50 % point: the input ramp, the cell's own delay (`settle`
+    ns at 1.8 V, its spec's, 0.4 unless set) and seven time constants of
+    the output on the load (the heaviest 20-80 % transition of drive 1 is
+    18 ns/pF at ss_100C_1v40, a time constant 13 ns/pF: 91 ns/pF, here 116
+    at 1.40 V).  Most of a transient's time points lay in the quiet ends of
+    the first release's windows, three to six times these; every window is
+    checked to end settled (SETTLED), so one too short fails, not shifts."""
+    low = (1.8 / vdd) ** 2
+    return spec.params.get("settle", 0.4) * low + 1.9 * slew + 70.0 * load_pf / max(1, spec.drive) * low
 
 
 def test_circuit(deck: LoopDeck, cell: str, spec) -> None:
@@ -136,10 +156,11 @@ def edge_seq(deck: LoopDeck, spec, pin, out, sense, side, load, drive: int) -> l
     second = "rise" if first == "fall" else "fall"
     ms, keys = [], []
     t = T1
-    # the step bound of the shortest single-edge run (T1 + both edges) of the old bench
+    # the step bound of the shortest single-edge run (T1 + both edges) of the first
+    # bench: the steps through every edge are the ones they always were
     shortest = T1 + 2 * min(settle_ns(sl, load, drive, vdd) for sl in SLEWS)
     for si, slew in enumerate(SLEWS):
-        w = settle_ns(slew, load, drive, vdd)
+        w = window_ns(spec, slew, load, vdd)
         params.update({f"sl{si}": slew * 1e-9, f"tr{si}": t * 1e-9, f"tf{si}": (t + w) * 1e-9})
         for k, (edge, tin, a, b) in enumerate(((first, "RISE", t, t + w), (second, "FALL", t + w, t + 2 * w)), 1):
             d = "RISE" if edge == "rise" else "FALL"
@@ -149,8 +170,13 @@ def edge_seq(deck: LoopDeck, spec, pin, out, sense, side, load, drive: int) -> l
             ms += [f"meas tran d{k}_{si} TRIG v(i_{pin}) VAL={h} {tin}=1 {td} TARG v(o_{out}) VAL={h} {d}=1 {td}",
                    f"meas tran s{k}_{si} TRIG v(o_{out}) VAL={x} {d}=1 {td} TARG v(o_{out}) VAL={y} {d}=1 {td}",
                    f"meas tran e{k}_{si} INTEG i(vvp) {win}",
-                   f"meas tran q{k}_{si} INTEG i(V{pin}) {win}"]
-            keys += [f"{m}{k}_{si}" for m in "dseq"]
+                   f"meas tran q{k}_{si} INTEG i(V{pin}) {win}",
+                   # the window's end: the output on its rail; the supply's static current
+                   # in the state before the edge (the window's start) and after it (its end)
+                   f"meas tran v{k}_{si} FIND v(o_{out}) AT={b - slew:.6g}n",
+                   f"meas tran l{k}_{si} FIND i(vvp) AT={a - slew:.6g}n",
+                   f"meas tran m{k}_{si} FIND i(vvp) AT={b - slew:.6g}n"]
+            keys += [f"{m}{k}_{si}" for m in "dseqvlm"]
         # the next pulse's first window opens one of its slews before its ramp: after this one's last
         t += 2 * w + (SLEWS[si + 1] if si + 1 < len(SLEWS) else 0.0)
     deck.step(params, f"tran {t} {shortest}", ms, keys)
@@ -218,7 +244,18 @@ def collect(spec, plan, res, corner) -> dict:
             _, li = key
             for si in range(n):
                 for k, edge in ((1, first), (2, "rise" if first == "fall" else "fall")):
-                    e = -r[f"e{k}_{si}"] * vdd
+                    rail = vdd if edge == "rise" else 0.0
+                    if abs(r[f"v{k}_{si}"] - rail) > SETTLED * vdd:
+                        raise ToolError(f"{spec.name} at {corner.name}: {out} {edge} into {loads[li]} pF at "
+                                        f"{SLEWS[si]} ns had not settled when its window closed "
+                                        f"({r[f'v{k}_{si}']:.4f} V): the window (window_ns) is too short")
+                    # the window's energy less the static currents over it (leakage is a table of
+                    # its own): the old state's up to the input's 50 % point, one slew into the
+                    # window, the new state's after it
+                    w = window_ns(spec, SLEWS[si], loads[li], vdd) * 1e-9
+                    s = SLEWS[si] * 1e-9
+                    static = r[f"l{k}_{si}"] * s + r[f"m{k}_{si}"] * (w - s)
+                    e = -(r[f"e{k}_{si}"] - static) * vdd
                     if edge == "rise":
                         e -= loads[li] * 1e-12 * vdd * vdd
                     t[f"cell_{edge}"][si][li] = r[f"d{k}_{si}"] * 1e9

@@ -51,9 +51,10 @@ def klayout_items(report: Path, with_cell: bool = False) -> list[tuple]:
 
 
 def check(gds: Path, names: list[str], work: Path, array: bool = True, threads: int = 2):
-    """Count violations of both decks per placement: {placement: (magic, klayout)}."""
+    """Count violations of both decks per placement: {placement: (magic, klayout)};
+    also the messages of each deck and what arrays.build says of the array."""
     work.mkdir(parents=True, exist_ok=True)
-    gds, boxes, ncells = arrays.build(gds, names, work / "drc_arrays.gds", array=array)
+    gds, boxes, arr = arrays.build(gds, names, work / "drc_arrays.gds", array=array)
     keys = names + (["array"] if array else [])
     tops = {k: ("drc_array" if k == "array" else f"drc_{k.split('__', 1)[1]}") for k in keys}
     rep = work / "klayout.lyrdb"
@@ -75,7 +76,7 @@ def check(gds: Path, names: list[str], work: Path, array: bool = True, threads: 
     counts = {k: (mcounts[tops[k]], kcounts.get(k, 0)) for k in keys}
     if kcounts.get("elsewhere"):
         counts["elsewhere"] = (0, kcounts["elsewhere"])
-    return counts, whys, sorted(set(kwhy)), ncells
+    return counts, whys, sorted(set(kwhy)), arr
 
 
 def run(names: list[str], out: Path, report: Path | None = None, threads: int = 2) -> bool:
@@ -83,18 +84,19 @@ def run(names: list[str], out: Path, report: Path | None = None, threads: int = 
     lib_gds = out / "lib" / f"{T.LIB}.gds"
     if not lib_gds.exists():
         raise kit.ToolError(f"{lib_gds} is missing: run 'redly build' (make) first")
-    counts, whys, kwhy, ncells = check(lib_gds, names, out / "drc", threads=threads)
+    counts, whys, kwhy, arr = check(lib_gds, names, out / "drc", threads=threads)
     lines = ["# DRC: Magic drc(full) and the KLayout sky130A_mr deck (feol, beol, offgrid)",
              "# each cell between two tap cells, and the abutment array", "",
              f"{'placement':38s} {'magic':>6s} {'klayout':>8s}"]
     for k, (m, kk) in counts.items():
         if k == "array":
-            label = f"abutment array ({ncells} cells x 4 rows)"
+            label = f"abutment array ({arr['cells']} cells x 4 rows)"
         elif k == "elsewhere":
             label = "(outside any placement)"
         else:
             label = f"tap | {k.split('__')[1]} | tap"
         lines.append(f"{label:38s} {m:6d} {kk:8d}")
+    lines += _classes(arr, len(names))
     ok = all(m == 0 and kk == 0 for m, kk in counts.values())
     if not ok:
         lines += ["", "violations:"]
@@ -103,3 +105,22 @@ def run(names: list[str], out: Path, report: Path | None = None, threads: int = 
     lines += ["", "result: " + ("clean" if ok else "VIOLATIONS")]
     publish(lines, report)
     return ok
+
+
+def _classes(arr, n: int) -> list[str]:
+    """The array's edge classes, those of more than one cell by name."""
+    short = lambda c: c.split("__", 1)[1]
+    by_um = {}
+    for layer, um in sorted(arr["halo"].items()):
+        by_um.setdefault(f"{um:.3f}", []).append(str(layer))
+    halo = "; ".join(f"{um} um on GDS layers {' '.join(ls)}" for um, ls in by_um.items())
+    lines = ["", f"abutment array: the {n} cells fall into {len(set(arr['left'].values()))} left-edge "
+             f"and {len(set(arr['right'].values()))} right-edge classes (the same shapes near the edge; "
+             f"halo {halo}); each row holds a cell of every right class just before one of every "
+             "left class, and every cell beside itself"]
+    for side in ("left", "right"):
+        members = {}
+        for c, k in arr[side].items():
+            members.setdefault(k, []).append(short(c))
+        lines += [f"  {side:5s} edge alike: {' '.join(m)}" for m in members.values() if len(m) > 1]
+    return lines

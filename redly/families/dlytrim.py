@@ -68,4 +68,4 @@ def specs():
             yield CellSpec(f"dlytrim{bits}", d, draw, function={"X": "A"},
                            inputs=("A",) + tuple(f"T{k}" for k in range(bits)), outputs=("X",),
                            description=f"Trim-coded delay, {bits}-bit binary code T{bits - 1}..T0, drive {d}",
-                           params=dict(bits=bits), notes=NOTES)
+                           params=dict(bits=bits, settle=1.2), notes=NOTES)
