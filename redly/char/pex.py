@@ -212,7 +212,7 @@ def reduced(text: str) -> str:
         adj.setdefault(b, set()).add(a)
 
     def tau(n):
-        g = sum(res[tuple(sorted((n, m)))] for m in adj[n])
+        g = sum(res[tuple(sorted((n, m)))] for m in sorted(adj[n]))
         return sum(v for k, v in cap.items() if n in k) * 1e-15 / g
 
     while True:
@@ -223,7 +223,8 @@ def reduced(text: str) -> str:
         if not todo:
             break
         n = todo[0][2]
-        g = {m: res.pop(tuple(sorted((n, m)))) for m in adj.pop(n)}
+        # in name order: a sum's rounding must not follow the set's hash order
+        g = {m: res.pop(tuple(sorted((n, m)))) for m in sorted(adj.pop(n))}
         for m in g:
             adj[m].discard(n)
         total = sum(g.values())

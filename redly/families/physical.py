@@ -123,8 +123,11 @@ def decap_specs():
 
 
 # --- antenna diode -------------------------------------------------------------
-# An n+ diffusion in the p-well under areaid.diode (Magic extracts it as
-# sky130_fd_pr__diode_pw2nd_05v5), as wide as two sites allow, contacted
+# An n+ diffusion in the p-well under areaid.diode, as wide as two sites
+# allow, under the template's lvtn band like every other cell (a cell without
+# it leaves lvtn corner to corner with a neighbour's across the shared rail of
+# the next row, lvtn.1a/lvtn.2), so Magic extracts it as
+# sky130_fd_pr__diode_pw2nd_05v5_lvt; contacted
 # down the middle; its li1 climbs to a pad on the input track.  The router
 # ties a long gate net to it, which then discharges through the junction.
 DIODE_SITES = 2
@@ -133,7 +136,7 @@ DIODE_SITES = 2
 def draw_diode(spec: CellSpec) -> Canvas:
     from ..draw import C
     cv = Canvas(spec.name, DIODE_SITES)
-    cv.furniture(logic=False, implants=True, lvtn=False)
+    cv.furniture(logic=False, implants=True, lvtn=True)
     W = cv.width
     x0, x1 = T.DIFF_EDGE_X, W - T.DIFF_EDGE_X
     y0, y1 = T.NDIFF_BOT, T.NDIFF_TOP

@@ -33,7 +33,7 @@ def cdl(cv) -> str:
     if getattr(cv, "diode", None):
         area, pj = cv.diode
         # area and perimeter in the units Magic writes and the kit's subcircuit takes (scale 1e-6)
-        out.append(f"X0 VNB {cv.spec.inputs[0]} sky130_fd_pr__diode_pw2nd_05v5 area={area * 1e12:g} "
+        out.append(f"X0 VNB {cv.spec.inputs[0]} sky130_fd_pr__diode_pw2nd_05v5_lvt area={area * 1e12:g} "
                    f"perim={pj * 1e6:g}")
     out.append(f".ENDS {cv.name}")
     return "\n".join(out) + "\n"
