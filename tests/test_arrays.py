@@ -31,50 +31,53 @@ def _classes(gds, names):
 
 
 def _covers(seq, left, right):
+    """Every cell before a cell of every left class, after one of every right
+    class, and beside itself."""
     pairs = set(zip(seq, seq[1:]))
-    junctions = {(right[a], left[b]) for a, b in pairs}
-    return (junctions == {(r, l) for r in right.values() for l in left.values()}
-            and all((n, n) in pairs for n in left))
+    return (all({left[b] for a, b in pairs if a == c} == set(left.values())
+                and {right[a] for a, b in pairs if b == c} == set(right.values())
+                and (c, c) in pairs for c in left))
 
 
 def test_a_changed_edge_is_a_class_of_its_own(tmp_path):
     bad = stretched_output()
     gds = faults.write([bad], tmp_path / "faults.gds")
-    cell = {n: L.lookup(n).name for n in ("inv_1", "inv_2", "inv_4", "dlytrim1_1", "tap_2")}
+    cell = {n: L.lookup(n).name for n in ("inv_1", "inv_2", "inv_4", "dlytrim1_1", "fill_1", "tap_2")}
     names = list(cell.values()) + [bad.name]
     left, right, _ = _classes(gds, names)
-    # edges drawn alike share a class: inv_1's output side and dlytrim1_1's
-    # last stage, the input sides of inv_2 and inv_4
-    assert right[cell["inv_1"]] == right[cell["dlytrim1_1"]]
+    # edges drawn alike share a class (the logic cells keep their shapes out
+    # of the strips); the tap's edges hold its tie islands
+    assert right[cell["inv_1"]] == right[cell["inv_4"]] == right[cell["dlytrim1_1"]]
     assert left[cell["inv_2"]] == left[cell["inv_4"]]
+    assert right[cell["tap_2"]] != right[cell["inv_1"]]
     # the damaged right edge stands alone; its untouched left edge does not
     assert [n for n in names if right[n] == right[bad.name]] == [bad.name]
     assert left[bad.name] == left[cell["inv_1"]]
-    assert len(set(right.values())) == len(set(right[n] for n in names if n != bad.name)) + 1
 
 
-def test_class_pairs_meet_every_class_pair():
-    """Every right class just before every left class, every cell beside
-    itself: on random classings and on the library's own."""
+def test_edge_pairs_meet_every_class():
+    """On random classings: every cell meets every class on either side and
+    itself, in about (cells x classes) places."""
     rng = random.Random(1)
-    for n, k in ((1, 1), (5, 2), (30, 12), (100, 30), (100, 100)):
+    for n, k in ((1, 1), (5, 2), (30, 4), (100, 6), (60, 60)):
         names = [f"c{i}" for i in range(n)]
         left = {c: rng.randrange(k) for c in names}
         right = {c: rng.randrange(k) for c in names}
-        seq = arrays.class_pairs(names, left, right)
+        seq = arrays.edge_pairs(names, left, right)
         assert _covers(seq, left, right)
-        # every class pair takes a cell, every cell a second one beside it; the
-        # greedy walk loses a few more where it must step on to unmet classes
-        assert len(seq) < 1.25 * (len(set(left.values())) * len(set(right.values())) + 2 * n)
+        kl, kr = len(set(left.values())), len(set(right.values()))
+        assert len(seq) <= 2 * n * max(kl, kr) + n + 1
 
 
-def test_the_library_classes_cover_every_pair(tmp_path):
+def test_the_library_array_is_linear(tmp_path):
+    """The library's own classes: every pair of cells is checked in a row far
+    shorter than one holding every pair by name."""
     names = [L.lookup(n).name for n in L.names()]
     gds = faults.write([], tmp_path / "lib.gds")
     left, right, _ = _classes(gds, names)
-    seq = arrays.class_pairs(names, left, right)
+    seq = arrays.edge_pairs(names, left, right)
     assert _covers(seq, left, right)
-    assert len(seq) < len(names) ** 2 / 2
+    assert len(seq) < len(names) ** 2 / 3
 
 
 def test_neighbour_fault_caught_by_the_array(tmp_path):

@@ -1,13 +1,14 @@
 """Placements that the DRC decks check: each cell between two tap cells, and
-the abutment array.  The array holds every distinct abutment: cells whose
-shapes near an edge are the same (their edge class, `edge_classes`) meet any
-neighbour there alike, so a row that puts a cell of every right-edge class
-before a cell of every left-edge class, and every cell beside itself, checks
-every pair of cells a placer can make in that orientation (`class_pairs`).
-Four rows take every orientation a placer uses (R0, flipped in y, mirrored in
-x, both), rows sharing their rails and staggered by a site each so that cells
-meet unlike neighbours above and below, taps at the row ends and often enough
-for the latch-up rules (LU.2/LU.3: 15 um to a tap), and a row of taps and
+the abutment array.  The array stands for every pair of cells a placer can
+put side by side: cells whose shapes in a thin strip along an edge are the
+same (an edge class, `edge_classes`) are interchangeable there, so a row in
+which every cell has a cell of every left-edge class after it and one of
+every right-edge class before it (`edge_pairs`) checks every pair, in
+about len(names) x classes cells instead of len(names)^2.  Four rows take
+every orientation a placer uses (R0, flipped in y, mirrored in x, both),
+rows sharing their rails and staggered by a site each so that cells meet
+unlike neighbours above and below, taps at the row ends and often enough for
+the latch-up rules (LU.2/LU.3: 15 um to a tap), and a row of taps and
 fillers below and above, as neighbouring rows are in a block."""
 from __future__ import annotations
 
@@ -22,47 +23,68 @@ FILL1 = f"{T.LIB}__fill_1"
 MAX_RUN = 14.0          # um of cells between taps (LU.2/LU.3 want a tap within 15 um)
 SPACING = 10.0          # um between separate arrangements in the check layout
 
-# How far (um) a rule of the two kit decks (sky130A_mr.drc with feol and beol,
-# Magic drc(full)) reaches from a shape across a cell edge, by GDS layer number
-# (Magic reads a pin purpose as the layer itself).  nwell.2a (1.27) is the one
-# beyond REACH_ANY among rules on layers this library draws: REACH_ANY is
-# Magic's lvtn.3b edge rule (0.415), then diff/tap.5 (0.40), nsdm/psdm/lvtn
-# width and space (0.38), diff/tap.9 (ndiff to nwell, 0.34), poly.6 (0.30).
-# Farther rules need layers no cell draws (hvtp 0.74, MV diffusion 0.76, poly
-# resistors 0.48, capm, pads); latch-up (LU.2/3) and nwell.4 (a tap in every
-# nwell) are the taps' business, checked by the placements themselves.
-REACH = {64: 1.27}
-REACH_ANY = 0.415
-# met1.3a/b: 0.28 um beside met1 3 um wide both ways, which the decks find by
-# shrinking met1 1.5 um, so it reaches 3.28 um; see _met1_may_be_wide.
+# The strip depth h per GDS layer (or layer/datatype; Magic reads a pin as
+# its layer): h[X] + h[Y] is at least the distance of every rule of the two
+# decks (sky130A_mr.drc with feol and beol, Magic drc(full)) relating X and
+# Y, so a shape deeper than h[X] in one cell and one deeper than h[Y] in its
+# neighbour are out of each other's reach.  What a pair can show is then a
+# shallow shape of one against a shape of the other, which every cell
+# meeting every class on either side brings out.
+HALF = {
+    64: 0.635,          # nwell.2a 1.27
+    65: 0.135,          # diff and tap: difftap.3 0.27 (diff/tap.9, ndiff to nwell 0.34, on nwell's h)
+    (66, 20): 0.105,    # poly.2 0.21
+    (66, 44): 0.10,     # licon.2 0.17; licon.9 (poly contact to pdiff) 0.235 with diff's 0.135
+    67: 0.085,          # li.3 0.17
+    (67, 44): 0.095,    # ct.2 0.19
+    68: 0.07,           # m1.2 0.14 (met1.3, 0.28 beside met1 3 um wide: _met1_may_be_wide)
+    93: 0.19,           # nsdm.1/.2 0.38
+    94: 0.19,           # psdm.1/.2 0.38
+    95: 0.135,          # npc.2 0.27
+    125: 0.19,          # lvtn.1a/.2 0.38
+    "fet": 0.28,        # transistors (poly on diff): diff/tap.2 0.42; lvtn.3b 0.415 with diff's 0.135
+    "butt": 0.265,      # diff butting tap: diff/tap.5 0.40 with diff's 0.135
+}
+# Markers (areaid, pin purposes) matter where the transistors and diodes
+# they mark do.  Farther rules need layers no cell draws (hvtp, hvi and MV
+# diffusion, poly resistors, capm); latch-up and nwell.4 (a tap in every
+# nwell) are the taps' business; Magic's reading of a tap without implant
+# (the implant within 0.5 um) cannot arise: the template's nsdm and psdm
+# bands cover every cell.
+HALF_ANY = 0.28
+# met1.3a/b keep 0.28 um beside met1 3 um wide both ways (the decks find it
+# by shrinking 1.5 um): 3.28 um from a neighbour, should such metal form.
 MET1_WIDE_REACH = 3.28
+# Layers whose polygons count whole (area: li.6, met1.6, nsd.10b; holes:
+# met1.7; a contact in every tap: licon.16), so one that reaches an edge
+# may matter to a neighbour however deep it runs.
+WHOLE = (65, 67, 68)
 
 
-def class_pairs(names: list[str], left: dict, right: dict) -> list[str]:
-    """A sequence in which a cell of every right-edge class stands just before
-    a cell of every left-edge class, and every cell stands beside itself (its
-    first placement is doubled): |right classes| x |left classes| + about
-    len(names) cells, where every pair of cells takes len(names)^2.  Greedy: from the
-    last cell's right class, a cell of a left class it has not met yet; one
-    never placed first, then one whose right class has the most still to meet."""
+def edge_pairs(names: list[str], left: dict, right: dict) -> list[str]:
+    """A sequence in which every cell stands just before a cell of every
+    left-edge class, just after one of every right-edge class, and beside
+    itself (its first placement is doubled).  Greedy: the next cell is the
+    one that meets most still unmet; failing any, one that opens most."""
     order = {n: i for i, n in enumerate(names)}
-    todo = {r: {left[n] for n in names} for r in right.values()}
+    before = {a: set(left.values()) for a in names}     # left classes still to follow a
+    after = {b: set(right.values()) for b in names}     # right classes still to precede b
     seq, placed = [], set()
 
-    def put(c):
-        for _ in range(1 if c in placed else 2):
+    def put(b):
+        for _ in range(1 if b in placed else 2):
             if seq:
-                todo[right[seq[-1]]].discard(left[c])
-            seq.append(c)
-        placed.add(c)
+                before[seq[-1]].discard(left[b])
+                after[b].discard(right[seq[-1]])
+            seq.append(b)
+        placed.add(b)
 
     put(names[0])
-    while any(todo.values()) or len(placed) < len(names):
-        r = right[seq[-1]]
-        cands = ([n for n in names if left[n] in todo[r]]
-                 or [n for n in names if todo[right[n]]]     # all met here: move on, one cell lost
-                 or [n for n in names if n not in placed])
-        put(max(cands, key=lambda n: (n not in placed, len(todo[right[n]]), -order[n])))
+    while any(before.values()) or any(after.values()):
+        a = seq[-1]
+        wanted = {r: sum(r in after[x] for x in names) for r in set(right.values())}
+        put(max(names, key=lambda b: ((left[b] in before[a]) + (right[a] in after[b]), b not in placed,
+                                      len(before[b]) + wanted[right[b]], -order[b])))
     return seq
 
 
@@ -81,8 +103,8 @@ def with_taps(seq: list[str], width: dict) -> list[str]:
 
 def _met1_may_be_wide(ly, names) -> bool:
     """Whether met1 3 um wide both ways can form (met1.3a/b).  A row is 2.38 um
-    high, so it can only through a rail; it cannot while every met1 shape off
-    the rails stays clear of them."""
+    high (2.86 with its rails), so only through a rail; and not while every
+    met1 shape off the rails stays clear of them."""
     H, h = round(T.HEIGHT / ly.dbu), round(T.RAIL_W / 2 / ly.dbu)
     m1 = [li for li in ly.layer_indexes() if ly.get_info(li).layer == 68]
     for n in names:
@@ -98,37 +120,50 @@ def _met1_may_be_wide(ly, names) -> bool:
 
 
 def edge_classes(ly, names: list[str], width: dict):
-    """({cell: left-edge class}, {cell: right-edge class}, halo by layer).  Two
-    cells share a class when every layer holds the same shapes within that
-    layer's halo of the edge, on both sides of it: its reach plus the farthest
-    any cell's shapes stand out past its edges (nwell, 0.19 um), since a shape
-    of one cell and one of its neighbour within reach of each other both lie
-    within that of the edge.  Text is left out: neither deck reads it."""
-    reach = dict(REACH)
-    if _met1_may_be_wide(ly, names):
-        reach[68] = MET1_WIDE_REACH
-    over = max(max(c.bbox().right - round(width[n] / ly.dbu), -c.bbox().left)
-               for n in names for c in [ly.cell(n)]) * ly.dbu
-    layers = sorted(ly.layer_indexes(), key=lambda li: (ly.get_info(li).layer, ly.get_info(li).datatype))
-    halo = {ly.get_info(li).layer: reach.get(ly.get_info(li).layer, REACH_ANY) + over for li in layers}
+    """({cell: left-edge class}, {cell: right-edge class}, {layer: h}).  Two
+    cells share a class when every layer holds the same shapes in the strip
+    h deep along that edge, widened outwards by the farthest any cell's
+    shapes stand out past its edges (nwell, 0.19 um), and the same polygons
+    of WHOLE layers reach the edge (except those running the cell's whole
+    width: the rails, merged with every neighbour's).  Text is left out:
+    neither deck reads it.  `width` names every cell the array places."""
+    dbu = ly.dbu
+    half = dict(HALF)
+    if _met1_may_be_wide(ly, width):
+        half[68] = MET1_WIDE_REACH
+    out = max(max(c.bbox().right - round(width[n] / dbu), -c.bbox().left)
+              for n in width for c in [ly.cell(n)])
+    infos = {li: ly.get_info(li) for li in ly.layer_indexes()}
     classes = ({}, {})
     for n in names:
-        c = ly.cell(n)
+        c, w = ly.cell(n), round(width[n] / dbu)
         y0, y1 = c.bbox().bottom, c.bbox().top
-        for side, x in enumerate((0, round(width[n] / ly.dbu))):
+        shapes = {li: kdb.Region(c.begin_shapes_rec(li)).merged() for li in infos}
+        drawn = {(i.layer, i.datatype): shapes[li] for li, i in infos.items()}
+        diff, tap, poly = (drawn.get(lp, kdb.Region()) for lp in ((65, 20), (65, 44), (66, 20)))
+        strips = [(str(i), half.get((i.layer, i.datatype), half.get(i.layer, HALF_ANY)), shapes[li],
+                   i.layer in WHOLE) for li, i in sorted(infos.items(), key=lambda t: (t[1].layer, t[1].datatype))]
+        strips += [("fet", half["fet"], poly & diff, False), ("butt", half["butt"], diff.sized(1) & tap, False)]
+        for side, x in enumerate((0, w)):
             sig = []
-            for li in layers:
-                d = round(halo[ly.get_info(li).layer] / ly.dbu)
-                near = kdb.Region(c.begin_shapes_rec(li)) & kdb.Region(kdb.Box(x - d, y0, x + d, y1))
-                sig.append((str(ly.get_info(li)), tuple(sorted(str(p) for p in near.moved(-x, 0).merged().each()))))
+            for key, h, region, whole in strips:
+                d = round(h / dbu)
+                near = region & kdb.Region(kdb.Box(-out - d, y0, d, y1) if side == 0 else
+                                           kdb.Box(w - d, y0, w + d + out, y1))
+                if whole:
+                    edge = kdb.Region(kdb.Box(x - 1, y0, x + 1, y1))
+                    near += kdb.Region([p for p in region.interacting(edge).each()
+                                        if p.bbox().left > 0 or p.bbox().right < w])
+                sig.append((key, tuple(sorted(str(p) for p in near.moved(-x, 0).merged().each()))))
             classes[side].setdefault(tuple(sig), []).append(n)
     left, right = ({n: k for k, members in enumerate(cl.values()) for n in members} for cl in classes)
-    return left, right, halo
+    return left, right, half
 
 
 def build(lib_gds: Path, names: list[str], out: Path, array: bool = True):
-    """Write the check layout; returns (gds, {arrangement: bbox in um}, the
-    array's {cells, left, right} (its length and edge classes) or None)."""
+    """Write the check layout; returns (gds, {arrangement: bbox in um}, and
+    the array's {cells, left, right, strip} (its length, each cell's edge
+    classes, the strip depth by layer) or None)."""
     ly = kdb.Layout()
     ly.read(str(lib_gds))
     dbu = ly.dbu
@@ -161,8 +196,8 @@ def build(lib_gds: Path, names: list[str], out: Path, array: bool = True):
         y += H + SPACING
     if not array:
         return _write(ly, out), boxes, None
-    left, right, halo = edge_classes(ly, names, width)
-    row = with_taps(class_pairs(names, left, right), width)
+    left, right, strip = edge_classes(ly, names, width)
+    row = with_taps(edge_pairs(names, left, right), width)
     arr = ly.create_cell("drc_array")
     for r, trans in enumerate(("R0", "MX", "MY", "R180")):
         # each row starts r sites later (fill_1), so cell edges do not line up
@@ -170,8 +205,8 @@ def build(lib_gds: Path, names: list[str], out: Path, array: bool = True):
         # diagonal neighbours across the shared rails, as in a placed block
         x = 0.0
         # a mirrored cell turns its left edge to the right: the mirrored rows
-        # run backwards, so that they too hold every right class before
-        # every left class
+        # run backwards, so that they too hold every cell before every left
+        # class and after every right class
         for n in [FILL1] * r + (row if trans in ("R0", "MX") else row[::-1]):
             place(arr, n, x, r * H, trans)
             x += width[n]
@@ -189,7 +224,7 @@ def build(lib_gds: Path, names: list[str], out: Path, array: bool = True):
                 xx += width[n]
     top.insert(kdb.CellInstArray(arr.cell_index(), kdb.Trans(0, round((y + H) / dbu))))
     boxes["array"] = (0.0, y, x + 10, y + 6 * H)   # x: the last (longest) row
-    return _write(ly, out), boxes, {"cells": len(row), "left": left, "right": right, "halo": halo}
+    return _write(ly, out), boxes, {"cells": len(row), "left": left, "right": right, "strip": strip}
 
 
 def _write(ly, out: Path) -> Path:

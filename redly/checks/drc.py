@@ -108,19 +108,17 @@ def run(names: list[str], out: Path, report: Path | None = None, threads: int = 
 
 
 def _classes(arr, n: int) -> list[str]:
-    """The array's edge classes, those of more than one cell by name."""
-    short = lambda c: c.split("__", 1)[1]
-    by_um = {}
-    for layer, um in sorted(arr["halo"].items()):
-        by_um.setdefault(f"{um:.3f}", []).append(str(layer))
-    halo = "; ".join(f"{um} um on GDS layers {' '.join(ls)}" for um, ls in by_um.items())
-    lines = ["", f"abutment array: the {n} cells fall into {len(set(arr['left'].values()))} left-edge "
-             f"and {len(set(arr['right'].values()))} right-edge classes (the same shapes near the edge; "
-             f"halo {halo}); each row holds a cell of every right class just before one of every "
-             "left class, and every cell beside itself"]
+    """What the array holds: its edge classes, those of more than one cell by name."""
+    name = lambda k: "/".join(map(str, k)) if isinstance(k, tuple) else str(k)
+    depths = ", ".join(f"{name(k)} {h:g}" for k, h in arr["strip"].items())
+    lines = ["", f"abutment array: the {n} cells in {len(set(arr['left'].values()))} left-edge and "
+                 f"{len(set(arr['right'].values()))} right-edge classes, a class the cells with the same",
+             f"shapes in a strip along that edge (um deep by GDS layer: {depths},",
+             f"others {arrays.HALF_ANY:g}); every cell stands before a cell of every left class, after one",
+             "of every right class and beside itself, in each of the four rows"]
     for side in ("left", "right"):
         members = {}
         for c, k in arr[side].items():
-            members.setdefault(k, []).append(short(c))
-        lines += [f"  {side:5s} edge alike: {' '.join(m)}" for m in members.values() if len(m) > 1]
+            members.setdefault(k, []).append(c.split("__", 1)[1])
+        lines += [f"  {side:5s} edges alike: {' '.join(m)}" for m in members.values() if len(m) > 1]
     return lines
