@@ -36,7 +36,7 @@ def function_rows(nets: dict, models: dict, corner_names, work: Path, names=None
 
 def func(names, out: Path, report=None, corner_names=("tt", "ss")) -> bool:
     out = Path(out)
-    nets = ours(out, names)
+    nets = ours(out, names, jobs=2)
     models = {n: out / "cells" / n / f"{n}.v" for n in names}
     missing = [str(p) for p in models.values() if not p.exists()]
     if missing:
@@ -102,7 +102,7 @@ def resim_check(out: Path, report=None, liberty: Path | None = None, corner_name
                 names=None) -> bool:
     corner = C.get(corner_name)
     liberty = Path(liberty or liberty_path(corner))
-    nets = ours(Path(out), names or L.names())
+    nets = ours(Path(out), names or L.names(), jobs=2)
     rows = resim.run(liberty, nets, corner, Path(out) / "char", names=names)
     lines = [f"# One arc per cell re-simulated at {corner.name} against {liberty.name} "
              f"(table point slew index {resim.POINT[0]}, load index {resim.POINT[1]}; "

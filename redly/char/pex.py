@@ -1,10 +1,15 @@
 """Parasitic extraction with Magic: R and C, for every simulation."""
 from __future__ import annotations
 
+import hashlib
+import os
 import shutil
 from pathlib import Path
 
 from .. import kit
+from ..files import ROOT
+
+CACHE = Path(os.environ.get("REDLY_CACHE", ROOT / "build" / ".cache")) / "pex"
 
 PEX = """load {cell}
 extract do resistance
@@ -20,20 +25,34 @@ ext2spice -o {out}
 """
 
 
-def extract(gds: Path, cells: list[str], outdir: Path, tag: str = "pex") -> dict[str, Path]:
+def extract(gds: Path, cells: list[str], outdir: Path, tag: str = "pex", jobs: int = 1) -> dict[str, Path]:
     """Extract `cells` from `gds`; returns the netlist of each.
 
     Each cell gets a Magic session and a folder of its own: in one session
     `extresist` leaves state behind, so a cell's network came out different
     depending on which cells were extracted before it (pulsegen_2: 303 or 344
     resistors), and the Liberty would depend on what else was asked for.
-    Each finished netlist replaces the old one in one step."""
-    import os
+    Sessions run `jobs` at a time (each its own process).  Each finished
+    netlist replaces the old one in one step, and is kept (build/.cache/pex)
+    under a hash of the GDS file, the cell's name and this module's code."""
     import tempfile
+    from concurrent.futures import ThreadPoolExecutor
     outdir = Path(outdir).resolve()
     outdir.mkdir(parents=True, exist_ok=True)
-    paths = {}
-    for c in cells:
+
+    gds_bytes = Path(gds).read_bytes()
+    code = Path(__file__).read_bytes()
+
+    def one(c):
+        # one GDS, one cell, this extraction code: one netlist, whichever
+        # check asks first (a CI run extracts the library for char, func and
+        # resim alike)
+        key = hashlib.sha256(gds_bytes + c.encode() + code).hexdigest()[:20]
+        kept = CACHE / f"{c}.{key}.spice"
+        path = outdir / f"{c}.spice"
+        if kept.exists():
+            shutil.copyfile(kept, path)
+            return c, path
         work = Path(tempfile.mkdtemp(prefix=f"work_{c}_", dir=outdir))
         raw = work / f"{c}.spice"
         kit.magic(f"gds read {Path(gds).resolve()}\n" + PEX.format(cell=c, out=raw), work,
@@ -42,10 +61,15 @@ def extract(gds: Path, cells: list[str], outdir: Path, tag: str = "pex") -> dict
             raise kit.ToolError(f"Magic wrote no parasitic netlist for {c}; see {work}")
         done = work / f"{c}.canonical"
         done.write_text(reduced(canonical(diodes_in_model_units(raw.read_text()))))
-        paths[c] = outdir / f"{c}.spice"
-        os.replace(done, paths[c])
+        CACHE.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(done, work / "kept")
+        os.replace(work / "kept", kept)
+        os.replace(done, path)
         shutil.rmtree(work)
-    return paths
+        return c, path
+
+    with ThreadPoolExecutor(max(1, jobs)) as ex:
+        return dict(ex.map(one, cells))
 
 
 def quantised(kind: str, value: str) -> str:

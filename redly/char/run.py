@@ -12,11 +12,11 @@ from . import corners as C, latch, nldm, pex, pulse
 
 
 
-def ours(out: Path, names=None) -> dict[str, Path]:
+def ours(out: Path, names=None, jobs: int = 1) -> dict[str, Path]:
     gds = Path(out) / "lib" / f"{T.LIB}.gds"
     if not gds.exists():
         raise kit.ToolError(f"{gds} is missing: run 'redly build' (make) first")
-    return pex.extract(gds, names or L.names(), Path(out) / "char" / "pex")
+    return pex.extract(gds, names or L.names(), Path(out) / "char" / "pex", jobs=jobs)
 
 
 def characterize_cell(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
@@ -42,7 +42,7 @@ def run(out: Path, corner_names=("shipped",), libdir: Path = LIBDIR, jobs: int =
     corners = C.expand(corner_names)
     t0 = time.time()
     print("[char] Magic parasitic extraction", file=sys.stderr, flush=True)
-    nets = ours(out)
+    nets = ours(out, jobs=jobs)
     t_pex = time.time() - t0
     specs = [L.lookup(n) for n in L.names()]
     cells = [L.build(n) for n in L.names()]
