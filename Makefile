@@ -5,7 +5,7 @@ PY     := $(VENV)/bin/python
 REDLY  := $(VENV)/bin/redly
 OUT    ?= build
 
-.PHONY: all lib test drc lvs func sta pair resim verify char compare mc pnr xor pins unit damage regen area targets release liberty update clean
+.PHONY: all lib test drc lvs func sta pair resim verify char compare compare-logic mc pnr xor pins unit damage regen area targets release liberty update synth clean
 
 all: lib
 
@@ -78,8 +78,13 @@ pnr: lib
 compare: lib
 	$(REDLY) compare --out $(OUT) > /dev/null
 
+# the logic family beside its sky130_fd_sc_hd namesakes at tt and ss, one bench: area, pin
+# capacitance, FO4 delay per pin and edge, energy, leakage; reports/compare_logic.md
+compare-logic: lib
+	$(REDLY) compare --logic --out $(OUT) > /dev/null
+
 unit: $(VENV)/.installed
-	$(PY) -m pytest -q tests/test_build.py tests/test_targets.py tests/test_models.py tests/test_shape.py tests/test_synth.py tests/test_sdf.py tests/test_bench.py
+	$(PY) -m pytest -q tests/test_build.py tests/test_targets.py tests/test_models.py tests/test_shape.py tests/test_synth.py tests/test_sdf.py tests/test_bench.py tests/test_search.py tests/test_gates.py tests/test_pex.py tests/test_arrays.py
 
 # damaged copies, each caught by the check a user would expect to catch it
 damage: lib
@@ -93,6 +98,11 @@ regen: $(VENV)/.installed
 	cmp lib/redly_sc7.lef $(OUT)/regen/lib/redly_sc7.lef
 	for f in lib/*.lib; do cmp $$f $(OUT)/regen/lib/$$(basename $$f) || exit 1; done
 	@echo "regen: lib/redly_sc7.lef and lib/*.lib equal the regenerated ones"
+
+# adder8, counter8 and ORFS's gcd through Yosys onto redly (LIBERTY=, default the committed
+# tt) and sky130_fd_sc_hd: cells, area, and the mapped netlist proved equal to its RTL
+synth: lib
+	$(REDLY) check synth --out $(OUT) --report reports/synth.md $(if $(LIBERTY),--liberty $(LIBERTY))
 
 area: $(VENV)/.installed
 	$(REDLY) report area --out reports/area.md > /dev/null

@@ -37,6 +37,7 @@ def timing() -> dict:
 def build(names, out: Path, pictures: bool = True) -> list:
     names = resolve(names)
     out = Path(out)
+    L.search(names)
     cvs = [L.build(n) for n in names]
     tim = timing()
     n = len(cvs) + 2

@@ -17,8 +17,9 @@ def main(argv=None):
     d = sub.add_parser("datasheet", help="print a cell's datasheet (Markdown)")
     d.add_argument("cell")
     c = sub.add_parser("check", help="run a check: drc, lvs")
-    c.add_argument("what", choices=["drc", "lvs", "func", "sta", "resim", "verify", "xor", "pins", "pair"])
-    c.add_argument("--liberty", type=Path, help="resim: the Liberty file to hold the cells against")
+    c.add_argument("what", choices=["drc", "lvs", "func", "sta", "resim", "verify", "xor", "pins", "pair", "synth"])
+    c.add_argument("--liberty", type=Path, help="resim: the Liberty file to hold the cells against; "
+                                                "synth: the one to map onto (default the committed tt)")
     c.add_argument("cells", nargs="*")
     c.add_argument("--out", default="build", type=Path)
     c.add_argument("--report", type=Path)
@@ -35,6 +36,9 @@ def main(argv=None):
     cp = sub.add_parser("compare", help="our cells beside sky130_fd_sc_hd on one bench")
     cp.add_argument("--corners", nargs="+", default=["tt", "ss"])
     cp.add_argument("--out", default="build", type=Path)
+    cp.add_argument("--logic", action="store_true",
+                    help="the logic family beside its sky130_fd_sc_hd namesakes instead: area, pin "
+                         "capacitance, FO4 delay, energy, leakage; writes reports/compare_logic.md")
     mc = sub.add_parser("mc", help="mismatch Monte Carlo of the pulse width, every code")
     mc.add_argument("--out", default="build", type=Path)
     mc.add_argument("--runs", type=int, default=100)
@@ -87,6 +91,9 @@ def main(argv=None):
         elif args.cmd == "pnr":
             from .checks import pnr
             sys.exit(0 if pnr.run(args.out, args.report) else 1)
+        elif args.cmd == "compare" and args.logic:
+            from .char import compare_logic
+            print(compare_logic.run(args.out, args.corners))
         elif args.cmd == "compare":
             from .char import compare
             print(compare.run(args.out, args.corners))
@@ -128,6 +135,9 @@ def main(argv=None):
             elif args.what == "xor":
                 from .checks import xor
                 ok = xor.run(names, args.out, args.report)
+            elif args.what == "synth":
+                from .checks import synth
+                ok = synth.run(args.out, args.report, liberty=args.liberty)
             else:
                 from .char import checks
                 if args.what == "func":

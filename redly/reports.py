@@ -17,7 +17,12 @@ HD_PEER = {
 
 
 def hd_sizes() -> dict[str, tuple[float, float]]:
-    text = Path(kit.HD_LEF).read_text()
+    return lef_sizes(kit.HD_LEF)
+
+
+def lef_sizes(lef: Path) -> dict[str, tuple[float, float]]:
+    """Width and height (um) of every macro of a LEF, by its name after the library's '__'."""
+    text = Path(lef).read_text()
     sizes = {}
     for m in re.finditer(r"^MACRO (\S+)\s.*?^\s+SIZE ([\d.]+) BY ([\d.]+) ;", text, re.M | re.S):
         sizes[m.group(1).split("__")[1]] = (float(m.group(2)), float(m.group(3)))

@@ -71,6 +71,58 @@ def tie_area(reports, lib, limit):
     return Measure(f"{hi:.2f}x and {lo:.2f}x", max(hi, lo) <= limit)
 
 
+def family(reports, lib, limit):
+    """The logic family's cells in the library against those the issue lists
+    (each drawn cell passes DRC, LVS and the function check in make test)."""
+    from . import library as L
+    from .families import gates
+    have = {n.split("__", 1)[1] for n in L.names()}
+    want = gates.wanted()
+    missing = [c for c in want if c not in have]
+    if not missing:
+        return Measure(f"all {len(want)}", True)
+    held = [c for c in missing if c in gates.DEFERRED]
+    rest = [c for c in missing if c not in held]
+    text = f"{len(want) - len(missing)} of {len(want)}; not yet: {', '.join(rest)}"
+    if held:
+        text += f"; drawn, held out of the library (characterising them would take CI past its hour): {', '.join(held)}"
+    return Measure(text, False)
+
+
+def _logic_geomean(reports, pattern: str, what: str) -> list[float]:
+    text = _report(reports, "compare_logic.md", "make compare-logic")
+    found = [float(v) for v in re.findall(pattern, text, re.M)]
+    if not found:
+        raise ReportError(f"reports/compare_logic.md has no {what} line: run `make compare-logic`")
+    return found
+
+
+def logic_area(reports, lib, limit):
+    r = _logic_geomean(reports, r"^- geomean area ratio: ([\d.]+)x", "geomean area")[0]
+    return Measure(f"{r:.3f}x", r <= limit)
+
+
+def logic_fo4(reports, lib, limit):
+    rs = _logic_geomean(reports, r"^- geomean FO4 delay ratio at \S+: ([\d.]+)x", "geomean FO4 delay")
+    return Measure(" and ".join(f"{r:.3f}x" for r in rs) + (" (tt, ss)" if len(rs) == 2 else ""),
+                   max(rs) <= limit)
+
+
+SYNTH_DESIGNS = ("adder8", "counter8", "gcd")
+
+
+def synthesis(reports, lib, limit):
+    """Designs Yosys maps onto redly alone, proven equal to their RTL."""
+    text = _report(reports, "synth.md", "make synth")
+    done, short = [], []
+    for d in SYNTH_DESIGNS:
+        cells = _row(text, d, "reports/synth.md")        # the first row of a design is redly's
+        (done if cells[2].isdigit() and cells[-1].startswith("proven") else short).append(d)
+    if not short:
+        return Measure(f"all {len(done)}", True)
+    return Measure(f"{', '.join(done) or 'none'}; not yet {', '.join(short)} (no flip-flop cell)", False)
+
+
 def _section(text: str, heading: str, where: str) -> str:
     i = text.find(heading)
     if i < 0:
@@ -205,7 +257,7 @@ def ideal_clock(reports, lib, limit):
     return Measure(f"{v:.0f} ps optimistic (a pulse of no width)", v <= limit)
 
 
-READERS = {f.__name__: f for f in (pair_area, latch_area, trim_authority, latch_writes, pair_hold, pair_speed, tie_area,
+READERS = {f.__name__: f for f in (family, logic_area, logic_fo4, synthesis, pair_area, latch_area, trim_authority, latch_writes, pair_hold, pair_speed, tie_area,
                                    corners, char_time, ideal_clock, pair_optimism, pair_slacks)}
 
 

@@ -121,3 +121,19 @@ def test_swapped_inputs_fail_the_function_check(tmp_path):
     problems = function.logic_check(bad.spec, nets[bad.name], model, corners.get("tt"), tmp_path)
     print("swapped inputs:", problems[:4])
     assert problems and any("model says" in p for p in problems)
+
+
+def test_mux2_inner_cut_fails_the_function_check(tmp_path):
+    """mux2_1 with its inner node Sb cut: the A0 stack's gate floats, and the
+    extracted cell no longer does what its model says."""
+    from redly.checks import faults
+    from redly.char import pex
+    good = L.lookup("mux2_1")
+    bad = faults.inner_cut("mux2_1", "Sb")
+    gds = faults.write([bad], tmp_path / "cut.gds", with_lib=False)
+    nets = pex.extract(gds, [bad.name], tmp_path / "pex")
+    model = tmp_path / "model.v"
+    model.write_text((OUT / "cells" / good.name / f"{good.name}.v").read_text().replace(good.name, bad.name))
+    problems = function.logic_check(bad.spec, nets[bad.name], model, corners.get("tt"), tmp_path)
+    print("mux2 inner cut:", problems[:4])
+    assert problems

@@ -63,6 +63,26 @@ def test_inner_node_cut_caught_by_lvs(tmp_path):
     assert lvs.run([good], tmp_path, gds=gds)
 
 
+def test_swapped_nand3_inputs_caught_by_lvs(tmp_path):
+    """nand3's inputs are alike to its function but not to its timing: A is
+    the fast input, nearest Y in the stack.  A and C trading pins is a
+    different cell, and LVS against the hand-written netlist says so."""
+    bad = faults.swapped_inputs("nand3_1", "A", "C")
+    gds = faults.write([bad], tmp_path / "faults.gds")
+    good = L.lookup("nand3_1").name
+    assert not lvs.run([bad.name], tmp_path, gds=gds, refs={bad.name: good})
+    assert lvs.run([good], tmp_path, gds=gds)
+
+
+def test_mux2_inner_node_cut_caught_by_lvs(tmp_path):
+    """mux2_1 with the li1 trunk of Sb (S inverted, to the A0 stack's gate) cut."""
+    bad = faults.inner_cut("mux2_1", "Sb")
+    gds = faults.write([bad], tmp_path / "faults.gds")
+    good = L.lookup("mux2_1").name
+    assert not lvs.run([bad.name], tmp_path, gds=gds, refs={bad.name: good})
+    assert lvs.run([good], tmp_path, gds=gds)
+
+
 def test_moved_lef_pin_caught_by_the_pin_check(tmp_path):
     """A copy of the library LEF with inv_1's pin A moved one site right, off
     its li1 pad: the LEF-against-layout check must refuse it."""

@@ -46,11 +46,13 @@ def window_ns(spec, slew: float, load_pf: float, vdd: float) -> float:
     ns at 1.8 V, its spec's, 0.4 unless set) and seven time constants of
     the output on the load (the heaviest 20-80 % transition of drive 1 is
     18 ns/pF at ss_100C_1v40, a time constant 13 ns/pF: 91 ns/pF, here 116
-    at 1.40 V).  Most of a transient's time points lay in the quiet ends of
+    at 1.40 V), times the output stage's deepest series stack (`stack`, a
+    gate's spec).  Most of a transient's time points lay in the quiet ends of
     the first release's windows, three to six times these; every window is
     checked to end settled (SETTLED), so one too short fails, not shifts."""
     low = (1.8 / vdd) ** 2
-    return spec.params.get("settle", 0.4) * low + 1.9 * slew + 70.0 * load_pf / max(1, spec.drive) * low
+    rc = 70.0 * load_pf * spec.params.get("stack", 1) / max(1, spec.drive)
+    return spec.params.get("settle", 0.4) * low + 1.9 * slew + rc * low
 
 
 def test_circuit(deck: LoopDeck, cell: str, spec) -> None:

@@ -1,6 +1,8 @@
 """A one-page datasheet per cell: Markdown with a KLayout picture."""
 from __future__ import annotations
 
+import re
+
 from pathlib import Path
 
 from .. import template as T
@@ -126,7 +128,10 @@ def _codes(sums: dict, cell: str) -> list[str]:
     opening) of a pulse generator."""
     rows = []
     for corner, s in sums.items():
-        arcs = [a for a in s.get(cell, {}).get("arcs", []) if a["when"]]
+        # the trim cells' arcs are per code (when: T0&!T1 ...); a gate's
+        # per-state arcs are not codes
+        arcs = [a for a in s.get(cell, {}).get("arcs", [])
+                if a["when"] and all(re.fullmatch(r"!?T\d+", t) for t in a["when"].split("&"))]
         if not arcs:
             return []
         by_code = {}

@@ -20,7 +20,8 @@ export FF_LIB_FILES = $(REDLY_ROOT)/lib/redly_sc7__ff_n40C_1v95.lib $(ADDITIONAL
 export GDS_FILES = $(REDLY_BUILD)/lib/redly_sc7.gds $(ADDITIONAL_GDS)
 export CDL_FILE = $(REDLY_BUILD)/lib/redly_sc7.cdl
 
-# only inverters and buffers for synthesis; the special cells are instantiated by hand
+# the logic family, inverters and buffers for synthesis (and dly for hold repair);
+# the special cells are instantiated by hand
 export DONT_USE_CELLS += redly_sc7__tiehi_1 redly_sc7__tielo_1 redly_sc7__tap_2 \
     redly_sc7__fill_1 redly_sc7__fill_2 redly_sc7__fill_4 redly_sc7__decap_4 redly_sc7__decap_8 \
     redly_sc7__dlytrim* redly_sc7__pulsegen* redly_sc7__plat* redly_sc7__diode_2

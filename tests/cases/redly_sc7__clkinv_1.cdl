@@ -1,0 +1,5 @@
+* clkinv_1, written by hand: Y = ~A, one finger of 0.52 / 0.79 um, shown as one device each of the summed width
+.SUBCKT redly_sc7__clkinv_1 A Y VGND VNB VPB VPWR
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
+.ENDS

@@ -1,0 +1,7 @@
+* nor2_1, written by hand: Y = ~(A|B); nfets A and B in parallel to VGND, pfets A (at Y) and B in series to VPWR
+.SUBCKT redly_sc7__nor2_1 A B Y VGND VNB VPB VPWR
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMN2 Y B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMP1 Y A p1 VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
+XMP2 p1 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
+.ENDS

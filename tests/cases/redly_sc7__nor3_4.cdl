@@ -1,0 +1,18 @@
+* nor3_4, written by hand: Y = ~(A|B|C), four fingers: nfets A, B, C in parallel (summed) to VGND, four separate pfet stacks A (at Y) - B - C to VPWR
+.SUBCKT redly_sc7__nor3_4 A B C Y VGND VNB VPB VPWR
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=2.08 l=0.15
+XMN2 Y B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=2.08 l=0.15
+XMN3 Y C VGND VNB sky130_fd_pr__nfet_01v8_lvt w=2.08 l=0.15
+XMP1 Y A pa1 VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
+XMP2 pa1 B pb1 VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
+XMP3 pb1 C VPWR VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
+XMP4 Y A pa2 VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
+XMP5 pa2 B pb2 VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
+XMP6 pb2 C VPWR VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
+XMP7 Y A pa3 VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
+XMP8 pa3 B pb3 VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
+XMP9 pb3 C VPWR VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
+XMP10 Y A pa4 VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
+XMP11 pa4 B pb4 VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
+XMP12 pb4 C VPWR VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
+.ENDS

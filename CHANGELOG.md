@@ -9,6 +9,25 @@ then everything stands under Unreleased.
 ## [Unreleased]
 
 ### Added
+- The logic family (issue 14): nand2/nor2 (drives 1 2 4), nand3/nor3 (1 2),
+  nand4/nor4 (1), and2/and3/or2/or3 (1 2 4), aoi21/oai21 (1 2),
+  aoi22/oai22 (1), a21o/o21a (1 2), xor2 (1 2), xnor2, mux2, mux2i, maj3
+  (1), clkinv (1 2 4 8), clkbuf (1 2 4 8) and the fixed hold delay dly
+  (1 2 4), drawn by one stage generator (`redly/gates`) from a table of
+  stages (`redly/families/gates.py`), each with every view, a hand-written
+  LVS reference, DRC clean between taps and in the abutment array, the
+  function check at tt and ss, Liberty at the shipped corners.  Not yet in
+  the library (TARGETS.md): nand4_4, nor4_4, xnor2_2, mux2i_2, mux2_4, ha,
+  fa (not wired yet), conb_1, dfxtp, dfrtp, and eleven drawn cells held out
+  while their characterisation would take CI past its hour.
+- `make synth`: Yosys maps RTL onto redly alone (an 8-bit adder proven equal
+  to its RTL with Yosys equiv; the counter and ORFS's gcd wait for a
+  flip-flop) beside sky130_fd_sc_hd; `reports/synth.md`.
+- `make compare-logic`: every logic cell beside its sky130_fd_sc_hd namesake
+  on one bench after extraction (area, input capacitance, FO4 delay per pin
+  and edge, energy, leakage), tt and ss; `reports/compare_logic.md`.
+- Damage: nand3 with A and C swapped (LVS), mux2 with its inner node Sb cut
+  (LVS and the function check).
 - `diode_2`: an antenna diode (n+ to p-well under areaid.diode), LEF
   `CLASS CORE ANTENNACELL` for the router's antenna repair, with every view,
   its LVS reference and a stated check (reverse leakage, forward conduction).
@@ -50,6 +69,14 @@ then everything stands under Unreleased.
   dlxtp_1.
 
 ### Changed
+- The abutment array checks every cell against a cell of every edge class
+  of a half-reach strip on each side (87 cells: 6 left and 4 right classes,
+  1759 cells a row) instead of every class against every class.
+- Extraction runs `jobs` Magic sessions at a time and keeps each netlist
+  under a hash of the GDS, the cell and the extraction code
+  (`build/.cache/pex`), so the checks of one run share it.
+- `diode_2` carries the lvtn band (an lvt diode): without it, lvtn met a
+  neighbour's corner to corner across the next row's rail.
 - plat_1 and plat_2 redrawn with a clocked keeper: the keeper's pfets are
   gated off by P and its nfets by PN, so the writer never fights it, and a
   forward inverter of its own feeds it (fed from Q, a slowly loaded Q gave
@@ -101,6 +128,8 @@ then everything stands under Unreleased.
   `DesignError` lives with the template numbers.
 
 ### Fixed
+- Characterisation is deterministic: the RC reduction followed the hash
+  order of a set (Liberty differed between runs in the last digits).
 - The pulse generator's characterisation CLK at 1.5 ns slew: its ramps
   overlapped its 2 ns high time, which ngspice drew as a step, and the
   supply-energy windows cut its edges short (negative CLK rise energy at

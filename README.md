@@ -20,7 +20,7 @@ LVS against a hand-written netlist, and written in every view.
 | `make drc` | Magic `drc(full)` and KLayout `sky130A_mr.drc` on every cell between two taps and on the abutment array; writes `reports/drc.txt` |
 | `make lvs` | Magic extraction + netgen against `tests/cases/*.cdl`; writes `reports/lvs.txt` |
 | `make unit` | pytest: refusal of bad requests, byte stability, committed LEF, pin grid, Yosys reading every Liberty file and the library Verilog, Verilator lint of every model, an SDF simulation at ss (OpenSTA's SDF moving the pulse edges in Icarus) |
-| `make damage` | damaged copies, each caught by its check: li1 spacing cut (both DRC decks), removed contact, swapped inputs and cut inner node (LVS), swapped inputs (function), moved LEF pin, deleted met1 OBS, cut pin landing (pin check), halved Liberty delay and exchanged trim-code arcs (re-simulation), swapped trim bits (monotonicity), cut keeper (hold window), a kit cell's shapes (XOR) |
+| `make damage` | damaged copies, each caught by its check: li1 spacing cut (both DRC decks), removed contact, swapped inputs (dlytrim1_1, and nand3_1's A and C) and cut inner node (buf_2, mux2_1) (LVS), mux2_1's cut inner node (function), swapped inputs (function), moved LEF pin, deleted met1 OBS, cut pin landing (pin check), halved Liberty delay and exchanged trim-code arcs (re-simulation), swapped trim bits (monotonicity), cut keeper (hold window), a kit cell's shapes (XOR) |
 | `make pins` | every LEF pin rectangle on its drawn, labelled shape; SIZE equal to the boundary; `reports/pins.txt` |
 | `make xor` | KLayout XOR of diff, poly and met1 of every cell against every sky130_fd_sc_hd cell; none equal; `reports/xor.txt` |
 | `make regen` | full re-characterisation into `build/regen`; the committed `lib/*.lib` and LEF must equal it byte for byte |
@@ -35,6 +35,8 @@ LVS against a hand-written netlist, and written in every view.
 | `make liberty` | the Liberty files again from the data `make char` saved (`build/char/<corner>.json`), without simulating, after a change of the writer alone |
 | `make compare` | `reports/compare.md` and `compare_delay.png`: every cell beside its sky130_fd_sc_hd peer |
 | `make area` | `reports/area.md`: cell areas beside sky130_fd_sc_hd |
+| `make compare-logic` | `reports/compare_logic.md`: every logic-family cell beside its sky130_fd_sc_hd namesake on one bench after extraction, tt and ss: area, input capacitance, FO4 delay per pin and edge, energy, leakage, and the family's geomeans |
+| `make synth` | Yosys (`synth -flatten`, `dfflibmap`, `abc -liberty`) maps an 8-bit adder, an 8-bit counter and ORFS's gcd onto redly alone and onto sky130_fd_sc_hd, each mapping proven equal to its RTL (Yosys `equiv_*` over the cells' Verilog models); `reports/synth.md` (the counter and gcd wait for a flip-flop: the report names the flops left unmapped) |
 | `make targets` | the figures not yet met: each measured from the report its row names (`targets.toml`), printed and rendered to `TARGETS.md`; a met figure moves to its Met section with the date |
 | `make release` | tags `v$(cat VERSION)`; refused, naming the rows, while `TARGETS.md` lists an unmet figure, and refused on a dirty tree or a version `CHANGELOG.md` does not describe |
 | `make update` | copy the committed LEF (`lib/redly_sc7.lef`) from a fresh build (`make char` writes the Liberty files itself) |
@@ -112,6 +114,37 @@ GDS, `.mag`, pictures and check outputs stay in `build/`.
 | `redly_sc7__dlytrimB_N` | X = A, delay trimmed by a B-bit code T(B-1)..T0 | B = 1, 2, 3; N = 1, 2, 4 |
 | `redly_sc7__pulsegen_N` | P: a pulse after each rising CLK edge, width trimmed by T1..T0; PN its complement | 2, 4 |
 | `redly_sc7__plat_N` | pulsed latch: writes a 1 while P is high, a 0 while PN is low (the generator's pulse) | 1, 2 |
+| `redly_sc7__nand2_N`, `__nor2_N` | Y = !(A & B), !(A \| B) | 1, 2, 4 |
+| `redly_sc7__nand3_N`, `__nor3_N` | three inputs | 1, 2 |
+| `redly_sc7__nand4_N`, `__nor4_N` | four inputs | 1 |
+| `redly_sc7__and2_N`, `__and3_N`, `__or2_N`, `__or3_N` | X = A & B ..., a NAND/NOR stage and an inverter | 1, 2, 4 |
+| `redly_sc7__aoi21_N`, `__oai21_N`, `__aoi22_N`, `__oai22_N` | Y = !((A1 & A2) \| B1) ... | aoi21/oai21 1, 2; aoi22/oai22 1 |
+| `redly_sc7__a21o_N`, `__o21a_N` | X = (A1 & A2) \| B1, (A1 \| A2) & B1 | 1, 2 |
+| `redly_sc7__xor2_N`, `__xnor2_N` | X = A ^ B (Xn = !(A \| B), X = !((A & B) \| Xn)); Y = !(A ^ B) | xor 1, 2; xnor 1 |
+| `redly_sc7__mux2_N`, `__mux2i_N` | X = S ? A1 : A0; Y = its complement | 1 |
+| `redly_sc7__maj3_N` | X = majority of A, B, C | 1 |
+| `redly_sc7__clkinv_N`, `__clkbuf_N` | Y = !A, X = A, for clock and pulse nets | inv 1, 2, 4, 8; buf 1, 2, 4, 8 |
+| `redly_sc7__dly_N` | X = A through four inverters, the middle two of 0.8 um channels: a fixed delay for hold repair | 1, 2, 4 |
+
+The logic family (`redly/families/gates.py`) is a table: each cell is its
+stages, an output net and a pull-down network written as an expression (`&`
+series, `|` parallel; the pull-up is the dual), with a finger count.  In a
+series stack the first-named input sits nearest the output, so `A` (`A1`) is
+the fast input, as in sky130_fd_sc_hd.  `redly/gates` draws any such table
+row: the networks of each stage as one nfet and one pfet strip with a common
+gate order (an Euler trail of each network), folded into fingers (each finger
+a stack of its own, joined where three or more fets meet), stages side by
+side sharing rail columns; a poly contact in the gap row for each run of
+gates; every net wired with li1 strips in the pfet bands or the gap row, or a
+met1 hop on a track; the cell widened where a wiring lacks room, and the
+narrowest of the trials kept.  The search takes seconds a cell, so its
+outcome is kept in `build/.cache/gates/<hash of the generator's source>/`.
+Cells the generator does not wire yet (`UNWIRED`), the family's other
+members (conb_1, dfxtp, dfrtp), and eleven cells drawn but held out of the
+library because characterising them at every corner would take CI past its
+hour on two cores (`DEFERRED`: the drive-8 nand2/nor2, nand3/nor3_4,
+nand4/nor4_2, aoi22/oai22_2, mux2_2, maj3_2, clkbuf_16) stand in
+`TARGETS.md`.
 
 ### The trim cells and the pulsed flip-flop
 
@@ -405,13 +438,14 @@ are in `redly/kit.py`.
 ```
 redly/template.py     the template's numbers and the rules they come from
 redly/draw.py         Canvas: PDKMaster circuit + layout, columns of contacts and gates
-redly/families/       one module per family (inv, buf, tie, physical: tap fill decap)
+redly/families/       one module per family (inv, buf, tie, physical: tap fill decap; gates: the logic family's table)
+redly/gates/          the stage generator: networks and strips, rows and pads, wiring (route), its search cache
 redly/library.py      the cells offered, lookup with clear refusals
 redly/views/          one writer per view: gds, lef, netlist (cdl, verilog), datasheet, picture
-redly/checks/         drc, lvs, pins (LEF vs layout), xor (vs the kit), pnr (the block), the check placements, planted faults
-redly/char/           characterisation: pex, ngspice benches, NLDM, function checks, kit comparison
+redly/checks/         drc, lvs, pins (LEF vs layout), xor (vs the kit), pnr (the block), synth (Yosys), the check placements, planted faults
+redly/char/           characterisation: pex, ngspice benches, NLDM, function checks, kit comparison (compare_logic: the logic family)
 redly/kit.py          kit paths and tool invocations
 redly/ci.py           make test: the stages, two at a time, and the summary table
 flow/                 the OpenROAD-flow-scripts platform and the block's configuration
-tests/cases/          hand-written reference netlists for LVS; block/: the block's netlist
+tests/cases/          hand-written reference netlists for LVS; block/: the block's netlist; synth/: RTL for make synth
 ```
