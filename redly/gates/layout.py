@@ -453,7 +453,16 @@ def finish(cell: Cell, width: float, n: list, p: list, pre: list, got) -> Canvas
         home = next(r for r in mine if r.contains(sq))
         direction = "INPUT" if net in cell.inputs else "OUTPUT"
         cv.pin(net, direction, home)
-        for r in mine:
-            if r is not home:
-                cv.pin(net, direction, r, grid=False)
+        # the pin is the li1 joined to the landing in li1; an island of the
+        # net reached through poly or a met1 hop is the cell's own wiring (in
+        # the LEF's OBS), not a place the router may land
+        joined, todo = [home], [home]
+        while todo:
+            a = todo.pop()
+            for r in mine:
+                if not any(r is j for j in joined) and Gm.gap(a, r) < 1e-9:
+                    joined.append(r)
+                    todo.append(r)
+        for r in joined[1:]:
+            cv.pin(net, direction, r, grid=False)
     return cv

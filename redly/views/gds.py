@@ -37,22 +37,15 @@ def to_db(cv, ly: kdb.Layout | None = None) -> kdb.Layout:
     cell.shapes(ly.layer(*KIT["boundary"])).insert(
         kdb.Box(0, 0, round(cv.width / dbu), round(cv.height / dbu)))
     for p in cv.pins.values():
-        labelled: dict = {}
+        labelled = set()
         for layer, r in p.rects:
             shp, txt = PIN[layer]
             cell.shapes(ly.layer(*shp)).insert(box(r))
-            # a label on each layer the pin is drawn on (li1, and met1 where it
-            # hops), and on each island of it there: a pin's li1 in two pads
-            # joined by a met1 hop is labelled on both
-            near = labelled.setdefault(layer, kdb.Region())
-            if not near.interacting(kdb.Region(box(r))).is_empty():
-                near.insert(box(r))
-                near.merge()
-                continue
-            near.insert(box(r))
-            near.merge()
-            t = kdb.Text(p.name, kdb.Trans(box(r).center()))
-            cell.shapes(ly.layer(*txt)).insert(t)
+            # a label on each layer the pin is drawn on (li1, and met1 where it hops)
+            if layer not in labelled:
+                labelled.add(layer)
+                t = kdb.Text(p.name, kdb.Trans(box(r).center()))
+                cell.shapes(ly.layer(*txt)).insert(t)
     return ly
 
 
