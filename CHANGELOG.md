@@ -9,17 +9,17 @@ then everything stands under Unreleased.
 ## [Unreleased]
 
 ### Added
-- The logic family (issue 14): nand2/nor2 (drives 1 2 4), nand3/nor3 (1 2),
-  nand4/nor4 (1), and2/and3/or2/or3 (1 2 4), aoi21/oai21 (1 2),
-  aoi22/oai22 (1), a21o/o21a (1 2), xor2 (1 2), xnor2, mux2, mux2i, maj3
-  (1), clkinv (1 2 4 8), clkbuf (1 2 4 8) and the fixed hold delay dly
-  (1 2 4), drawn by one stage generator (`redly/gates`) from a table of
-  stages (`redly/families/gates.py`), each with every view, a hand-written
-  LVS reference, DRC clean between taps and in the abutment array, the
-  function check at tt and ss, Liberty at the shipped corners.  Not yet in
-  the library (TARGETS.md): nand4_4, nor4_4, xnor2_2, mux2i_2, mux2_4, ha,
-  fa (not wired yet), conb_1, dfxtp, dfrtp, and eleven drawn cells held out
-  while their characterisation would take CI past its hour.
+- The logic family (issue 14): nand2/nor2 (drives 1 2), nand3/nor3,
+  nand4/nor4, and2/and3/or2/or3, aoi21/oai21, a21o/o21a, xor2, xnor2, mux2,
+  mux2i, maj3 (drive 1), clkinv and clkbuf (1 2 4 8) and the fixed hold
+  delay dly (1 2 4), drawn by one stage generator (`redly/gates`) from a
+  table of stages (`redly/families/gates.py`), each with every view, a
+  hand-written LVS reference, DRC clean between taps and in the abutment
+  array, the function check at tt and ss, Liberty at the shipped corners.
+  Not yet in the library (TARGETS.md): nand4_4, nor4_4, xnor2_2, mux2i_2,
+  mux2_4, ha, fa (not wired yet), conb_1, dfxtp, dfrtp, and thirty drawn
+  cells (the other drives, aoi22/oai22) held out while their
+  characterisation would take CI past its hour.
 - `make synth`: Yosys maps RTL onto redly alone (an 8-bit adder proven equal
   to its RTL with Yosys equiv; the counter and ORFS's gcd wait for a
   flip-flop) beside sky130_fd_sc_hd; `reports/synth.md`.
@@ -70,8 +70,9 @@ then everything stands under Unreleased.
 
 ### Changed
 - The abutment array checks every cell against a cell of every edge class
-  of a half-reach strip on each side (87 cells: 6 left and 4 right classes,
-  1759 cells a row) instead of every class against every class.
+  of a half-reach strip on each side (all 87 drawn logic, trim and physical
+  cells: 6 left and 4 right classes, 1759 cells a row) instead of every
+  class against every class.
 - Extraction runs `jobs` Magic sessions at a time and keeps each netlist
   under a hash of the GDS, the cell and the extraction code
   (`build/.cache/pex`), so the checks of one run share it.

@@ -114,13 +114,13 @@ GDS, `.mag`, pictures and check outputs stay in `build/`.
 | `redly_sc7__dlytrimB_N` | X = A, delay trimmed by a B-bit code T(B-1)..T0 | B = 1, 2, 3; N = 1, 2, 4 |
 | `redly_sc7__pulsegen_N` | P: a pulse after each rising CLK edge, width trimmed by T1..T0; PN its complement | 2, 4 |
 | `redly_sc7__plat_N` | pulsed latch: writes a 1 while P is high, a 0 while PN is low (the generator's pulse) | 1, 2 |
-| `redly_sc7__nand2_N`, `__nor2_N` | Y = !(A & B), !(A \| B) | 1, 2, 4 |
-| `redly_sc7__nand3_N`, `__nor3_N` | three inputs | 1, 2 |
+| `redly_sc7__nand2_N`, `__nor2_N` | Y = !(A & B), !(A \| B) | 1, 2 |
+| `redly_sc7__nand3_N`, `__nor3_N` | three inputs | 1 |
 | `redly_sc7__nand4_N`, `__nor4_N` | four inputs | 1 |
-| `redly_sc7__and2_N`, `__and3_N`, `__or2_N`, `__or3_N` | X = A & B ..., a NAND/NOR stage and an inverter | 1, 2, 4 |
-| `redly_sc7__aoi21_N`, `__oai21_N`, `__aoi22_N`, `__oai22_N` | Y = !((A1 & A2) \| B1) ... | aoi21/oai21 1, 2; aoi22/oai22 1 |
-| `redly_sc7__a21o_N`, `__o21a_N` | X = (A1 & A2) \| B1, (A1 \| A2) & B1 | 1, 2 |
-| `redly_sc7__xor2_N`, `__xnor2_N` | X = A ^ B (Xn = !(A \| B), X = !((A & B) \| Xn)); Y = !(A ^ B) | xor 1, 2; xnor 1 |
+| `redly_sc7__and2_N`, `__and3_N`, `__or2_N`, `__or3_N` | X = A & B ..., a NAND/NOR stage and an inverter | 1 |
+| `redly_sc7__aoi21_N`, `__oai21_N` | Y = !((A1 & A2) \| B1), !((A1 \| A2) & B1) | 1 |
+| `redly_sc7__a21o_N`, `__o21a_N` | X = (A1 & A2) \| B1, (A1 \| A2) & B1 | 1 |
+| `redly_sc7__xor2_N`, `__xnor2_N` | X = A ^ B (Xn = !(A \| B), X = !((A & B) \| Xn)); Y = !(A ^ B) | 1 |
 | `redly_sc7__mux2_N`, `__mux2i_N` | X = S ? A1 : A0; Y = its complement | 1 |
 | `redly_sc7__maj3_N` | X = majority of A, B, C | 1 |
 | `redly_sc7__clkinv_N`, `__clkbuf_N` | Y = !A, X = A, for clock and pulse nets | inv 1, 2, 4, 8; buf 1, 2, 4, 8 |
@@ -140,11 +140,11 @@ met1 hop on a track; the cell widened where a wiring lacks room, and the
 narrowest of the trials kept.  The search takes seconds a cell, so its
 outcome is kept in `build/.cache/gates/<hash of the generator's source>/`.
 Cells the generator does not wire yet (`UNWIRED`), the family's other
-members (conb_1, dfxtp, dfrtp), and eleven cells drawn but held out of the
-library because characterising them at every corner would take CI past its
-hour on two cores (`DEFERRED`: the drive-8 nand2/nor2, nand3/nor3_4,
-nand4/nor4_2, aoi22/oai22_2, mux2_2, maj3_2, clkbuf_16) stand in
-`TARGETS.md`.
+members (conb_1, dfxtp, dfrtp), and thirty cells drawn (DRC, LVS and the
+function check passed on them) but held out of the library because
+characterising them at every corner would take CI past its hour on two cores
+(`DEFERRED`: the drives above 1 of the gates but nand2/nor2_2, and
+aoi22/oai22) stand in `TARGETS.md`.
 
 ### The trim cells and the pulsed flip-flop
 
