@@ -61,24 +61,29 @@ refused with a message before anything is written.
 creates `.venv` from `requirements.txt` on a fresh clone (no pip cache), builds
 the library and runs the stages of `redly/ci.py`, two at a time (then `make targets`, which reads their reports), each
 with its log under `build/ci/`.  Measured on a fresh clone with two cores
-(`CI=true taskset -c 0,1 bash .ci/run`, 2026-12-17): 48 min 22 s in all
-(`make test` 2902 s); with six cores (`taskset -c 2-7`) 33 min 50 s.
+(`CI=true taskset -c 4,5 bash .ci/run`, 2026-12-17, 60 cells, other work on
+other cores for its first 20 min): 51 min 6 s in all (`make test` 3066 s).
+The 79-cell library before the last held-out drives took 65.9 min so; the
+last official landing ran in 1842 s where this machine's two-core run of
+the same state took 2902 s.
 
 | stage | s (2 cores) | | stage | s (2 cores) |
 |---|---:|---|---|---:|
-| lib | 10 | | drc | 398 |
-| regen | 2850 | | lvs | 12 |
-| pnr | 146 | | resim | 71 |
-| verify | 908 | | unit | 120 |
-| func | 58 | | pins | 10 |
-| pair | 406 | | xor | 10 |
-| damage | 150 | | sta | 13 |
-| area | 6 | | targets | 4 |
+| lib | 70 | | drc | 202 |
+| regen | 2950 | | lvs | 18 |
+| pnr | 162 | | resim | 54 |
+| verify | 817 | | unit | 210 |
+| func | 49 | | pins | 9 |
+| pair | 337 | | xor | 9 |
+| damage | 189 | | sta | 12 |
+| area | 10 | | targets | 4 |
 
 regen (the thirteen shipped corners re-characterised from a fresh
-extraction; 1901 s alone on two cores, `reports/char.md`) is the long pole;
-the other stages share the second worker and its cores, so the wall time is
-close to regen's own.
+extraction; its ngspice sessions alone take 2836 core-seconds, 23.6 min on
+two cores) is the long pole; the other stages share the two cores with it,
+so the wall time is close to regen's own.  Characterisation time decides how
+many cells the library can hold: thirty drawn logic cells wait in
+`DEFERRED` (redly/families/gates.py) for a faster characterisation.
 
 ## Figures not yet met, and releases
 
