@@ -47,20 +47,23 @@ def test_kit_copy_caught_by_xor(tmp_path):
                        xor.signatures(kit.HD_GDS, prefix="sky130_fd_sc_hd__")) == []
 
 
-def test_swapped_inputs_caught_by_lvs(tmp_path):
-    bad = faults.swapped_inputs("dlytrim1_1", "A", "T0")
+def _lvs_catches(bad, name: str, tmp_path):
+    """LVS fails the damaged copy against the cell's own reference and
+    passes the cell itself, extracted from the same GDS."""
     gds = faults.write([bad], tmp_path / "faults.gds")
-    good = L.lookup("dlytrim1_1").name
+    good = L.lookup(name).name
     assert not lvs.run([bad.name], tmp_path, gds=gds, refs={bad.name: good})
     assert lvs.run([good], tmp_path, gds=gds)
+
+
+def test_swapped_inputs_caught_by_lvs(tmp_path):
+    bad = faults.swapped_inputs("dlytrim1_1", "A", "T0")
+    _lvs_catches(bad, "dlytrim1_1", tmp_path)
 
 
 def test_inner_node_cut_caught_by_lvs(tmp_path):
     bad = faults.inner_cut("buf_2", "Ab")
-    gds = faults.write([bad], tmp_path / "faults.gds")
-    good = L.lookup("buf_2").name
-    assert not lvs.run([bad.name], tmp_path, gds=gds, refs={bad.name: good})
-    assert lvs.run([good], tmp_path, gds=gds)
+    _lvs_catches(bad, "buf_2", tmp_path)
 
 
 def test_swapped_nand3_inputs_caught_by_lvs(tmp_path):
@@ -68,19 +71,13 @@ def test_swapped_nand3_inputs_caught_by_lvs(tmp_path):
     the fast input, nearest Y in the stack.  A and C trading pins is a
     different cell, and LVS against the hand-written netlist says so."""
     bad = faults.swapped_inputs("nand3_1", "A", "C")
-    gds = faults.write([bad], tmp_path / "faults.gds")
-    good = L.lookup("nand3_1").name
-    assert not lvs.run([bad.name], tmp_path, gds=gds, refs={bad.name: good})
-    assert lvs.run([good], tmp_path, gds=gds)
+    _lvs_catches(bad, "nand3_1", tmp_path)
 
 
 def test_mux2_inner_node_cut_caught_by_lvs(tmp_path):
     """mux2_1 with the li1 trunk of Sb (S inverted, to the A0 stack's gate) cut."""
     bad = faults.inner_cut("mux2_1", "Sb")
-    gds = faults.write([bad], tmp_path / "faults.gds")
-    good = L.lookup("mux2_1").name
-    assert not lvs.run([bad.name], tmp_path, gds=gds, refs={bad.name: good})
-    assert lvs.run([good], tmp_path, gds=gds)
+    _lvs_catches(bad, "mux2_1", tmp_path)
 
 
 def test_moved_lef_pin_caught_by_the_pin_check(tmp_path):

@@ -149,10 +149,10 @@ def cell_rows(cell: Cell, choice: tuple) -> tuple[list, list]:
 
 
 # --- geometry of the rows -----------------------------------------------------------------
-def place(n: list, p: list, pre: list) -> tuple[Canvas, list]:
-    """The rows drawn on a scratch canvas with `pre` extra room before each
-    column: diffusion, gates, and the contacts whose wiring never changes
-    (nfet contacts kept clear of the gap, rail contacts)."""
+def _columns(cv: Canvas, n: list, p: list, pre: list) -> list:
+    """Draw the rows on `cv` with `pre` extra room before each column:
+    diffusion, gates, and the contacts whose wiring never changes (nfet
+    contacts kept clear of the gap, rail contacts); the x of each column."""
     n, p = copy.deepcopy(n), copy.deepcopy(p)
     for row in (n, p):
         for it, extra in zip(row, pre):
@@ -166,16 +166,18 @@ def place(n: list, p: list, pre: list) -> tuple[Canvas, list]:
             # rail contacts: the top licon only, clear of any strip; the others
             # get their contacts from the wiring (a stub licon here, replaced)
             it.lo = Gm.P_TOP_CT[0]
-    cv = Canvas(f"{T.LIB}__scratch", 400)
+    before = len(cv.shapes)
     xs = cv.columns(n, p, 0.26 + pre[0])
     # the pfet contacts of signal nets: diffusion only, the wiring adds licon and li1
-    keep = []
-    for layer, net, r in cv.shapes:
-        if layer in ("licon", "li") and net not in ("VGND", "VPWR", None) and r.b > T.POLYCT_TOP:
-            continue
-        keep.append((layer, net, r))
-    cv.shapes = keep
-    return cv, xs
+    cv.shapes = cv.shapes[:before] + [s for s in cv.shapes[before:] if not (
+        s[0] in ("licon", "li") and s[1] not in ("VGND", "VPWR", None) and s[2].b > T.POLYCT_TOP)]
+    return xs
+
+
+def place(n: list, p: list, pre: list) -> tuple[Canvas, list]:
+    """The rows drawn on a scratch canvas (_columns)."""
+    cv = Canvas(f"{T.LIB}__scratch", 400)
+    return cv, _columns(cv, n, p, pre)
 
 
 # --- 2. pads --------------------------------------------------------------------------------
@@ -423,29 +425,13 @@ def finish(cell: Cell, width: float, n: list, p: list, pre: list, got) -> Canvas
     sites = max(1, -(-round(width / T.GRID) // round(T.SITE_W / T.GRID)))
     cv = Canvas(cell.name, sites)
     cv.furniture()
-    n, p = copy.deepcopy(n), copy.deepcopy(p)
+    _columns(cv, n, p, pre)
+    # the wiring: what the search added to the rows it placed
     scratch, _ = place(n, p, pre)
-    for row in (n, p):
-        for it, extra in zip(row, pre):
-            if it is not None:
-                it.pre = extra
-    for it in n:
-        if isinstance(it, C):
-            it.hi = Gm.N_CT[1]
-    for it in p:
-        if isinstance(it, C):
-            it.lo = Gm.P_TOP_CT[0]
-    before = len(cv.shapes)
-    cv.columns(n, p, 0.26 + pre[0])
-    # the pfet contacts of signal nets come from the wiring
-    drawn = cv.shapes[before:]
-    cv.shapes = cv.shapes[:before] + [s for s in drawn if not (
-        s[0] in ("licon", "li") and s[1] not in ("VGND", "VPWR", None) and s[2].b > T.POLYCT_TOP)]
-    base = set(id(s) for s in scratch.shapes)
+    placed = {(l, net, r.l, r.b, r.r, r.t) for l, net, r in scratch.shapes}
     for layer, net, r in shapes:
-        if (layer, net, r) in scratch.shapes:
-            continue
-        cv.add(layer, r, net)
+        if (layer, net, r.l, r.b, r.r, r.t) not in placed:
+            cv.add(layer, r, net)
     for net in list(cell.inputs) + list(cell.outputs):
         x, y = pin_at[net]
         sq = Gm.rect(x - Gm.H, y - Gm.H, x + Gm.H, y + Gm.H)
