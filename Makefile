@@ -84,7 +84,7 @@ compare-logic: lib
 	$(REDLY) compare --logic --out $(OUT) > /dev/null
 
 unit: $(VENV)/.installed
-	$(PY) -m pytest -q tests/test_build.py tests/test_targets.py tests/test_models.py tests/test_shape.py tests/test_synth.py tests/test_sdf.py tests/test_bench.py tests/test_search.py tests/test_gates.py tests/test_pex.py tests/test_arrays.py
+	$(PY) -m pytest -q tests/test_build.py tests/test_targets.py tests/test_models.py tests/test_shape.py tests/test_synth.py tests/test_sdf.py tests/test_bench.py tests/test_search.py tests/test_gates.py tests/test_pex.py tests/test_arrays.py tests/test_corners.py
 
 # damaged copies, each caught by the check a user would expect to catch it
 damage: lib

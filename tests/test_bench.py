@@ -18,6 +18,14 @@ def test_overlapping_ramps_are_refused():
     assert pwl_faults(line, {"tr": 2e-9, "tf": 6e-9, "sl": 1.5e-9}) is None
 
 
+def test_a_replayed_recording_out_of_order_is_refused():
+    # the latch's replays are behavioural sources: a second copy of the
+    # recording ({tw1}) placed before the first one ends
+    line = "BP p 0 V=pwl(time, 0, 0, {tw+1e-10}, 0.9, {tw+2e-10}, 1.8, {tw1+1e-10}, 0)"
+    assert "not after" in pwl_faults(line, {"tw": 1e-9, "tw1": 1e-9})
+    assert pwl_faults(line, {"tw": 1e-9, "tw1": 3e-9}) is None
+
+
 def test_a_step_whose_ramps_overlap_stops_the_deck():
     deck = LoopDeck(C.expand(["tt"])[0])
     deck.line("VCLK clk 0 PWL(0 0 {tr-sl/1.2} 0 {tr+sl/1.2} 1.8 {tf-sl/1.2} 1.8 {tf+sl/1.2} 0)")

@@ -57,13 +57,15 @@ def spice_value(expr: str, params: dict[str, float]) -> float:
 
 
 def pwl_faults(line: str, params: dict[str, float]) -> str | None:
-    """Why a PWL source line's time points are not strictly increasing under
-    `params`, or None.  ngspice only warns and then draws another waveform
-    (a step where the ramps overlap), so a bench must never pass it one."""
-    m = re.match(r"^(V\S+)\s.*?PWL\((.*)\)\s*$", line, re.I)
+    """Why a PWL source line's (or a behavioural source's pwl(time, ...))
+    time points are not strictly increasing under `params`, or None.
+    ngspice only warns and then draws another waveform (a step where the
+    ramps overlap), so a bench must never pass it one."""
+    m = (re.match(r"^(V\S+)\s.*?PWL\((.*)\)\s*$", line, re.I)
+         or re.match(r"^(B\S+)\s.*?V\s*=\s*pwl\(\s*time\s*,(.*)\)\s*$", line, re.I))
     if not m:
         return None
-    tokens = re.findall(r"\{[^}]*\}|\S+", m.group(2))
+    tokens = re.findall(r"\{[^}]*\}|[^\s,]+", m.group(2))
     times = [spice_value(t, params) for t in tokens[0::2]]
     for k in range(1, len(times)):
         if times[k] <= times[k - 1]:

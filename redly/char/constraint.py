@@ -24,12 +24,13 @@ CONSTRAINT_FRACTIONS = (0.1, 1.2)         # of the generator's ten-latch load: l
 RESOLUTION = 0.001                        # ns: setup, hold and pulse width found to 1 ps
 CAPTURE = 0.9                             # Q within 10 % of the rail counts as captured
 T_CAL = 0.5                               # ns: the CLK edge of the recording
-CLOSE_MAX = 1.5                           # ns: no pulse at any corner closes later after its CLK edge
-RECORDING = T_CAL + CLOSE_MAX + 1.0       # ns: a recording's length
+CLOSE_MAX = 1.5                           # ns: no pulse closes later after its CLK edge (times Corner.stretch)
 FAR = 1e-6                                # s: an edge put out of the way
 ND = 3                                    # D's edges in the source
 # a replayed waveform keeps every point it needs to stay within this of the recording (V)
 REPLAY_TOLERANCE = 0.5e-3
+# and the coarser copy whose corners mark its edges for the step control (replay_circuit)
+BREAKPOINT_TOLERANCE = 10e-3
 
 # Searches start from a prediction, in the order they run: the heaviest
 # generator load first, D's transitions from the fastest.  The first setup of
@@ -44,6 +45,16 @@ APERTURE = ((0.045, 0.045), (0.055, 0.045), (0.135, 0.1))  # ns: (hold + setup, 
 SHIFT_WARM = (0.08, 0.03, 0.06)                            # ns: +- at the light load, per D transition
 
 
+def close_max(corner) -> float:
+    """ns: the latest a pulse closes after its CLK edge at `corner`."""
+    return CLOSE_MAX * corner.stretch
+
+
+def recording(corner) -> float:
+    """ns: a recording's length at `corner`."""
+    return T_CAL + close_max(corner) + 1.0 * corner.stretch
+
+
 def halvings(width: float) -> int:
     n = 0
     while width / 2 ** n > RESOLUTION:
@@ -51,10 +62,11 @@ def halvings(width: float) -> int:
     return n
 
 
-def span(sd: float) -> float:
+def span(sd: float, corner) -> float:
     """The largest |setup| or |hold| (ns) the bench can place for a D ramp
-    of sd: a slow D edge moves the constraint by up to its own length."""
-    return 0.8 + 1.7 * sd / 1.2
+    of sd at `corner`: a slow D edge moves the constraint by up to its own
+    length."""
+    return (0.8 + 1.7 * sd / 1.2) * corner.stretch
 
 
 def var(kind: str, edge: str, di: int, fi: int) -> str:
@@ -137,10 +149,25 @@ def replay_circuit(deck: LoopDeck, cell: str, storage: str, wave: dict, pulses: 
     deck.params.update({s: FAR * (j + 1) for j, s in enumerate(shifts[1:])})
     deck.line(f"Vvp vp 0 {vdd}")
     for net, (ts, vs) in wave.items():
-        pts = [f"0 {vs[0]:.6g}"]
-        for j, s in enumerate(shifts):
-            pts += [f"{{{s}+{t:.6g}}} {v:.6g}" for t, v in zip(ts, vs) if t > 0 or j > 0]
-        deck.line(f"V{net.upper()} {net} 0 PWL(" + " ".join(pts) + ")")
+        # The waveform on a behavioural source, and its edges as the corners of
+        # a coarser copy on a PWL source that drives nothing.  ngspice makes
+        # every corner of a PWL source a breakpoint and restarts its step there:
+        # the ~190 corners of each recording made 60 % of a probe's time points
+        # (220 probes of plat_1 at tt: 209188 points; 84368 on the behavioural
+        # source alone), but without breakpoints the steps through P's edge grew
+        # and Q's opening transitions came out 2-4 % slower.  With the coarse
+        # copy's corners at the edges every table point is within 2 % of the
+        # all-breakpoint replay (at 20 mV plat_2's opening transition at
+        # ss_100C_1v60 was still 2.35 % off; at 10 mV 0.4 %, and 28 % fewer
+        # points at ff_100C_1v95).
+        for kind, keep in (("B", range(len(ts))), ("V", thin(ts, vs, BREAKPOINT_TOLERANCE))):
+            pts = [("0", f"{vs[0]:.6g}")] + [(f"{{{s}+{ts[i]:.6g}}}", f"{vs[i]:.6g}") for j, s in enumerate(shifts)
+                                             for i in keep if ts[i] > 0 or j > 0]
+            if kind == "B":
+                deck.line(f"B{net.upper()} {net} 0 V=pwl(time, " + ", ".join(f"{t}, {v}" for t, v in pts) + ")")
+            else:
+                deck.line(f"VEDGE{net.upper()} edge_{net} 0 PWL(" + " ".join(f"{t} {v}" for t, v in pts) + ")")
+                deck.line(f"REDGE{net.upper()} edge_{net} 0 1meg")
     conns = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0", "D": "d", "P": "p", "PN": "pn", "Q": "q"}
     for p in deck.ports(cell):
         conns.setdefault(p, f"nc_{p}")
@@ -161,9 +188,9 @@ def constraint_step(deck: LoopDeck, kind: str, edge: str, sd: float, load: float
     keep it out (hold)."""
     vdd = deck.vdd
     v = 1 if edge == "rise" else 0
-    rd, x = sd / 1.2, span(sd)
+    rd, x = sd / 1.2, span(sd, deck.corner)
     t_clk = 0.3 + x + rd                   # D's earliest ramp after the start
-    t_end = t_clk + CLOSE_MAX + x + rd + 1.0
+    t_end = t_clk + close_max(deck.corner) + x + rd + 1.0 * deck.corner.stretch
     base = {"sd": sd * 1e-9, "cl": load * 1e-12, "d0": float(1 - v), "icq": float(1 - v),
             "tw": (t_clk - T_CAL) * 1e-9, **{f"td{k}": FAR * (k + 1) for k in range(1, ND)},
             # a second replayed pulse (replay_circuit) out of the way again

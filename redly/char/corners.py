@@ -13,6 +13,12 @@ class Corner:
     temp: float
     vdd: float
 
+    @property
+    def stretch(self) -> float:
+        """How much longer than at the corners they were sized for the
+        sequential benches' fixed windows are here (1 or more): see PACE."""
+        return max(1.0, PACE.get(self.name, 1.0))
+
 
 NAME = re.compile(r"(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d\d)")
 
@@ -32,19 +38,29 @@ KIT = ("ff_100C_1v65", "ff_100C_1v95", "ff_n40C_1v56", "ff_n40C_1v65", "ff_n40C_
        "ss_n40C_1v60", "ss_n40C_1v76", "tt_025C_1v80", "tt_100C_1v80")
 SKEW = ("sf_025C_1v80", "fs_025C_1v80")
 ALL = KIT + SKEW
-# At ss below 1.76 V and -40 C the clocked-keeper latch writes (0.55 ns or less
-# at 1v28), but the characterisation benches end short of the slowest answers
-# there (the minimum pulse width search's storing pulse, plat_2's constraint
-# windows, pulsegen_4's CLK low-time window).  Until they are widened (issue
-# 13) the library ships the other corners, and TARGETS.md holds these.
-BENCH_FAILS = ("ss_n40C_1v28", "ss_n40C_1v35", "ss_n40C_1v40", "ss_n40C_1v44", "ss_n40C_1v60")
-SHIPPED = tuple(c for c in ALL if c not in BENCH_FAILS)
+SHIPPED = ALL
+
+# A corner's pace: inv_1's slower edge (input 0.2 ns, 20 fF, the NLDM bench)
+# over its edge at ss_100C_1v40, the slowest corner the sequential benches'
+# fixed windows were first sized for (the pulse generator's CLK high and low
+# times, the latch's recording and storing pulse).  Cold and at low supply the
+# pfet slows most: there those windows ended short of the answers (the CLK
+# low-time search at ss_n40C_1v28, the minimum pulse width's storing pulse
+# at 1v35), and Corner.stretch lengthens them by the pace.  Measured by
+# tests/test_corners.py, which holds this table to within 3 %.
+PACE = {
+    "ff_100C_1v65": 0.60, "ff_100C_1v95": 0.52, "ff_n40C_1v56": 0.80, "ff_n40C_1v65": 0.73,
+    "ff_n40C_1v76": 0.67, "ff_n40C_1v95": 0.60, "ss_100C_1v40": 1.00, "ss_100C_1v60": 0.86,
+    "ss_n40C_1v28": 2.01, "ss_n40C_1v35": 1.66, "ss_n40C_1v40": 1.48, "ss_n40C_1v44": 1.37,
+    "ss_n40C_1v60": 1.06, "ss_n40C_1v76": 0.89, "tt_025C_1v80": 0.68, "tt_100C_1v80": 0.65,
+    "sf_025C_1v80": 0.78, "fs_025C_1v80": 0.70,
+}
 
 # short names: the signoff triple the checks and the block use
 CORNERS = {c.model: c for c in map(parse, ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", *SKEW))}
-# the trim verification: the five process corners and the temperature extremes of ss and ff
-# (ss at -40 C: the coldest ss corner the library ships, see BENCH_FAILS)
-VERIFY = ("tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v76", "ff_n40C_1v95", "ff_100C_1v95",
+# the trim verification: the five process corners and the temperature extremes of ss and ff,
+# each pair at one supply (ss at 1.60 V, ff at 1.95 V), so that temperature is the only change
+VERIFY = ("tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v60", "ff_n40C_1v95", "ff_100C_1v95",
           "sf_025C_1v80", "fs_025C_1v80")
 
 

@@ -38,7 +38,7 @@ from pathlib import Path
 from .. import logic, template as T
 from . import corners as C, pulse, search
 from .bench import LoopDeck, leakage_nw, max_step_ps, pwl_source
-from .constraint import (CAPTURE, CLOSE_MAX, CONSTRAINT_FRACTIONS, D_SLEWS, RECORDING, T_CAL, constraint_step,
+from .constraint import (CAPTURE, CONSTRAINT_FRACTIONS, D_SLEWS, T_CAL, close_max, constraint_step, recording,
                          halvings, read_recording, record_lines, replay_circuit, search_order)
 from .nldm import SLEWS, LOADS_X1, settle_ns
 
@@ -96,7 +96,9 @@ def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
             plan.append(("dq", si, li))
     # 2. minimum pulse width: the narrowest pulse that writes a 1 (P high), a 0 (PN low)
     for edge in ("rise", "fall"):
-        width_step(deck, edge, 0.05, loads[2], settle=settle_ns(0.05, loads[2], spec.drive, corner.vdd))
+        # the storing pulse and the search's reach in this corner's time
+        width_step(deck, edge, 0.05, loads[2], store=0.4 * corner.stretch, hi=1.5 * corner.stretch,
+                   settle=settle_ns(0.05, loads[2], spec.drive, corner.vdd))
         plan.append(("mpw", edge))
     # 3. the capacitance of P and PN: their charge on the generator's edges (6. below)
     # 4. leakage: each (D, P) state with each stored value
@@ -259,10 +261,11 @@ def open_step(deck: LoopDeck, spec, c: float):
     t1 = 0.5                                 # the first pulse's CLK edge in the recording
     # D falls once the first pulse has closed and Q has settled (a heavy Q
     # load charges for longer than the pulse: its energy belongs to this edge)
-    td = t1 + max(CLOSE_MAX, w)
+    late = close_max(deck.corner)
+    td = t1 + max(late, w)
     # the second pulse's CLK edge: D settled, and the first recording played out
-    t2 = max(td + CLOSE_MAX, t1 + RECORDING + 0.1)
-    t_end = t2 + max(CLOSE_MAX, w) + 0.3
+    t2 = max(td + late, t1 + recording(deck.corner) + 0.1)
+    t_end = t2 + max(late, w) + 0.3
     p = {"sd": 0.05e-9, "cl": c * 1e-12, "d0": 1.0, "icq": 0.0,
          "tw": (t1 - T_CAL) * 1e-9, "tw1": (t2 - T_CAL) * 1e-9, "td0": td * 1e-9, **_far(ND, "td", 1)}
     lo, hi = 0.2 * vdd, 0.8 * vdd
@@ -288,7 +291,7 @@ def calibrate_step(deck: LoopDeck, spec, fraction: float, record: Path):
     h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
     p = {"sd": 0.05e-9, "d0": 0.0, "icq": 0.0, **_net_loads(fraction), **_clock_times(T_CAL),
          **_far(ND, "td", 0)}
-    t_end = RECORDING
+    t_end = recording(deck.corner)
     ms = [f"meas tran tpc TRIG v(clk) VAL={h} RISE=1 TARG v(p) VAL={h} FALL=1",
           f"meas tran tnc TRIG v(clk) VAL={h} RISE=1 TARG v(pn) VAL={h} RISE=1",
           f"meas tran kpc TRIG v(p) VAL={hi} FALL=1 TARG v(p) VAL={lo} FALL=1",
@@ -315,9 +318,10 @@ def width_step(deck: LoopDeck, edge: str, sp: float, load: float, store: float =
     x = f"v({deck.storage})"
     v = 1 if edge == "rise" else 0
     r = sp / 1.2
+    k = deck.corner.stretch            # the margins in this corner's time
     t_store = 0.2 + r
-    t_open = t_store + store + SKEW + 2 * r + 0.5 + settle
-    t_end = t_open + hi + SKEW + 1.4 + settle
+    t_open = t_store + store + SKEW + 2 * r + 0.5 * k + settle
+    t_end = t_open + hi + SKEW + 1.4 * k + settle
     base = {"sp": sp * 1e-9, "sd": 0.05e-9, "cl": load * 1e-12, "d0": float(1 - v), "p0": 0.0,
             "tp0": t_store * 1e-9, "tp1": (t_store + store) * 1e-9, "tp2": t_open * 1e-9,
             **_far(2 * NP, "tp", 4), "td0": (t_store + store + SKEW + r + 0.2) * 1e-9, **_far(ND, "td", 1)}

@@ -34,6 +34,8 @@ LATCH_P_CAP, LATCH_PN_CAP = 1.6e-15, 1.9e-15
 N_LATCHES = 10
 T1 = 0.5
 WINDOW = 2.0           # ns after each CLK edge: the widest pulse closes, and the chain resets, within it
+# (at the corners the benches were sized for; Corner.stretch lengthens it and LONG where
+# the pfets are slower)
 
 
 def nominal(spec) -> dict:
@@ -64,14 +66,14 @@ def test_circuit(deck: LoopDeck, spec) -> list[str]:
     return bits
 
 
-def clock_pulse(t: float, s: float) -> tuple[float, float]:
+def clock_pulse(t: float, s: float, window: float = WINDOW) -> tuple[float, float]:
     """One CLK pulse whose rising edge (slew s, 50 % at t, ns) is followed by
-    WINDOW at full VDD, the falling edge, and WINDOW low: the 50 % time of
-    the falling edge, and the end.  The pulse opens and closes, and the chain
-    resets, on flat CLK levels whatever the slew (a fixed high time let the
-    ramps of a 1.5 ns slew overlap)."""
-    tf = t + WINDOW + s / 0.6
-    return tf, tf + s / 1.2 + WINDOW
+    `window` at full VDD, the falling edge, and `window` low: the 50 % time
+    of the falling edge, and the end.  The pulse opens and closes, and the
+    chain resets, on flat CLK levels whatever the slew (a fixed high time let
+    the ramps of a 1.5 ns slew overlap)."""
+    tf = t + window + s / 0.6
+    return tf, tf + s / 1.2 + window
 
 
 def energy_measures(t: float, tf: float, end: float, s: float, suffix: str = "") -> list[str]:
@@ -94,7 +96,7 @@ def edge_step(deck: LoopDeck, spec, code: int, out: str, s: float, c: float) -> 
     fraction = c * 1e-12 / nom[out]
     bits = [p for p in spec.inputs if p.startswith("T")]
     p = {f"b{k}": float((code >> k) & 1) for k in range(len(bits))}
-    tf, end = clock_pulse(T1, s)
+    tf, end = clock_pulse(T1, s, WINDOW * deck.corner.stretch)
     p.update(slew=s * 1e-9, tc0=T1 * 1e-9, tc1=tf * 1e-9,
              clp=fraction * nom["P"], clpn=fraction * nom["PN"])
     net, first = ("p", "RISE") if out == "P" else ("pn", "FALL")
@@ -179,8 +181,9 @@ def edge_seq(deck: LoopDeck, spec, code: int, fraction: float) -> tuple:
     p = {f"b{k}": float((code >> k) & 1) for k in range(len(bits))}
     p.update(ck0=0.0, clp=fraction * nom["P"], clpn=fraction * nom["PN"])
     ms, keys, t = [], [], T1
+    window = WINDOW * deck.corner.stretch
     for si, s in enumerate(SLEWS):
-        tf, end = clock_pulse(t, s)
+        tf, end = clock_pulse(t, s, window)
         p.update({f"sl{si}": s * 1e-9, f"tr{si}": t * 1e-9, f"tf{si}": tf * 1e-9})
         for net, first in (("p", "RISE"), ("pn", "FALL")):
             m, k = _edge_measures(vdd, net, first, si, t, s)
@@ -189,7 +192,7 @@ def edge_seq(deck: LoopDeck, spec, code: int, fraction: float) -> tuple:
         ms += energy_measures(t, tf, end, s, f"_{si}")
         keys += [f"{k}_{si}" for k in ("er", "ef", "qc")]
         t = end + (SLEWS[si + 1] / 1.2 if si + 1 < len(SLEWS) else 0.0)
-    deck.step(p, f"tran {t} {T1 + 2 * WINDOW}", ms, keys)
+    deck.step(p, f"tran {t} {T1 + 2 * window}", ms, keys)
     return p["clp"], p["clpn"]
 
 
@@ -253,29 +256,30 @@ def min_clock_step(deck: LoopDeck, spec, code: int, level: str):
     base = {f"b{k}": float((code >> k) & 1) for k in range(len(bits))}
     base.update(clp=nom["P"], clpn=nom["PN"])
     t1 = T1
+    span = LONG * deck.corner.stretch     # a long CLK level at this corner
     if level == "low":
         # a long pulse, then CLK low for x, then the measured pulse
-        edges = lambda x: [(t1, t1 + LONG), (t1 + LONG + x, t1 + 2 * LONG + x)]
+        edges = lambda x: [(t1, t1 + span), (t1 + span + x, t1 + 2 * span + x)]
         ref, meas_k = 1, 2
     else:
         # the measured pulse with CLK high for x, then a long one after a long low
-        edges = lambda x: [(t1, t1 + x), (t1 + x + LONG, t1 + x + 2 * LONG)]
+        edges = lambda x: [(t1, t1 + x), (t1 + x + span, t1 + x + 2 * span)]
         ref, meas_k = 2, 1
-    t_end = t1 + 3 * LONG + 1.0
+    t_end = t1 + 3 * span + 1.0
     sets = [f"alterparam {k} = {v:.6g}" for k, v in {**base, **_clock(deck, edges(1.0), s)}.items()
             if k not in ("tr1", "tf1", "tf0")]
     if level == "low":
-        moving = ["let tt = (mid + {:.6g}) * 1e-9".format(t1 + LONG), "alterparam tr1 = $&tt",
-                  "let tt = (mid + {:.6g}) * 1e-9".format(t1 + 2 * LONG), "alterparam tf1 = $&tt",
-                  f"alterparam tf0 = {(t1 + LONG) * 1e-9:.6g}"]
+        moving = ["let tt = (mid + {:.6g}) * 1e-9".format(t1 + span), "alterparam tr1 = $&tt",
+                  "let tt = (mid + {:.6g}) * 1e-9".format(t1 + 2 * span), "alterparam tf1 = $&tt",
+                  f"alterparam tf0 = {(t1 + span) * 1e-9:.6g}"]
         # the reference pulse's peak, and the measured one's
-        peaks = [f"meas tran pkr MAX v(p) FROM={t1:.6g}n TO={t1 + LONG:.6g}n",
-                 f"meas tran pk MAX v(p) FROM={t1 + LONG:.6g}n TO={t_end:.4g}n"]
+        peaks = [f"meas tran pkr MAX v(p) FROM={t1:.6g}n TO={t1 + span:.6g}n",
+                 f"meas tran pk MAX v(p) FROM={t1 + span:.6g}n TO={t_end:.4g}n"]
     else:
         moving = ["let tt = (mid + {:.6g}) * 1e-9".format(t1), "alterparam tf0 = $&tt",
-                  "let tt = (mid + {:.6g}) * 1e-9".format(t1 + LONG), "alterparam tr1 = $&tt",
-                  "let tt = (mid + {:.6g}) * 1e-9".format(t1 + 2 * LONG), "alterparam tf1 = $&tt"]
-        peaks = ["let tw = ({:.6g} + mid + {:.6g}) * 1e-9".format(t1, LONG / 2),
+                  "let tt = (mid + {:.6g}) * 1e-9".format(t1 + span), "alterparam tr1 = $&tt",
+                  "let tt = (mid + {:.6g}) * 1e-9".format(t1 + 2 * span), "alterparam tf1 = $&tt"]
+        peaks = ["let tw = ({:.6g} + mid + {:.6g}) * 1e-9".format(t1, span / 2),
                  f"meas tran pk MAX v(p) FROM={t1:.6g}n TO=$&tw",
                  f"meas tran pkr MAX v(p) FROM=$&tw TO={t_end:.4g}n"]
     # the full pulse: as high and as wide as after long CLK levels (a pulse need
@@ -290,9 +294,9 @@ def min_clock_step(deck: LoopDeck, spec, code: int, level: str):
                              "end"]
     name = f"clk_{level}"
     n = 0
-    while LONG / 2 ** n > MIN_CLOCK_RES:
+    while span / 2 ** n > MIN_CLOCK_RES:
         n += 1
-    lines = search.lines(name, "0.02", f"{LONG}", n, probe, "good > 0", (0.01, LONG))
+    lines = search.lines(name, "0.02", f"{span}", n, probe, "good > 0", (0.01, span))
     lines += [f"let res = {name}", f"let bound = bound_{name}"]
     deck.step({}, "none", lines, ["res", "bound"])
 

@@ -37,7 +37,7 @@ from .bench import LoopDeck, max_step_ps, pwl_source
 SLEW = 0.05          # ns, 20-80 %
 LOAD = 0.01          # pF per unit of drive on a delay cell
 T1 = 0.5
-WINDOW = 3.0         # ns after each edge of A / CLK
+WINDOW = 3.0         # ns after each edge of A / CLK (times Corner.stretch)
 LATCH = f"{T.LIB}__plat_1"
 N_LATCHES = 10
 HOLD_CYCLES = 20
@@ -158,13 +158,15 @@ class Bench:
                     ms += [f"meas tran r{i} TRIG v(a) VAL={h} RISE=1 TARG v(x{i}) VAL={h} RISE=1",
                            f"meas tran f{i} TRIG v(a) VAL={h} FALL=1 TARG v(x{i}) VAL={h} FALL=1"]
                     keys += [f"r{i}", f"f{i}"]
-            p = {**self.code(code, bits), **self.edges("ta", [T1, T1 + WINDOW], 2)}
-            self.ddeck.step(p, f"tran {T1 + 2 * WINDOW}", ms, keys)
+            w = WINDOW * self.corner.stretch
+            p = {**self.code(code, bits), **self.edges("ta", [T1, T1 + w], 2)}
+            self.ddeck.step(p, f"tran {T1 + 2 * w}", ms, keys)
 
     def pulse_steps(self):
         """Step 1b: every code; width, opening delay, peak of P and low of PN."""
         h = self.vdd / 2
         bits = self.pbits()
+        w = WINDOW * self.corner.stretch
         for code in range(2 ** bits):
             ms, keys = [], []
             for j, (name, spec) in enumerate(self.pulse):
@@ -172,11 +174,11 @@ class Bench:
                     ms += [f"meas tran w{j} TRIG v(p{j}) VAL={h} RISE=1 TARG v(p{j}) VAL={h} FALL=1",
                            f"meas tran v{j} TRIG v(pn{j}) VAL={h} FALL=1 TARG v(pn{j}) VAL={h} RISE=1",
                            f"meas tran o{j} TRIG v(clk) VAL={h} RISE=1 TARG v(p{j}) VAL={h} RISE=1",
-                           f"meas tran k{j} MAX v(p{j}) FROM={T1}n TO={T1 + WINDOW}n",
-                           f"meas tran n{j} MIN v(pn{j}) FROM={T1}n TO={T1 + WINDOW}n"]
+                           f"meas tran k{j} MAX v(p{j}) FROM={T1}n TO={T1 + w}n",
+                           f"meas tran n{j} MIN v(pn{j}) FROM={T1}n TO={T1 + w}n"]
                     keys += [f"w{j}", f"v{j}", f"o{j}", f"k{j}", f"n{j}"]
-            p = {**self.pcode(code), **self.edges("tc", [T1, T1 + WINDOW], 4), **self.data([]), "d0": 0.0}
-            self.pdeck.step(p, f"tran {T1 + 2 * WINDOW}", ms, keys)
+            p = {**self.pcode(code), **self.edges("tc", [T1, T1 + w], 4), **self.data([]), "d0": 0.0}
+            self.pdeck.step(p, f"tran {T1 + 2 * w}", ms, keys)
 
     def capture_step(self, code: int):
         """Step 2: one code; D = 1 and a pulse, then D = 0 and a pulse."""

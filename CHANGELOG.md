@@ -9,6 +9,12 @@ then everything stands under Unreleased.
 ## [Unreleased]
 
 ### Added
+- Liberty at every corner sky130_fd_sc_hd ships (issue 13): the five ss
+  corners at -40 C below 1.76 V (ss_n40C_1v28, 1v35, 1v40, 1v44, 1v60) join
+  the eleven and sf/fs, eighteen files; the sequential benches' fixed
+  windows are lengthened by the corner's measured pace (`corners.PACE`,
+  `tests/test_corners.py`).  The trim verification's cold ss corner is now
+  ss_n40C_1v60 (the signoff ss supply at -40 C) instead of ss_n40C_1v76.
 - The logic family (issue 14): nand2/nor2 (drives 1 2), nand3/nor3,
   nand4/nor4, and2/and3/or2/or3, aoi21/oai21, a21o/o21a, xor2, xnor2, mux2,
   mux2i, maj3 (drive 1), clkinv and clkbuf (1 2 4 8) and the fixed hold
@@ -69,6 +75,11 @@ then everything stands under Unreleased.
   dlxtp_1.
 
 ### Changed
+- The latch's replayed P and PN are behavioural sources with a coarse PWL
+  copy marking their edges: plat_1 and plat_2 characterise in about two
+  thirds of the time, every table point within 2 % of the all-breakpoint
+  replay at the thirteen corners shipped before (largest: plat_2's D-rise
+  hold at ff_100C_1v95, -98.1 to -96.4 ps).
 - The abutment array checks every cell against a cell of every edge class
   of a half-reach strip on each side (all 87 drawn logic, trim and physical
   cells: 6 left and 4 right classes, 1759 cells a row) instead of every

@@ -31,7 +31,7 @@ LVS against a hand-written netlist, and written in every view.
 | `make resim` | one arc per cell re-simulated against the committed tt Liberty (limit 10 %); every code of every trim cell re-simulated within half an LSB, and its Liberty delays rising strictly with the code at every table point; `reports/resim.txt` |
 | `make verify` | the trim verification: every code of every trim cell, one ngspice session per corner (tt, ss, ff, sf, fs and the -40 C / 100 C extremes of ss and ff): monotonic codes; capture at every code at least 1.25x the latch's minimum pulse width, and negative setup and a 20-cycle hold at the working code (the narrowest of those: the code a user sets at that corner); the trim authority (per code, the smaller of P's high width over the latch's `min_pulse_width_high` and PN's low width over its `min_pulse_width_low`: the checks OpenSTA makes on the latch's pins); `reports/verify.md` |
 | `make mc` | mismatch Monte Carlo of the pulse width, 100 runs per code at tt and ss, the working code's pulse writing into ten latches; `reports/mc.md` |
-| `make char` | characterisation: extraction, ngspice at every shipped corner (the kit's corners at which every cell works, sf, fs), `lib/*.lib` and its time (`reports/char.md`), then `make compare` |
+| `make char` | characterisation: extraction, ngspice at every corner (the kit's sixteen, sf, fs), `lib/*.lib` and its time (`reports/char.md`), then `make compare` |
 | `make liberty` | the Liberty files again from the data `make char` saved (`build/char/<corner>.json`), without simulating, after a change of the writer alone |
 | `make compare` | `reports/compare.md` and `compare_delay.png`: every cell beside its sky130_fd_sc_hd peer |
 | `make area` | `reports/area.md`: cell areas beside sky130_fd_sc_hd |
@@ -286,20 +286,20 @@ Junction diodes: Magic writes their area and perimeter divided by the scale
 squared and by the scale, as ngspice scales a MOSFET's W and L but not a
 diode's; `pex.py` writes them in the um^2 and um the kit's subcircuit takes.
 
-- Corners: those of the sixteen sky130_fd_sc_hd ships Liberty for (ff_100C_1v65
-  ... tt_100C_1v80, named as the kit's) at which every cell works, and the n/p
-  skew corners `sf_025C_1v80` and `fs_025C_1v80`, which no kit Liberty covers
-  but the trim and pulse cells depend on: one file each,
-  `lib/redly_sc7__<corner>.lib` (committed), from the kit model section of
+- Corners: the sixteen sky130_fd_sc_hd ships Liberty for (ff_100C_1v65 ...
+  tt_100C_1v80, named as the kit's) and the n/p skew corners `sf_025C_1v80`
+  and `fs_025C_1v80`, which no kit Liberty covers but the trim and pulse
+  cells depend on: one file each, `lib/redly_sc7__<corner>.lib`
+  (committed), from the kit model section of
   `libs.tech/combined/sky130.lib.spice` the name gives, its temperature and
-  supply.  Not shipped yet: ss at -40 C below 1.76 V (ss_n40C_1v28 ...
-  1v60).  The latch writes there (0.55 ns or less: `make verify`'s corner
-  table), but the characterisation benches do not yet fit those corners:
-  the minimum pulse width search's storing pulse, the constraint windows of
-  plat_2 and pulsegen_4's CLK low-time window end short of the slowest
-  answers; they stand in `TARGETS.md`.  `redly char --corners tt
-  ss_n40C_1v76 ...` (short or full names, `kit`, `all`, `shipped`)
-  characterises some.
+  supply.  The sequential benches' fixed windows (the generator's CLK high
+  and low times, the latch's recording, storing pulse and constraint span)
+  were sized at ss_100C_1v40; cold and at low supply the pfet is slower
+  (inv_1 twice as slow at ss_n40C_1v28), and there they are lengthened by
+  the corner's pace (`corners.PACE`, inv_1's slower edge over its edge at
+  ss_100C_1v40, held to ngspice by `tests/test_corners.py`).  `redly char
+  --corners tt ss_n40C_1v76 ...` (short or full names, `kit`, `all`,
+  `shipped`) characterises some.
 - Models: each bench reads the section it needs with every include followed
   and only the devices our netlists use kept (`kit.spice_models`, written
   into the run folder): the same model text, read in a tenth of a second
@@ -336,7 +336,11 @@ diode's; `pex.py` writes them in the um^2 and um the kit's subcircuit takes.
   rate to a few ps (measured at 0.3, 0.6 and 1.0, on the pessimistic side).
   The generator's P and PN at those two loads are recorded (with the latch
   among the load) and every probe of a search replays them into the latch
-  alone: the same numbers within 2 ps at half the time.  P's and PN's pin
+  alone: the same numbers within 2 ps at half the time.  A replay is a
+  behavioural source (`B ... V=pwl(time, ...)`) beside a coarse PWL copy
+  that drives nothing: its corners (10 mV thinning) make breakpoints only
+  at the edges, where a PWL source with all ~190 recorded points restarted
+  the step at each (60 % of a probe's time points).  P's and PN's pin
   capacitance is the charge each draws on the generator's edges.  The
   stored value is set on the storage node at the operating point (`.ic`).
 - Searches (setup, hold, minimum pulse width, the generator's minimum CLK

@@ -11,7 +11,6 @@ Rendered by `make targets` from `targets.toml` and the reports the `measured by`
 | logic family area vs each cell's sky130_fd_sc_hd namesake, geomean over the family (our rows are 0.875x as high) | <= 0.90x | 1.064x | `make compare-logic` | #14 |
 | RTL mapped by Yosys onto redly alone and proven equal to it: an 8-bit adder, an 8-bit counter, ORFS's gcd | all three | adder8; not yet counter8, gcd (no flip-flop cell) | `make synth` | #14 |
 | tiehi_1 and tielo_1 area vs sky130_fd_sc_hd__conb_1 (which gives both) | each <= 1.0x | 2.62x and 1.46x | `make area` | #14 |
-| Liberty corners (every cell working there), and skew corners in the trim verification | the 16 corners sky130_fd_sc_hd ships, plus sf and fs in make verify | 11 of 16 kit corners (none at ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60) | `make char, make verify` | #13 |
 | full re-characterisation of every cell at every corner, 2 cores | <= 20 min | 43.2 min for 13 corners | `make char` | #13 |
 | pulsed latches timed with an ideal clock (as a flow runs before its clock tree): setup and hold no more optimistic than with the clock propagated | <= 5 ps against ngspice | 950 ps optimistic (a pulse of no width) | `make pair` | #11 |
 | setup and hold of the Liberty against ngspice, pulsegen_2 clocking ten plat_1 (tt ss ff, every code, both data values): how much later an arrival, or earlier a change, OpenSTA allows | <= 5 ps | 28.8 ps | `make pair` | #11 |
@@ -24,4 +23,5 @@ Rendered by `make targets` from `targets.toml` and the reports the `measured by`
 | plat_1 area vs sky130_fd_sc_hd__dlxtp_1 | <= 0.85x | 0.73x (10.9 vs 15.0 um^2) | 2026-12-17 | 0.73x (10.9 vs 15.0 um^2) | #12 |
 | plat_1 and plat_2 write a 1 and a 0 at every corner the kit ships, with a pulse under 1 ns | all 16 kit corners | works at all 16 kit corners | 2026-12-17 | works at all 16 kit corners | #12 |
 | logic family FO4 delay vs each cell's sky130_fd_sc_hd namesake on one bench after extraction, geomean over the family | <= 1.0x | 0.797x and 0.765x (tt, ss) | 2026-12-17 | 0.777x and 0.741x (tt, ss) | #14 |
+| Liberty corners (every cell working there), and skew corners in the trim verification | the 16 corners sky130_fd_sc_hd ships, plus sf and fs in make verify | 16 of 16 kit corners | 2026-12-17 | 16 of 16 kit corners | #13 |
 | setup and hold slacks of that pair, OpenSTA against ngspice | within 10 % | 7.7 % | 2026-12-16 | 6.3 % | #11 |

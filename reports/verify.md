@@ -42,24 +42,24 @@ Every code of every trim cell on the Magic-extracted netlists, one ngspice sessi
 | dlytrim3_2 | ss_100C_1v60 | fall | 0.4201 | 15.27 | 106.9 | 0.036 | 0.073 | 14.72 | yes |
 | dlytrim3_4 | ss_100C_1v60 | rise | 0.4668 | 15.03 | 105.2 | 0.036 | 0.045 | 14.65 | yes |
 | dlytrim3_4 | ss_100C_1v60 | fall | 0.4761 | 15.66 | 109.6 | 0.032 | 0.067 | 15.19 | yes |
-| dlytrim1_1 | ss_n40C_1v76 | rise | 0.2799 | 11.96 | 12.0 | 0.000 | 0.000 | 11.96 | yes |
-| dlytrim1_1 | ss_n40C_1v76 | fall | 0.2452 | 12.58 | 12.6 | 0.000 | 0.000 | 12.58 | yes |
-| dlytrim1_2 | ss_n40C_1v76 | rise | 0.2913 | 11.93 | 11.9 | 0.000 | 0.000 | 11.93 | yes |
-| dlytrim1_2 | ss_n40C_1v76 | fall | 0.2696 | 12.60 | 12.6 | 0.000 | 0.000 | 12.60 | yes |
-| dlytrim1_4 | ss_n40C_1v76 | rise | 0.3207 | 12.04 | 12.0 | 0.000 | 0.000 | 12.04 | yes |
-| dlytrim1_4 | ss_n40C_1v76 | fall | 0.3220 | 12.60 | 12.6 | 0.000 | 0.000 | 12.60 | yes |
-| dlytrim2_1 | ss_n40C_1v76 | rise | 0.3155 | 12.07 | 36.2 | 0.015 | 0.015 | 11.97 | yes |
-| dlytrim2_1 | ss_n40C_1v76 | fall | 0.2848 | 12.63 | 37.9 | 0.010 | 0.010 | 12.50 | yes |
-| dlytrim2_2 | ss_n40C_1v76 | rise | 0.3285 | 12.12 | 36.4 | 0.012 | 0.012 | 12.02 | yes |
-| dlytrim2_2 | ss_n40C_1v76 | fall | 0.3093 | 12.67 | 38.0 | 0.006 | 0.006 | 12.59 | yes |
-| dlytrim2_4 | ss_n40C_1v76 | rise | 0.3600 | 12.13 | 36.4 | 0.011 | 0.011 | 12.03 | yes |
-| dlytrim2_4 | ss_n40C_1v76 | fall | 0.3615 | 12.67 | 38.0 | 0.006 | 0.005 | 12.60 | yes |
-| dlytrim3_1 | ss_n40C_1v76 | rise | 0.3791 | 12.07 | 84.5 | 0.033 | 0.059 | 11.68 | yes |
-| dlytrim3_1 | ss_n40C_1v76 | fall | 0.3594 | 12.40 | 86.8 | 0.042 | 0.078 | 11.89 | yes |
-| dlytrim3_2 | ss_n40C_1v76 | rise | 0.3950 | 12.13 | 84.9 | 0.042 | 0.046 | 11.76 | yes |
-| dlytrim3_2 | ss_n40C_1v76 | fall | 0.3839 | 12.65 | 88.5 | 0.035 | 0.064 | 12.20 | yes |
-| dlytrim3_4 | ss_n40C_1v76 | rise | 0.4310 | 12.13 | 84.9 | 0.039 | 0.038 | 11.75 | yes |
-| dlytrim3_4 | ss_n40C_1v76 | fall | 0.4359 | 12.78 | 89.4 | 0.045 | 0.060 | 12.29 | yes |
+| dlytrim1_1 | ss_n40C_1v60 | rise | 0.3439 | 13.39 | 13.4 | 0.000 | 0.000 | 13.39 | yes |
+| dlytrim1_1 | ss_n40C_1v60 | fall | 0.2957 | 14.02 | 14.0 | 0.000 | 0.000 | 14.02 | yes |
+| dlytrim1_2 | ss_n40C_1v60 | rise | 0.3565 | 13.35 | 13.3 | 0.000 | 0.000 | 13.35 | yes |
+| dlytrim1_2 | ss_n40C_1v60 | fall | 0.3264 | 13.99 | 14.0 | 0.000 | 0.000 | 13.99 | yes |
+| dlytrim1_4 | ss_n40C_1v60 | rise | 0.3904 | 13.49 | 13.5 | 0.000 | 0.000 | 13.49 | yes |
+| dlytrim1_4 | ss_n40C_1v60 | fall | 0.3919 | 13.99 | 14.0 | 0.000 | 0.000 | 13.99 | yes |
+| dlytrim2_1 | ss_n40C_1v60 | rise | 0.3897 | 13.68 | 41.0 | 0.015 | 0.015 | 13.57 | yes |
+| dlytrim2_1 | ss_n40C_1v60 | fall | 0.3462 | 14.26 | 42.8 | 0.009 | 0.009 | 14.19 | yes |
+| dlytrim2_2 | ss_n40C_1v60 | rise | 0.4040 | 13.66 | 41.0 | 0.013 | 0.013 | 13.55 | yes |
+| dlytrim2_2 | ss_n40C_1v60 | fall | 0.3768 | 14.30 | 42.9 | 0.009 | 0.009 | 14.21 | yes |
+| dlytrim2_4 | ss_n40C_1v60 | rise | 0.4405 | 13.70 | 41.1 | 0.013 | 0.013 | 13.58 | yes |
+| dlytrim2_4 | ss_n40C_1v60 | fall | 0.4419 | 14.29 | 42.9 | 0.012 | 0.012 | 14.20 | yes |
+| dlytrim3_1 | ss_n40C_1v60 | rise | 0.4721 | 13.64 | 95.5 | 0.030 | 0.033 | 13.23 | yes |
+| dlytrim3_1 | ss_n40C_1v60 | fall | 0.4413 | 14.12 | 98.8 | 0.040 | 0.090 | 13.55 | yes |
+| dlytrim3_2 | ss_n40C_1v60 | rise | 0.4898 | 13.67 | 95.7 | 0.037 | 0.046 | 13.30 | yes |
+| dlytrim3_2 | ss_n40C_1v60 | fall | 0.4717 | 14.37 | 100.6 | 0.043 | 0.076 | 13.84 | yes |
+| dlytrim3_4 | ss_n40C_1v60 | rise | 0.5313 | 13.64 | 95.5 | 0.033 | 0.039 | 13.33 | yes |
+| dlytrim3_4 | ss_n40C_1v60 | fall | 0.5367 | 14.44 | 101.1 | 0.042 | 0.071 | 13.95 | yes |
 | dlytrim1_1 | ff_n40C_1v95 | rise | 0.1629 | 7.22 | 7.2 | 0.000 | 0.000 | 7.22 | yes |
 | dlytrim1_1 | ff_n40C_1v95 | fall | 0.1450 | 7.36 | 7.4 | 0.000 | 0.000 | 7.36 | yes |
 | dlytrim1_2 | ff_n40C_1v95 | rise | 0.1709 | 7.37 | 7.4 | 0.000 | 0.000 | 7.37 | yes |
@@ -143,8 +143,8 @@ Captures: D = 1 then D = 0 written into all ten latches, by code; every code at 
 | pulsegen_4 | tt_025C_1v80 | 317 / 363 / 408 / 450 | 44.6 | 0.047 | yes | 0.911 / -0.001 | yes* / yes* / yes* / yes* | 0 (Q 1.000 / 0.000) | -453 (negative) | holds (Q 0.997 / 0.001) |
 | pulsegen_2 | ss_100C_1v60 | 394 / 464 / 532 / 597 | 67.4 | 0.038 | yes | 0.974 / 0.005 | yes* / yes* / yes* / yes* | 0 (Q 1.000 / 0.000) | -532 (negative) | holds (Q 0.996 / 0.001) |
 | pulsegen_4 | ss_100C_1v60 | 525 / 591 / 654 / 715 | 63.2 | 0.041 | yes | 0.963 / 0.002 | yes* / yes* / yes* / yes* | 0 (Q 1.000 / 0.000) | -711 (negative) | holds (Q 0.996 / 0.001) |
-| pulsegen_2 | ss_n40C_1v76 | 324 / 384 / 441 / 495 | 57.1 | 0.059 | yes | 0.952 / -0.010 | yes* / yes* / yes* / yes* | 0 (Q 1.000 / 0.000) | -453 (negative) | holds (Q 0.997 / 0.001) |
-| pulsegen_4 | ss_n40C_1v76 | 379 / 433 / 484 / 533 | 51.2 | 0.050 | yes | 0.905 / -0.006 | yes* / yes* / yes* / yes* | 0 (Q 1.000 / 0.000) | -562 (negative) | holds (Q 0.997 / 0.001) |
+| pulsegen_2 | ss_n40C_1v60 | 443 / 515 / 581 / 645 | 67.2 | 0.059 | yes | 0.983 / -0.015 | yes* / yes* / yes* / yes* | 0 (Q 1.000 / 0.000) | -592 (negative) | holds (Q 0.996 / 0.001) |
+| pulsegen_4 | ss_n40C_1v60 | 526 / 591 / 652 / 711 | 61.7 | 0.051 | yes | 0.945 / -0.011 | yes* / yes* / yes* / yes* | 0 (Q 1.000 / 0.000) | -750 (negative) | holds (Q 0.996 / 0.001) |
 | pulsegen_2 | ff_n40C_1v95 | 166 / 207 / 244 / 280 | 38.0 | 0.064 | yes | 0.880 / 0.008 | yes* / yes* / yes* / yes* | 0 (Q 1.000 / 0.000) | -245 (negative) | holds (Q 0.997 / 0.001) |
 | pulsegen_4 | ff_n40C_1v95 | 200 / 234 / 267 / 299 | 32.8 | 0.044 | yes | 0.838 / 0.011 | yes* / yes* / yes* / yes* | 0 (Q 1.000 / -0.000) | -324 (negative) | holds (Q 0.997 / 0.001) |
 | pulsegen_2 | ff_100C_1v95 | 188 / 231 / 272 / 311 | 40.9 | 0.050 | yes | 0.905 / 0.033 | yes* / yes* / yes* / yes* | 0 (Q 1.000 / 0.000) | -264 (negative) | holds (Q 0.997 / 0.001) |
@@ -164,8 +164,8 @@ The pulse over the latch's minimum pulse width is the smaller of P's high width 
 | pulsegen_4 | tt_025C_1v80 | 76 / 142 | 2.45 / 2.80 / 3.13 / 3.44 | none |
 | pulsegen_2 | ss_100C_1v60 | 115 / 189 | 2.13 / 2.52 / 2.90 / 3.26 | none |
 | pulsegen_4 | ss_100C_1v60 | 115 / 189 | 2.85 / 3.22 / 3.56 / 3.89 | none |
-| pulsegen_2 | ss_n40C_1v76 | 90 / 193 | 1.98 / 2.30 / 2.59 / 2.87 | none |
-| pulsegen_4 | ss_n40C_1v76 | 90 / 193 | 2.28 / 2.56 / 2.83 / 3.08 | none |
+| pulsegen_2 | ss_n40C_1v60 | 104 / 243 | 2.11 / 2.40 / 2.68 / 2.94 | none |
+| pulsegen_4 | ss_n40C_1v60 | 104 / 243 | 2.44 / 2.71 / 2.96 / 3.20 | none |
 | pulsegen_2 | ff_n40C_1v95 | 54 / 116 | 1.79 / 2.15 / 2.47 / 2.78 | none |
 | pulsegen_4 | ff_n40C_1v95 | 54 / 116 | 2.04 / 2.34 / 2.64 / 2.92 | none |
 | pulsegen_2 | ff_100C_1v95 | 61 / 106 | 1.85 / 2.28 / 2.69 / 3.07 | none |
@@ -197,14 +197,14 @@ The narrowest P pulse (ns, PN its ideal complement) that writes a 1 and a 0, bis
 | plat_2 | ss_100C_1v40 | 0.161 | 0.301 | yes |
 | plat_1 | ss_100C_1v60 | 0.114 | 0.189 | yes |
 | plat_2 | ss_100C_1v60 | 0.131 | 0.230 | yes |
-| plat_1 | ss_n40C_1v28 | 0.159 | 0.550 | yes |
-| plat_2 | ss_n40C_1v28 | 0.184 | 0.679 | yes |
-| plat_1 | ss_n40C_1v35 | 0.141 | 0.431 | yes |
-| plat_2 | ss_n40C_1v35 | 0.162 | 0.530 | yes |
-| plat_1 | ss_n40C_1v40 | 0.130 | 0.373 | yes |
-| plat_2 | ss_n40C_1v40 | 0.150 | 0.458 | yes |
-| plat_1 | ss_n40C_1v44 | 0.125 | 0.336 | yes |
-| plat_2 | ss_n40C_1v44 | 0.143 | 0.412 | yes |
+| plat_1 | ss_n40C_1v28 | 0.162 | 0.550 | yes |
+| plat_2 | ss_n40C_1v28 | 0.186 | 0.679 | yes |
+| plat_1 | ss_n40C_1v35 | 0.142 | 0.431 | yes |
+| plat_2 | ss_n40C_1v35 | 0.164 | 0.530 | yes |
+| plat_1 | ss_n40C_1v40 | 0.131 | 0.372 | yes |
+| plat_2 | ss_n40C_1v40 | 0.151 | 0.457 | yes |
+| plat_1 | ss_n40C_1v44 | 0.126 | 0.336 | yes |
+| plat_2 | ss_n40C_1v44 | 0.144 | 0.412 | yes |
 | plat_1 | ss_n40C_1v60 | 0.102 | 0.243 | yes |
 | plat_2 | ss_n40C_1v60 | 0.117 | 0.295 | yes |
 | plat_1 | ss_n40C_1v76 | 0.089 | 0.192 | yes |
