@@ -107,18 +107,24 @@ def test_cut_keeper_loses_the_held_value(tmp_path):
     assert verify.report({"tt": {"delay": {}, "pulse": {pg.name: p}}})[1] is False
 
 
+def _function_check_of(bad, good_name: str, tmp_path) -> list[str]:
+    """The function check of a damaged cell's extraction against the good
+    cell's Verilog model (renamed), at tt."""
+    from redly.checks import faults
+    from redly.char import pex
+    good = L.lookup(good_name)
+    gds = faults.write([bad], tmp_path / "damaged.gds", with_lib=False)
+    nets = pex.extract(gds, [bad.name], tmp_path / "pex")
+    model = tmp_path / "model.v"
+    model.write_text((OUT / "cells" / good.name / f"{good.name}.v").read_text().replace(good.name, bad.name))
+    return function.logic_check(bad.spec, nets[bad.name], model, corners.get("tt"), tmp_path)
+
+
 def test_swapped_inputs_fail_the_function_check(tmp_path):
     """dlytrim1_1 with A and T0 swapped, held against the real cell's model:
     X follows what the model calls T0, so the sampled outputs disagree."""
     from redly.checks import faults
-    from redly.char import pex
-    good = L.lookup("dlytrim1_1")
-    bad = faults.swapped_inputs("dlytrim1_1", "A", "T0")
-    gds = faults.write([bad], tmp_path / "swap_in.gds", with_lib=False)
-    nets = pex.extract(gds, [bad.name], tmp_path / "pex")
-    model = tmp_path / "model.v"
-    model.write_text((OUT / "cells" / good.name / f"{good.name}.v").read_text().replace(good.name, bad.name))
-    problems = function.logic_check(bad.spec, nets[bad.name], model, corners.get("tt"), tmp_path)
+    problems = _function_check_of(faults.swapped_inputs("dlytrim1_1", "A", "T0"), "dlytrim1_1", tmp_path)
     print("swapped inputs:", problems[:4])
     assert problems and any("model says" in p for p in problems)
 
@@ -127,13 +133,6 @@ def test_mux2_inner_cut_fails_the_function_check(tmp_path):
     """mux2_1 with its inner node Sb cut: the A0 stack's gate floats, and the
     extracted cell no longer does what its model says."""
     from redly.checks import faults
-    from redly.char import pex
-    good = L.lookup("mux2_1")
-    bad = faults.inner_cut("mux2_1", "Sb")
-    gds = faults.write([bad], tmp_path / "cut.gds", with_lib=False)
-    nets = pex.extract(gds, [bad.name], tmp_path / "pex")
-    model = tmp_path / "model.v"
-    model.write_text((OUT / "cells" / good.name / f"{good.name}.v").read_text().replace(good.name, bad.name))
-    problems = function.logic_check(bad.spec, nets[bad.name], model, corners.get("tt"), tmp_path)
+    problems = _function_check_of(faults.inner_cut("mux2_1", "Sb"), "mux2_1", tmp_path)
     print("mux2 inner cut:", problems[:4])
     assert problems

@@ -55,16 +55,15 @@ def window_ns(spec, slew: float, load_pf: float, vdd: float) -> float:
     return spec.params.get("settle", 0.4) * low + 1.9 * slew + rc * low
 
 
-def test_circuit(deck: LoopDeck, cell: str, spec) -> None:
-    """The cell on its own supply with a ramp source on every input and a
-    load capacitor on every output, all set per step by parameters."""
+def _wired(deck: LoopDeck, cell: str, spec, source) -> None:
+    """The cell on its own supply, input p on the source line `source(p)`
+    (levels {p}_a and {p}_b), a load capacitor {cl_<o>} on every output."""
     conns = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0"}
     for p in spec.inputs:
         conns[p] = f"i_{p}"
         deck.params[f"{p}_a"] = 0.0
         deck.params[f"{p}_b"] = 0.0
-        deck.line(f"V{p} i_{p} 0 PWL(0 {{{p}_a}} {{t1-slew/1.2}} {{{p}_a}} {{t1+slew/1.2}} {{{p}_b}} "
-                  f"{{t2-slew/1.2}} {{{p}_b}} {{t2+slew/1.2}} {{{p}_a}})")
+        deck.line(source(p))
     for o in spec.outputs:
         conns[o] = f"o_{o}"
         deck.params[f"cl_{o}"] = 1e-15
@@ -73,6 +72,13 @@ def test_circuit(deck: LoopDeck, cell: str, spec) -> None:
         conns.setdefault(p, f"nc_{p}")
     deck.dut(cell, conns)
     deck.line(f"Vvp vp 0 {deck.vdd}")
+
+
+def test_circuit(deck: LoopDeck, cell: str, spec) -> None:
+    """The cell on its own supply with a ramp source on every input and a
+    load capacitor on every output, all set per step by parameters."""
+    _wired(deck, cell, spec, lambda p: f"V{p} i_{p} 0 PWL(0 {{{p}_a}} {{t1-slew/1.2}} {{{p}_a}} "
+                                       f"{{t1+slew/1.2}} {{{p}_b}} {{t2-slew/1.2}} {{{p}_b}} {{t2+slew/1.2}} {{{p}_a}})")
     deck.params.update(slew=1e-11, t1=T1 * 1e-9, t2=10e-9)
 
 
@@ -118,27 +124,17 @@ def seq_circuit(deck: LoopDeck, cell: str, spec) -> None:
     """The cell on its own supply; every input a PWL source of N_SEQ pulses
     from {p}_a to {p}_b (shared times tr{k}/tf{k} and ramps sl{k}), a load
     capacitor on every output; all set per step by parameters."""
-    conns = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0"}
     far = {}
     for k in range(N_SEQ):
         far.update({f"sl{k}": 1e-11, f"tr{k}": 1e-6 * (2 * k + 1), f"tf{k}": 1e-6 * (2 * k + 2)})
-    for p in spec.inputs:
-        conns[p] = f"i_{p}"
-        deck.params[f"{p}_a"] = 0.0
-        deck.params[f"{p}_b"] = 0.0
+
+    def source(p):
         pts = [f"0 {{{p}_a}}"]
         for k in range(N_SEQ):
             pts += [f"{{tr{k}-sl{k}/1.2}} {{{p}_a}}", f"{{tr{k}+sl{k}/1.2}} {{{p}_b}}",
                     f"{{tf{k}-sl{k}/1.2}} {{{p}_b}}", f"{{tf{k}+sl{k}/1.2}} {{{p}_a}}"]
-        deck.line(f"V{p} i_{p} 0 PWL(" + " ".join(pts) + ")")
-    for o in spec.outputs:
-        conns[o] = f"o_{o}"
-        deck.params[f"cl_{o}"] = 1e-15
-        deck.line(f"C{o} o_{o} 0 {{cl_{o}}}")
-    for p in deck.ports(cell):
-        conns.setdefault(p, f"nc_{p}")
-    deck.dut(cell, conns)
-    deck.line(f"Vvp vp 0 {deck.vdd}")
+        return f"V{p} i_{p} 0 PWL(" + " ".join(pts) + ")"
+    _wired(deck, cell, spec, source)
     deck.params.update(far)
     deck.seq_far = far
 

@@ -110,26 +110,7 @@ def library(corner: Corner, cells: list, data: dict) -> Group:
 
 def cell(cv, d: dict | None, corner: Corner) -> Group:
     spec = cv.spec
-    g = Group("cell", [cv.name])
-    a = g.attributes
-    a.append(Attribute("area", num(round(cv.width * T.HEIGHT, 4))))
-    a.append(Attribute("cell_footprint", _q(f"{spec.family}")))
-    for k, v in KIND_ATTRS.get(spec.kind, {}).items():
-        a.append(Attribute(k, v))
-    if d and d.get("leakage"):
-        leaks = d["leakage"]
-        a.append(Attribute("cell_leakage_power", num(sum(x["value"] for x in leaks) / len(leaks))))
-        for x in leaks:
-            if x["when"]:
-                lg = Group("leakage_power", [])
-                lg.attributes += [Attribute("when", _q(x["when"])), Attribute("value", num(x["value"]))]
-                g.groups.append(lg)
-    for pname, ptype in (("VPWR", "primary_power"), ("VGND", "primary_ground"),
-                         ("VPB", "nwell"), ("VNB", "pwell")):
-        if pname in cv.pins:
-            pg = Group("pg_pin", [pname])
-            pg.attributes += [Attribute("pg_type", ptype), Attribute("voltage_name", pname)]
-            g.groups.append(pg)
+    g = _head(cv, d, KIND_ATTRS.get(spec.kind, {}))
     for p in spec.inputs:
         pin = Group("pin", [p])
         pa = pin.attributes
@@ -177,12 +158,13 @@ def cell(cv, d: dict | None, corner: Corner) -> Group:
     return g
 
 
-def _head(cv, d) -> Group:
-    """A cell group with area, footprint, leakage and power pins."""
+def _head(cv, d, kind_attrs: dict | None = None) -> Group:
+    """A cell group with area, footprint, the kind's attributes, leakage and power pins."""
     spec = cv.spec
     g = Group("cell", [cv.name])
     g.attributes.append(Attribute("area", num(round(cv.width * T.HEIGHT, 4))))
     g.attributes.append(Attribute("cell_footprint", _q(spec.family)))
+    g.attributes += [Attribute(k, v) for k, v in (kind_attrs or {}).items()]
     if d and d.get("leakage"):
         leaks = d["leakage"]
         g.attributes.append(Attribute("cell_leakage_power", num(sum(x["value"] for x in leaks) / len(leaks))))
