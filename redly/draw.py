@@ -137,6 +137,7 @@ class Canvas:
         self.extra: list = []           # kit layers PDKMaster lacks: (layer, Rect)
         self.pins: dict = {}
         self.devices: list = []         # (name, kind, d, g, s, b, w, l)
+        self.resistors: list = []       # (name, a, b, w, l): poly resistors
         self.no_lvtn: list = []
         self.lvtn_band = False
         self.diff_area: dict = {}       # net -> source/drain diffusion area (um^2), for antenna data
@@ -167,6 +168,22 @@ class Canvas:
         for port, net in (("sourcedrain1", src), ("gate", g), ("sourcedrain2", d), ("bulk", bulk)):
             self.net(net).childports += inst.ports[port]
         self.devices.append((name, kind, d, g, src, bulk, w, l))
+
+    def resistor(self, a: str, b: str, body: "Rect"):
+        """A poly resistor (sky130_fd_pr__res_generic_po) between nets a and b:
+        `body` is its poly, current along x; the caller draws the poly and the
+        contacted heads.  The polyres marker spans the body in x and stands
+        out past its edges in y (c4m-pdk-sky130's poly_res: by 0.005 or not at
+        all), so that Magic reads l along the current and w across it."""
+        w, l = s(body.t - body.b), s(body.r - body.l)
+        if w < T.POLYRES_W - 1e-9:
+            raise DesignError(f"{self.name}: poly resistor W={w:.3f} um below poly.3 ({T.POLYRES_W})")
+        name = f"R{len(self.resistors) + 1}"
+        inst = self.ckt.instantiate(prims["poly_res"], name=name, width=w, length=l)
+        self.net(a).childports += inst.ports["port1"]
+        self.net(b).childports += inst.ports["port2"]
+        self.rect("polyres", body.l, body.b - 0.005, body.r, body.t + 0.005)
+        self.resistors.append((name, a, b, w, l))
 
     # --- shapes ---------------------------------------------------------------
     def add(self, layer: str, r: Rect, net: Optional[str] = None):

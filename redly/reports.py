@@ -10,7 +10,7 @@ from . import library as L
 # our cell -> the kit cell a user would compare it with
 HD_PEER = {
     "inv_1": "inv_1", "inv_2": "inv_2", "inv_4": "inv_4", "inv_8": "inv_8",
-    "buf_2": "buf_2", "buf_4": "buf_4", "tiehi_1": "conb_1", "tielo_1": "conb_1",
+    "buf_2": "buf_2", "buf_4": "buf_4", "tiehi_1": "conb_1", "tielo_1": "conb_1", "conb_1": "conb_1",
     "tap_2": "tapvpwrvgnd_1", "fill_1": "fill_1", "fill_2": "fill_2", "fill_4": "fill_4",
     "decap_4": "decap_4", "decap_8": "decap_8", "diode_2": "diode_2",
 }
@@ -47,7 +47,8 @@ def area() -> str:
                          f"{w:.2f} x {h:.2f} | {w * h:.3f} | {a / (w * h):.2f} |")
         else:
             lines.append(f"| {short} | {cv.width:.2f} x {T.HEIGHT:.2f} | {a:.3f} | - | - | - | - |")
-    lines += ["", "tiehi_1 and tielo_1 each stand for one half of conb_1, which gives both constants.", ""]
+    lines += ["", "conb_1 gives both constants, as the kit's conb_1 does; tiehi_1 and tielo_1 each give one "
+                  "and stand beside the same kit cell.", ""]
     lines += sequential(hd)
     return "\n".join(lines) + "\n"
 

@@ -67,8 +67,8 @@ def latch_area(reports, lib, limit):
 
 
 def tie_area(reports, lib, limit):
-    hi, lo = _ratio(reports, "tiehi_1"), _ratio(reports, "tielo_1")
-    return Measure(f"{hi:.2f}x and {lo:.2f}x", max(hi, lo) <= limit)
+    r = _ratio(reports, "conb_1")
+    return Measure(f"{r:.2f}x", r <= limit)
 
 
 def family(reports, lib, limit):

@@ -85,7 +85,7 @@ def test_neighbour_fault_caught_by_the_array(tmp_path):
     and the array holding the damaged cell fails li.3 in both decks."""
     bad = stretched_output()
     gds = faults.write([bad], tmp_path / "faults.gds")
-    cells = [L.lookup(n).name for n in ("tap_2", "fill_1", "inv_1", "inv_2", "buf_2", "tiehi_1")]
+    cells = [L.lookup(n).name for n in ("tap_2", "fill_1", "inv_1", "inv_2", "buf_2", "tiehi_1", "conb_1")]
     counts, whys, kwhy, arr = drc.check(gds, cells + [bad.name], tmp_path / "bad")
     print("damaged:", counts, whys, kwhy)
     assert counts[bad.name] == (0, 0)

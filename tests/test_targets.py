@@ -59,22 +59,22 @@ def test_committed_table_is_what_the_data_renders(tmp_path):
 
 def test_a_met_figure_moves_out_of_the_list(tmp_path, capsys):
     data, rendered, reports, lib = scratch(tmp_path)
-    # the tie cells are 2.62x and 1.46x conb_1 today: a target of 3x is met
+    # logic area is 1.064x its namesakes today: a target of 1.1x is met
     text = data.read_text()
-    text = re.sub(r'(key = "tie_area"\n(?:.*\n)*?limit = )1\.0', r"\g<1>3.0", text)
+    text = re.sub(r'(key = "logic_area"\n(?:.*\n)*?limit = )0\.9', r"\g<1>1.1", text)
     data.write_text(text)
     unmet = targets.run(data, rendered, reports, lib, today="2026-12-16")
-    assert "tie_area" not in [r["key"] for r in unmet]
-    row = next(r for r in targets.load(data) if r["key"] == "tie_area")
-    assert row["met"]["date"] == "2026-12-16" and "2.62x" in row["met"]["value"]
+    assert "logic_area" not in [r["key"] for r in unmet]
+    row = next(r for r in targets.load(data) if r["key"] == "logic_area")
+    assert row["met"]["date"] == "2026-12-16" and "1.064x" in row["met"]["value"]
     table = rendered.read_text()
     listed, met = table.split("## Met")
-    assert "tiehi_1 and tielo_1" not in listed and "tiehi_1 and tielo_1" in met
+    assert "logic family area" not in listed and "logic family area" in met
     assert "MET:" in capsys.readouterr().out
     # and back, loudly, when it regresses
-    data.write_text(data.read_text().replace("limit = 3.0", "limit = 1.0"))
+    data.write_text(data.read_text().replace("limit = 1.1", "limit = 0.9"))
     unmet = targets.run(data, rendered, reports, lib, today="2026-12-17")
-    assert "tie_area" in [r["key"] for r in unmet]
+    assert "logic_area" in [r["key"] for r in unmet]
     assert "REGRESSED" in capsys.readouterr().out
 
 
@@ -126,9 +126,8 @@ def test_release_is_refused_naming_the_rows(tmp_path, capsys):
 
 def test_release_on_an_empty_list_needs_a_clean_tree_and_tags(tmp_path, capsys):
     data, rendered, reports, lib = scratch(tmp_path)
-    # a scratch list whose one figure is met for real: the tie cells against a 3x target
+    # a scratch list whose one figure is met for real: conb_1 against the kit's conb_1
     rows = [r for r in targets.load(data) if r["key"] == "tie_area"]
-    rows[0]["limit"] = 3.0
     targets.save(rows, data)
     repo = tmp_path / "repo"
     repo.mkdir()

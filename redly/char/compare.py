@@ -20,7 +20,7 @@ HD = "sky130_fd_sc_hd__"
 PAIRS = {
     "inv_1": ("inv_1", "Y"), "inv_2": ("inv_2", "Y"), "inv_4": ("inv_4", "Y"), "inv_8": ("inv_8", "Y"),
     "buf_2": ("buf_2", "X"), "buf_4": ("buf_4", "X"),
-    "tiehi_1": ("conb_1", "HI"), "tielo_1": ("conb_1", "LO"),
+    "tiehi_1": ("conb_1", "HI"), "tielo_1": ("conb_1", "LO"), "conb_1": ("conb_1", None),
     "decap_4": ("decap_4", None), "decap_8": ("decap_8", None),
 }
 # delay cells: each of ours at its code 0 and top code beside the kit's two delay cells
@@ -245,9 +245,9 @@ def report(results: dict, out_md: Path, out_png: Path, extra: list[str] = ()) ->
                 a, b = at(o, "energy", FIXED), at(k, "energy", FIXED)
                 row.append(f"{a:.2f} / {b:.2f} ({_r(a, b)})")
             elif spec.kind == "tie":
-                p = "hi" if "HI" in spec.outputs else "lo"
                 row.append("-")
-                row += [f"{spec.outputs[0]} into 10 kOhm: {o['level_' + p]:.3f} / {k['level_' + p]:.3f} V"] + ["-"] * 8
+                row += ["; ".join(f"{p} into 10 kOhm: {o['level_' + p.lower()]:.3f} / {k['level_' + p.lower()]:.3f} V"
+                                  for p in spec.outputs)] + ["-"] * 8
                 row.append("-")
             else:
                 row.append("-")

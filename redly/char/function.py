@@ -135,14 +135,22 @@ def stated_check(spec, netlist: Path, corner: C.Corner, work: Path) -> tuple[lis
             f"{what}: not a diode (limits {DIODE_REVERSE:g} A reverse, {DIODE_FORWARD:g} A forward)"]
         return probs, what
     if spec.kind == "tie":
-        o = spec.outputs[0]
-        other = "0" if spec.family == "tiehi" else "vp"
-        deck.line(f"Rload o_{o} {other} {TIE_LOAD}")
-        deck.step({}, "op", [f"let lvl = v(o_{o})"], ["lvl"])
-        lvl = deck.run(work / corner.name / f"stated_{spec.name}.sp")[0]["lvl"]
-        ok = lvl >= (1 - SWING) * vdd if spec.family == "tiehi" else lvl <= SWING * vdd
-        what = f"{o} = {lvl:.4f} V into {TIE_LOAD / 1e3:.0f} kOhm to {'VGND' if other == '0' else 'VPWR'}"
-        return ([] if ok else [f"{what}: not within {SWING:.0%} of its rail"]), what
+        # every output loaded at once, each into TIE_LOAD to the rail it is not tied to
+        high = {o: spec.function[o] == "1'b1" for o in spec.outputs}
+        for o in spec.outputs:
+            deck.line(f"Rload_{o} o_{o} {'0' if high[o] else 'vp'} {TIE_LOAD}")
+        deck.step({}, "op", [f"let lvl_{o.lower()} = v(o_{o})" for o in spec.outputs],
+                  [f"lvl_{o.lower()}" for o in spec.outputs])
+        res = deck.run(work / corner.name / f"stated_{spec.name}.sp")[0]
+        probs, whats = [], []
+        for o in spec.outputs:
+            lvl = res[f"lvl_{o.lower()}"]
+            ok = lvl >= (1 - SWING) * vdd if high[o] else lvl <= SWING * vdd
+            what = f"{o} = {lvl:.4f} V into {TIE_LOAD / 1e3:.0f} kOhm to {'VGND' if high[o] else 'VPWR'}"
+            whats.append(what)
+            if not ok:
+                probs.append(f"{what}: not within {SWING:.0%} of its rail")
+        return probs, "; ".join(whats)
     deck.step({}, "op", ["let lk = -i(vvp)"], ["lk"])
     if spec.kind == "decap":
         deck.step({}, "ac 1MEG", ["let cap = -imag(i(vvp))/(2*3.14159265*1e6)"], ["cap"])

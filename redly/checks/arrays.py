@@ -35,6 +35,7 @@ HALF = {
     65: 0.135,          # diff and tap: difftap.3 0.27 (diff/tap.9, ndiff to nwell 0.34, on nwell's h)
     (66, 20): 0.105,    # poly.2 0.21
     (66, 44): 0.10,     # licon.2 0.17; licon.9 (poly contact to pdiff) 0.235 with diff's 0.135
+    (66, 13): 0.375,    # poly.9: a poly resistor (polyres) 0.48 from other poly, with poly's 0.105
     67: 0.085,          # li.3 0.17
     (67, 44): 0.095,    # ct.2 0.19
     68: 0.07,           # m1.2 0.14 (met1.3, 0.28 beside met1 3 um wide: _met1_may_be_wide)
@@ -47,7 +48,7 @@ HALF = {
 }
 # Markers (areaid, pin purposes) matter where the transistors and diodes
 # they mark do.  Farther rules need layers no cell draws (hvtp, hvi and MV
-# diffusion, poly resistors, capm); latch-up and nwell.4 (a tap in every
+# diffusion, capm); latch-up and nwell.4 (a tap in every
 # nwell) are the taps' business; Magic's reading of a tap without implant
 # (the implant within 0.5 um) cannot arise: the template's nsdm and psdm
 # bands cover every cell.

@@ -65,10 +65,12 @@ TABLE = {
 
 
 # What the logic family is to hold beyond the table: cells of other kinds
-# than a static CMOS stage list (a fixed delay line, both constants in one
-# cell, flip-flops), drawn by modules of their own when they come.  The
-# figures list counts the family against TABLE and these.
-PLANNED = {"conb": (1,), "dfxtp": (1, 2), "dfrtp": (1, 2)}
+# than a static CMOS stage list, drawn by modules of their own -- those
+# drawn (OTHERS: both constants in one cell, families/tie.py) and those to
+# come (PLANNED: flip-flops).  The figures list counts the family against
+# TABLE and both.
+OTHERS = {"conb": (1,)}
+PLANNED = {"dfxtp": (1, 2), "dfrtp": (1, 2)}
 
 # Cells of the table the stage generator does not wire yet (its li1/met1
 # router finds no wiring in MAX_TRIES widenings): left out of the library,
@@ -139,4 +141,4 @@ def specs():
 def wanted() -> list[str]:
     """Every cell the logic family is to hold, by short name."""
     return ([f"{f}_{d}" for f, row in TABLE.items() for d in row[3]]
-            + [f"{f}_{d}" for f, drives in PLANNED.items() for d in drives])
+            + [f"{f}_{d}" for table in (OTHERS, PLANNED) for f, drives in table.items() for d in drives])

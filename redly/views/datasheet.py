@@ -31,7 +31,10 @@ def text(cv, extra: str = "") -> str:
               f"| width | {cv.width:.2f} um ({cv.sites} sites of {T.SITE_W} um) |",
               f"| height | {T.HEIGHT:.2f} um |",
               f"| area | {area:.3f} um^2 |",
-              f"| transistors | {len(cv.devices)} |", "",
+              f"| transistors | {len(cv.devices)} |"]
+    if cv.resistors:
+        lines.append(f"| poly resistors | {len(cv.resistors)} |")
+    lines += ["",
               "| pin | direction | use | layer |", "|---|---|---|---|"]
     for name in netlist.ports(cv):
         p = cv.pins[name]
@@ -41,6 +44,10 @@ def text(cv, extra: str = "") -> str:
         lines += ["", "| device | model | D G S B | W (um) | L (um) |", "|---|---|---|---|---|"]
         for name, kind, d, g, s, b, w, l in cv.devices:
             lines.append(f"| {name} | {DEVICES[kind][1]} | {d} {g} {s} {b} | {w:.2f} | {l:.2f} |")
+    if cv.resistors:
+        lines += ["", "| device | model | terminals | W (um) | L (um) |", "|---|---|---|---|---|"]
+        for name, a, b, w, l in cv.resistors:
+            lines.append(f"| {name} | {netlist.RESISTOR} | {a} {b} | {w:.2f} | {l:.2f} |")
     if getattr(cv, "decap_area", None):
         lines += ["", f"Gate area {cv.decap_area:.3f} um^2; capacitance: see the characterisation report."]
     if spec.notes:

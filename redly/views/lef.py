@@ -26,7 +26,8 @@ def macro(cv) -> str:
     spec = cv.spec
     cls = CLASS[spec.kind]
     if spec.kind == "tie":
-        cls = "CORE TIEHIGH" if spec.family == "tiehi" else "CORE TIELOW"
+        # LEF has a class for each constant and none for a cell giving both (the kit's conb_1 is CORE)
+        cls = {"tiehi": "CORE TIEHIGH", "tielo": "CORE TIELOW"}.get(spec.family, "CORE")
     out = [f"MACRO {cv.name}", f"  CLASS {cls} ;", f"  FOREIGN {cv.name} ;",
            "  ORIGIN 0.000 0.000 ;", f"  SIZE {cv.width:.3f} BY {T.HEIGHT:.3f} ;",
            "  SYMMETRY X Y ;", f"  SITE {T.SITE_NAME} ;"]

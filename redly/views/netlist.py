@@ -4,6 +4,7 @@ from __future__ import annotations
 from ..draw import DEVICES
 
 POWER = ("VGND", "VNB", "VPB", "VPWR")
+RESISTOR = "sky130_fd_pr__res_generic_po"     # what Magic extracts a poly resistor as
 
 
 def ports(cv) -> list[str]:
@@ -14,6 +15,8 @@ def ports(cv) -> list[str]:
 def _devices(cv):
     """(name, model, d, g, s, b, w, l) from the PDKMaster circuit."""
     for inst in cv.ckt.instances:
+        if inst.prim.name not in {p for p, _ in DEVICES.values()}:
+            continue        # a resistor: _resistors
         conn = {}
         for net in cv.ckt.nets:
             for port in net.childports:
@@ -30,6 +33,8 @@ def cdl(cv) -> str:
     out = [f".SUBCKT {cv.name} {' '.join(ports(cv))}"]
     for name, model, d, g, s, b, w, l in _devices(cv):
         out.append(f"X{name} {d} {g} {s} {b} {model} w={w:.3f} l={l:.3f}")
+    for name, a, b, w, l in cv.resistors:
+        out.append(f"X{name} {a} {b} {RESISTOR} w={w:.3f} l={l:.3f}")
     if getattr(cv, "diode", None):
         area, pj = cv.diode
         # area and perimeter in the units Magic writes and the kit's subcircuit takes (scale 1e-6)

@@ -9,6 +9,13 @@ then everything stands under Unreleased.
 ## [Unreleased]
 
 ### Added
+- `conb_1` (issue 14): HI and LO in three sites (1.38 um, 0.87x the kit's
+  conb_1), each through an n+ poly resistor (sky130_fd_pr__res_generic_po,
+  W 0.33 L 0.63 um) from its rail; no transistor form holds 10 kOhm in three
+  sites.  Every view, a hand-written LVS reference, DRC clean between taps
+  and in the abutment array (which now reaches poly.9 of poly resistors),
+  the tie hold on both outputs at tt and ss.  The tie-area figure measures
+  it.  Its Liberty rows come with the next characterisation.
 - Liberty at every corner sky130_fd_sc_hd ships (issue 13): the five ss
   corners at -40 C below 1.76 V (ss_n40C_1v28, 1v35, 1v40, 1v44, 1v60) join
   the eleven and sf/fs, eighteen files; the sequential benches' fixed
@@ -23,7 +30,7 @@ then everything stands under Unreleased.
   hand-written LVS reference, DRC clean between taps and in the abutment
   array, the function check at tt and ss, Liberty at the shipped corners.
   Not yet in the library (TARGETS.md): nand4_4, nor4_4, xnor2_2, mux2i_2,
-  mux2_4, ha, fa (not wired yet), conb_1, dfxtp, dfrtp, and thirty drawn
+  mux2_4, ha, fa (not wired yet), dfxtp, dfrtp, and thirty drawn
   cells (the other drives, aoi22/oai22) held out while their
   characterisation would take CI past its hour.
 - `make synth`: Yosys maps RTL onto redly alone (an 8-bit adder proven equal

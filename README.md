@@ -112,6 +112,7 @@ GDS, `.mag`, pictures and check outputs stay in `build/`.
 | `redly_sc7__inv_N` | Y = !A | 1, 2, 4, 8 |
 | `redly_sc7__buf_N` | X = A | 2, 4 |
 | `redly_sc7__tiehi_1`, `__tielo_1` | constant 1 / 0 | 1 |
+| `redly_sc7__conb_1` | HI = 1 and LO = 0, each through a poly resistor from its rail (three sites, as the kit's conb_1) | 1 |
 | `redly_sc7__tap_2` | nwell to VPWR, substrate to VGND (two sites) | 2 |
 | `redly_sc7__fill_N` | filler | 1, 2, 4 |
 | `redly_sc7__decap_N` | decoupling capacitor | 4, 8 |
@@ -144,8 +145,8 @@ gates; every net wired with li1 strips in the pfet bands or the gap row, or a
 met1 hop on a track; the cell widened where a wiring lacks room, and the
 narrowest of the trials kept.  The search takes seconds a cell, so its
 outcome is kept in `build/.cache/gates/<hash of the generator's source>/`.
-Cells the generator does not wire yet (`UNWIRED`), the family's other
-members (conb_1, dfxtp, dfrtp), and thirty cells drawn (DRC, LVS and the
+Cells the generator does not wire yet (`UNWIRED`), the family's
+flip-flops (dfxtp, dfrtp), and thirty cells drawn (DRC, LVS and the
 function check passed on them) but held out of the library because
 characterising them at every corner would take CI past its hour on two cores
 (`DEFERRED`: the drives above 1 of the gates but nand2/nor2_2, and

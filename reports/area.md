@@ -12,6 +12,7 @@ From the generator and the kit's LEF (sky130_fd_sc_hd.lef); redly_sc7 rows are 2
 | buf_4 | 3.22 x 2.38 | 7.664 | buf_4 | 2.76 x 2.72 | 7.507 | 1.02 |
 | tiehi_1 | 4.14 x 2.38 | 9.853 | conb_1 | 1.38 x 2.72 | 3.754 | 2.62 |
 | tielo_1 | 2.30 x 2.38 | 5.474 | conb_1 | 1.38 x 2.72 | 3.754 | 1.46 |
+| conb_1 | 1.38 x 2.38 | 3.284 | conb_1 | 1.38 x 2.72 | 3.754 | 0.87 |
 | tap_2 | 0.92 x 2.38 | 2.190 | tapvpwrvgnd_1 | 0.46 x 2.72 | 1.251 | 1.75 |
 | fill_1 | 0.46 x 2.38 | 1.095 | fill_1 | 0.46 x 2.72 | 1.251 | 0.87 |
 | fill_2 | 0.92 x 2.38 | 2.190 | fill_2 | 0.92 x 2.72 | 2.502 | 0.87 |
@@ -65,7 +66,7 @@ From the generator and the kit's LEF (sky130_fd_sc_hd.lef); redly_sc7 rows are 2
 | dly_2 | 5.52 x 2.38 | 13.138 | - | - | - | - |
 | dly_4 | 6.44 x 2.38 | 15.327 | - | - | - | - |
 
-tiehi_1 and tielo_1 each stand for one half of conb_1, which gives both constants.
+conb_1 gives both constants, as the kit's conb_1 does; tiehi_1 and tielo_1 each give one and stand beside the same kit cell.
 
 ## Storage per bit
 
