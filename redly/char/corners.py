@@ -38,7 +38,13 @@ KIT = ("ff_100C_1v65", "ff_100C_1v95", "ff_n40C_1v56", "ff_n40C_1v65", "ff_n40C_
        "ss_n40C_1v60", "ss_n40C_1v76", "tt_025C_1v80", "tt_100C_1v80")
 SKEW = ("sf_025C_1v80", "fs_025C_1v80")
 ALL = KIT + SKEW
-SHIPPED = ALL
+# Every corner characterises (make char --corners all), but CI regenerates the
+# committed Liberty byte for byte on two cores, and all eighteen took it past
+# its hour (a fresh-clone run: regen alone about 68 min).  Until characterisation
+# is faster (issue 13) the library ships the corners below and TARGETS.md holds
+# the other four cold ss ones.
+NOT_SHIPPED = ("ss_n40C_1v28", "ss_n40C_1v35", "ss_n40C_1v40", "ss_n40C_1v44")
+SHIPPED = tuple(c for c in ALL if c not in NOT_SHIPPED)
 
 # A corner's pace: inv_1's slower edge (input 0.2 ns, 20 fF, the NLDM bench)
 # over its edge at ss_100C_1v40, the slowest corner the sequential benches'

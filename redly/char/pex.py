@@ -289,9 +289,12 @@ def diodes_in_model_units(text: str) -> str:
 
 
 def poly_resistors_as_r(text: str) -> str:
-    """The combined model library has no subcircuit for the generic poly
-    resistor the kit's tie cell uses: write it as a plain resistor of the
-    kit's typical poly sheet resistance (rp1 in libs.tech/ngspice/r+c)."""
+    """The kit's tie cell on the comparison benches: its generic poly
+    resistors as plain resistors of the typical poly sheet resistance (rp1
+    in libs.tech/ngspice/r+c).  The combined library does have a
+    sky130_fd_pr__res_generic_po subcircuit (with head resistance and
+    temperature terms), and redly's conb_1 is simulated with it; this
+    simpler form is what the comparison's kit figures were taken with."""
     import re
     src = (kit.TECH / "ngspice" / "r+c" / "res_typical__cap_typical.spice").read_text()
     rsh = float(re.search(r"rp1\s*=\s*([\d.]+)", src).group(1))

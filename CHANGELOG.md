@@ -15,13 +15,15 @@ then everything stands under Unreleased.
   sites.  Every view, a hand-written LVS reference, DRC clean between taps
   and in the abutment array (which now reaches poly.9 of poly resistors),
   the tie hold on both outputs at tt and ss.  The tie-area figure measures
-  it.  Its Liberty rows come with the next characterisation.
-- Liberty at every corner sky130_fd_sc_hd ships (issue 13): the five ss
-  corners at -40 C below 1.76 V (ss_n40C_1v28, 1v35, 1v40, 1v44, 1v60) join
-  the eleven and sf/fs, eighteen files; the sequential benches' fixed
-  windows are lengthened by the corner's measured pace (`corners.PACE`,
-  `tests/test_corners.py`).  The trim verification's cold ss corner is now
-  ss_n40C_1v60 (the signoff ss supply at -40 C) instead of ss_n40C_1v76.
+  it.  Liberty at every shipped corner.
+- Every cell characterises at every corner sky130_fd_sc_hd ships and sf/fs
+  (issue 13): the sequential benches' fixed windows are lengthened by the
+  corner's measured pace (`corners.PACE`, `tests/test_corners.py`), which
+  was all the five ss corners at -40 C below 1.76 V lacked.  Of those,
+  ss_n40C_1v60 ships (fourteen Liberty files); the four below 1.60 V do not
+  yet, since CI regenerates every committed file and eighteen took it past
+  its hour.  The trim verification's cold ss corner is now ss_n40C_1v60
+  (the signoff ss supply at -40 C) instead of ss_n40C_1v76.
 - The logic family (issue 14): nand2/nor2 (drives 1 2), nand3/nor3,
   nand4/nor4, and2/and3/or2/or3, aoi21/oai21, a21o/o21a, xor2, xnor2, mux2,
   mux2i, maj3 (drive 1), clkinv and clkbuf (1 2 4 8) and the fixed hold

@@ -31,7 +31,7 @@ LVS against a hand-written netlist, and written in every view.
 | `make resim` | one arc per cell re-simulated against the committed tt Liberty (limit 10 %); every code of every trim cell re-simulated within half an LSB, and its Liberty delays rising strictly with the code at every table point; `reports/resim.txt` |
 | `make verify` | the trim verification: every code of every trim cell, one ngspice session per corner (tt, ss, ff, sf, fs and the -40 C / 100 C extremes of ss and ff): monotonic codes; capture at every code at least 1.25x the latch's minimum pulse width, and negative setup and a 20-cycle hold at the working code (the narrowest of those: the code a user sets at that corner); the trim authority (per code, the smaller of P's high width over the latch's `min_pulse_width_high` and PN's low width over its `min_pulse_width_low`: the checks OpenSTA makes on the latch's pins); `reports/verify.md` |
 | `make mc` | mismatch Monte Carlo of the pulse width, 100 runs per code at tt and ss, the working code's pulse writing into ten latches; `reports/mc.md` |
-| `make char` | characterisation: extraction, ngspice at every corner (the kit's sixteen, sf, fs), `lib/*.lib` and its time (`reports/char.md`), then `make compare` |
+| `make char` | characterisation: extraction, ngspice at every shipped corner (twelve of the kit's sixteen, sf, fs), `lib/*.lib` and its time (`reports/char.md`), then `make compare` |
 | `make liberty` | the Liberty files again from the data `make char` saved (`build/char/<corner>.json`), without simulating, after a change of the writer alone |
 | `make compare` | `reports/compare.md` and `compare_delay.png`: every cell beside its sky130_fd_sc_hd peer |
 | `make area` | `reports/area.md`: cell areas beside sky130_fd_sc_hd |
@@ -287,10 +287,10 @@ Junction diodes: Magic writes their area and perimeter divided by the scale
 squared and by the scale, as ngspice scales a MOSFET's W and L but not a
 diode's; `pex.py` writes them in the um^2 and um the kit's subcircuit takes.
 
-- Corners: the sixteen sky130_fd_sc_hd ships Liberty for (ff_100C_1v65 ...
-  tt_100C_1v80, named as the kit's) and the n/p skew corners `sf_025C_1v80`
-  and `fs_025C_1v80`, which no kit Liberty covers but the trim and pulse
-  cells depend on: one file each, `lib/redly_sc7__<corner>.lib`
+- Corners: of the sixteen sky130_fd_sc_hd ships Liberty for (ff_100C_1v65
+  ... tt_100C_1v80, named as the kit's), twelve, and the n/p skew corners
+  `sf_025C_1v80` and `fs_025C_1v80`, which no kit Liberty covers but the trim
+  and pulse cells depend on: one file each, `lib/redly_sc7__<corner>.lib`
   (committed), from the kit model section of
   `libs.tech/combined/sky130.lib.spice` the name gives, its temperature and
   supply.  The sequential benches' fixed windows (the generator's CLK high
@@ -298,9 +298,13 @@ diode's; `pex.py` writes them in the um^2 and um the kit's subcircuit takes.
   were sized at ss_100C_1v40; cold and at low supply the pfet is slower
   (inv_1 twice as slow at ss_n40C_1v28), and there they are lengthened by
   the corner's pace (`corners.PACE`, inv_1's slower edge over its edge at
-  ss_100C_1v40, held to ngspice by `tests/test_corners.py`).  `redly char
-  --corners tt ss_n40C_1v76 ...` (short or full names, `kit`, `all`,
-  `shipped`) characterises some.
+  ss_100C_1v40, held to ngspice by `tests/test_corners.py`).  So every cell
+  characterises at all eighteen (`redly char --corners all`), but the four
+  cold ss corners below 1.60 V (ss_n40C_1v28 ... 1v44) are not committed:
+  CI regenerates every committed file on two cores, and with all eighteen
+  it ran past its hour; they wait in `TARGETS.md` for a faster
+  characterisation.  `redly char --corners tt ss_n40C_1v76 ...` (short or
+  full names, `kit`, `all`, `shipped`) characterises some.
 - Models: each bench reads the section it needs with every include followed
   and only the devices our netlists use kept (`kit.spice_models`, written
   into the run folder): the same model text, read in a tenth of a second
