@@ -40,7 +40,8 @@ SKEW = ("sf_025C_1v80", "fs_025C_1v80")
 ALL = KIT + SKEW
 # Every corner characterises (make char --corners all), but CI regenerates the
 # committed Liberty byte for byte on two cores, and all eighteen took it past
-# its hour (a fresh-clone run: regen alone about 68 min).  Until characterisation
+# its hour (a fresh-clone run of all eighteen: make test 4119 s, regen 4021 s;
+# every file equal to the committed one).  Until characterisation
 # is faster (issue 13) the library ships the corners below and TARGETS.md holds
 # the other four cold ss ones.
 NOT_SHIPPED = ("ss_n40C_1v28", "ss_n40C_1v35", "ss_n40C_1v40", "ss_n40C_1v44")

@@ -11,7 +11,7 @@ Rendered by `make targets` from `targets.toml` and the reports the `measured by`
 | logic family area vs each cell's sky130_fd_sc_hd namesake, geomean over the family (our rows are 0.875x as high) | <= 0.90x | 1.064x | `make compare-logic` | #14 |
 | RTL mapped by Yosys onto redly alone and proven equal to it: an 8-bit adder, an 8-bit counter, ORFS's gcd | all three | adder8; not yet counter8, gcd (no flip-flop cell) | `make synth` | #14 |
 | Liberty corners (every cell working there), and skew corners in the trim verification | the 16 corners sky130_fd_sc_hd ships, plus sf and fs in make verify | 12 of 16 kit corners (none at ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44) | `make char, make verify` | #13 |
-| full re-characterisation of every cell at every corner, 2 cores | <= 20 min | 43.2 min for 13 corners | `make char` | #13 |
+| full re-characterisation of every cell at every corner, 2 cores | <= 20 min | 36.0 min for 14 corners | `make char` | #13 |
 | pulsed latches timed with an ideal clock (as a flow runs before its clock tree): setup and hold no more optimistic than with the clock propagated | <= 5 ps against ngspice | 950 ps optimistic (a pulse of no width) | `make pair` | #11 |
 | setup and hold of the Liberty against ngspice, pulsegen_2 clocking ten plat_1 (tt ss ff, every code, both data values): how much later an arrival, or earlier a change, OpenSTA allows | <= 5 ps | 28.8 ps | `make pair` | #11 |
 
