@@ -61,29 +61,32 @@ refused with a message before anything is written.
 creates `.venv` from `requirements.txt` on a fresh clone (no pip cache), builds
 the library and runs the stages of `redly/ci.py`, two at a time (then `make targets`, which reads their reports), each
 with its log under `build/ci/`.  Measured on a fresh clone with two cores
-(`CI=true taskset -c 4,5 bash .ci/run`, 2026-12-17, 60 cells, other work on
-other cores for its first 20 min): 51 min 6 s in all (`make test` 3066 s).
-The 79-cell library before the last held-out drives took 65.9 min so; the
-last official landing ran in 1842 s where this machine's two-core run of
-the same state took 2902 s.
+(`CI=true taskset -c 4,5 bash .ci/run`, 2026-12-17, 61 cells, fourteen
+corners, other work on other cores for most of it): 57 min 17 s in all
+(`make test` 3394 s).  This machine ran ngspice about 1.5 times slower than
+the one of the 51-minute, thirteen-corner run before (the same pulsegen_2
+session 24 s against 15 s), whose official landing took 43 min.  All
+eighteen corners took `make test` 4119 s here (regen 4021 s), which is
+why four of them are not yet committed.
 
 | stage | s (2 cores) | | stage | s (2 cores) |
 |---|---:|---|---|---:|
-| lib | 70 | | drc | 202 |
-| regen | 2950 | | lvs | 18 |
-| pnr | 162 | | resim | 54 |
-| verify | 817 | | unit | 210 |
-| func | 49 | | pins | 9 |
-| pair | 337 | | xor | 9 |
-| damage | 189 | | sta | 12 |
-| area | 10 | | targets | 4 |
+| lib | 78 | | drc | 210 |
+| regen | 3310 | | lvs | 14 |
+| pnr | 177 | | resim | 51 |
+| verify | 976 | | unit | 230 |
+| func | 48 | | pins | 14 |
+| pair | 415 | | xor | 14 |
+| damage | 160 | | sta | 17 |
+| area | 12 | | targets | 6 |
 
-regen (the thirteen shipped corners re-characterised from a fresh
-extraction; its ngspice sessions alone take 2836 core-seconds, 23.6 min on
-two cores) is the long pole; the other stages share the two cores with it,
-so the wall time is close to regen's own.  Characterisation time decides how
-many cells the library can hold: thirty drawn logic cells wait in
-`DEFERRED` (redly/families/gates.py) for a faster characterisation.
+regen (the fourteen shipped corners re-characterised from a fresh
+extraction; alone, `taskset -c 2,3 make char` takes 36.0 min for them,
+`reports/char.md`) is the long pole; the other stages share the two cores
+with it, so the wall time is close to regen's own.  Characterisation time
+decides how many cells and corners the library can hold: thirty drawn logic
+cells wait in `DEFERRED` (redly/families/gates.py) and four cold ss corners
+in `corners.NOT_SHIPPED` for a faster characterisation.
 
 ## Figures not yet met, and releases
 
