@@ -52,7 +52,8 @@ def text(cv, extra: str = "") -> str:
         lines += ["", f"Gate area {cv.decap_area:.3f} um^2; capacitance: see the characterisation report."]
     if spec.notes:
         lines += ["", spec.notes]
-    lines += ["", DEVICE_RULE, ""]
+    # the device rule speaks of transistors: not on a page with none (tap, fill, conb_1)
+    lines += ["", DEVICE_RULE, ""] if cv.devices else [""]
     if extra:
         lines += [extra, ""]
     return "\n".join(lines)
