@@ -160,14 +160,13 @@ def replay_circuit(deck: LoopDeck, cell: str, storage: str, wave: dict, pulses: 
         # all-breakpoint replay (at 20 mV plat_2's opening transition at
         # ss_100C_1v60 was still 2.35 % off; at 10 mV 0.4 %, and 28 % fewer
         # points at ff_100C_1v95).
-        for kind, keep in (("B", range(len(ts))), ("V", thin(ts, vs, BREAKPOINT_TOLERANCE))):
-            pts = [("0", f"{vs[0]:.6g}")] + [(f"{{{s}+{ts[i]:.6g}}}", f"{vs[i]:.6g}") for j, s in enumerate(shifts)
-                                             for i in keep if ts[i] > 0 or j > 0]
-            if kind == "B":
-                deck.line(f"B{net.upper()} {net} 0 V=pwl(time, " + ", ".join(f"{t}, {v}" for t, v in pts) + ")")
-            else:
-                deck.line(f"VEDGE{net.upper()} edge_{net} 0 PWL(" + " ".join(f"{t} {v}" for t, v in pts) + ")")
-                deck.line(f"REDGE{net.upper()} edge_{net} 0 1meg")
+        def points(keep):
+            return [("0", f"{vs[0]:.6g}")] + [(f"{{{s}+{ts[i]:.6g}}}", f"{vs[i]:.6g}")
+                                              for j, s in enumerate(shifts) for i in keep if ts[i] > 0 or j > 0]
+        full, edges = points(range(len(ts))), points(thin(ts, vs, BREAKPOINT_TOLERANCE))
+        deck.line(f"B{net.upper()} {net} 0 V=pwl(time, " + ", ".join(f"{t}, {v}" for t, v in full) + ")")
+        deck.line(f"VEDGE{net.upper()} edge_{net} 0 PWL(" + " ".join(f"{t} {v}" for t, v in edges) + ")")
+        deck.line(f"REDGE{net.upper()} edge_{net} 0 1meg")
     conns = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0", "D": "d", "P": "p", "PN": "pn", "Q": "q"}
     for p in deck.ports(cell):
         conns.setdefault(p, f"nc_{p}")

@@ -96,9 +96,7 @@ def characterize(spec, netlist: Path, corner: C.Corner, work: Path) -> dict:
             plan.append(("dq", si, li))
     # 2. minimum pulse width: the narrowest pulse that writes a 1 (P high), a 0 (PN low)
     for edge in ("rise", "fall"):
-        # the storing pulse and the search's reach in this corner's time
-        width_step(deck, edge, 0.05, loads[2], store=0.4 * corner.stretch, hi=1.5 * corner.stretch,
-                   settle=settle_ns(0.05, loads[2], spec.drive, corner.vdd))
+        width_step(deck, edge, 0.05, loads[2], settle=settle_ns(0.05, loads[2], spec.drive, corner.vdd))
         plan.append(("mpw", edge))
     # 3. the capacitance of P and PN: their charge on the generator's edges (6. below)
     # 4. leakage: each (D, P) state with each stored value
@@ -306,8 +304,8 @@ def calibrate_step(deck: LoopDeck, spec, fraction: float, record: Path):
     deck.step(p, f"tran {t_end}", ms, ["tpc", "tnc", "kpc", "knc", "qop", "qcp", "qon", "qcn"])
 
 
-def width_step(deck: LoopDeck, edge: str, sp: float, load: float, store: float = 0.4, hi: float = 1.5,
-               settle: float = 0.0):
+def width_step(deck: LoopDeck, edge: str, sp: float, load: float, store: float | None = None,
+               hi: float | None = None, settle: float = 0.0):
     """Search the narrowest pulse (50 % to 50 %) that writes !stored: P high
     writes a 1 (edge "rise"), PN low a 0 ("fall"), in (0, hi] ns after a
     first pulse `store` ns wide has written the stored value.  Written is
@@ -318,7 +316,11 @@ def width_step(deck: LoopDeck, edge: str, sp: float, load: float, store: float =
     x = f"v({deck.storage})"
     v = 1 if edge == "rise" else 0
     r = sp / 1.2
-    k = deck.corner.stretch            # the margins in this corner's time
+    # the storing pulse (0.4 ns), the search's reach (1.5 ns) and the margins in this
+    # corner's time, unless given
+    k = deck.corner.stretch
+    store = 0.4 * k if store is None else store
+    hi = 1.5 * k if hi is None else hi
     t_store = 0.2 + r
     t_open = t_store + store + SKEW + 2 * r + 0.5 * k + settle
     t_end = t_open + hi + SKEW + 1.4 * k + settle

@@ -66,14 +66,20 @@ def test_circuit(deck: LoopDeck, spec) -> list[str]:
     return bits
 
 
-def clock_pulse(t: float, s: float, window: float = WINDOW) -> tuple[float, float]:
+def window(corner: C.Corner) -> float:
+    """ns: WINDOW in `corner`'s time."""
+    return WINDOW * corner.stretch
+
+
+def clock_pulse(t: float, s: float, corner: C.Corner) -> tuple[float, float]:
     """One CLK pulse whose rising edge (slew s, 50 % at t, ns) is followed by
-    `window` at full VDD, the falling edge, and `window` low: the 50 % time
-    of the falling edge, and the end.  The pulse opens and closes, and the
+    the corner's window at full VDD, the falling edge, and the window low:
+    the 50 % time of the falling edge, and the end.  The pulse opens and closes, and the
     chain resets, on flat CLK levels whatever the slew (a fixed high time let
     the ramps of a 1.5 ns slew overlap)."""
-    tf = t + window + s / 0.6
-    return tf, tf + s / 1.2 + window
+    w = window(corner)
+    tf = t + w + s / 0.6
+    return tf, tf + s / 1.2 + w
 
 
 def energy_measures(t: float, tf: float, end: float, s: float, suffix: str = "") -> list[str]:
@@ -96,7 +102,7 @@ def edge_step(deck: LoopDeck, spec, code: int, out: str, s: float, c: float) -> 
     fraction = c * 1e-12 / nom[out]
     bits = [p for p in spec.inputs if p.startswith("T")]
     p = {f"b{k}": float((code >> k) & 1) for k in range(len(bits))}
-    tf, end = clock_pulse(T1, s, WINDOW * deck.corner.stretch)
+    tf, end = clock_pulse(T1, s, deck.corner)
     p.update(slew=s * 1e-9, tc0=T1 * 1e-9, tc1=tf * 1e-9,
              clp=fraction * nom["P"], clpn=fraction * nom["PN"])
     net, first = ("p", "RISE") if out == "P" else ("pn", "FALL")
@@ -181,9 +187,8 @@ def edge_seq(deck: LoopDeck, spec, code: int, fraction: float) -> tuple:
     p = {f"b{k}": float((code >> k) & 1) for k in range(len(bits))}
     p.update(ck0=0.0, clp=fraction * nom["P"], clpn=fraction * nom["PN"])
     ms, keys, t = [], [], T1
-    window = WINDOW * deck.corner.stretch
     for si, s in enumerate(SLEWS):
-        tf, end = clock_pulse(t, s, window)
+        tf, end = clock_pulse(t, s, deck.corner)
         p.update({f"sl{si}": s * 1e-9, f"tr{si}": t * 1e-9, f"tf{si}": tf * 1e-9})
         for net, first in (("p", "RISE"), ("pn", "FALL")):
             m, k = _edge_measures(vdd, net, first, si, t, s)
@@ -192,7 +197,7 @@ def edge_seq(deck: LoopDeck, spec, code: int, fraction: float) -> tuple:
         ms += energy_measures(t, tf, end, s, f"_{si}")
         keys += [f"{k}_{si}" for k in ("er", "ef", "qc")]
         t = end + (SLEWS[si + 1] / 1.2 if si + 1 < len(SLEWS) else 0.0)
-    deck.step(p, f"tran {t} {T1 + 2 * window}", ms, keys)
+    deck.step(p, f"tran {t} {T1 + 2 * window(deck.corner)}", ms, keys)
     return p["clp"], p["clpn"]
 
 

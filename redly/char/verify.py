@@ -68,6 +68,7 @@ class Bench:
                  latch: str = LATCH):
         self.corner = corner
         self.vdd = corner.vdd
+        self.window = WINDOW * corner.stretch
         self.delay = [(n, s) for n, s in cells if s.family.startswith("dlytrim")]
         self.pulse = [(n, s) for n, s in cells if s.family.startswith("pulsegen")]
         self.ddeck = self._deck(f"{title}: delay cells", self.delay)
@@ -158,7 +159,7 @@ class Bench:
                     ms += [f"meas tran r{i} TRIG v(a) VAL={h} RISE=1 TARG v(x{i}) VAL={h} RISE=1",
                            f"meas tran f{i} TRIG v(a) VAL={h} FALL=1 TARG v(x{i}) VAL={h} FALL=1"]
                     keys += [f"r{i}", f"f{i}"]
-            w = WINDOW * self.corner.stretch
+            w = self.window
             p = {**self.code(code, bits), **self.edges("ta", [T1, T1 + w], 2)}
             self.ddeck.step(p, f"tran {T1 + 2 * w}", ms, keys)
 
@@ -166,7 +167,7 @@ class Bench:
         """Step 1b: every code; width, opening delay, peak of P and low of PN."""
         h = self.vdd / 2
         bits = self.pbits()
-        w = WINDOW * self.corner.stretch
+        w = self.window
         for code in range(2 ** bits):
             ms, keys = [], []
             for j, (name, spec) in enumerate(self.pulse):
